@@ -1,0 +1,139 @@
+"""The checks: Magic DRC (full) and the kit's KLayout deck on the placements, netgen LVS.
+
+Placements of each cell (the tap cell is the library's own):
+  tapwrap  tap | cell | tap
+  tworow   the same twice, the upper row mirrored so that the two share a rail
+and one abutment array for the whole library in which every row cell stands
+beside itself and beside every other row cell, in both orders (an Euler circuit
+of the complete directed graph with loops), cut into rows of bounded width that
+start and end with a tap, every other row mirrored.
+"""
+from __future__ import annotations
+
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import networkx as nx
+
+from . import klayout, magic, netgen
+from .model import Cell
+from .spice import subckt
+
+TAP = "evlas__tap_2"
+
+
+@dataclass
+class CellCheck:
+    cell: str
+    magic: dict[str, int] = field(default_factory=dict)  # placement -> Magic DRC count
+    klayout: dict[str, int] = field(default_factory=dict)  # placement -> KLayout marker count
+    rules: dict[str, dict[str, int]] = field(default_factory=dict)  # placement -> rule -> count
+    lvs: netgen.LvsResult | None = None
+
+    @property
+    def clean(self) -> bool:
+        return (all(v == 0 for v in self.magic.values()) and all(v == 0 for v in self.klayout.values())
+                and self.lvs is not None and self.lvs.passed)
+
+
+def pair_sequence(cells: list[str]) -> list[str]:
+    """A sequence in which every ordered pair (a, b), a == b included, stands side by side."""
+    g = nx.MultiDiGraph()
+    for a in cells:
+        for b in cells:
+            g.add_edge(a, b)
+    circuit = list(nx.eulerian_circuit(g, source=cells[0]))
+    return [circuit[0][0]] + [b for _, b in circuit]
+
+
+def array_rows(seq: list[str], widths: dict[str, float], max_um: float) -> list[list[str]]:
+    """Cut seq into rows no wider than max_um (taps included), neighbouring rows sharing one cell
+    so that no pair of the sequence is lost at a cut; each row starts and ends with a tap."""
+    rows, cur, w = [], [seq[0]], widths[seq[0]]
+    for c in seq[1:]:
+        if w + widths[c] + 2 * widths[TAP] > max_um and len(cur) > 1:
+            rows.append(cur)
+            cur, w = [cur[-1]], widths[cur[-1]]
+        cur.append(c)
+        w += widths[c]
+    rows.append(cur)
+    return [[TAP] + r + [TAP] for r in rows]
+
+
+def _pins_only(cell: Cell, extracted: Path) -> netgen.LvsResult:
+    """A cell without devices (tap, fill): netgen has nothing to compare, so compare the
+    extracted .subckt's pins (and that it has no devices) with the CDL's."""
+    lines = [ln.split() for ln in extracted.read_text().splitlines() if ln.strip() and ln[0] not in "*"]
+    head = next((ln for ln in lines if ln[0].lower() == ".subckt"), None)
+    pins = head[2:] if head else []
+    devices = [ln for ln in lines if ln[0][0] in "XxMm"]
+    ok = sorted(pins) == sorted(cell.pins) and not devices
+    why = (f"no devices; extracted pins {' '.join(pins)}"
+           + ("" if ok else f" vs CDL {' '.join(cell.pins)}; {len(devices)} devices"))
+    return netgen.LvsResult(cell.name, ok, False, extracted, why, sorted(pins) == sorted(cell.pins))
+
+
+def placements(cells: list[str]) -> dict[str, list[list[str]]]:
+    out = {}
+    for c in cells:
+        out[f"{c}__tapwrap"] = [[TAP, c, TAP]]
+        out[f"{c}__tworow"] = [[TAP, c, TAP], [TAP, c, TAP]]
+    return out
+
+
+def check(mag_dir: Path, cells: list[Cell], widths: dict[str, float], workdir: Path,
+          jobs: int = 4, max_row_um: float = 20.0, progress=print) -> dict[str, CellCheck]:
+    """Run every check on the cells whose .mag files are in mag_dir."""
+    work = Path(workdir).resolve()
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    for c in cells:
+        shutil.copy(Path(mag_dir) / f"{c.name}.mag", work / f"{c.name}.mag")
+    names = [c.name for c in cells]
+    results = {n: CellCheck(n) for n in names}
+    places = placements(names)
+    seq = pair_sequence(names)
+    arrays = {"library__array": array_rows(seq, widths, max_row_um)}
+    progress(f"building {len(places)} placements and the abutment array "
+             f"({len(seq)} cells in {len(arrays['library__array'])} rows)")
+    with ThreadPoolExecutor(jobs) as pool:
+        list(pool.map(lambda kv: magic.build_array(work, kv[0], kv[1], work), {**places, **arrays}.items()))
+    tops = list(places) + list(arrays)
+    progress(f"Magic DRC (full) on {len(tops)} layouts")
+    drc = magic.drc(work, tops, work, jobs=jobs)
+    progress(f"GDS and KLayout DRC ({len(tops)} layouts)")
+
+    def kl(top: str):
+        gds = magic.write_gds(work, top, work / "gds" / f"{top}.gds", workdir=work / "gds" / top)
+        return top, klayout.drc(gds, top, work / "klayout" / top, threads=1)
+
+    with ThreadPoolExecutor(jobs) as pool:
+        kres = dict(pool.map(kl, tops))
+    for top in tops:
+        owners = names if top in arrays else [top.split("__tapwrap")[0].split("__tworow")[0]]
+        place = top.split("__")[-1]
+        for o in owners:
+            results[o].magic[place] = drc[top].count
+            results[o].klayout[place] = kres[top].count
+            rules = {f"magic: {k}": v for k, v in drc[top].rules.items()}
+            rules.update({f"klayout: {k}": v for k, v in kres[top].rules.items()})
+            if rules:
+                results[o].rules[place] = rules
+    progress(f"extraction and netgen LVS of {len(cells)} cells")
+
+    def lvs(cell: Cell):
+        d = work / "lvs" / cell.name
+        sp = magic.extract(work, cell.name, d)
+        if not cell.devices:
+            return cell.name, _pins_only(cell, sp)
+        ref = d / f"{cell.name}_ref.spice"
+        ref.write_text(subckt(cell))
+        return cell.name, netgen.lvs(sp, cell.name, ref, cell.name, d)
+
+    with ThreadPoolExecutor(jobs) as pool:
+        for name, res in pool.map(lvs, cells):
+            results[name].lvs = res
+    return results

@@ -1,0 +1,227 @@
+"""euler: one common gate order for the nfet and pfet rows, with the fewest breaks.
+
+A row is a multigraph whose vertices are nets and whose edges are devices; a
+chain of shared diffusion is a trail in it, so an ordering with no break in a
+row is an Euler path.  ``euler_chains`` builds an order greedily from every
+start and improves it with a bounded branch-and-bound; ``minimum`` runs the same
+branch-and-bound without a bound on its effort, over every ordering (every
+column sequence and every device orientation), and so finds the true least
+width.  Widths come from place.Sweep, so both price an order exactly as it will
+be drawn.
+"""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, field
+
+import networkx as nx
+
+from .model import Device
+from .place import Column, Pitch, Sweep, sites
+from .rules import Template
+
+
+@dataclass
+class Ordering:
+    columns: list[Column]
+    width_du: int
+    sites: int
+    breaks: int
+    proven: bool = False  # true when the search was exhaustive
+    visited: int = 0
+    chains: dict[str, list[list[str]]] = field(default_factory=dict)
+
+
+def _sig(d: Device) -> tuple:
+    return (frozenset((d.d, d.s)), d.w)
+
+
+def _orient(d: Device) -> list[Device]:
+    return [d] if d.d == d.s else [d, d.flipped()]
+
+
+class _Pool:
+    """Devices still to place, grouped by gate net."""
+
+    def __init__(self, pdn: list[Device], pun: list[Device]):
+        self.by_gate: dict[str, tuple[list[Device], list[Device]]] = {}
+        for d in pdn:
+            self.by_gate.setdefault(d.g, ([], []))[0].append(d)
+        for d in pun:
+            self.by_gate.setdefault(d.g, ([], []))[1].append(d)
+
+    def columns_left(self) -> int:
+        return sum(max(len(n), len(p)) for n, p in self.by_gate.values())
+
+    def moves(self):
+        """Every distinct next column: (column, gate, n device used, p device used)."""
+        for g, (ns, ps) in self.by_gate.items():
+            if not ns and not ps:
+                continue
+            nchoices = _distinct(ns) if ns else [None]
+            pchoices = _distinct(ps) if ps else [None]
+            for n in nchoices:
+                for p in pchoices:
+                    for no in (_orient(n) if n else [None]):
+                        for po in (_orient(p) if p else [None]):
+                            yield Column(g, no, po), g, n, p
+
+    def take(self, g: str, n: Device | None, p: Device | None) -> None:
+        ns, ps = self.by_gate[g]
+        if n is not None:
+            ns.remove(n)
+        if p is not None:
+            ps.remove(p)
+
+    def give(self, g: str, n: Device | None, p: Device | None) -> None:
+        ns, ps = self.by_gate[g]
+        if n is not None:
+            ns.append(n)
+        if p is not None:
+            ps.append(p)
+
+
+def _distinct(devs: list[Device]) -> list[Device]:
+    seen, out = set(), []
+    for d in devs:
+        s = _sig(d)
+        if s not in seen:
+            seen.add(s)
+            out.append(d)
+    return out
+
+
+def _key(s: Sweep, t: Template) -> tuple:
+    return (sites(s.width(), t), s.width(), s.breaks)
+
+
+def _greedy(pdn, pun, t: Template, first) -> Sweep:
+    pool = _Pool(pdn, pun)
+    s = Sweep(Pitch.of(t))
+    col, g, n, p = first
+    pool.take(g, n, p)
+    s = s.push(col)
+    while pool.columns_left():
+        best = None
+        for col, g, n, p in pool.moves():
+            nxt = s.push(col)
+            k = (nxt.xs[-1], nxt.breaks, nxt.width())
+            if best is None or k < best[0]:
+                best = (k, nxt, g, n, p)
+        _, s, g, n, p = best
+        pool.take(g, n, p)
+    return s
+
+
+def _search(pdn, pun, t: Template, incumbent: Sweep | None, budget: float | None):
+    """Branch and bound over all column sequences; returns (best sweep, exhaustive?, nodes)."""
+    pool = _Pool(pdn, pun)
+    best = [incumbent]
+    best_key = [_key(incumbent, t) if incumbent else None]
+    nodes = [0]
+    deadline = None if budget is None else time.monotonic() + budget
+    complete = [True]
+
+    def bound_key(s: Sweep, left: int) -> tuple:
+        w = s.bound(left)
+        return (sites(w, t), w, s.breaks)
+
+    def rec(s: Sweep, left: int):
+        nodes[0] += 1
+        if deadline is not None and nodes[0] % 256 == 0 and time.monotonic() > deadline:
+            complete[0] = False
+            raise TimeoutError
+        if left == 0:
+            k = _key(s, t)
+            if best_key[0] is None or k < best_key[0]:
+                best[0], best_key[0] = s, k
+            return
+        cands = []
+        for col, g, n, p in list(pool.moves()):
+            nxt = s.push(col)
+            bk = bound_key(nxt, left - 1)
+            if best_key[0] is not None and bk >= best_key[0]:
+                continue
+            cands.append((bk, nxt.xs[-1], nxt, g, n, p))
+        cands.sort(key=lambda c: (c[1], c[0]))
+        for bk, _, nxt, g, n, p in cands:
+            if best_key[0] is not None and bk >= best_key[0]:
+                continue
+            pool.take(g, n, p)
+            try:
+                rec(nxt, left - 1)
+            finally:
+                pool.give(g, n, p)
+
+    try:
+        rec(Sweep(Pitch.of(t)), pool.columns_left())
+    except TimeoutError:
+        pass
+    return best[0], complete[0], nodes[0]
+
+
+def _ordering(s: Sweep, t: Template, proven: bool, nodes: int) -> Ordering:
+    o = Ordering(list(s.cols), s.width(), sites(s.width(), t), s.breaks, proven, nodes)
+    o.chains = chains(o.columns)
+    return o
+
+
+def euler_chains(pdn: list[Device], pun: list[Device], template: Template,
+                 effort: float = 0.3) -> Ordering:
+    """The synthesiser's ordering: greedy from every start, then a bounded search."""
+    if not pdn and not pun:
+        return Ordering([], 0, 0, 0, True)
+    pool = _Pool(pdn, pun)
+    best = None
+    for first in list(pool.moves()):
+        s = _greedy(pdn, pun, template, first)
+        if best is None or _key(s, template) < _key(best, template):
+            best = s
+    s, complete, nodes = _search(pdn, pun, template, best, effort)
+    return _ordering(s, template, complete, nodes)
+
+
+def minimum(pdn: list[Device], pun: list[Device], template: Template,
+            budget: float | None = None) -> Ordering:
+    """The least width over every ordering (exhaustive unless a time budget cuts it)."""
+    if not pdn and not pun:
+        return Ordering([], 0, 0, 0, True)
+    s, complete, nodes = _search(pdn, pun, template, None, budget)
+    return _ordering(s, template, complete, nodes)
+
+
+def chains(columns: list[Column]) -> dict[str, list[list[str]]]:
+    """The diffusion chains of each row as lists of nets, left to right."""
+    out: dict[str, list[list[str]]] = {"n": [], "p": []}
+    for row in "np":
+        cur: list[str] = []
+        for c in columns:
+            d = c.dev(row)
+            if d is None:
+                continue
+            if cur and cur[-1] == d.s:
+                cur += [f"[{d.g}]", d.d]
+            else:
+                if cur:
+                    out[row].append(cur)
+                cur = [d.s, f"[{d.g}]", d.d]
+        if cur:
+            out[row].append(cur)
+    return out
+
+
+def min_trails(devs: list[Device]) -> int:
+    """Least number of trails covering a row's diffusion graph (networkx)."""
+    g = nx.MultiGraph()
+    for d in devs:
+        g.add_edge(d.s, d.d, key=d.name)
+    total = 0
+    for comp in nx.connected_components(g):
+        odd = sum(1 for v in comp if g.degree(v) % 2)
+        total += max(1, odd // 2)
+    return total
+
+
+def split(devs: list[Device]) -> tuple[list[Device], list[Device]]:
+    return [d for d in devs if d.kind == "n"], [d for d in devs if d.kind == "p"]
+

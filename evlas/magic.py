@@ -1,0 +1,173 @@
+"""Drive Magic in batch mode: DRC, cell arrays, GDS output and extraction."""
+from __future__ import annotations
+
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from .tools import DrcResult, ToolError, pdk_file, require, run, scratch_dir
+
+__all__ = ["DrcResult", "MagicError", "drc", "build_array", "write_gds", "extract"]
+
+DECKS = Path(__file__).parent / "decks"
+_NAME = re.compile(r"^[A-Za-z0-9_.$-]+$")
+DEFAULT_TIMEOUT = 900.0
+
+
+class MagicError(ToolError):
+    """Magic failed or did not print an expected result line."""
+
+
+@dataclass
+class Session:
+    """One batch Magic run: decks to source and Tcl steps to call."""
+
+    workdir: Path
+    name: str
+    decks: list[str]
+    steps: list[tuple[str, str]]
+    mag_dir: Path | None = None
+
+
+def _word(text: str) -> str:
+    """Brace-quote a Tcl word (braces, backslashes and newlines are refused)."""
+    if any(ch in text for ch in "{}\\\n"):
+        raise ValueError(f"unsupported characters for a Tcl word: {text!r}")
+    return "{" + text + "}"
+
+
+def _cell(name: str) -> str:
+    if not _NAME.match(name):
+        raise ValueError(f"bad cell name {name!r}")
+    return name
+
+
+def _script(s: Session) -> str:
+    lines = [f"source {_word(str(DECKS / 'common.tcl'))}"]
+    lines += [f"source {_word(str(DECKS / d))}" for d in s.decks]
+    if s.mag_dir is not None:
+        lines.append(f"evlas_addpath {_word(str(Path(s.mag_dir).resolve()))}")
+    lines += [f"evlas_try {tag} {{{call}}}" for tag, call in s.steps]
+    lines += ['puts "EVLAS_SESSION_END"', "quit -noprompt", ""]
+    return "\n".join(lines)
+
+
+def _run(s: Session, timeout: float) -> str:
+    """Run a session in its workdir; raise MagicError on any EVLAS_ERROR or missing end."""
+    magic = require("magic")
+    rc = pdk_file("libs.tech", "magic", "sky130A.magicrc")
+    work = scratch_dir(s.workdir)
+    script = work / f"{s.name}.tcl"
+    script.write_text(_script(s))
+    log = work / f"{s.name}.log"
+    out = run([magic, "-dnull", "-noconsole", "-rcfile", rc, script.name], work, log, timeout)
+    errors = [ln for ln in out.splitlines() if ln.startswith("EVLAS_ERROR ")]
+    if errors:
+        raise MagicError("Magic step failed (log: %s):\n%s" % (log, "\n".join(errors)))
+    if "EVLAS_SESSION_END" not in out:
+        raise MagicError(f"Magic stopped before the end of {script} (log: {log})")
+    return out
+
+
+def _lines(out: str, key: str, cell: str) -> list[str]:
+    """Payloads of lines `key cell payload`."""
+    prefix = f"{key} {cell} "
+    return [ln[len(prefix):] for ln in out.splitlines() if ln.startswith(prefix)]
+
+
+def _parse_drc(out: str, cell: str, log: Path) -> DrcResult:
+    counts = _lines(out, "EVLAS_DRC_COUNT", cell)
+    if len(counts) != 1 or f"EVLAS_DRC_END {cell}" not in out.splitlines():
+        raise MagicError(f"no DRC result for {cell} in {log}")
+    rules: dict[str, int] = {}
+    for payload in _lines(out, "EVLAS_DRC_RULE", cell):
+        n, _, why = payload.partition(" ")
+        rules[why] = rules.get(why, 0) + int(n)
+    return DrcResult(cell=cell, count=int(counts[0]), rules=rules)
+
+
+def _chunks(items: list[str], n: int) -> list[list[str]]:
+    return [items[i::n] for i in range(n) if items[i::n]]
+
+
+def _drc_chunk(mag_dir: Path, cells: list[str], work: Path, idx: int,
+               timeout: float) -> dict[str, DrcResult]:
+    s = Session(work, f"drc_{idx}", ["drc.tcl"], [(c, f"evlas_drc {c}") for c in cells], mag_dir)
+    out = _run(s, timeout)
+    return {c: _parse_drc(out, c, work / f"{s.name}.log") for c in cells}
+
+
+def drc(mag_dir: Path | str, cells: list[str], workdir: Path | str,
+        jobs: int | None = None, timeout: float = DEFAULT_TIMEOUT) -> dict[str, DrcResult]:
+    """Full DRC (drc(full)) of `cells` from `mag_dir`, in up to `jobs` parallel Magic runs.
+
+    `count` is Magic's error-tile total; `rules` maps each rule text to its box count.
+    """
+    names = [_cell(c) for c in dict.fromkeys(cells)]
+    if not names:
+        return {}
+    work = scratch_dir(workdir)
+    n = max(1, min(jobs or min(4, os.cpu_count() or 1), len(names)))
+    with ThreadPoolExecutor(max_workers=n) as pool:
+        parts = pool.map(lambda a: _drc_chunk(Path(mag_dir), a[1], work, a[0], timeout),
+                         enumerate(_chunks(names, n)))
+        merged = {k: v for part in parts for k, v in part.items()}
+    return {c: merged[c] for c in names}
+
+
+def _tcl_rows(rows: list[list[str]]) -> str:
+    if not rows or not all(rows):
+        raise ValueError("rows must be a non-empty list of non-empty lists")
+    return " ".join("{" + " ".join(_cell(c) for c in row) + "}" for row in rows)
+
+
+def build_array(mag_dir: Path | str, name: str, rows: list[list[str]],
+                workdir: Path | str, timeout: float = DEFAULT_TIMEOUT) -> Path:
+    """Abut `rows` of cells into new cell `name`; odd rows are flipped. Returns workdir/name.mag."""
+    work = scratch_dir(workdir)
+    target = work / f"{_cell(name)}.mag"
+    target.unlink(missing_ok=True)
+    s = Session(work, f"array_{name}", ["array.tcl"],
+                [(name, f"evlas_array {name} {{{_tcl_rows(rows)}}}")], Path(mag_dir))
+    out = _run(s, timeout)
+    if not _lines(out, "EVLAS_ARRAY", name) or not target.is_file():
+        raise MagicError(f"array {name} was not written (log: {work / s.name}.log)")
+    return target
+
+
+def write_gds(mag_dir: Path | str, cell: str, out: Path | str, regenerate: bool = True,
+              workdir: Path | str | None = None, timeout: float = DEFAULT_TIMEOUT) -> Path:
+    """Write the GDS of `cell` (with hierarchy) to `out`.
+
+    regenerate=True builds the GDS from the .mag geometry instead of copying kit GDS bytes.
+    Magic runs in `workdir` (default: the folder of `out`).
+    """
+    gds = Path(out).resolve()
+    work = scratch_dir(workdir if workdir is not None else gds.parent)
+    gds.unlink(missing_ok=True)
+    call = f"evlas_gds {_cell(cell)} {_word(str(gds))} {int(regenerate)}"
+    s = Session(work, f"gds_{cell}", ["gds.tcl"], [(cell, call)], Path(mag_dir))
+    text = _run(s, timeout)
+    if not _lines(text, "EVLAS_GDS", cell) or not gds.is_file():
+        raise MagicError(f"GDS of {cell} was not written (log: {work / s.name}.log)")
+    return gds
+
+
+def extract(mag_dir: Path | str, cell: str, workdir: Path | str, pex: bool = False,
+            timeout: float = DEFAULT_TIMEOUT) -> Path:
+    """Extract `cell` in `workdir`; return <cell>_lvs.spice, or <cell>_pex.spice if `pex`."""
+    work = scratch_dir(workdir)
+    kind = "pex" if pex else "lvs"
+    spice = work / f"{_cell(cell)}_{kind}.spice"
+    for stale in (spice, work / f"{cell}.ext"):
+        stale.unlink(missing_ok=True)
+    s = Session(work, f"extract_{cell}", ["extract.tcl"],
+                [(cell, f"evlas_extract {cell} {int(pex)}")], Path(mag_dir))
+    out = _run(s, timeout)
+    if not (work / f"{cell}.ext").is_file():
+        raise MagicError(f"{cell}.ext was not written in {work} (log: {work / s.name}.log)")
+    if not _lines(out, "EVLAS_SPICE", cell) or not spice.is_file():
+        raise MagicError(f"{spice.name} was not written (log: {work / s.name}.log)")
+    return spice

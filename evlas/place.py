@@ -1,0 +1,402 @@
+"""place: columns of gates on the contacted poly pitch, x positions and device geometry.
+
+A column holds one gate net: an nfet, a pfet, or both sharing one vertical poly
+line.  Neighbouring devices of a row share the diffusion (and its contact) when
+they meet at the same net; otherwise the row breaks.  Consecutive columns on the
+same gate net share one poly strap and one poly contact (the pad) in the band
+between the rows.  Positions are the least that the rule table allows, found by
+one left-to-right sweep; the same sweep prices the orderings that euler tries.
+All numbers here are database units (5 nm).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from .geometry import Rect, box
+from .model import Cell, Device
+from .rules import Rules, Template
+
+
+@dataclass(frozen=True)
+class Column:
+    gate: str
+    n: Device | None = None  # oriented: .s on the left, .d on the right
+    p: Device | None = None
+
+    def dev(self, row: str) -> Device | None:
+        return self.n if row == "n" else self.p
+
+
+@dataclass(frozen=True)
+class Pitch:
+    """The x distances of the template, in database units."""
+
+    shared: int  # poly to poly across a shared contact
+    step: int  # extra when the two devices differ in width (diffusion steps up or down)
+    broken: int  # poly to poly across a diffusion break
+    end: int  # cell edge to the first or last poly centre
+    pad_slide: int  # how far a pad may sit off its poly line
+    pad_half: int  # half a pad's width
+    poly_half: int
+    poly_space: int
+    edge_poly: int  # poly to the cell edge
+
+    @classmethod
+    def of(cls, t: Template) -> "Pitch":
+        r, du = t.rules, Rules.du
+        contact = r.licon + 2 * r.licon_gate_space
+        end_contact = r.licon_gate_space + r.licon + r.diff_licon_enc
+        pad_w = r.licon + 2 * r.poly_licon_enc
+        return cls(
+            shared=du(r.poly_width + contact),
+            step=du(r.poly_diff_space + r.diff_gate_ext) - du(contact),
+            broken=du(r.poly_width + 2 * end_contact + r.diff_space),
+            end=du(r.poly_width / 2 + end_contact + t.edge_diff),
+            pad_slide=du((pad_w - r.poly_width) / 2),
+            pad_half=du(pad_w / 2),
+            poly_half=du(r.poly_width / 2),
+            poly_space=du(r.poly_space),
+            edge_poly=du(t.poly_edge),
+        )
+
+
+@dataclass(frozen=True)
+class Sweep:
+    """The state of the left-to-right placement after some columns."""
+
+    pitch: Pitch
+    xs: tuple = ()
+    cols: tuple = ()
+    last: tuple = (None, None)  # per row (n, p): (x, right net, W) of the last device
+    groups: tuple = ()  # closed pad groups: (gate, first, last, pad x, right edge of band)
+    open_group: tuple | None = None  # (gate, first column index, band right edge of previous group)
+    breaks: int = 0
+
+    def push(self, col: Column) -> "Sweep":
+        pt = self.pitch
+        i = len(self.xs)
+        lo = pt.end
+        breaks = self.breaks
+        last = list(self.last)
+        for k, row in enumerate("np"):
+            dev = col.dev(row)
+            if dev is None:
+                continue
+            if last[k] is not None:
+                lx = last[k][0]
+                if joins(last[k], dev):
+                    lo = max(lo, lx + pt.shared + (pt.step if dev.w != last[k][2] else 0))
+                else:
+                    lo = max(lo, lx + pt.broken)
+                    breaks += 1
+        groups = self.groups
+        og = self.open_group
+        same = og is not None and og[0] == col.gate and i > 0
+        if not same:
+            if og is not None:
+                groups = groups + (self._close(og),)
+            prev_r = groups[-1][4] if groups else None
+            if prev_r is not None:
+                lo = max(lo, prev_r + pt.poly_space + pt.poly_half)
+            og = (col.gate, i, prev_r)
+        else:
+            lo = max(lo, self.xs[-1] + 2 * pt.poly_half + pt.poly_space)
+        for k, row in enumerate("np"):
+            dev = col.dev(row)
+            if dev is not None:
+                last[k] = (lo, dev.d, dev.w)
+        return Sweep(pt, self.xs + (lo,), self.cols + (col,), tuple(last), groups, og, breaks)
+
+    def _close(self, og: tuple) -> tuple:
+        pt = self.pitch
+        gate, first, prev_r = og
+        xa, xb = self.xs[first], self.xs[-1]
+        pad = xa - pt.pad_slide
+        if prev_r is not None:
+            pad = max(pad, prev_r + pt.poly_space + pt.pad_half)
+        right = max(xb + pt.poly_half, pad + pt.pad_half)
+        return (gate, first, len(self.xs) - 1, pad, right)
+
+    def closed(self) -> tuple:
+        """All pad groups, the open one closed."""
+        if self.open_group is None:
+            return self.groups
+        return self.groups + (self._close(self.open_group),)
+
+    def width(self) -> int:
+        """Least cell width (database units) for the columns placed so far."""
+        pt = self.pitch
+        w = 0
+        for k in range(2):
+            if self.last[k] is not None:
+                w = max(w, self.last[k][0] + pt.end)
+        g = self.closed()
+        if g:
+            w = max(w, g[-1][4] + pt.edge_poly)
+        return w
+
+    def bound(self, remaining: int) -> int:
+        """A lower bound on the final width with `remaining` columns still to place."""
+        if not self.xs:
+            return 2 * self.pitch.end + max(0, remaining - 1) * self.pitch.shared
+        return self.xs[-1] + remaining * self.pitch.shared + self.pitch.end
+
+
+def joins(last: tuple, dev: Device) -> bool:
+    """Does dev share diffusion with the last device of its row?  When they meet at one net."""
+    return last[1] == dev.s
+
+
+def sites(width_du: int, t: Template) -> int:
+    s = Rules.du(t.site)
+    return max(1, -(-width_du // s))
+
+
+# ---------------------------------------------------------------------------
+# Geometry of the placed devices
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Terminal:
+    """A place a net must be reached: li1 over contacts, or a poly pad."""
+
+    net: str
+    rect: Rect  # the li1 shape
+    kind: str  # "diff" or "pad"
+    row: str = ""
+
+
+@dataclass
+class Placed:
+    cell: Cell
+    template: Template
+    columns: list[Column]
+    xs: list[int]
+    pads: list[tuple]  # (gate, first, last, pad x, band right)
+    width: int  # database units, a whole number of sites
+    shapes: list[Rect] = field(default_factory=list)
+    terminals: list[Terminal] = field(default_factory=list)
+    breaks: int = 0
+    implants: list[Rect] = field(default_factory=list)  # nsdm/psdm mask hints, whole-cell bands
+
+    @property
+    def sites(self) -> int:
+        return sites(self.width, self.template)
+
+
+def sweep(columns: list[Column], t: Template) -> Sweep:
+    s = Sweep(Pitch.of(t))
+    for c in columns:
+        s = s.push(c)
+    return s
+
+
+def place(cell: Cell, columns: list[Column], t: Template) -> Placed:
+    """Positions and device geometry for an ordered list of columns."""
+    s = sweep(columns, t)
+    site = Rules.du(t.site)
+    width = sites(s.width(), t) * site if columns else sites(1, t) * site
+    shift = (width - s.width()) // 2 if columns else 0
+    xs = [x + shift for x in s.xs]
+    pads = [(g, a, b, p + shift, r + shift) for g, a, b, p, r in s.closed()]
+    pads = _pads_on_grid(pads, xs, t, width)
+    pl = Placed(cell, t, list(columns), xs, pads, width, breaks=s.breaks)
+    pl.implants = implant_bands(t, width)
+    if columns:
+        _draw_devices(pl)
+    return pl
+
+
+def _pads_on_grid(pads: list[tuple], xs: list[int], t: Template, width: int) -> list[tuple]:
+    """Slide each pad, within its legal range, onto a site-grid x when one is in reach."""
+    pt = Pitch.of(t)
+    site, off = Rules.du(t.site), Rules.du(t.site / 2)
+    out: list[tuple] = []
+    for i, (g, a, b, p, _r) in enumerate(pads):
+        lo = max(xs[a] - pt.pad_slide, pt.edge_poly + pt.pad_half)
+        if out:
+            lo = max(lo, out[-1][4] + pt.poly_space + pt.pad_half)
+        hi = min(xs[b] + pt.pad_slide, width - pt.edge_poly - pt.pad_half)
+        if i + 1 < len(pads):
+            na, np_ = pads[i + 1][1], pads[i + 1][3]
+            next_left = min(xs[na] - pt.poly_half, np_ - pt.pad_half)
+            hi = min(hi, next_left - pt.poly_space - pt.pad_half)
+        best = p
+        k = round((p - off) / site)
+        for gx in sorted((off + kk * site for kk in (k - 1, k, k + 1)), key=lambda v: abs(v - p)):
+            if lo <= gx <= hi:
+                best = gx
+                break
+        right = max(xs[b] + pt.poly_half, best + pt.pad_half)
+        out.append((g, a, b, best, right))
+    return out
+
+
+def implant_bands(t: Template, width: int) -> list[Rect]:
+    """n+ implant over the lower half, p+ over the upper half, edge to edge, meeting at the well edge."""
+    H, mid = Rules.du(t.height), Rules.du(t.well_edge)
+    return [Rect("NSDM", 0, 0, width, mid), Rect("PSDM", 0, mid, width, H)]
+
+
+def _contact_ys(lo: int, hi: int, r: Rules) -> list[int]:
+    """Centres of as many contacts as fit between lo and hi (licon edges)."""
+    c, sp = Rules.du(r.licon), Rules.du(r.licon_space)
+    n = max(1, (hi - lo + sp) // (c + sp))
+    used = n * c + (n - 1) * sp
+    start = lo + (hi - lo - used) // 2
+    return [start + c // 2 + k * (c + sp) for k in range(n)]
+
+
+def _draw_devices(pl: Placed) -> None:
+    t, r, du = pl.template, pl.template.rules, Rules.du
+    pt = Pitch.of(t)
+    H = du(t.height)
+    rows = {"n": tuple(map(du, t.nrow)), "p": tuple(map(du, t.prow))}
+    pad_y = du(t.pad_y)
+    licon, enc1 = du(r.licon), du(r.diff_licon_enc1)
+    li_enc = du(r.li_licon_enc1)
+    li_rail_half = du(t.li_rail_width / 2)
+    li_sp = du(r.li_space)
+    pad_li_h = licon + 2 * li_enc
+    # li1 limits of the contact strips: clear of the pad li1 and, for signals, of the rails
+    limits = {
+        "n": (li_rail_half + li_sp, pad_y - pad_li_h // 2 - li_sp),
+        "p": (pad_y + pad_li_h // 2 + li_sp, H - li_rail_half - li_sp),
+    }
+    shapes, terms = pl.shapes, pl.terminals
+    ph = pt.poly_half
+    gate_ext = du(r.poly_gate_ext)
+    for row in "np":
+        lo_row, hi_row = rows[row]
+        diff = "ndiff" if row == "n" else "pdiff"
+        fet = "scnmos" if row == "n" else "scpmos"
+        cont = "ndiffc" if row == "n" else "pdiffc"
+        rail = "VGND" if row == "n" else "VPWR"
+        devs = [(i, c.dev(row)) for i, c in enumerate(pl.columns) if c.dev(row) is not None]
+        # contacts: (x, net, height of diffusion there, is_end_left, is_end_right)
+        k = 0
+        while k < len(devs):
+            # one diffusion region: a run of devices meeting at shared nets
+            run = [devs[k]]
+            while k + 1 < len(devs) and joins((0, run[-1][1].d, run[-1][1].w), devs[k + 1][1]):
+                k += 1
+                run.append(devs[k])
+            k += 1
+            contacts = []  # (x, net, w)
+            i0, d0 = run[0]
+            contacts.append((pl.xs[i0] - ph - du(r.licon_gate_space) - licon // 2, d0.s, du(d0.w)))
+            for (ia, da), (ib, db) in zip(run, run[1:]):
+                mid = (pl.xs[ia] + pl.xs[ib]) // 2
+                contacts.append((mid, da.d, max(du(da.w), du(db.w))))
+            il, dl = run[-1]
+            contacts.append((pl.xs[il] + ph + du(r.licon_gate_space) + licon // 2, dl.d, du(dl.w)))
+            # diffusion: contact regions and gate regions
+            def span(w: int) -> tuple[int, int]:
+                return (lo_row, lo_row + w) if row == "n" else (hi_row - w, hi_row)
+            x_left = contacts[0][0] - licon // 2 - du(r.diff_licon_enc)
+            x_right = contacts[-1][0] + licon // 2 + du(r.diff_licon_enc)
+            # contact region j spans from the previous gate's right edge to the next gate's left
+            # edge; where the two gates differ in width, the taller part keeps the poly spacing
+            # from the shorter gate (poly.4) and steps up only beyond it
+            step_gap = du(r.poly_diff_space)
+            for j, (cx, net, w) in enumerate(contacts):
+                a = x_left if j == 0 else pl.xs[run[j - 1][0]] + ph
+                b = x_right if j == len(contacts) - 1 else pl.xs[run[j][0]] - ph
+                wl = du(run[j - 1][1].w) if j > 0 else None
+                wr = du(run[j][1].w) if j < len(run) else None
+                ws = [v for v in (wl, wr) if v is not None]
+                low = min(ws)
+                y0, y1 = span(low)
+                shapes.append(Rect(diff, a, y0, b, y1, net))
+                if wl is not None and wr is not None and wl != wr:
+                    ya, yb = span(max(ws))
+                    if wr > wl:
+                        shapes.append(Rect(diff, a + step_gap, ya, b, yb, net))
+                    else:
+                        shapes.append(Rect(diff, a, ya, b - step_gap, yb, net))
+                contacts[j] = (cx, net, low)
+            for i, d in run:
+                y0, y1 = span(du(d.w))
+                shapes.append(Rect(fet, pl.xs[i] - ph, y0, pl.xs[i] + ph, y1, None))
+            # contacts and their li1
+            for cx, net, w in contacts:
+                y0, y1 = span(w)
+                lo_li, hi_li = limits[row]
+                c_lo = y0 + enc1 if net == rail and row == "n" else max(y0 + enc1, lo_li + li_enc)
+                c_hi = y1 - enc1 if net == rail and row == "p" else min(y1 - enc1, hi_li - li_enc)
+                if c_hi - c_lo < licon:
+                    raise ValueError(f"{pl.cell.name}: no room for a contact at x={cx} on {net}")
+                ys = _contact_ys(c_lo, c_hi, r)
+                for cy in ys:
+                    shapes.append(box(cont, cx, cy, licon, licon, net))
+                li0, li1 = lo_li, hi_li
+                if net == rail and row == "n":
+                    li0 = 0
+                if net == rail and row == "p":
+                    li1 = H
+                strip = Rect("locali", cx - licon // 2, li0, cx + licon // 2, li1, net)
+                terms.append(Terminal(net, strip, "diff", row))
+                shapes.append(strip)
+    # poly: a line per column from its lowest to highest device (and the pad band), straps, pads
+    pad_h = licon + 2 * du(r.poly_licon_enc1)
+    pad_w = licon + 2 * du(r.poly_licon_enc)
+    band0, band1 = pad_y - pad_h // 2, pad_y + pad_h // 2
+    for gate, a, b, px, right in pl.pads:
+        for i in range(a, b + 1):
+            c = pl.columns[i]
+            ys = [band0, band1]
+            if c.n is not None:
+                ys.append(rows["n"][0] - gate_ext)
+            if c.p is not None:
+                ys.append(rows["p"][1] + gate_ext)
+            shapes.append(Rect("poly", pl.xs[i] - ph, min(ys), pl.xs[i] + ph, max(ys), gate))
+        x0 = min(pl.xs[a] - ph, px - pad_w // 2)
+        x1 = max(pl.xs[b] + ph, px + pad_w // 2)
+        shapes.append(Rect("poly", x0, band0, x1, band1, gate))
+        shapes.append(box("polycont", px, pad_y, licon, licon, gate))
+        pad_li = box("locali", px, pad_y, licon, pad_li_h, gate)
+        shapes.append(pad_li)
+        terms.append(Terminal(gate, pad_li, "pad"))
+
+
+def place_bare(cell: Cell, t: Template) -> Placed:
+    """A cell without transistors: fill (SPACER) or well tap (WELLTAP), `sites` wide.
+
+    Every cell of the library has n+ implant along the VGND rail and p+ along the
+    VPWR rail, so that cells meet implant-to-same-implant across a shared rail
+    however the rows are staggered.  The tap keeps those bands and puts its p+ tap
+    and n+ tap in implant islands between them, the implant spacing (nsd.2/psd.2)
+    away from the other type's band of its neighbours at the well edge.
+    """
+    r, du = t.rules, Rules.du
+    n = int(cell.attrs.get("sites", "1"))
+    pl = Placed(cell, t, [], [], [], n * du(t.site))
+    if cell.attrs.get("class") != "WELLTAP":
+        pl.implants = implant_bands(t, pl.width)
+        return pl
+    H, edge, W = du(t.height), du(t.well_edge), pl.width
+    licon, enc = du(r.licon), du(r.tap_licon_enc1)
+    li_enc = du(r.li_licon_enc1)
+    band, space, imp = du(r.implant_width), du(r.implant_space), du(r.implant_diff_enc)
+    islands = {"VGND": ("PSDM", band, edge - space), "VPWR": ("NSDM", edge + space, H - band)}
+    # minimum tap area (nsd.10b/psd.10b, 0.07011 um^2) at the height the island leaves
+    area = du(1) * du(1) * 0.07011
+    pl.implants = [Rect("NSDM", 0, 0, W, band), Rect("PSDM", 0, H - band, W, H)]
+    cx = W // 2
+    for net, (layer, lo, hi) in islands.items():
+        pl.implants.append(Rect(layer, 0, lo, W, hi))
+        y0, y1 = lo + imp, hi - imp
+        w = max(licon + 2 * enc, int(-(-area // (y1 - y0))))
+        w += w % 2
+        if y1 - y0 < licon or cx - w // 2 < du(t.edge_diff):
+            raise ValueError(f"{cell.name}: no room for the {layer} tap in {n} sites")
+        diff, cont = ("psubdiff", "psubdiffcont") if net == "VGND" else ("nsubdiff", "nsubdiffcont")
+        pl.shapes.append(Rect(diff, cx - w // 2, y0, cx + w // 2, y1, net))
+        cy = (y0 + y1) // 2
+        pl.shapes.append(box(cont, cx, cy, licon, licon, net))
+        if net == "VGND":
+            li = Rect("locali", cx - licon // 2, 0, cx + licon // 2, cy + licon // 2 + li_enc, net)
+        else:
+            li = Rect("locali", cx - licon // 2, cy - licon // 2 - li_enc, cx + licon // 2, H, net)
+        pl.shapes.append(li)
+    return pl

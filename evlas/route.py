@@ -1,0 +1,395 @@
+"""route: connect each net's terminals on li1 and met1 inside the cell.
+
+A maze router on a grid of routing points: x at every contact, pad, gate and
+site-grid track, y at the template's levels.  Each point can carry li1, met1 and
+an mcon between them.  Every shape a point or a step would draw is checked
+against the shapes already drawn with the rule table's width and spacing (and
+the mcon spacing, whatever the net): a shape may touch its own net, and must
+keep the spacing from everything else, its own net included.  Nets are routed
+one at a time, each as a tree grown by Dijkstra from its first terminal to the
+nearest of the rest; a net that cannot be routed is moved to the front and all
+nets are routed again.  met2 and above are never used.  Database units.
+"""
+from __future__ import annotations
+
+import heapq
+from dataclasses import dataclass, field
+
+from .geometry import Rect, box
+from .place import Placed
+from .rules import Rules, Template
+
+
+class RouteError(RuntimeError):
+    pass
+
+
+@dataclass
+class Routed:
+    placed: Placed
+    wires: list[Rect] = field(default_factory=list)
+    order: list[str] = field(default_factory=list)
+    attempts: int = 1
+
+    @property
+    def shapes(self) -> list[Rect]:
+        return self.placed.shapes + self.wires
+
+
+@dataclass(frozen=True)
+class _Dims:
+    li_half: int
+    m1_half: int
+    li_space: int
+    m1_space: int
+    mcon_half: int
+    mcon_space: int
+    patch_x: int  # half widths of the met1 over an mcon
+    patch_y: int
+
+    @classmethod
+    def of(cls, r: Rules) -> "_Dims":
+        du = Rules.du
+        return cls(du(r.li_width / 2), du(r.li_width / 2), du(r.li_space), du(r.m1_space),
+                   du(r.mcon / 2), du(r.mcon_space), du(r.mcon / 2 + r.m1_mcon_enc),
+                   du(r.mcon / 2 + r.m1_mcon_enc1))
+
+
+class _Board:
+    """The shapes drawn so far, bucketed by x, per layer."""
+
+    BUCKET = 100
+
+    def __init__(self, dims: _Dims):
+        self.d = dims
+        self.layers: dict[str, dict[int, list[Rect]]] = {"locali": {}, "metal1": {}, "viali": {}}
+        self.space = {"locali": dims.li_space, "metal1": dims.m1_space, "viali": dims.mcon_space}
+
+    def add(self, r: Rect) -> None:
+        lay = self.layers[r.layer]
+        for b in range(r.x0 // self.BUCKET, r.x1 // self.BUCKET + 1):
+            lay.setdefault(b, []).append(r)
+
+    def near(self, r: Rect, reach: int):
+        lay = self.layers[r.layer]
+        seen = set()
+        for b in range((r.x0 - reach) // self.BUCKET, (r.x1 + reach) // self.BUCKET + 1):
+            for o in lay.get(b, ()):
+                if id(o) not in seen:
+                    seen.add(id(o))
+                    yield o
+
+    def legal(self, r: Rect, net: str) -> bool:
+        s = self.space[r.layer]
+        for o in self.near(r, s):
+            g = r.gap(o)
+            if g >= s:
+                continue
+            if r.layer == "viali":
+                if g < 0 and o.net == net and (o.x0, o.y0, o.x1, o.y1) == (r.x0, r.y0, r.x1, r.y1):
+                    continue
+                return False
+            if o.net == net:
+                continue  # gaps within a net are filled afterwards (fill_notches)
+            return False
+        return True
+
+    def filled(self, a: Rect, b: Rect, net: str) -> bool:
+        """Is the gap between two same-net shapes covered by that net's other shapes?"""
+        gap = _between(a, b)
+        pieces = [gap]
+        for o in self.near(gap, 0):
+            if o.net != net:
+                continue
+            pieces = [q for p in pieces for q in _subtract(p, o)]
+            if not pieces:
+                return True
+        return not pieces
+
+
+def _between(a: Rect, b: Rect) -> Rect:
+    """The rectangle between two disjoint rects (their spacing region)."""
+    x0, x1 = sorted((max(a.x0, b.x0), min(a.x1, b.x1)))
+    y0, y1 = sorted((max(a.y0, b.y0), min(a.y1, b.y1)))
+    return Rect(a.layer, x0, y0, x1, y1, a.net)
+
+
+def _subtract(p: Rect, o: Rect) -> list[Rect]:
+    """p minus o, as up to four rects (empty when o covers p)."""
+    if not p.overlaps(o):
+        return [p]
+    out = []
+    if p.y0 < o.y0:
+        out.append(Rect(p.layer, p.x0, p.y0, p.x1, o.y0, p.net))
+    if o.y1 < p.y1:
+        out.append(Rect(p.layer, p.x0, o.y1, p.x1, p.y1, p.net))
+    y0, y1 = max(p.y0, o.y0), min(p.y1, o.y1)
+    if p.x0 < o.x0:
+        out.append(Rect(p.layer, p.x0, y0, o.x0, y1, p.net))
+    if o.x1 < p.x1:
+        out.append(Rect(p.layer, o.x1, y0, p.x1, y1, p.net))
+    return [q for q in out if q.x1 > q.x0 and q.y1 > q.y0]
+
+
+class Grid:
+    """Routing points and the shapes each point and step would draw."""
+
+    def __init__(self, pl: Placed, t: Template):
+        du = Rules.du
+        self.t = t
+        self.d = _Dims.of(t.rules)
+        H = du(t.height)
+        xs = set(pl.xs)
+        xs |= {term.rect.x0 + (term.rect.w // 2) for term in pl.terminals}
+        site, off = du(t.site), du(t.site / 2)
+        xs |= {off + k * site for k in range(pl.width // site)}
+        edge = du(t.poly_edge)
+        self.xs = sorted(x for x in xs if self.d.li_half <= x <= pl.width - self.d.li_half)
+        levels = [0.0, 0.34, 0.55, 0.80, t.pad_y, 1.30, 1.55, 1.83, 2.04, t.height]
+        self.ys = sorted({du(v) for v in levels})
+        self.H = H
+        _ = edge
+
+    def node_rect(self, layer: str, x: int, y: int, net: str) -> Rect:
+        h = self.d.li_half if layer == "locali" else self.d.m1_half
+        return box(layer, x, y, 2 * h, 2 * h, net)
+
+    def step_rect(self, layer: str, a: tuple, b: tuple, net: str) -> Rect:
+        h = self.d.li_half if layer == "locali" else self.d.m1_half
+        (x0, y0), (x1, y1) = a, b
+        return Rect(layer, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h, net)
+
+    def via_rects(self, x: int, y: int, net: str) -> list[Rect]:
+        d = self.d
+        return [box("viali", x, y, 2 * d.mcon_half, 2 * d.mcon_half, net),
+                box("metal1", x, y, 2 * d.patch_x, 2 * d.patch_y, net),
+                box("locali", x, y, 2 * d.mcon_half, 2 * d.mcon_half, net)]
+
+
+LAYERS = ("locali", "metal1")
+COST = {"locali": 3, "metal1": 2, "via": 60}
+
+
+def _rails(pl: Placed, t: Template) -> list[Rect]:
+    du = Rules.du
+    H, W = du(t.height), pl.width
+    li, m1 = du(t.li_rail_width / 2), du(t.rail_width / 2)
+    out = []
+    for net, y in (("VGND", 0), ("VPWR", H)):
+        out.append(Rect("locali", 0, y - li, W, y + li, net))
+        out.append(Rect("metal1", 0, y - m1, W, y + m1, net))
+        site, off = du(t.site), du(t.site / 2)
+        half = du(t.rules.mcon / 2)
+        for k in range(max(1, W // site)):
+            out.append(box("viali", off + k * site, y, 2 * half, 2 * half, net))
+    return out
+
+
+def _net_terminals(pl: Placed) -> dict[str, list[Rect]]:
+    nets: dict[str, list[Rect]] = {}
+    for term in pl.terminals:
+        nets.setdefault(term.net, []).append(term.rect)
+    return nets
+
+
+def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 30) -> Routed:
+    """Route every net of a placed cell; raise RouteError naming the nets left in conflict.
+
+    Negotiated congestion (PathFinder): every net is routed with the others in
+    place, a shape that breaks spacing with another net costs a present penalty
+    that grows each iteration plus a history penalty that remembers where
+    conflicts were; iterations stop when no net conflicts with another.
+    Spacing to the fixed shapes (devices, terminals, rails) is never broken.
+    """
+    t = tracks or pl.template
+    grid = Grid(pl, t)
+    rails = _rails(pl, t)
+    terms = _net_terminals(pl)
+    todo: dict[str, list[Rect]] = {}
+    for net, rects in terms.items():
+        if net in ("VGND", "VPWR"):
+            pads = [term.rect for term in pl.terminals if term.net == net and term.kind == "pad"]
+            if pads:
+                todo[net] = [r for r in rails if r.net == net and r.layer != "viali"] + pads
+        elif len(rects) >= 2:
+            todo[net] = rects
+    order = sorted(todo, key=lambda n: (_span(todo[n]), n))
+    fixed = _Board(grid.d)
+    for r in pl.shapes + rails:
+        if r.layer in fixed.layers:
+            fixed.add(r)
+    routes: dict[str, list[Rect]] = {}
+    hist: dict = {}
+    pres = 50
+    for it in range(1, max_iterations + 1):
+        for net in order:
+            others = _Board(grid.d)
+            for o, shapes in routes.items():
+                if o != net:
+                    for r in shapes:
+                        others.add(r)
+            got = _route_net(grid, fixed, others, net, todo[net], hist, pres)
+            if got is None:
+                raise RouteError(f"{pl.cell.name}: net {net} has no legal route to all its terminals")
+            routes[net] = got
+        conflicts = _conflicts(grid, routes)
+        if not conflicts:
+            wires = [r for net in order for r in routes[net]]
+            return Routed(pl, rails + wires + fill_notches(grid, pl.shapes + rails + wires), order, it)
+        for key in conflicts:
+            hist[key] = hist.get(key, 0) + 40
+        pres = int(pres * 1.6) + 20
+    bad = sorted({k[0] for k in _conflicts(grid, routes, with_net=True)})
+    raise RouteError(f"{pl.cell.name}: nets {', '.join(bad)} still conflict after {max_iterations} iterations")
+
+
+def fill_notches(grid: Grid, shapes: list[Rect]) -> list[Rect]:
+    """Fill every gap narrower than the spacing between two shapes of one net (li1, met1)."""
+    board = _Board(grid.d)
+    for r in shapes:
+        if r.layer in ("locali", "metal1") and r.net is not None:
+            board.add(r)
+    fills: list[Rect] = []
+    for r in shapes:
+        if r.layer not in ("locali", "metal1") or r.net is None:
+            continue
+        s = board.space[r.layer]
+        for o in list(board.near(r, s)):
+            if o is r or o.net != r.net:
+                continue
+            g = r.gap(o)
+            if 0 < g < s and not board.filled(r, o, r.net):
+                f = _between(r, o)
+                board.add(f)
+                fills.append(f)
+    return fills
+
+
+def _conflicts(grid: Grid, routes: dict[str, list[Rect]], with_net: bool = False) -> set:
+    """Grid keys (or (net, key)) whose shapes break spacing with another net's route."""
+    out = set()
+    for net, shapes in routes.items():
+        others = _Board(grid.d)
+        for o, sh in routes.items():
+            if o != net:
+                for r in sh:
+                    others.add(r)
+        for r in shapes:
+            if not others.legal(r, net):
+                key = (r.layer, r.x0, r.y0, r.x1, r.y1)
+                out.add((net, key) if with_net else key)
+    return out
+
+
+def _span(rects: list[Rect]) -> int:
+    return max(r.x1 for r in rects) - min(r.x0 for r in rects)
+
+
+def _inside(grid: Grid, layer: str, x: int, y: int, r: Rect) -> bool:
+    n = grid.node_rect(layer, x, y, None)
+    return r.layer == layer and r.x0 <= n.x0 and n.x1 <= r.x1 and r.y0 <= n.y0 and n.y1 <= r.y1
+
+
+def _route_net(grid: Grid, fixed: _Board, others: _Board, net: str, targets: list[Rect],
+               hist: dict, pres: int) -> list[Rect] | None:
+    """Grow a tree over the net's targets; return the shapes drawn, or None."""
+    groups = []
+    for r in targets:
+        nodes = {(lay, x, y) for lay in LAYERS for x in grid.xs for y in grid.ys if _inside(grid, lay, x, y, r)}
+        if not nodes:
+            return None
+        groups.append(nodes)
+    tree = set(groups[0])
+    left = [g for g in groups[1:] if not (g & tree)]
+    drawn: list[Rect] = []
+    cache: dict = {}
+    local = _Board(grid.d)
+
+    def price(key, rects):
+        """Extra cost of drawing rects, or None when they break a hard rule."""
+        if key not in cache:
+            if not all(fixed.legal(r, net) for r in rects):
+                cache[key] = None
+            else:
+                extra = 0
+                for r in rects:
+                    if not others.legal(r, net):
+                        extra += pres + hist.get((r.layer, r.x0, r.y0, r.x1, r.y1), 0)
+                    else:
+                        extra += hist.get((r.layer, r.x0, r.y0, r.x1, r.y1), 0) // 4
+                cache[key] = extra
+        if cache[key] is None:
+            return None
+        if not all(local.legal(r, net) for r in rects if r.layer == "viali"):
+            return None
+        return cache[key]
+
+    while left:
+        goal = set().union(*left)
+        path = _dijkstra(grid, tree, goal, net, price)
+        if path is None:
+            return None
+        shapes = _draw_path(grid, path, net)
+        for s in shapes:
+            local.add(s)
+        drawn.extend(shapes)
+        tree |= set(path)
+        for g in list(left):
+            if g & tree:
+                left.remove(g)
+    return drawn
+
+
+def _neighbours(grid: Grid, node: tuple):
+    lay, x, y = node
+    i, j = grid.xs.index(x), grid.ys.index(y)
+    for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+        ii, jj = i + di, j + dj
+        if 0 <= ii < len(grid.xs) and 0 <= jj < len(grid.ys):
+            nx_, ny = grid.xs[ii], grid.ys[jj]
+            yield (lay, nx_, ny), COST[lay] * (abs(nx_ - x) + abs(ny - y)), "step"
+    other = "metal1" if lay == "locali" else "locali"
+    yield (other, x, y), COST["via"], "via"
+
+
+def _dijkstra(grid: Grid, sources: set, goal: set, net: str, ok):
+    dist = {s: 0 for s in sources}
+    prev: dict = {}
+    heap = [(0, s) for s in sources]
+    heapq.heapify(heap)
+    while heap:
+        dcur, node = heapq.heappop(heap)
+        if dcur > dist.get(node, 1 << 60):
+            continue
+        if node in goal:
+            path = [node]
+            while path[-1] in prev:
+                path.append(prev[path[-1]])
+            return path[::-1]
+        for nb, cost, kind in _neighbours(grid, node):
+            if kind == "via":
+                key = ("via", node[1], node[2])
+                rects = grid.via_rects(node[1], node[2], net)
+            else:
+                a, b = (node[1], node[2]), (nb[1], nb[2])
+                key = ("step", node[0], min(a, b), max(a, b))
+                rects = [grid.step_rect(node[0], a, b, net)]
+            extra = ok(key, rects)
+            if extra is None:
+                continue
+            nd = dcur + cost + extra
+            if nd < dist.get(nb, 1 << 60):
+                dist[nb] = nd
+                prev[nb] = node
+                heapq.heappush(heap, (nd, nb))
+    return None
+
+
+def _draw_path(grid: Grid, path: list, net: str) -> list[Rect]:
+    out: list[Rect] = []
+    for a, b in zip(path, path[1:]):
+        if a[0] != b[0]:
+            out.extend(grid.via_rects(a[1], a[2], net))
+        else:
+            out.append(grid.step_rect(a[0], (a[1], a[2]), (b[1], b[2]), net))
+    return out

@@ -1,0 +1,45 @@
+"""The synthesis pipeline: CDL -> Cell -> folded -> chains -> placed -> routed -> .mag."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cdl, euler
+from .fold import fold
+from .magwrite import write_mag
+from .place import place, place_bare
+from .route import Routed, route
+from .rules import Template
+
+
+@dataclass
+class Result:
+    cell: str
+    sites: int
+    width_um: float
+    area_um2: float
+    breaks: int
+    devices: int
+    mag: Path | None
+    routed: Routed
+    ordering: euler.Ordering | None
+
+
+def synth_cell(cell, t: Template, out_dir: Path | None, effort: float = 0.3) -> Result:
+    if not cell.devices:
+        pl = place_bare(cell, t)
+        o = None
+    else:
+        folded = fold(cell, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
+        pdn, pun = euler.split(folded.devices)
+        o = euler.euler_chains(pdn, pun, t, effort)
+        pl = place(folded, o.columns, t)
+    routed = route(pl, t)
+    mag = write_mag(routed, out_dir, cell.lef_class) if out_dir is not None else None
+    w = pl.width / 200
+    return Result(cell.name, pl.sites, w, round(w * t.height, 4), pl.breaks,
+                  len(pl.cell.devices), mag, routed, o)
+
+
+def synth(path: str | Path, t: Template, out_dir: Path | None, effort: float = 0.3) -> list[Result]:
+    return [synth_cell(c, t, out_dir, effort) for c in cdl.read(path)]

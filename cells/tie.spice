@@ -4,8 +4,8 @@
 *.EVLAS class=TIE
 *.PININFO HI:O LO:O VGND:G VNB:G VPB:P VPWR:P
 .subckt evlas__tie HI LO VGND VNB VPB VPWR
-MN0 NG NG VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
-MP0 HI NG VPWR VPB sky130_fd_pr__pfet_01v8 W=0.77 L=0.15
+MN0 NG NG VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+MP0 HI NG VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 MP1 PG PG VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-MN1 LO PG VGND VNB sky130_fd_pr__nfet_01v8 W=0.54 L=0.15
+MN1 LO PG VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 .ends

@@ -22,6 +22,12 @@ from .model import Cell
 from .spice import subckt
 
 TAP = "evlas__tap_2"
+TAP_SITES = 2
+# Latch-up (LU.2, LU.3): every diffusion within 15 um of a tap of the other type.  The tap
+# holds both, so taps at most 60 sites (27.6 um) apart, left edge to left edge, in every
+# row keep each diffusion within 13.8 um of one (README, "Tap cell and tap spacing").
+MAX_TAP_PITCH_SITES = 60
+MAX_TAP_PITCH_UM = 27.6
 
 
 @dataclass
@@ -73,6 +79,18 @@ def _pins_only(cell: Cell, extracted: Path) -> netgen.LvsResult:
     why = (f"no devices; extracted pins {' '.join(pins)}"
            + ("" if ok else f" vs CDL {' '.join(cell.pins)}; {len(devices)} devices"))
     return netgen.LvsResult(cell.name, ok, False, extracted, why, sorted(pins) == sorted(cell.pins))
+
+
+def tap_spacing_rows(cell: str, cell_um: float, pitch_um: float, t) -> list[list[str]]:
+    """Two rows (the upper mirrored) of `cell` with taps every pitch_um (rounded to sites),
+    three taps a row, the gaps filled with fill_1: the proof of the tap spacing."""
+    site = t.site
+    gap_sites = round(pitch_um / site) - TAP_SITES
+    per = int(round(cell_um / site))
+    k, rest = divmod(gap_sites, per)
+    span = [cell] * k + ["evlas__fill_1"] * rest
+    row = [TAP] + span + [TAP] + span + [TAP]
+    return [row, list(row)]
 
 
 def placements(cells: list[str]) -> dict[str, list[list[str]]]:

@@ -28,9 +28,9 @@ def pins(routed: Routed) -> dict[str, list[Rect]]:
     pl = routed.placed
     t = pl.template
     out: dict[str, list[Rect]] = defaultdict(list)
-    for term in pl.terminals:
-        if term.net in pl.cell.pins and term.net not in ("VPWR", "VGND"):
-            out[term.net].append(term.rect)
+    for r in [term.rect for term in pl.terminals] + routed.stubs:
+        if r.net in pl.cell.pins and r.net not in ("VPWR", "VGND"):
+            out[r.net].append(r)
     du = Rules.du
     H, W = du(t.height), pl.width
     half = du(t.rules.mcon / 2)

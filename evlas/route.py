@@ -30,6 +30,7 @@ class Routed:
     wires: list[Rect] = field(default_factory=list)
     order: list[str] = field(default_factory=list)
     attempts: int = 1
+    stubs: list[Rect] = field(default_factory=list)  # li1 that brings pins onto site-grid tracks
 
     @property
     def shapes(self) -> list[Rect]:
@@ -235,12 +236,50 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 30) 
         conflicts = _conflicts(grid, routes)
         if not conflicts:
             wires = [r for net in order for r in routes[net]]
-            return Routed(pl, rails + wires + fill_notches(grid, pl.shapes + rails + wires), order, it)
+            wires += fill_notches(grid, pl.shapes + rails + wires)
+            stubs = pins_to_grid(pl, t, grid, pl.shapes + rails + wires)
+            return Routed(pl, rails + wires + stubs, order, it, stubs)
         for key in conflicts:
             hist[key] = hist.get(key, 0) + 40
         pres = int(pres * 1.6) + 20
     bad = sorted({k[0] for k in _conflicts(grid, routes, with_net=True)})
     raise RouteError(f"{pl.cell.name}: nets {', '.join(bad)} still conflict after {max_iterations} iterations")
+
+
+def pins_to_grid(pl: Placed, t: Template, grid: Grid, shapes: list[Rect]) -> list[Rect]:
+    """Give each signal pin li1 across a vertical site-grid track (x = site/2 + k * site).
+
+    A pin whose li1 already spans a track is left alone; otherwise the nearest legal
+    horizontal li1 stub from one of its terminals to a track is added.
+    """
+    du = Rules.du
+    site, off, h = du(t.site), du(t.site / 2), grid.d.li_half
+    board = _Board(grid.d)
+    for r in shapes:
+        if r.layer in board.layers:
+            board.add(r)
+    tracks = [off + k * site for k in range(pl.width // site)]
+    stubs: list[Rect] = []
+    for pin in pl.cell.pins:
+        if pin in ("VPWR", "VGND", "VPB", "VNB"):
+            continue
+        terms = [term.rect for term in pl.terminals if term.net == pin]
+        if any(r.x0 <= x - h and x + h <= r.x1 for r in terms for x in tracks):
+            continue
+        options = []
+        for r in terms:
+            cx = (r.x0 + r.x1) // 2
+            for x in tracks:
+                for y in grid.ys:
+                    if r.y0 + h <= y <= r.y1 - h:
+                        options.append((abs(x - cx), abs(y - (r.y0 + r.y1) // 2), x, y, cx))
+        for _, _, x, y, cx in sorted(options):
+            stub = Rect("locali", min(x, cx) - h, y - h, max(x, cx) + h, y + h, pin)
+            if board.legal(stub, pin):
+                board.add(stub)
+                stubs.append(stub)
+                break
+    return stubs
 
 
 def fill_notches(grid: Grid, shapes: list[Rect]) -> list[Rect]:

@@ -1,0 +1,180 @@
+"""The evlas command: synth, euler, check, report."""
+from __future__ import annotations
+
+import argparse
+import glob
+import sys
+import time
+from pathlib import Path
+
+from . import cdl, euler, reports
+from .fold import FoldError, fold
+from .route import RouteError
+from .rules import template
+from .synth import synth
+from .tools import PdkMissing, ToolError, ToolMissing
+
+
+def _cells_arg(args) -> list[Path]:
+    files = [Path(f) for f in args.cdl]
+    if args.all:
+        files += sorted(Path(p) for p in glob.glob(str(Path(args.cells) / "*.spice")))
+    if not files:
+        raise SystemExit("evlas: name CDL files or give --all")
+    for f in files:
+        if not f.is_file():
+            raise SystemExit(f"evlas: no such file: {f}")
+    return files
+
+
+def cmd_synth(args) -> int:
+    t = template(args.template)
+    out = Path(args.output)
+    total = 0.0
+    files = _cells_arg(args)
+    for i, f in enumerate(files, 1):
+        t0 = time.perf_counter()
+        for r in synth(f, t, out, args.effort):
+            dt = time.perf_counter() - t0
+            total += dt
+            print(f"[{i}/{len(files)}] {r.cell:22s} {r.sites:3d} sites {r.width_um:6.2f} um "
+                  f"{r.area_um2:7.3f} um^2  {r.devices:3d} fets  {r.breaks} breaks  {dt:5.2f} s  -> {r.mag}")
+    print(f"{len(files)} cells in {total:.2f} s")
+    return 0
+
+
+def cmd_euler(args) -> int:
+    t = template(args.template)
+    for f in _cells_arg(args):
+        for cell in cdl.read(f):
+            folded = fold(cell, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
+            pdn, pun = euler.split(folded.devices)
+            o = euler.euler_chains(pdn, pun, t, args.effort)
+            print(f"{cell.name}: {len(folded.devices)} fets in {len(o.columns)} columns")
+            for row, name in (("p", "pfet row"), ("n", "nfet row")):
+                for k, ch in enumerate(o.chains[row]):
+                    print(f"  {name} chain {k + 1}: {' '.join(ch)}")
+            print(f"  gate order: {' '.join(c.gate for c in o.columns)}")
+            print(f"  breaks: {o.breaks}   width: {o.sites} sites ({o.width_du / 200:.2f} um drawn)")
+            if args.minimum:
+                m = euler.minimum(pdn, pun, t, args.budget)
+                tag = "proven" if m.proven else f"best found in {args.budget} s"
+                print(f"  brute-force minimum: {m.sites} sites ({tag}, {m.visited} orderings visited)")
+    return 0
+
+
+def cmd_check(args) -> int:
+    from .check import check
+    t = template(args.template)
+    files = _cells_arg(args)
+    mag = Path(args.mag)
+    cells, widths = [], {}
+    for f in files:
+        for c in cdl.read(f):
+            if not (mag / f"{c.name}.mag").is_file():
+                raise SystemExit(f"evlas: {mag / (c.name + '.mag')} is missing: run evlas synth first")
+            cells.append(c)
+    for c in cells:
+        widths[c.name] = _mag_width(mag / f"{c.name}.mag")
+    if not any(c.name.endswith("tap_2") for c in cells):
+        tap = Path(args.cells) / "tap_2.spice"
+        cells += cdl.read(tap)
+        widths[cells[-1].name] = _mag_width(mag / f"{cells[-1].name}.mag")
+    t0 = time.perf_counter()
+    res = check(mag, cells, widths, Path(args.work), jobs=args.jobs,
+                progress=lambda m: print(f"[{time.perf_counter() - t0:6.1f} s] {m}", flush=True))
+    text = reports.check_table(res)
+    print(text)
+    if args.report:
+        reports.write(Path(args.report), "# Checks\n\nMagic DRC (full), KLayout sky130A_mr.drc (feol, beol, "
+                      "offgrid) and netgen LVS, written by `evlas check`.\n\n" + text)
+    bad = [n for n, r in res.items() if not r.clean]
+    if bad:
+        print(f"FAILED: {', '.join(bad)}")
+        return 1
+    print(f"all {len(res)} cells clean")
+    _ = t
+    return 0
+
+
+def _mag_width(path: Path) -> float:
+    for line in path.read_text().splitlines():
+        if line.startswith("string FIXED_BBOX"):
+            return int(line.split()[4]) / 200
+    raise SystemExit(f"evlas: {path} has no FIXED_BBOX")
+
+
+def cmd_report(args) -> int:
+    t = template(args.template)
+    files = _cells_arg(args)
+    if args.which in ("euler", "all"):
+        reports.write(Path(args.reports) / "euler.md", reports.euler_report(files, t, args.budget))
+    if args.which in ("area", "all"):
+        reports.write(Path(args.reports) / "area.md", reports.area_report(files, t))
+    return 0
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(prog="evlas", description="standard-cell layout synthesis for SKY130")
+    p.add_argument("--template", default="d7t", help="cell template (default d7t)")
+    sub = p.add_subparsers(dest="cmd", required=True)
+
+    def files(sp):
+        sp.add_argument("cdl", nargs="*", help="hand-written CDL files")
+        sp.add_argument("--all", action="store_true", help="every cells/*.spice")
+        sp.add_argument("--cells", default="cells", help="folder of the cell CDL (default cells)")
+        sp.add_argument("--template", default=argparse.SUPPRESS)
+
+    s = sub.add_parser("synth", help="CDL -> Magic .mag")
+    files(s)
+    s.add_argument("-o", "--output", default="build/mag")
+    s.add_argument("--effort", type=float, default=0.3, help="seconds of ordering search per cell")
+    s.set_defaults(func=cmd_synth)
+
+    e = sub.add_parser("euler", help="print chains, breaks and width in sites")
+    files(e)
+    e.add_argument("--effort", type=float, default=0.3)
+    e.add_argument("--minimum", action="store_true", help="also run the brute-force search")
+    e.add_argument("--budget", type=float, default=None, help="time limit of the brute force (s)")
+    e.set_defaults(func=cmd_euler)
+
+    c = sub.add_parser("check", help="Magic DRC, KLayout DRC and netgen LVS")
+    files(c)
+    c.add_argument("--mag", default="build/mag")
+    c.add_argument("--work", default="build/check")
+    c.add_argument("--report", default=None, help="write the table to this markdown file")
+    c.add_argument("-j", "--jobs", type=int, default=None)
+    c.set_defaults(func=cmd_check)
+
+    r = sub.add_parser("report", help="write reports/euler.md and reports/area.md")
+    files(r)
+    r.add_argument("which", choices=["euler", "area", "all"])
+    r.add_argument("--reports", default="reports")
+    r.add_argument("--budget", type=float, default=60.0)
+    r.set_defaults(func=cmd_report)
+
+    args = p.parse_args(argv)
+    if getattr(args, "jobs", 1) is None:
+        import os
+        args.jobs = os.cpu_count() or 2
+    try:
+        return args.func(args)
+    except cdl.CdlError as err:
+        print(f"evlas: {err}", file=sys.stderr)
+        return 2
+    except (FoldError, RouteError) as err:
+        print(f"evlas: {err}", file=sys.stderr)
+        return 2
+    except ValueError as err:
+        print(f"evlas: {err}", file=sys.stderr)
+        return 2
+    except (ToolMissing, PdkMissing) as err:
+        print(f"evlas: {err}", file=sys.stderr)
+        return 3
+    except ToolError as err:
+        print(f"evlas: {err}", file=sys.stderr)
+        return 4
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,4 @@
+.subckt t_bad A VGND VNB VPB VPWR Y
+MN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W=0.3 L=0.15
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=0.7 L=0.15
+.ends

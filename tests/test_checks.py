@@ -1,0 +1,69 @@
+"""The cells of the library, DRC- and LVS-checked in every placement (Magic, KLayout, netgen)."""
+from pathlib import Path
+
+import pytest
+
+from evlas import cdl, check, magic
+from evlas.rules import template
+from evlas.synth import synth_cell
+
+pytestmark = pytest.mark.tools
+T = template("d7t")
+CELLS = Path(__file__).parent.parent / "cells"
+CORE = ["inv_1", "inv_2", "buf_2", "buf_4", "tie", "tap_2", "fill_1", "fill_2", "fill_4", "decap_3"]
+
+
+@pytest.fixture(scope="module")
+def checked(tmp_path_factory):
+    mag = tmp_path_factory.mktemp("mag")
+    cells, widths = [], {}
+    for name in CORE:
+        c = cdl.read_cell(CELLS / f"{name}.spice")
+        r = synth_cell(c, T, mag)
+        cells.append(c)
+        widths[c.name] = r.width_um
+    return check.check(mag, cells, widths, tmp_path_factory.mktemp("check"), jobs=4, progress=lambda m: None)
+
+
+@pytest.mark.parametrize("cell", CORE)
+def test_magic_drc_full_is_clean_in_every_placement(checked, cell):
+    r = checked[f"evlas__{cell}"]
+    assert r.magic == {"tapwrap": 0, "tworow": 0, "array": 0}, r.rules
+
+
+@pytest.mark.parametrize("cell", CORE)
+def test_klayout_kit_deck_is_clean_in_every_placement(checked, cell):
+    r = checked[f"evlas__{cell}"]
+    assert r.klayout == {"tapwrap": 0, "tworow": 0, "array": 0}, r.rules
+
+
+@pytest.mark.parametrize("cell", CORE)
+def test_lvs_matches_the_hand_cdl(checked, cell):
+    r = checked[f"evlas__{cell}"]
+    assert r.lvs is not None and r.lvs.passed, r.lvs
+
+
+def test_array_puts_every_cell_beside_every_cell():
+    names = ["a", "b", "c"]
+    seq = check.pair_sequence(names)
+    pairs = set(zip(seq, seq[1:]))
+    assert pairs == {(x, y) for x in names for y in names}
+    rows = check.array_rows(seq, {"a": 1, "b": 2, "c": 3, check.TAP: 0.92}, 6.0)
+    kept = set()
+    for r in rows:
+        assert r[0] == check.TAP and r[-1] == check.TAP
+        kept |= set(zip(r[1:-1], r[2:-1]))
+    assert kept == pairs
+
+
+def test_lvs_catches_a_wrong_width(tmp_path):
+    """The LVS step fails when the layout and the CDL differ (a W changed in the CDL)."""
+    from evlas import netgen
+    from evlas.spice import subckt
+    c = cdl.read_cell(CELLS / "inv_1.spice")
+    synth_cell(c, T, tmp_path)
+    sp = magic.extract(tmp_path, c.name, tmp_path / "x")
+    wrong = subckt(c).replace("w=0.77", "w=0.7")
+    (tmp_path / "ref.spice").write_text(wrong)
+    res = netgen.lvs(sp, c.name, tmp_path / "ref.spice", c.name, tmp_path / "x")
+    assert not res.passed and res.property_errors

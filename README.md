@@ -1,0 +1,94 @@
+# evlas — open standard cells for SKY130, synthesised from transistor netlists
+
+evlas turns a hand-written transistor netlist (CDL) into a Magic layout: it folds wide
+devices, orders the diffusion by Euler paths, places gates on the contacted poly pitch,
+routes inside the cell on li1 and met1 with a maze router, writes Magic `.mag` files,
+and checks them with Magic, the kit's KLayout deck and netgen.
+
+## Set-up on a fresh machine: two commands
+
+    make        # installs what it needs, builds every cell, checks them, writes the reports
+    make test   # installs what it needs, runs the tests
+
+Both install the Python package (`pip install -e '.[test]'`: networkx, pytest) and, where
+missing, Magic, netgen, KLayout and ngspice from Debian's packages (`scripts/deps.sh`).
+The SKY130 kit must be at `$PDK_ROOT/sky130A` (default `/opt/pdk`). `.ci/run` runs `make test`.
+
+## Use
+
+    evlas synth cells/inv_1.spice --template d7t -o build/mag/
+    evlas synth --all                 # every cells/*.spice
+    evlas euler cells/buf_4.spice     # chains, diffusion breaks, width in sites
+    evlas euler cells/buf_4.spice --minimum   # ... and the brute-force minimum
+    evlas check --all                 # Magic DRC (full), KLayout kit deck, extraction, netgen LVS
+    evlas report all --all            # reports/euler.md, reports/area.md
+
+The Python API has the same names: `fold(cell, max_w)` (evlas.fold), `euler_chains(pdn, pun,
+template)` (evlas.euler), `place(cell, columns, template)` (evlas.place),
+`route(placed, tracks)` (evlas.route), `write_mag(routed, out_dir)` (evlas.magwrite).
+Bad input stops with the file and line (`evlas: cells/x.spice:4: device MN0: missing W`)
+and writes nothing; a missing tool is named with how to install it.
+
+## The d7t template
+
+| | |
+|---|---|
+| row height | 2.38 um = 7 tracks of 0.34 um |
+| SITE `d7t` | 0.46 um wide |
+| rails | met1, 0.48 um wide, centred on the top (VPWR) and bottom (VGND) edges; li1 under them with an mcon every site |
+| wells, implants | one nwell / implant edge at mid-height (1.19 um); n+ implant along VGND, p+ along VPWR in every cell |
+| devices | `sky130_fd_pr__nfet_01v8` / `pfet_01v8`, L = 0.15 um, drawn as Magic's standard-cell types (`scnmos`, `scpmos`: areaid.standardc) |
+| rows | nfet diffusion 0.235..0.775 um (one finger at most 0.54 um), pfet 1.37..2.145 um (0.775 um) |
+| gates | contacted poly pitch 0.42 um; a gate contact band at 1.05 um between the rows |
+| pins | li1; every signal pin crosses a vertical site-grid track (x = 0.23 + k 0.46 um) |
+
+Every number above comes from the rule table `evlas/rules.py`, where each rule carries
+its SKY130 rule ID. An nfet narrower than 0.42 um is, as in the kit, named
+`sky130_fd_pr__special_nfet_01v8` in netlists (Magic extracts standard-cell nfets that way).
+
+## Tap cell and tap spacing
+
+`evlas__tap_2` (cells/tap_2.spice) is two sites wide (0.92 um). It holds a p+ tap in the
+p-well wired to VGND and an n+ tap in the n-well wired to VPWR, each on li1 to its rail.
+It is two sites, not one, because of the implants: every evlas cell has n+ implant along the
+VGND rail and p+ along VPWR, so that cells of mirrored rows meet implant-to-same-implant
+across a shared rail however the taps of the two rows are staggered. The tap keeps those
+bands and puts its taps in implant islands kept the implant spacing (nsd.2/psd.2, 0.38 um)
+away from its neighbours' bands. The islands leave a tap 0.18 um tall, and the minimum
+tap area (nsd.10b/psd.10b, 0.0701 um^2) then needs 0.41 um of width, more than one site allows.
+
+Latch-up rules LU.2/LU.3 want every n-diffusion within 15 um of a p-tap and every
+p-diffusion within 15 um of an n-tap. **Maximum tap spacing: taps at most 60 sites
+(27.6 um) apart, left edge to left edge, in every row**, which keeps every diffusion within
+13.8 um of a tap. `tests/test_tap_spacing.py` proves it with Magic's full DRC: two mirrored
+rows of inverters with taps 27.6 um apart have no LU errors, and the same rows with taps
+34 um apart do.
+
+## The checks (`evlas check`, and `make test`)
+
+Each cell is checked in three placements: between two tap cells; twice, the upper row
+mirrored so that the two share a rail; and in one abutment array of the whole library in
+which every cell stands beside itself and beside every other cell in both orders (an Euler
+circuit of the complete directed graph), cut into rows of at most 20 um that start and end
+with a tap, every other row mirrored. On each: Magic `drc(full)` and the kit's KLayout deck
+`sky130A_mr.drc` (feol, beol, offgrid) on the GDS that Magic writes, zero errors. netgen
+LVS compares Magic's extraction of the cell with a netlist written from the hand CDL (never
+from the layout) and passes only on a unique match with no property errors and equal pins
+(its exit status is 0 either way, so the report is parsed). Cells without transistors (tap,
+fill) have nothing for netgen to compare: their extracted pins must equal the CDL's and
+they must extract no device.
+
+## Layout of the repository
+
+    cells/            hand-written CDL, one cell a file (*.PININFO directions, *.EVLAS class/sites)
+    evlas/rules.py    the rule table and the d7t template
+    evlas/cdl.py      the netlist reader          evlas/model.py   devices and cells
+    evlas/fold.py     folding                     evlas/euler.py   gate order, brute force
+    evlas/place.py    x positions, device shapes  evlas/route.py   the maze router
+    evlas/magwrite.py the .mag writer             evlas/check.py   the placements and checks
+    evlas/magic.py, netgen.py, klayout.py, tools.py   tool drivers; decks/*.tcl their scripts
+    evlas/spice.py    netlists from the CDL       evlas/reports.py reports/*.md
+    reports/          euler.md, area.md, check.md (short, generated)
+    tests/            tests; tests/cases/ inputs written for them
+
+Build products (`build/`: .mag, GDS, extraction, DRC databases) are never committed.

@@ -33,7 +33,7 @@ class Ordering:
 
 
 def _sig(d: Device) -> tuple:
-    return (frozenset((d.d, d.s)), d.w)
+    return (frozenset((d.d, d.s)), d.w, d.l)
 
 
 def _orient(d: Device) -> list[Device]:
@@ -91,8 +91,39 @@ def _distinct(devs: list[Device]) -> list[Device]:
     return out
 
 
+RAILS = ("VPWR", "VGND")
+
+
+def congestion(cols) -> tuple[int, int]:
+    """(density, span) of an order: the most signal nets whose terminals straddle one point of
+    the row, and the summed extent of every signal net, on a half-column axis (contacts at even
+    points, gates at odd).  Rails are left out: they reach their terminals from the rails."""
+    ext: dict[str, list[int]] = {}
+
+    def see(net: str, pos: int) -> None:
+        if net in RAILS:
+            return
+        e = ext.setdefault(net, [pos, pos])
+        e[0], e[1] = min(e[0], pos), max(e[1], pos)
+
+    for i, c in enumerate(cols):
+        see(c.gate, 2 * i + 1)
+        for d in (c.n, c.p):
+            if d is not None:
+                see(d.s, 2 * i)
+                see(d.d, 2 * i + 2)
+    if not ext:
+        return 0, 0
+    n = 2 * len(cols) + 3
+    cover = [0] * n
+    for lo, hi in ext.values():
+        for p in range(lo, hi):
+            cover[p] += 1
+    return max(cover), sum(hi - lo for lo, hi in ext.values())
+
+
 def _key(s: Sweep, t: Template) -> tuple:
-    return (sites(s.width(), t), s.width(), s.breaks)
+    return (sites(s.width(), t),) + congestion(s.cols) + (s.width(), s.breaks)
 
 
 def _greedy(pdn, pun, t: Template, first) -> Sweep:
@@ -105,7 +136,7 @@ def _greedy(pdn, pun, t: Template, first) -> Sweep:
         best = None
         for col, g, n, p in pool.moves():
             nxt = s.push(col)
-            k = (nxt.xs[-1], nxt.breaks, nxt.width())
+            k = (nxt.xs[-1], congestion(nxt.cols)[1], nxt.breaks, nxt.width())
             if best is None or k < best[0]:
                 best = (k, nxt, g, n, p)
         _, s, g, n, p = best
@@ -124,7 +155,7 @@ def _search(pdn, pun, t: Template, incumbent: Sweep | None, budget: float | None
 
     def bound_key(s: Sweep, left: int) -> tuple:
         w = s.bound(left)
-        return (sites(w, t), w, s.breaks)
+        return (sites(w, t),) + congestion(s.cols) + (w, s.breaks)
 
     def rec(s: Sweep, left: int):
         nodes[0] += 1
@@ -166,9 +197,86 @@ def _ordering(s: Sweep, t: Template, proven: bool, nodes: int) -> Ordering:
     return o
 
 
+def orient(cols: list[Column]) -> list[Column]:
+    """Best device orientations for a column order: per row, a Viterbi pass that
+    minimises the diffusion breaks (widths do not depend on orientation)."""
+    out = list(cols)
+    for row in "np":
+        idx = [i for i, c in enumerate(cols) if c.dev(row) is not None]
+        if not idx:
+            continue
+        opts = [_orient(cols[i].dev(row)) for i in idx]
+        cost = [0] * len(opts[0])
+        back: list[list[int]] = []
+        for k in range(1, len(idx)):
+            new, bk = [], []
+            for cur in opts[k]:
+                best = min(range(len(opts[k - 1])),
+                           key=lambda j: cost[j] + (opts[k - 1][j].d != cur.s))
+                new.append(cost[best] + (opts[k - 1][best].d != cur.s))
+                bk.append(best)
+            cost, back = new, back + [bk]
+        j = min(range(len(cost)), key=lambda v: cost[v])
+        choice = [j]
+        for bk in reversed(back):
+            j = bk[j]
+            choice.append(j)
+        choice.reverse()
+        for k, i in enumerate(idx):
+            d = opts[k][choice[k]]
+            c = out[i]
+            out[i] = Column(c.gate, d, c.p) if row == "n" else Column(c.gate, c.n, d)
+    return out
+
+
+def _evaluate(cols: list[Column], t: Template) -> tuple[tuple, Sweep]:
+    s = Sweep(Pitch.of(t))
+    for c in orient(cols):
+        s = s.push(c)
+    return _key(s, t), s
+
+
+def _improve(s: Sweep, t: Template, effort: float, seed: int = 1) -> Sweep:
+    """Local search on the column order (moves, swaps, reversals, re-pairings), orientations by
+    orient(); keeps the best order by (sites, density, span, width, breaks)."""
+    import random
+    rnd = random.Random(seed)
+    cols = list(s.cols)
+    n = len(cols)
+    if n < 3:
+        return s
+    best_key, best = _evaluate(cols, t)
+    cur_key = best_key
+    deadline = time.monotonic() + effort
+    temp = 1.0
+    while time.monotonic() < deadline:
+        cand = list(cols)
+        m = rnd.randrange(4)
+        i, j = sorted(rnd.sample(range(n), 2))
+        if m == 0:
+            cand.insert(j, cand.pop(i))
+        elif m == 1:
+            cand[i], cand[j] = cand[j], cand[i]
+        elif m == 2:
+            cand[i:j + 1] = reversed(cand[i:j + 1])
+        else:
+            a, b = cand[i], cand[j]
+            if a.gate != b.gate or a.n is None or b.n is None:
+                continue
+            cand[i], cand[j] = Column(a.gate, b.n, a.p), Column(b.gate, a.n, b.p)
+        k, sw = _evaluate(cand, t)
+        if k <= cur_key or rnd.random() < temp * 0.02:
+            cols, cur_key = cand, k
+            if k < best_key:
+                best_key, best = k, sw
+        temp *= 0.999
+    return best
+
+
 def euler_chains(pdn: list[Device], pun: list[Device], template: Template,
                  effort: float = 0.3) -> Ordering:
-    """The synthesiser's ordering: greedy from every start, then a bounded search."""
+    """The synthesiser's ordering: greedy from every start, a local search on the best,
+    then a bounded branch-and-bound seeded with it."""
     if not pdn and not pun:
         return Ordering([], 0, 0, 0, True)
     pool = _Pool(pdn, pun)
@@ -177,7 +285,8 @@ def euler_chains(pdn: list[Device], pun: list[Device], template: Template,
         s = _greedy(pdn, pun, template, first)
         if best is None or _key(s, template) < _key(best, template):
             best = s
-    s, complete, nodes = _search(pdn, pun, template, best, effort)
+    best = _improve(best, template, effort / 2)
+    s, complete, nodes = _search(pdn, pun, template, best, effort / 2)
     return _ordering(s, template, complete, nodes)
 
 

@@ -24,23 +24,50 @@ def wells(width: int, t) -> list[Rect]:
 
 
 def pins(routed: Routed) -> dict[str, list[Rect]]:
-    """The shapes that carry each pin's label: li1 terminals for signals, rails and wells for power."""
+    """Each pin's shapes, which carry its labels and so become its LEF ports.
+
+    Signals: their li1 terminals, and the stubs that bring them onto a site-grid track
+    (clipped so that no two label rects of a pin overlap); power: the whole met1 rail;
+    wells: the whole well.
+    """
     pl = routed.placed
     t = pl.template
     out: dict[str, list[Rect]] = defaultdict(list)
-    for r in [term.rect for term in pl.terminals] + routed.stubs:
-        if r.net in pl.cell.pins and r.net not in ("VPWR", "VGND"):
-            out[r.net].append(r)
+    for term in pl.terminals:
+        if term.net in pl.cell.pins and term.net not in ("VPWR", "VGND"):
+            out[term.net].append(term.rect)
+    for stub in routed.stubs:
+        for piece in _minus(stub, out[stub.net]):
+            out[stub.net].append(piece)
     du = Rules.du
     H, W = du(t.height), pl.width
-    half = du(t.rules.mcon / 2)
-    off = du(t.site / 2)
-    out["VGND"].append(Rect("metal1", off - half, -half, off + half, half, "VGND"))
-    out["VPWR"].append(Rect("metal1", off - half, H - half, off + half, H + half, "VPWR"))
-    out["VPB"].append(Rect("nwell", off - half, H - 2 * half, off + half, H, "VPB"))
-    out["VNB"].append(Rect("pwell", off - half, 0, off + half, 2 * half, "VNB"))
-    _ = W
+    half = du(t.rail_width / 2)
+    out["VGND"].append(Rect("metal1", 0, -half, W, half, "VGND"))
+    out["VPWR"].append(Rect("metal1", 0, H - half, W, H + half, "VPWR"))
+    for w in wells(W, t):
+        out[w.net].append(w)
     return out
+
+
+def _minus(r: Rect, others: list[Rect]) -> list[Rect]:
+    """r less every rect in others (they are li1 rects of the same pin)."""
+    pieces = [r]
+    for o in others:
+        nxt = []
+        for p in pieces:
+            if not p.overlaps(o):
+                nxt.append(p)
+                continue
+            if p.x0 < o.x0:
+                nxt.append(Rect(p.layer, p.x0, p.y0, o.x0, p.y1, p.net))
+            if o.x1 < p.x1:
+                nxt.append(Rect(p.layer, o.x1, p.y0, p.x1, p.y1, p.net))
+            if p.y0 < o.y0:
+                nxt.append(Rect(p.layer, max(p.x0, o.x0), p.y0, min(p.x1, o.x1), o.y0, p.net))
+            if o.y1 < p.y1:
+                nxt.append(Rect(p.layer, max(p.x0, o.x0), o.y1, min(p.x1, o.x1), p.y1, p.net))
+        pieces = nxt
+    return [p for p in pieces if p.x1 > p.x0 and p.y1 > p.y0]
 
 
 def mag_text(routed: Routed, lef_class: str = "CORE") -> str:

@@ -60,8 +60,21 @@ def test_every_signal_pin_has_li1_across_a_site_grid_track(results):
         for pin in pl.cell.pins:
             if pin in ("VPWR", "VGND", "VPB", "VNB"):
                 continue
-            assert any(s.layer == "locali" and s.x0 <= x - h and x + h <= s.x1
-                       for s in shapes[pin] for x in tracks), (name, pin)
+            li = [s for s in shapes[pin] if s.layer == "locali"]
+            assert any(_spans(li, x - h, x + h) for x in tracks), (name, pin)
+
+
+def _spans(rects, x0, x1):
+    """Does the union of rects cover [x0, x1] along some horizontal line?"""
+    for y in {r.y0 for r in rects} | {r.y1 - 1 for r in rects}:
+        cut = sorted((r.x0, r.x1) for r in rects if r.y0 <= y < r.y1)
+        reach = x0
+        for a, b in cut:
+            if a <= reach:
+                reach = max(reach, b)
+        if reach >= x1:
+            return True
+    return False
 
 
 def test_mag_has_ports_in_cdl_order_and_fixed_bbox(tmp_path):

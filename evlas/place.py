@@ -71,6 +71,7 @@ class Sweep:
     groups: tuple = ()  # closed pad groups: (gate, first, last, pad x, right edge of band)
     open_group: tuple | None = None  # (gate, first column index, band right edge of previous group)
     breaks: int = 0
+    spread: tuple = ()  # (column index, extra space before it): room the router asked for
 
     def push(self, col: Column) -> "Sweep":
         pt = self.pitch
@@ -101,11 +102,13 @@ class Sweep:
             og = (col.gate, i, prev_r)
         else:
             lo = max(lo, self.xs[-1] + 2 * pt.poly_half + pt.poly_space)
+        lo += dict(self.spread).get(i, 0)
         for k, row in enumerate("np"):
             dev = col.dev(row)
             if dev is not None:
                 last[k] = (lo, dev.d, dev.w)
-        return Sweep(pt, self.xs + (lo,), self.cols + (col,), tuple(last), groups, og, breaks)
+        return Sweep(pt, self.xs + (lo,), self.cols + (col,), tuple(last), groups, og, breaks,
+                     self.spread)
 
     def _close(self, og: tuple) -> tuple:
         pt = self.pitch
@@ -184,16 +187,18 @@ class Placed:
         return sites(self.width, self.template)
 
 
-def sweep(columns: list[Column], t: Template) -> Sweep:
-    s = Sweep(Pitch.of(t))
+def sweep(columns: list[Column], t: Template, spread: tuple = ()) -> Sweep:
+    s = Sweep(Pitch.of(t), spread=spread)
     for c in columns:
         s = s.push(c)
     return s
 
 
-def place(cell: Cell, columns: list[Column], t: Template) -> Placed:
-    """Positions and device geometry for an ordered list of columns."""
-    s = sweep(columns, t)
+def place(cell: Cell, columns: list[Column], t: Template, spread: dict[int, int] | None = None) -> Placed:
+    """Positions and device geometry for an ordered list of columns.
+
+    spread: extra space (database units) before some columns, asked for by the router."""
+    s = sweep(columns, t, tuple(sorted((spread or {}).items())))
     site = Rules.du(t.site)
     width = sites(s.width(), t) * site if columns else sites(1, t) * site
     shift = (width - s.width()) // 2 if columns else 0
@@ -264,6 +269,7 @@ def _draw_devices(pl: Placed) -> None:
         "p": (pad_y + pad_li_h // 2 + li_sp, H - li_rail_half - li_sp),
     }
     shapes, terms = pl.shapes, pl.terminals
+    via_y = dict(zip("np", map(du, t.via_y)))
     ph = pt.poly_half
     gate_ext = du(r.poly_gate_ext)
     for row in "np":
@@ -329,7 +335,11 @@ def _draw_devices(pl: Placed) -> None:
                 ys = _contact_ys(c_lo, c_hi, r)
                 for cy in ys:
                     shapes.append(box(cont, cx, cy, licon, licon, net))
-                li0, li1 = lo_li, hi_li
+                # li1 over the contacts, reaching the row's mcon height, inside the limits
+                vy = via_y[row]
+                li0 = min(ys[0] - licon // 2 - li_enc, vy - licon // 2)
+                li1 = max(ys[-1] + licon // 2 + li_enc, vy + licon // 2)
+                li0, li1 = max(li0, lo_li), min(li1, hi_li)
                 if net == rail and row == "n":
                     li0 = 0
                 if net == rail and row == "p":

@@ -21,7 +21,12 @@ from .rules import Rules, Template
 
 
 class RouteError(RuntimeError):
-    pass
+    """A cell that cannot be routed; .partial holds the last attempt, for inspection."""
+
+    def __init__(self, msg: str, partial: "Routed | None" = None):
+        super().__init__(msg)
+        self.partial = partial
+        self.hot_x: list[int] = []  # x of the shapes left in conflict
 
 
 @dataclass
@@ -145,8 +150,12 @@ class Grid:
         site, off = du(t.site), du(t.site / 2)
         xs |= {off + k * site for k in range(pl.width // site)}
         edge = du(t.poly_edge)
-        self.xs = sorted(x for x in xs if self.d.li_half <= x <= pl.width - self.d.li_half)
-        levels = [0.0, 0.34, 0.55, 0.80, t.pad_y, 1.30, 1.55, 1.83, 2.04, t.height]
+        xs = sorted(xs)
+        # a point midway across every wide gap (diffusion breaks, empty columns)
+        xs += [(a + b) // 2 for a, b in zip(xs, xs[1:]) if b - a >= du(0.3)]
+        self.xs = sorted(x for x in set(xs) if self.d.li_half <= x <= pl.width - self.d.li_half)
+        vn, vp = t.via_y
+        levels = [0.0, 0.34, vn, 0.80, t.pad_y, 1.30, 1.47, 1.64, vp, 2.04, t.height]
         self.ys = sorted({du(v) for v in levels})
         self.H = H
         _ = edge
@@ -193,7 +202,7 @@ def _net_terminals(pl: Placed) -> dict[str, list[Rect]]:
     return nets
 
 
-def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 30) -> Routed:
+def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12) -> Routed:
     """Route every net of a placed cell; raise RouteError naming the nets left in conflict.
 
     Negotiated congestion (PathFinder): every net is routed with the others in
@@ -222,6 +231,8 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 30) 
     routes: dict[str, list[Rect]] = {}
     hist: dict = {}
     pres = 50
+    fixed_cache: dict = {}
+    node_sets = {net: _terminal_nodes(grid, rects) for net, rects in todo.items()}
     for it in range(1, max_iterations + 1):
         for net in order:
             others = _Board(grid.d)
@@ -229,7 +240,8 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 30) 
                 if o != net:
                     for r in shapes:
                         others.add(r)
-            got = _route_net(grid, fixed, others, net, todo[net], hist, pres)
+            got = _route_net(grid, fixed, others, net, node_sets[net], hist, pres,
+                             fixed_cache.setdefault(net, {}))
             if got is None:
                 raise RouteError(f"{pl.cell.name}: net {net} has no legal route to all its terminals")
             routes[net] = got
@@ -242,8 +254,13 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 30) 
         for key in conflicts:
             hist[key] = hist.get(key, 0) + 40
         pres = int(pres * 1.6) + 20
-    bad = sorted({k[0] for k in _conflicts(grid, routes, with_net=True)})
-    raise RouteError(f"{pl.cell.name}: nets {', '.join(bad)} still conflict after {max_iterations} iterations")
+    clash = _conflicts(grid, routes, with_net=True)
+    bad = sorted({k[0] for k in clash})
+    partial = Routed(pl, rails + [r for net in order for r in routes[net]], order, max_iterations)
+    err = RouteError(f"{pl.cell.name}: nets {', '.join(bad)} still conflict after {max_iterations} iterations",
+                     partial)
+    err.hot_x = sorted((k[1][1] + k[1][3]) // 2 for k in clash)
+    raise err
 
 
 def pins_to_grid(pl: Placed, t: Template, grid: Grid, shapes: list[Rect]) -> list[Rect]:
@@ -329,15 +346,22 @@ def _inside(grid: Grid, layer: str, x: int, y: int, r: Rect) -> bool:
     return r.layer == layer and r.x0 <= n.x0 and n.x1 <= r.x1 and r.y0 <= n.y0 and n.y1 <= r.y1
 
 
-def _route_net(grid: Grid, fixed: _Board, others: _Board, net: str, targets: list[Rect],
-               hist: dict, pres: int) -> list[Rect] | None:
-    """Grow a tree over the net's targets; return the shapes drawn, or None."""
+def _terminal_nodes(grid: Grid, targets: list[Rect]) -> list[set] | None:
     groups = []
     for r in targets:
-        nodes = {(lay, x, y) for lay in LAYERS for x in grid.xs for y in grid.ys if _inside(grid, lay, x, y, r)}
+        nodes = {(r.layer, x, y) for x in grid.xs if r.x0 < x < r.x1 for y in grid.ys
+                 if r.y0 < y < r.y1 and _inside(grid, r.layer, x, y, r)}
         if not nodes:
             return None
         groups.append(nodes)
+    return groups
+
+
+def _route_net(grid: Grid, fixed: _Board, others: _Board, net: str, groups: list[set] | None,
+               hist: dict, pres: int, fixed_cache: dict) -> list[Rect] | None:
+    """Grow a tree over the net's terminals (sets of grid nodes); return the shapes, or None."""
+    if groups is None:
+        return None
     tree = set(groups[0])
     left = [g for g in groups[1:] if not (g & tree)]
     drawn: list[Rect] = []
@@ -347,7 +371,9 @@ def _route_net(grid: Grid, fixed: _Board, others: _Board, net: str, targets: lis
     def price(key, rects):
         """Extra cost of drawing rects, or None when they break a hard rule."""
         if key not in cache:
-            if not all(fixed.legal(r, net) for r in rects):
+            if key not in fixed_cache:
+                fixed_cache[key] = all(fixed.legal(r, net) for r in rects)
+            if not fixed_cache[key]:
                 cache[key] = None
             else:
                 extra = 0

@@ -120,6 +120,14 @@ class Template:
         return _grid(lo, up=True), _grid(hi, up=False)
 
     @property
+    def via_y(self) -> tuple[float, float]:
+        """(nfet row, pfet row) heights of the mcons that land on the contact strips: as close to
+        the rails as the met1 spacing to the rail (m1.2) and the mcon enclosure (m1.5) allow."""
+        r = self.rules
+        d = self.rail_width / 2 + r.m1_space + r.mcon / 2 + r.m1_mcon_enc1
+        return round(d, 3), round(self.height - d, 3)
+
+    @property
     def max_w(self) -> dict[str, float]:
         n0, n1 = self.nrow
         p0, p1 = self.prow

@@ -8,7 +8,7 @@ from . import cdl, euler
 from .fold import fold
 from .magwrite import write_mag
 from .place import place, place_bare
-from .route import Routed, route
+from .route import RouteError, Routed, route
 from .rules import Template
 
 
@@ -25,6 +25,29 @@ class Result:
     ordering: euler.Ordering | None
 
 
+def _route_spreading(pl, t: Template, tries: int = 8) -> Routed:
+    """Route; where nets stay in conflict, open the columns around the conflicts by one
+    routing track (li1 pitch) and place and route again."""
+    from collections import Counter
+    from .rules import Rules
+    step = Rules.du(t.rules.li_width + t.rules.li_space)
+    spread: dict[int, int] = {}
+    for k in range(tries + 1):
+        try:
+            return route(pl, t)
+        except RouteError as err:
+            if k == tries or not pl.columns:
+                raise
+            votes = Counter()
+            for x in err.hot_x:
+                i = next((j for j, cx in enumerate(pl.xs) if cx > x), len(pl.xs) - 1)
+                votes[max(1, i)] += 1
+            for i, _ in votes.most_common(2):
+                spread[i] = spread.get(i, 0) + step
+            pl = place(pl.cell, pl.columns, t, spread)
+    raise AssertionError("unreachable")
+
+
 def synth_cell(cell, t: Template, out_dir: Path | None, effort: float = 0.3) -> Result:
     if not cell.devices:
         pl = place_bare(cell, t)
@@ -34,7 +57,7 @@ def synth_cell(cell, t: Template, out_dir: Path | None, effort: float = 0.3) -> 
         pdn, pun = euler.split(folded.devices)
         o = euler.euler_chains(pdn, pun, t, effort)
         pl = place(folded, o.columns, t)
-    routed = route(pl, t)
+    routed = _route_spreading(pl, t)
     mag = write_mag(routed, out_dir, cell.lef_class) if out_dir is not None else None
     w = pl.width / 200
     return Result(cell.name, pl.sites, w, round(w * t.height, 4), pl.breaks,

@@ -1,0 +1,1 @@
+V@SRC@ @NODE@ 0 @VALUE@

@@ -1,0 +1,688 @@
+"""Characterisation: NLDM tables, pin capacitances, leakage and internal energy from ngspice.
+
+One ngspice session per corner holds every cell, arc and table point of that corner: one
+netlist of independent testbench instances (each with its own supply, input source and load,
+on the cell's extracted parasitic netlist <cell>_pex.spice) and .measure statements, simulated
+in a single transient.  Corners run in parallel.  The bench text comes from the templates
+evlas/benches/char_*.spice; this module only fills them in.
+
+Conventions (those of the kit's sky130_fd_sc_hd Liberty files):
+  delays 50 % -> 50 % of VDD; transitions 20 % -> 80 %; an input transition of s ns is a linear
+  ramp of s / 0.6 ns from rail to rail (the kit's "ramp" driver waveform);
+  internal energy of an output edge (pJ) = energy drawn from VPWR (and VPB) in the window of
+  that edge minus C_load * VDD^2 / 2, the switching energy the tool adds itself (so a falling
+  output's value is about -C_load VDD^2 / 2, as in the kit);
+  pin capacitance = charge drawn from the input source over an edge / VDD (rise and fall);
+  leakage (nW) = VDD * supply current with static inputs, per input state and averaged.
+Units in the results: ns, pF, pJ, nW.
+"""
+from __future__ import annotations
+
+import itertools
+import json
+import math
+import re
+import subprocess
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cdl, magic
+from .model import Cell
+from .reports import write
+from .tools import ToolError, pdk_root, require, scratch_dir
+
+__all__ = ["Corner", "CORNERS", "SLEWS", "CharError", "Behaviour", "behaviour", "loads_for",
+           "arcs_for", "characterise", "load_results", "save_results", "cell_kind", "mag_area"]
+
+BENCHES = Path(__file__).parent / "benches"
+POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str      # tt, ss
+    process: str   # model section
+    vdd: float     # V
+    temp: float    # C
+
+    @property
+    def lib_name(self) -> str:
+        """The kit's corner suffix: tt_025C_1v80."""
+        t = f"{int(self.temp):03d}C" if self.temp >= 0 else f"n{int(-self.temp):02d}C"
+        return f"{self.process}_{t}_" + f"{self.vdd:.2f}".replace(".", "v")
+
+
+CORNERS = {"tt": Corner("tt", "tt", 1.80, 25.0), "ss": Corner("ss", "ss", 1.60, 100.0)}
+
+# input transitions (ns): the kit's sky130_fd_sc_hd index_1
+SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
+# output loads (pF): seven points, geometric from 0.5 fF to a maximum that scales with the
+# output stage (the kit's inv_1, pfet W = 1 um, goes to 0.181284 pF)
+LOAD_MIN = 0.0005
+LOAD_PER_UM_PFET = 0.181284
+TYPICAL = (3, 3)   # (slew index, load index) of the datasheet's typical point
+CAP_POINT = (2, 2)  # point whose input charge gives the pin capacitance
+HALF_PERIOD = {"tt": 12.0, "ss": 18.0}   # ns from one input edge to the next
+SETTLED = 0.02     # an output is settled within 2 % of VDD of its rail
+
+
+class CharError(ToolError):
+    """A characterisation step failed; the message names the cell, arc and point."""
+
+
+# --------------------------------------------------------------------------------------------
+# behaviour: switch-level evaluation of the transistor netlist
+# --------------------------------------------------------------------------------------------
+
+def _evaluate(cell: Cell, inputs: dict[str, int]) -> dict[str, int | None]:
+    """Logic value of every net for one input vector (static CMOS, switch level).
+
+    A net takes the value of the rails or inputs it reaches through conducting channels (nfet
+    gate 1, pfet gate 0); a diode-connected nfet to a 0 net holds its node at 0, a diode-connected
+    pfet to a 1 net at 1 (the tie cell's gate nodes).  A net reaching both 0 and 1 is an error.
+    """
+    val: dict[str, int | None] = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0, **inputs}
+    fixed = set(val)
+    nets = sorted(cell.nets() | set(cell.pins))
+    for n in nets:
+        val.setdefault(n, None)
+    for _ in range(len(nets) + 2):
+        new = dict(val)
+        on = [d for d in cell.devices if val.get(d.g) == (1 if d.kind == "n" else 0)]
+        for n in nets:
+            if n in fixed:
+                continue
+            seen, stack, reach = {n}, [n], set()
+            while stack:
+                x = stack.pop()
+                for d in on:
+                    for a, b in ((d.d, d.s), (d.s, d.d)):
+                        if a == x and b not in seen:
+                            if b in fixed:
+                                reach.add(val[b])
+                            else:
+                                seen.add(b)
+                                stack.append(b)
+            if reach == {0, 1}:
+                raise CharError(f"{cell.name}: net {n} is driven both ways for inputs {inputs}")
+            if reach:
+                new[n] = reach.pop()
+                continue
+            for d in cell.devices:
+                if d.g == n and n in (d.d, d.s):
+                    other = d.s if d.d == n else d.d
+                    want = 0 if d.kind == "n" else 1
+                    if val.get(other) == want:
+                        new[n] = want
+            if new[n] is None:
+                new[n] = val[n]
+        if new == val:
+            break
+        val = new
+    return val
+
+
+@dataclass
+class Behaviour:
+    """Inputs, outputs, truth table and per-arc sense of a combinational cell."""
+
+    cell: str
+    inputs: list[str]
+    outputs: list[str]
+    table: dict[str, list[int]]  # output -> value for each input vector (bit i of the index = inputs[i])
+
+    def value(self, out: str, vec: dict[str, int]) -> int:
+        idx = sum(vec[p] << i for i, p in enumerate(self.inputs))
+        return self.table[out][idx]
+
+    def sense(self, pin: str, out: str) -> str | None:
+        """positive_unate / negative_unate / non_unate, or None if `out` ignores `pin`."""
+        pos = neg = False
+        for v in self.side_vectors(pin):
+            a, b = self.value(out, {**v, pin: 0}), self.value(out, {**v, pin: 1})
+            pos |= a < b
+            neg |= a > b
+        if pos and neg:
+            return "non_unate"
+        return "positive_unate" if pos else ("negative_unate" if neg else None)
+
+    def side_vectors(self, pin: str) -> list[dict[str, int]]:
+        side = [p for p in self.inputs if p != pin]
+        return [dict(zip(side, bits)) for bits in itertools.product((0, 1), repeat=len(side))]
+
+    def sensitising(self, pin: str, out: str) -> list[dict[str, int]]:
+        """Side-input vectors to simulate the arc with: the first that makes `out` follow `pin`
+        (unate arcs), or the first of each polarity (non-unate arcs)."""
+        found: dict[bool, dict[str, int]] = {}
+        for v in self.side_vectors(pin):
+            a, b = self.value(out, {**v, pin: 0}), self.value(out, {**v, pin: 1})
+            if a != b:
+                found.setdefault(a < b, v)
+        return list(found.values())
+
+    def expression(self, out: str, style: str = "liberty") -> str:
+        return sop(self.inputs, self.table[out], style)
+
+
+def behaviour(cell: Cell) -> Behaviour:
+    """The behaviour of `cell`, from its transistors (raises CharError if an output floats)."""
+    ins = [p for p in cell.pins if cell.direction(p) == "input"]
+    outs = [p for p in cell.pins if cell.direction(p) == "output"]
+    table: dict[str, list[int]] = {o: [] for o in outs}
+    for idx in range(1 << len(ins)):
+        vec = {p: (idx >> i) & 1 for i, p in enumerate(ins)}
+        val = _evaluate(cell, vec)
+        for o in outs:
+            if val[o] is None:
+                raise CharError(f"{cell.name}: output {o} floats for inputs {vec}")
+            table[o].append(val[o])
+    return Behaviour(cell.name, ins, outs, table)
+
+
+def sop(inputs: list[str], table: list[int], style: str = "liberty") -> str:
+    """A minimal sum of products of a truth table (Quine-McCluskey, greedy cover).
+    style 'liberty' gives (!A&B) | (C); 'verilog' gives (~A&B) | (C)."""
+    ones = [i for i, v in enumerate(table) if v]
+    if not ones:
+        return "0"
+    if len(ones) == len(table):
+        return "1"
+    terms = {(i, 0) for i in ones}   # (value bits, don't-care mask)
+    primes: set[tuple[int, int]] = set()
+    while terms:
+        nxt, used = set(), set()
+        for a, b in itertools.combinations(sorted(terms), 2):
+            if a[1] == b[1] and bin(a[0] ^ b[0]).count("1") == 1:
+                nxt.add((a[0] & b[0], a[1] | (a[0] ^ b[0])))
+                used |= {a, b}
+        primes |= terms - used
+        terms = nxt
+    cover, left = [], set(ones)
+
+    def covers(t, m):
+        return (m & ~t[1]) == t[0]
+    while left:
+        best = max(sorted(primes), key=lambda t: (sum(covers(t, m) for m in left), bin(t[1]).count("1")))
+        cover.append(best)
+        left -= {m for m in left if covers(best, m)}
+    neg = "!" if style == "liberty" else "~"
+    out = []
+    for val, mask in sorted(cover, key=lambda t: (-bin(t[1]).count("1"), t)):
+        lits = [(p if (val >> i) & 1 else neg + p) for i, p in enumerate(inputs) if not (mask >> i) & 1]
+        out.append("(" + "&".join(lits) + ")")
+    return " | ".join(out)
+
+
+# --------------------------------------------------------------------------------------------
+# the cells
+# --------------------------------------------------------------------------------------------
+
+def cell_kind(cell: Cell) -> str:
+    """'logic' (inputs and outputs), 'tie' (outputs only) or 'physical' (power pins only)."""
+    sig = [p for p in cell.pins if p not in POWER_PINS]
+    if not sig:
+        return "physical"
+    if not any(cell.direction(p) == "input" for p in sig):
+        return "tie"
+    return "logic"
+
+
+def mag_area(mag: Path) -> tuple[float, float, float]:
+    """(width um, height um, area um^2) of a .mag's FIXED_BBOX."""
+    scale = 0.005 if "magscale 1 2" in mag.read_text() else 0.01
+    for line in mag.read_text().splitlines():
+        if line.startswith("string FIXED_BBOX"):
+            x0, y0, x1, y1 = (int(v) for v in line.split()[2:6])
+            w, h = round((x1 - x0) * scale, 4), round((y1 - y0) * scale, 4)
+            return w, h, round(w * h, 6)
+    raise CharError(f"{mag} has no FIXED_BBOX")
+
+
+def output_pfet_width(cell: Cell, out: str) -> float:
+    return sum(d.w for d in cell.devices if d.kind == "p" and out in (d.d, d.s))
+
+
+def loads_for(cell: Cell, out: str) -> list[float]:
+    """Seven output loads (pF), geometric from LOAD_MIN to a maximum set by the output pfets."""
+    cmax = LOAD_PER_UM_PFET * max(output_pfet_width(cell, out), 0.42)
+    r = (cmax / LOAD_MIN) ** (1 / 6)
+    return [float(f"{LOAD_MIN * r ** k:.7g}") for k in range(7)]
+
+
+@dataclass
+class Arc:
+    pin: str
+    out: str
+    sense: str
+    sides: list[dict[str, int]]
+    type: str = "combinational"
+
+
+def arcs_for(cell: Cell, beh: Behaviour) -> list[Arc]:
+    arcs = []
+    for o in beh.outputs:
+        for p in beh.inputs:
+            s = beh.sense(p, o)
+            if s is not None:
+                arcs.append(Arc(p, o, s, beh.sensitising(p, o)))
+    return arcs
+
+
+def pex_ports(pex: Path) -> list[str]:
+    for line in pex.read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            return tok[2:]
+    raise CharError(f"{pex}: no .subckt line")
+
+
+# --------------------------------------------------------------------------------------------
+# the deck
+# --------------------------------------------------------------------------------------------
+
+def _fill(template: str, **kw) -> str:
+    text = (BENCHES / template).read_text()
+    for k, v in kw.items():
+        text = text.replace(f"@{k.upper()}@", str(v))
+    left = re.findall(r"@[A-Z0-9_]+@", text)
+    if left:
+        raise CharError(f"bench template {template}: no value for {', '.join(sorted(set(left)))}")
+    return text
+
+
+def _n(x: float) -> str:
+    return f"{x:.6g}"
+
+
+@dataclass
+class Point:
+    """One testbench instance: the names under which its measurements come back."""
+
+    id: str
+    cell: str
+    arc: int
+    side: int
+    slew: int
+    load: int
+    desc: str
+
+
+@dataclass
+class Leak:
+    id: str
+    cell: str
+    state: dict[str, int]
+    outputs: list[str]
+    expect: dict[str, int]
+
+
+def _ports(ports: list[str], nodes: dict[str, str], cell: str) -> str:
+    try:
+        return " ".join(nodes[p] for p in ports)
+    except KeyError as exc:
+        raise CharError(f"{cell}: extracted pin {exc} is not a pin of the CDL") from None
+
+
+def _supply_nodes(pid: str) -> dict[str, str]:
+    return {"VPWR": f"{pid}vdd", "VPB": f"{pid}vdd", "VGND": "0", "VNB": "0"}
+
+
+def build_deck(corner: Corner, cells: list[dict], models: Path) -> tuple[str, list[Point], list[Leak], float]:
+    """The corner's netlist, its points and leakage states, and the transient stop time (ns)."""
+    v = corner.vdd
+    h = HALF_PERIOD[corner.name]
+    t0, t1 = 0.05, 0.1
+    tend = t1 + 2 * h
+    body, points, leaks = [], [], []
+    includes = []
+    for ci, c in enumerate(cells):
+        cell: Cell = c["cell"]
+        includes.append(f".include {c['pex']}")
+        ports = c["ports"]
+        beh: Behaviour | None = c["behaviour"]
+        # leakage: every input state
+        ins = beh.inputs if beh else []
+        outs = beh.outputs if beh else []
+        for si in range(1 << len(ins)):
+            state = {p: (si >> i) & 1 for i, p in enumerate(ins)}
+            pid = f"l{ci}x{si}x"
+            nodes = _supply_nodes(pid)
+            srcs = []
+            for p, b in state.items():
+                nodes[p] = f"{pid}i{p.lower()}"
+                srcs.append(_fill("char_source.spice", src=f"{pid}i{p.lower()}", node=nodes[p],
+                                  value=_n(v if b else 0.0)).rstrip("\n"))
+            meas, saves = [], []
+            for k, o in enumerate(outs):
+                nodes[o] = f"{pid}o{k}"
+                saves.append(f"v({nodes[o]})")
+                meas.append(_fill("char_level.spice", id=pid, k=k, node=nodes[o], t0=_n(t0)).rstrip("\n"))
+            for p in ports:
+                nodes.setdefault(p, f"{pid}n{p.lower()}")
+            body.append(_fill("char_leak.spice", id=pid, cell=cell.name, vdd=_n(v),
+                              state=" ".join(f"{p}={b}" for p, b in state.items()) or "(none)",
+                              sources="\n".join(srcs) or "*", ports=_ports(ports, nodes, cell.name),
+                              saves=" ".join(saves), measures="\n".join(meas) or "*", t0=_n(t0)))
+            expect = {o: beh.value(o, state) for o in outs} if beh else {}
+            leaks.append(Leak(pid, cell.name, state, outs, expect))
+        for ai, arc in enumerate(c["arcs"]):
+            loads = c["loads"][arc.out]
+            for xi, side in enumerate(arc.sides):
+                rising_out = beh.value(arc.out, {**side, arc.pin: 1}) == 1  # output follows input rise
+                for si, slew in enumerate(SLEWS):
+                    ramp = slew / 0.6
+                    for li, load in enumerate(loads):
+                        pid = f"a{ci}x{ai}x{xi}x{si}x{li}x"
+                        nodes = _supply_nodes(pid)
+                        nodes[arc.pin] = f"{pid}in"
+                        nodes[arc.out] = f"{pid}out"
+                        sides = []
+                        for p, b in side.items():
+                            nodes[p] = f"{pid}s{p.lower()}"
+                            sides.append(_fill("char_source.spice", src=f"{pid}s{p.lower()}", node=nodes[p],
+                                               value=_n(v if b else 0.0)).rstrip("\n"))
+                        for p in ports:
+                            nodes.setdefault(p, f"{pid}n{p.lower()}")
+                        o1, o2 = ("RISE", "FALL") if rising_out else ("FALL", "RISE")
+                        lo, hi = _n(0.2 * v), _n(0.8 * v)
+                        body.append(_fill(
+                            "char_arc.spice", id=pid, cell=cell.name, pin=arc.pin, out=arc.out,
+                            sense=arc.sense, side=" ".join(f"{p}={b}" for p, b in side.items()) or "none",
+                            slew=_n(slew), load=_n(load), edge1="rise", ramp=_n(ramp), vdd=_n(v),
+                            v0="0", v1=_n(v), t0=_n(t0), t1=_n(t1), t2=_n(t1 + ramp), t3=_n(t1 + h),
+                            t4=_n(t1 + h + ramp), tend=_n(tend), sides="\n".join(sides) or "*",
+                            ports=_ports(ports, nodes, cell.name), vmid=_n(v / 2), dir1="RISE", dir2="FALL",
+                            odir1=o1, odir2=o2, va1=lo if o1 == "RISE" else hi, vb1=hi if o1 == "RISE" else lo,
+                            va2=lo if o2 == "RISE" else hi, vb2=hi if o2 == "RISE" else lo))
+                        points.append(Point(pid, cell.name, ai, xi, si, li,
+                                            f"{cell.name} {arc.pin}->{arc.out} (side {side or 'none'}) "
+                                            f"slew {slew} ns load {load} pF"))
+    deck = _fill("char_deck.spice", corner=corner.name, process=corner.process, vdd=_n(v),
+                 temp=_n(corner.temp), models=models, includes="\n".join(includes),
+                 body="\n".join(body), tstep="1p", tstop=f"{_n(tend)}n")
+    return deck, points, leaks, tend
+
+
+# --------------------------------------------------------------------------------------------
+# running ngspice
+# --------------------------------------------------------------------------------------------
+
+_MEAS = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+_REF = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+
+
+def models_file(work: Path) -> Path:
+    """The FET-only model library with $PDK_ROOT filled in, in the build folder."""
+    text = (BENCHES / "char_models.spice").read_text().replace("@PDK_ROOT@", str(pdk_root()))
+    out = work / "sky130_fet_only.lib.spice"
+    if not out.is_file() or out.read_text() != text:
+        write(out, text)
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    return out
+
+
+def run_ngspice(deck: Path, tstop_ns: float, progress=None, tag: str = "", timeout: float = 3600.0) -> str:
+    """Run one batch ngspice session on `deck` (in its folder); return stdout.  Progress comes from
+    ngspice's 'Reference value' lines on stderr, as a fraction of the transient."""
+    ngspice = require("ngspice")
+    log = deck.with_suffix(".log")
+    proc = subprocess.Popen([str(ngspice), "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, errors="replace")
+    err_lines: list[str] = []
+
+    def pump_err():
+        last = -1
+        buf = ""
+        assert proc.stderr is not None
+        while True:
+            ch = proc.stderr.read(256)
+            if not ch:
+                break
+            buf += ch
+            parts = re.split(r"[\r\n]", buf)
+            buf = parts.pop()
+            for ln in parts:
+                m = _REF.search(ln)
+                if m:
+                    try:
+                        pct = int(100 * float(m.group(1)) / (tstop_ns * 1e-9))
+                    except ValueError:
+                        continue
+                    if progress and pct // 10 > last:
+                        last = pct // 10
+                        progress(f"{tag} transient {min(pct, 100)} %")
+                elif ln.strip():
+                    err_lines.append(ln)
+
+    th = threading.Thread(target=pump_err, daemon=True)
+    th.start()
+    try:
+        out, _ = proc.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        proc.kill()
+        proc.communicate()
+        raise CharError(f"ngspice on {deck} timed out after {timeout} s") from None
+    th.join()
+    log.write_text(out + "\n*** stderr\n" + "\n".join(err_lines) + f"\n*** exit {proc.returncode}\n")
+    if proc.returncode != 0:
+        tail = "\n".join((out.splitlines() + err_lines)[-15:])
+        raise CharError(f"ngspice exited with {proc.returncode} on {deck} (log: {log}):\n{tail}")
+    return out
+
+
+def parse_measures(out: str) -> dict[str, float]:
+    vals = {}
+    for ln in out.splitlines():
+        m = _MEAS.match(ln)
+        if m:
+            vals[m.group(1)] = float(m.group(2))
+    return vals
+
+
+# --------------------------------------------------------------------------------------------
+# results
+# --------------------------------------------------------------------------------------------
+
+def _get(vals: dict[str, float], name: str, what: str) -> float:
+    if name.lower() not in vals:
+        raise CharError(f"measurement {what} failed (ngspice gave no value for {name.lower()})")
+    return vals[name.lower()]
+
+
+def _table(n1: int, n2: int) -> list[list[float]]:
+    return [[math.nan] * n2 for _ in range(n1)]
+
+
+def collect(corner: Corner, cells: list[dict], points: list[Point], leaks: list[Leak],
+            vals: dict[str, float]) -> dict:
+    """Turn the measurements into the corner's results (raises CharError naming the point)."""
+    v = corner.vdd
+    res: dict = {"corner": corner.name, "process": corner.process, "vdd": v, "temp": corner.temp,
+                 "lib_name": corner.lib_name, "slews": list(SLEWS), "units": {
+                     "time": "ns", "capacitance": "pF", "energy": "pJ", "leakage": "nW"}, "cells": {}}
+    by_cell = {c["cell"].name: c for c in cells}
+    for c in cells:
+        cell: Cell = c["cell"]
+        beh = c["behaviour"]
+        res["cells"][cell.name] = {
+            "kind": c["kind"], "width": c["width"], "height": c["height"], "area": c["area"],
+            "transistors": len(cell.devices), "inputs": beh.inputs if beh else [],
+            "outputs": beh.outputs if beh else [],
+            "functions": {o: beh.expression(o) for o in beh.outputs} if beh else {},
+            "pins": {}, "leakage": [], "arcs": []}
+    # leakage and static output levels
+    for lk in leaks:
+        what = f"{lk.cell} leakage, inputs {lk.state or 'none'}"
+        i = _get(vals, f"{lk.id}i", what)
+        entry = {"when": lk.state, "value": round(-i * v * 1e9, 9)}
+        for k, o in enumerate(lk.outputs):
+            lvl = _get(vals, f"{lk.id}v{k}", f"{what}, level of {o}")
+            want = lk.expect[o] * v
+            if abs(lvl - want) > 0.1 * v:
+                raise CharError(f"{what}: {o} = {lvl:.3f} V, the function says {lk.expect[o]}")
+        res["cells"][lk.cell]["leakage"].append(entry)
+    for name, r in res["cells"].items():
+        ls = [e["value"] for e in r["leakage"]]
+        r["leakage_avg"] = round(sum(ls) / len(ls), 9) if ls else 0.0
+    # arcs
+    tabs: dict[tuple[str, int, int], dict[str, list[list[float]]]] = {}
+    caps: dict[tuple[str, str], dict[str, float]] = {}
+    for p in points:
+        c = by_cell[p.cell]
+        arc: Arc = c["arcs"][p.arc]
+        loads = c["loads"][arc.out]
+        key = (p.cell, p.arc, p.side)
+        t = tabs.setdefault(key, {k: _table(7, 7) for k in (
+            "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")})
+        beh = c["behaviour"]
+        rising_out = beh.value(arc.out, {**arc.sides[p.side], arc.pin: 1}) == 1
+        d1 = _get(vals, p.id + "d1", f"{p.desc}: delay, input rise")
+        d2 = _get(vals, p.id + "d2", f"{p.desc}: delay, input fall")
+        t1 = _get(vals, p.id + "t1", f"{p.desc}: output transition after input rise")
+        t2 = _get(vals, p.id + "t2", f"{p.desc}: output transition after input fall")
+        e1 = -v * _get(vals, p.id + "e1", f"{p.desc}: supply energy, input rise") * 1e12
+        e2 = -v * _get(vals, p.id + "e2", f"{p.desc}: supply energy, input fall") * 1e12
+        q1 = -_get(vals, p.id + "q1", f"{p.desc}: input charge, rise") * 1e12
+        q2 = _get(vals, p.id + "q2", f"{p.desc}: input charge, fall") * 1e12
+        s0 = _get(vals, p.id + "s0", f"{p.desc}: initial output level")
+        s1 = _get(vals, p.id + "s1", f"{p.desc}: output level before the second edge")
+        s2 = _get(vals, p.id + "s2", f"{p.desc}: output level at the end")
+        first = v if rising_out else 0.0
+        for lvl, want, when in ((s0, v - first, "before the first edge"),
+                                (s1, first, "before the second edge"), (s2, v - first, "at the end")):
+            if abs(lvl - want) > SETTLED * v:
+                raise CharError(f"{p.desc}: output {lvl:.3f} V {when}, expected {want:.2f} V "
+                                f"(not settled: raise HALF_PERIOD[{corner.name!r}])")
+        for x, what in ((d1, "delay"), (d2, "delay"), (t1, "transition"), (t2, "transition")):
+            if not (0 < x * 1e9 < 2 * HALF_PERIOD[corner.name]):
+                raise CharError(f"{p.desc}: {what} {x * 1e9:.4g} ns is out of range")
+        half = 0.5 * loads[p.load] * v * v  # pJ
+        r_d, f_d = (d1, d2) if rising_out else (d2, d1)
+        r_t, f_t = (t1, t2) if rising_out else (t2, t1)
+        r_e, f_e = (e1, e2) if rising_out else (e2, e1)
+        i, j = p.slew, p.load
+        t["cell_rise"][i][j] = r_d * 1e9
+        t["cell_fall"][i][j] = f_d * 1e9
+        t["rise_transition"][i][j] = r_t * 1e9
+        t["fall_transition"][i][j] = f_t * 1e9
+        t["rise_power"][i][j] = r_e - half
+        t["fall_power"][i][j] = f_e - half
+        if (i, j) == CAP_POINT:
+            if q1 <= 0 or q2 <= 0:
+                raise CharError(f"{p.desc}: input charge {q1:.3g}/{q2:.3g} pC is not positive")
+            cp = caps.setdefault((p.cell, arc.pin), {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
+            cp["rise_capacitance"] = max(cp["rise_capacitance"], q1 / v)
+            cp["fall_capacitance"] = max(cp["fall_capacitance"], q2 / v)
+    for (cname, pin), cp in caps.items():
+        cp = {k: round(x, 7) for k, x in cp.items()}
+        cp["capacitance"] = round((cp["rise_capacitance"] + cp["fall_capacitance"]) / 2, 7)
+        res["cells"][cname]["pins"][pin] = cp
+    for c in cells:
+        name = c["cell"].name
+        for ai, arc in enumerate(c["arcs"]):
+            parts = [tabs[(name, ai, xi)] for xi in range(len(arc.sides))]
+            merged = {}
+            for k in parts[0]:
+                # several sensitisations (non-unate arcs): the worst delay/transition, mean energy
+                agg = max if "power" not in k else (lambda *xs: sum(xs) / len(xs))
+                merged[k] = [[round(agg(*(pt[k][i][j] for pt in parts)), 7) for j in range(7)]
+                             for i in range(7)]
+            for k, tb in merged.items():
+                if any(math.isnan(x) for row in tb for x in row):
+                    raise CharError(f"{name} {arc.pin}->{arc.out}: table {k} is incomplete")
+            res["cells"][name]["arcs"].append({
+                "pin": arc.pin, "out": arc.out, "sense": arc.sense, "type": arc.type,
+                "when": arc.sides, "index_1": list(SLEWS), "index_2": c["loads"][arc.out], **merged})
+        for pin in (c["behaviour"].inputs if c["behaviour"] else []):
+            if pin not in res["cells"][name]["pins"]:
+                raise CharError(f"{name}: input {pin} drives no output: no capacitance measured")
+        res["cells"][name]["max_capacitance"] = {o: c["loads"][o][-1] for o in c["loads"]}
+    return res
+
+
+def save_results(res: dict, path: Path) -> None:
+    write(Path(path), json.dumps(res, indent=1, sort_keys=True) + "\n")
+
+
+def load_results(path: Path | str) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{path} is missing: run `evlas char` first")
+    return json.loads(path.read_text())
+
+
+# --------------------------------------------------------------------------------------------
+# the whole run
+# --------------------------------------------------------------------------------------------
+
+def prepare(cdl_files: list[Path], mag_dir: Path, work: Path, jobs: int, progress) -> list[dict]:
+    """Read the cells, extract each one's parasitic netlist (in parallel Magic runs)."""
+    cells = [c for f in cdl_files for c in cdl.read(f)]
+    for c in cells:
+        if not (Path(mag_dir) / f"{c.name}.mag").is_file():
+            raise CharError(f"{Path(mag_dir) / (c.name + '.mag')} is missing: run `evlas synth` first")
+    done = [0]
+    lock = threading.Lock()
+
+    def ext(c: Cell) -> Path:
+        p = magic.extract(mag_dir, c.name, work / "pex" / c.name, pex=True)
+        with lock:
+            done[0] += 1
+            progress(f"extracted {c.name} ({done[0]}/{len(cells)})")
+        return p
+
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        pexes = list(pool.map(ext, cells))
+    out = []
+    for c, pex in zip(cells, pexes):
+        kind = cell_kind(c)
+        beh = behaviour(c) if kind != "physical" else None
+        arcs = arcs_for(c, beh) if kind == "logic" else []
+        w, h, a = mag_area(Path(mag_dir) / f"{c.name}.mag")
+        ports = pex_ports(pex)
+        if sorted(ports) != sorted(c.pins):
+            raise CharError(f"{c.name}: extracted pins {ports} differ from the CDL's {c.pins}")
+        out.append({"cell": c, "kind": kind, "behaviour": beh, "arcs": arcs, "pex": pex.resolve(),
+                    "ports": ports, "width": w, "height": h, "area": a,
+                    "loads": {o: loads_for(c, o) for o in (beh.outputs if kind == "logic" else [])}})
+    return out
+
+
+def run_corner(corner: Corner, cells: list[dict], work: Path, progress) -> tuple[dict, float]:
+    cw = scratch_dir(work / corner.name)
+    models = models_file(cw)
+    deck, points, leaks, tend = build_deck(corner, cells, models)
+    path = cw / f"char_{corner.name}.spice"
+    path.write_text(deck)
+    progress(f"{corner.name}: {len(points)} arc points and {len(leaks)} leakage states of "
+             f"{len(cells)} cells in one ngspice session ({path})")
+    t0 = time.perf_counter()
+    out = run_ngspice(path, tend, progress, corner.name)
+    dt = time.perf_counter() - t0
+    res = collect(corner, cells, points, leaks, parse_measures(out))
+    res["seconds"] = round(dt, 2)
+    progress(f"{corner.name}: done in {dt:.1f} s")
+    return res, dt
+
+
+def characterise(cdl_files: list[Path], mag_dir: Path | str, out_dir: Path | str, work: Path | str,
+                 corners: list[str] = ("tt", "ss"), jobs: int = 4, progress=print) -> dict[str, Path]:
+    """Characterise every cell at every corner; write <out_dir>/<corner>.json (atomically, only
+    when all corners succeeded).  Returns corner -> JSON path."""
+    for c in corners:
+        if c not in CORNERS:
+            raise CharError(f"unknown corner {c!r} (known: {', '.join(CORNERS)})")
+    work = scratch_dir(work)
+    cells = prepare([Path(f) for f in cdl_files], Path(mag_dir), work, jobs, progress)
+    with ThreadPoolExecutor(len(corners)) as pool:
+        results = dict(zip(corners, pool.map(lambda k: run_corner(CORNERS[k], cells, work, progress)[0],
+                                             corners)))
+    paths = {}
+    for k, res in results.items():
+        paths[k] = Path(out_dir) / f"{k}.json"
+        save_results(res, paths[k])
+    return paths
+

@@ -2,8 +2,8 @@
 * Shared three-level nfet tree: C level (N0: C_N, N1: C), B level (P: B XOR C = 1,
 * Q: B XOR C = 0), A level steering P/Q to Y_N (XOR3 = 1) or Y (XOR3 = 0).
 * Two cross-coupled pfets hold the high side.  Inputs must be complementary pairs.
-* Sizing as dcvs_and2 (nfet 0.36 um, pfet 0.42 um); the three-high stack is the weakest
-* pull-down of the DCVS cells (see the bench figures).
+* Sizing as dcvs_and2 but nfets 0.54 um (pfet 0.42 um): the three-high stack is the weakest
+* pull-down of the DCVS cells, and 0.42 um nfets failed the vector test at ss (1.60 V, 100 C).
 *.PININFO A:I A_N:I B:I B_N:I C:I C_N:I VGND:G VNB:G VPB:P VPWR:P Y:O Y_N:O
 .subckt evlas__dcvs_xor3 A A_N B B_N C C_N VGND VNB VPB VPWR Y Y_N
 MP0 Y Y_N VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15

@@ -157,6 +157,8 @@ class Grid:
         vn, vp = t.via_y
         levels = [0.0, 0.34, vn, 0.80, t.pad_y, 1.30, 1.47, 1.64, vp, 2.04, t.height]
         self.ys = sorted({du(v) for v in levels})
+        self.xi = {x: i for i, x in enumerate(self.xs)}
+        self.yi = {y: j for j, y in enumerate(self.ys)}
         self.H = H
         _ = edge
 
@@ -407,7 +409,7 @@ def _route_net(grid: Grid, fixed: _Board, others: _Board, net: str, groups: list
 
 def _neighbours(grid: Grid, node: tuple):
     lay, x, y = node
-    i, j = grid.xs.index(x), grid.ys.index(y)
+    i, j = grid.xi[x], grid.yi[y]
     for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
         ii, jj = i + di, j + dj
         if 0 <= ii < len(grid.xs) and 0 <= jj < len(grid.ys):
@@ -418,20 +420,31 @@ def _neighbours(grid: Grid, node: tuple):
 
 
 def _dijkstra(grid: Grid, sources: set, goal: set, net: str, ok):
+    """A* from the tree to the nearest goal node (admissible: the cheapest layer's cost)."""
+    gx = sorted({(n[1], n[2]) for n in goal})
+    cheap = min(COST["locali"], COST["metal1"])
+
+    def h(node) -> int:
+        return cheap * min(abs(node[1] - x) + abs(node[2] - y) for x, y in gx)
+
     dist = {s: 0 for s in sources}
     prev: dict = {}
-    heap = [(0, s) for s in sources]
+    heap = [(h(s), 0, s) for s in sources]
     heapq.heapify(heap)
+    done = set()
     while heap:
-        dcur, node = heapq.heappop(heap)
-        if dcur > dist.get(node, 1 << 60):
+        _, dcur, node = heapq.heappop(heap)
+        if node in done:
             continue
+        done.add(node)
         if node in goal:
             path = [node]
             while path[-1] in prev:
                 path.append(prev[path[-1]])
             return path[::-1]
         for nb, cost, kind in _neighbours(grid, node):
+            if nb in done:
+                continue
             if kind == "via":
                 key = ("via", node[1], node[2])
                 rects = grid.via_rects(node[1], node[2], net)
@@ -446,7 +459,7 @@ def _dijkstra(grid: Grid, sources: set, goal: set, net: str, ok):
             if nd < dist.get(nb, 1 << 60):
                 dist[nb] = nd
                 prev[nb] = node
-                heapq.heappush(heap, (nd, nb))
+                heapq.heappush(heap, (nd + h(nb), nd, nb))
     return None
 
 

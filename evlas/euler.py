@@ -60,8 +60,14 @@ class _Pool:
                 continue
             nchoices = _distinct(ns) if ns else [None]
             pchoices = _distinct(ps) if ps else [None]
+            if ns and ps and not any(n.l == p.l for n in nchoices for p in pchoices):
+                nchoices, pchoices = nchoices + [None], [None] + pchoices  # lengths differ: alone
             for n in nchoices:
                 for p in pchoices:
+                    if n is not None and p is not None and n.l != p.l:
+                        continue  # a shared poly line has one length
+                    if n is None and p is None:
+                        continue
                     for no in (_orient(n) if n else [None]):
                         for po in (_orient(p) if p else [None]):
                             yield Column(g, no, po), g, n, p

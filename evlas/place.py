@@ -26,6 +26,11 @@ class Column:
     def dev(self, row: str) -> Device | None:
         return self.n if row == "n" else self.p
 
+    @property
+    def lh(self) -> int:
+        """Half the gate length, database units."""
+        return Rules.du((self.n or self.p).l / 2)
+
 
 @dataclass(frozen=True)
 class Pitch:
@@ -76,7 +81,9 @@ class Sweep:
     def push(self, col: Column) -> "Sweep":
         pt = self.pitch
         i = len(self.xs)
-        lo = pt.end
+        lh = col.lh
+        d = lh - pt.poly_half  # a longer gate widens every pitch around it
+        lo = pt.end + d
         breaks = self.breaks
         last = list(self.last)
         for k, row in enumerate("np"):
@@ -84,11 +91,11 @@ class Sweep:
             if dev is None:
                 continue
             if last[k] is not None:
-                lx = last[k][0]
+                lx, dl = last[k][0], last[k][3] - pt.poly_half
                 if joins(last[k], dev):
-                    lo = max(lo, lx + pt.shared + (pt.step if dev.w != last[k][2] else 0))
+                    lo = max(lo, lx + pt.shared + dl + d + (pt.step if dev.w != last[k][2] else 0))
                 else:
-                    lo = max(lo, lx + pt.broken)
+                    lo = max(lo, lx + pt.broken + dl + d)
                     breaks += 1
         groups = self.groups
         og = self.open_group
@@ -98,15 +105,15 @@ class Sweep:
                 groups = groups + (self._close(og),)
             prev_r = groups[-1][4] if groups else None
             if prev_r is not None:
-                lo = max(lo, prev_r + pt.poly_space + pt.poly_half)
+                lo = max(lo, prev_r + pt.poly_space + lh)
             og = (col.gate, i, prev_r)
         else:
-            lo = max(lo, self.xs[-1] + 2 * pt.poly_half + pt.poly_space)
+            lo = max(lo, self.xs[-1] + self.cols[-1].lh + lh + pt.poly_space)
         lo += dict(self.spread).get(i, 0)
         for k, row in enumerate("np"):
             dev = col.dev(row)
             if dev is not None:
-                last[k] = (lo, dev.d, dev.w)
+                last[k] = (lo, dev.d, dev.w, lh)
         return Sweep(pt, self.xs + (lo,), self.cols + (col,), tuple(last), groups, og, breaks,
                      self.spread)
 
@@ -117,7 +124,7 @@ class Sweep:
         pad = xa - pt.pad_slide
         if prev_r is not None:
             pad = max(pad, prev_r + pt.poly_space + pt.pad_half)
-        right = max(xb + pt.poly_half, pad + pt.pad_half)
+        right = max(xb + self.cols[-1].lh, pad + pt.pad_half)
         return (gate, first, len(self.xs) - 1, pad, right)
 
     def closed(self) -> tuple:
@@ -132,7 +139,7 @@ class Sweep:
         w = 0
         for k in range(2):
             if self.last[k] is not None:
-                w = max(w, self.last[k][0] + pt.end)
+                w = max(w, self.last[k][0] + pt.end + self.last[k][3] - pt.poly_half)
         g = self.closed()
         if g:
             w = max(w, g[-1][4] + pt.edge_poly)
@@ -204,7 +211,7 @@ def place(cell: Cell, columns: list[Column], t: Template, spread: dict[int, int]
     shift = (width - s.width()) // 2 if columns else 0
     xs = [x + shift for x in s.xs]
     pads = [(g, a, b, p + shift, r + shift) for g, a, b, p, r in s.closed()]
-    pads = _pads_on_grid(pads, xs, t, width)
+    pads = _pads_on_grid(pads, xs, [c.lh for c in columns], t, width)
     pl = Placed(cell, t, list(columns), xs, pads, width, breaks=s.breaks)
     pl.implants = implant_bands(t, width)
     if columns:
@@ -212,7 +219,7 @@ def place(cell: Cell, columns: list[Column], t: Template, spread: dict[int, int]
     return pl
 
 
-def _pads_on_grid(pads: list[tuple], xs: list[int], t: Template, width: int) -> list[tuple]:
+def _pads_on_grid(pads: list[tuple], xs: list[int], lhs: list[int], t: Template, width: int) -> list[tuple]:
     """Slide each pad, within its legal range, onto a site-grid x when one is in reach."""
     pt = Pitch.of(t)
     site, off = Rules.du(t.site), Rules.du(t.site / 2)
@@ -224,7 +231,7 @@ def _pads_on_grid(pads: list[tuple], xs: list[int], t: Template, width: int) -> 
         hi = min(xs[b] + pt.pad_slide, width - pt.edge_poly - pt.pad_half)
         if i + 1 < len(pads):
             na, np_ = pads[i + 1][1], pads[i + 1][3]
-            next_left = min(xs[na] - pt.poly_half, np_ - pt.pad_half)
+            next_left = min(xs[na] - lhs[na], np_ - pt.pad_half)
             hi = min(hi, next_left - pt.poly_space - pt.pad_half)
         best = p
         k = round((p - off) / site)
@@ -232,7 +239,7 @@ def _pads_on_grid(pads: list[tuple], xs: list[int], t: Template, width: int) -> 
             if lo <= gx <= hi:
                 best = gx
                 break
-        right = max(xs[b] + pt.poly_half, best + pt.pad_half)
+        right = max(xs[b] + lhs[b], best + pt.pad_half)
         out.append((g, a, b, best, right))
     return out
 
@@ -270,7 +277,7 @@ def _draw_devices(pl: Placed) -> None:
     }
     shapes, terms = pl.shapes, pl.terminals
     via_y = dict(zip("np", map(du, t.via_y)))
-    ph = pt.poly_half
+    lhs = [c.lh for c in pl.columns]
     gate_ext = du(r.poly_gate_ext)
     for row in "np":
         lo_row, hi_row = rows[row]
@@ -290,12 +297,12 @@ def _draw_devices(pl: Placed) -> None:
             k += 1
             contacts = []  # (x, net, w)
             i0, d0 = run[0]
-            contacts.append((pl.xs[i0] - ph - du(r.licon_gate_space) - licon // 2, d0.s, du(d0.w)))
+            contacts.append((pl.xs[i0] - lhs[i0] - du(r.licon_gate_space) - licon // 2, d0.s, du(d0.w)))
             for (ia, da), (ib, db) in zip(run, run[1:]):
-                mid = (pl.xs[ia] + pl.xs[ib]) // 2
+                mid = (pl.xs[ia] + lhs[ia] + pl.xs[ib] - lhs[ib]) // 2
                 contacts.append((mid, da.d, max(du(da.w), du(db.w))))
             il, dl = run[-1]
-            contacts.append((pl.xs[il] + ph + du(r.licon_gate_space) + licon // 2, dl.d, du(dl.w)))
+            contacts.append((pl.xs[il] + lhs[il] + du(r.licon_gate_space) + licon // 2, dl.d, du(dl.w)))
             # diffusion: contact regions and gate regions
             def span(w: int) -> tuple[int, int]:
                 return (lo_row, lo_row + w) if row == "n" else (hi_row - w, hi_row)
@@ -306,8 +313,8 @@ def _draw_devices(pl: Placed) -> None:
             # from the shorter gate (poly.4) and steps up only beyond it
             step_gap = du(r.poly_diff_space)
             for j, (cx, net, w) in enumerate(contacts):
-                a = x_left if j == 0 else pl.xs[run[j - 1][0]] + ph
-                b = x_right if j == len(contacts) - 1 else pl.xs[run[j][0]] - ph
+                a = x_left if j == 0 else pl.xs[run[j - 1][0]] + lhs[run[j - 1][0]]
+                b = x_right if j == len(contacts) - 1 else pl.xs[run[j][0]] - lhs[run[j][0]]
                 wl = du(run[j - 1][1].w) if j > 0 else None
                 wr = du(run[j][1].w) if j < len(run) else None
                 ws = [v for v in (wl, wr) if v is not None]
@@ -323,7 +330,7 @@ def _draw_devices(pl: Placed) -> None:
                 contacts[j] = (cx, net, low)
             for i, d in run:
                 y0, y1 = span(du(d.w))
-                shapes.append(Rect(fet, pl.xs[i] - ph, y0, pl.xs[i] + ph, y1, None))
+                shapes.append(Rect(fet, pl.xs[i] - lhs[i], y0, pl.xs[i] + lhs[i], y1, None))
             # contacts and their li1
             for cx, net, w in contacts:
                 y0, y1 = span(w)
@@ -359,9 +366,9 @@ def _draw_devices(pl: Placed) -> None:
                 ys.append(rows["n"][0] - gate_ext)
             if c.p is not None:
                 ys.append(rows["p"][1] + gate_ext)
-            shapes.append(Rect("poly", pl.xs[i] - ph, min(ys), pl.xs[i] + ph, max(ys), gate))
-        x0 = min(pl.xs[a] - ph, px - pad_w // 2)
-        x1 = max(pl.xs[b] + ph, px + pad_w // 2)
+            shapes.append(Rect("poly", pl.xs[i] - lhs[i], min(ys), pl.xs[i] + lhs[i], max(ys), gate))
+        x0 = min(pl.xs[a] - lhs[a], px - pad_w // 2)
+        x1 = max(pl.xs[b] + lhs[b], px + pad_w // 2)
         shapes.append(Rect("poly", x0, band0, x1, band1, gate))
         shapes.append(box("polycont", px, pad_y, licon, licon, gate))
         pad_li = box("locali", px, pad_y, licon, pad_li_h, gate)

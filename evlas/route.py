@@ -234,6 +234,7 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12) 
     hist: dict = {}
     pres = 50
     fixed_cache: dict = {}
+    history: list[int] = []
     node_sets = {net: _terminal_nodes(grid, rects) for net, rects in todo.items()}
     for it in range(1, max_iterations + 1):
         for net in order:
@@ -248,6 +249,9 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12) 
                 raise RouteError(f"{pl.cell.name}: net {net} has no legal route to all its terminals")
             routes[net] = got
         conflicts = _conflicts(grid, routes)
+        history.append(len(conflicts))
+        if len(history) > 4 and min(history[-4:]) >= min(history[:-4]):
+            break  # no progress for four iterations: let the caller make room
         if not conflicts:
             wires = [r for net in order for r in routes[net]]
             wires += fill_notches(grid, pl.shapes + rails + wires)

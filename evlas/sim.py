@@ -47,6 +47,9 @@ WIRE_CAP = 1e-15  # per output net, pre-layout wiring estimate
 HIGH_FRAC = 0.9  # a sampled 1 must be >= 0.9 VDD
 LOW_FRAC = 0.1  # a sampled 0 must be <= 0.1 VDD
 
+TSTEP_VECTORS = 20e-12  # ngspice print step (and so maximum step) of the vector benches
+TSTEP_MARGIN = 2e-12
+
 # margin bench
 T_DIFF = 200e-12  # differential read this long after CLK rises (50 %)
 RESOLVED_FRAC = 0.9  # resolved: |V(Y) - V(Y_N)| >= 0.9 VDD
@@ -311,7 +314,7 @@ class Run:
 
 def _run(work: Path, c: Corner, title: str, dut_netlist: Path, dut_name: str, dut_pins: list[str],
          stim: Stimulus, loads: list[tuple[str, dict[str, str]]], probes: list[str],
-         tstep: float = 5e-12, timeout: float = 600) -> Run:
+         tstep: float = TSTEP_VECTORS, timeout: float = 600) -> Run:
     tools.require("ngspice")
     work = tools.scratch_dir(work)
     (work / ".spiceinit").write_text((BENCHES / "spiceinit").read_text())
@@ -556,7 +559,7 @@ def margin(cell: str, work: Path | str, corner_name: str | Corner = "ss",
                 clk_rise.append(t + p / 2)
             k += 1
     stim = Stimulus(waves, [], k * p)
-    run = _run(work, c, f"{m.name} margin", path, name, pins, stim, _loads(m), ["Y", "Y_N"], tstep=2e-12)
+    run = _run(work, c, f"{m.name} margin", path, name, pins, stim, _loads(m), ["Y", "Y_N"], tstep=TSTEP_MARGIN)
     rows = []
     y, yn = run.data["Y"], run.data["Y_N"]
     for (pat, _, _, s, exp), tr in zip(cases, clk_rise):

@@ -42,7 +42,7 @@ def _route_spreading(pl, t: Template, tries: int = 8) -> Routed:
             for x in err.hot_x:
                 i = next((j for j, cx in enumerate(pl.xs) if cx > x), len(pl.xs) - 1)
                 votes[max(1, i)] += 1
-            for i, _ in votes.most_common(2):
+            for i, _ in votes.most_common(3):
                 spread[i] = spread.get(i, 0) + step
             pl = place(pl.cell, pl.columns, t, spread)
     raise AssertionError("unreachable")

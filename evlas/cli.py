@@ -58,8 +58,11 @@ def cmd_euler(args) -> int:
             print(f"  breaks: {o.breaks}   width: {o.sites} sites ({o.width_du / 200:.2f} um drawn)")
             if args.minimum:
                 m = euler.minimum(pdn, pun, t, args.budget)
-                tag = "proven" if m.proven else f"best found in {args.budget} s"
-                print(f"  brute-force minimum: {m.sites} sites ({tag}, {m.visited} orderings visited)")
+                if m.proven:
+                    print(f"  brute-force minimum: {m.sites} sites (proven, {m.visited} orderings visited)")
+                else:
+                    print(f"  brute-force minimum: between {m.lower} and {m.sites} sites (search cut at "
+                          f"{args.budget} s after {m.visited} orderings)")
     return 0
 
 

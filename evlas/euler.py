@@ -29,6 +29,7 @@ class Ordering:
     breaks: int
     proven: bool = False  # true when the search was exhaustive
     visited: int = 0
+    lower: int = 0  # a lower bound on the width in sites (the search's bound at the root)
     chains: dict[str, list[list[str]]] = field(default_factory=dict)
 
 
@@ -150,17 +151,58 @@ def _greedy(pdn, pun, t: Template, first) -> Sweep:
     return s
 
 
-def _search(pdn, pun, t: Template, incumbent: Sweep | None, budget: float | None):
-    """Branch and bound over all column sequences; returns (best sweep, exhaustive?, nodes)."""
+def _trails(devs) -> int:
+    """Least number of trails covering a set of devices (odd vertices per component)."""
+    parent: dict[str, str] = {}
+
+    def find(a: str) -> str:
+        while parent.setdefault(a, a) != a:
+            parent[a] = parent[parent[a]]
+            a = parent[a]
+        return a
+
+    deg: dict[str, int] = {}
+    for d in devs:
+        deg[d.s] = deg.get(d.s, 0) + 1
+        deg[d.d] = deg.get(d.d, 0) + 1
+        parent[find(d.s)] = find(d.d)
+    odd: dict[str, int] = {}
+    for v, k in deg.items():
+        r = find(v)
+        odd[r] = odd.get(r, 0) + (k % 2)
+    return sum(max(1, o // 2) for o in odd.values())
+
+
+def _search(pdn, pun, t: Template, incumbent: Sweep | None, budget: float | None,
+            width_only: bool = False):
+    """Branch and bound over all column sequences; returns (best sweep, exhaustive?, nodes).
+
+    The bound: every column still to place adds at least the shared pitch, and each row
+    needs at least (trails of its remaining devices - 1) more breaks (breaks of the two
+    rows may share a column boundary, so the larger count)."""
     pool = _Pool(pdn, pun)
+    pt = Pitch.of(t)
+    key = (lambda s: (sites(s.width(), t), s.width())) if width_only else (lambda s: _key(s, t))
     best = [incumbent]
-    best_key = [_key(incumbent, t) if incumbent else None]
+    best_key = [key(incumbent) if incumbent else None]
     nodes = [0]
+    lower = [0]
     deadline = None if budget is None else time.monotonic() + budget
     complete = [True]
 
     def bound_key(s: Sweep, left: int) -> tuple:
-        w = s.bound(left)
+        more = 0
+        for k in range(2):
+            rest = [d for ns_ps in pool.by_gate.values() for d in ns_ps[k]]
+            if rest:
+                extra = _trails(rest) - 1
+                end = s.last[k][1] if s.last[k] is not None else None
+                if end is not None and not any(end in (d.s, d.d) for d in rest):
+                    extra += 1  # the chain so far cannot go on: the next device breaks it
+                more = max(more, extra)
+        w = s.bound(left) + more * (pt.broken - pt.shared)
+        if width_only:
+            return (sites(w, t), w)
         return (sites(w, t),) + congestion(s.cols) + (w, s.breaks)
 
     def rec(s: Sweep, left: int):
@@ -169,14 +211,16 @@ def _search(pdn, pun, t: Template, incumbent: Sweep | None, budget: float | None
             complete[0] = False
             raise TimeoutError
         if left == 0:
-            k = _key(s, t)
+            k = key(s)
             if best_key[0] is None or k < best_key[0]:
                 best[0], best_key[0] = s, k
             return
         cands = []
         for col, g, n, p in list(pool.moves()):
             nxt = s.push(col)
+            pool.take(g, n, p)
             bk = bound_key(nxt, left - 1)
+            pool.give(g, n, p)
             if best_key[0] is not None and bk >= best_key[0]:
                 continue
             cands.append((bk, nxt.xs[-1], nxt, g, n, p))
@@ -190,11 +234,13 @@ def _search(pdn, pun, t: Template, incumbent: Sweep | None, budget: float | None
             finally:
                 pool.give(g, n, p)
 
+    root = Sweep(Pitch.of(t), spread=())
+    lower[0] = bound_key(root, pool.columns_left())[0]
     try:
-        rec(Sweep(Pitch.of(t)), pool.columns_left())
+        rec(root, pool.columns_left())
     except TimeoutError:
         pass
-    return best[0], complete[0], nodes[0]
+    return best[0], complete[0], nodes[0], lower[0]
 
 
 def _ordering(s: Sweep, t: Template, proven: bool, nodes: int) -> Ordering:
@@ -292,8 +338,10 @@ def euler_chains(pdn: list[Device], pun: list[Device], template: Template,
         if best is None or _key(s, template) < _key(best, template):
             best = s
     best = _improve(best, template, effort / 2)
-    s, complete, nodes = _search(pdn, pun, template, best, effort / 2)
-    return _ordering(s, template, complete, nodes)
+    s, complete, nodes, lower = _search(pdn, pun, template, best, effort / 2)
+    o = _ordering(s, template, complete, nodes)
+    o.lower = lower
+    return o
 
 
 def minimum(pdn: list[Device], pun: list[Device], template: Template,
@@ -301,8 +349,10 @@ def minimum(pdn: list[Device], pun: list[Device], template: Template,
     """The least width over every ordering (exhaustive unless a time budget cuts it)."""
     if not pdn and not pun:
         return Ordering([], 0, 0, 0, True)
-    s, complete, nodes = _search(pdn, pun, template, None, budget)
-    return _ordering(s, template, complete, nodes)
+    s, complete, nodes, lower = _search(pdn, pun, template, None, budget, width_only=True)
+    o = _ordering(s, template, complete, nodes)
+    o.lower = o.sites if complete else lower
+    return o
 
 
 def chains(columns: list[Column]) -> dict[str, list[list[str]]]:

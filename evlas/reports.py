@@ -50,9 +50,12 @@ def euler_report(files: list[Path], t: Template, budget: float | None) -> str:
             t0 = time.perf_counter()
             m = euler.minimum(pdn, pun, t, budget)
             dt = time.perf_counter() - t0
-            tag = f"proven, {m.visited} nodes, {dt:.1f} s" if m.proven else f"cut at {budget} s"
+            if m.proven:
+                tag, msites = f"proven, {m.visited} nodes, {dt:.1f} s", f"{m.sites}"
+            else:
+                tag, msites = f"cut at {budget} s, {m.visited} nodes", f"{m.lower}..{min(m.sites, o.sites)}"
             rows.append(f"| {cell.short} | {len(folded.devices)} | {len(o.columns)} | {o.sites} | {o.breaks} | "
-                        f"{m.sites} | {tag} | {euler.min_trails(pdn)}/{euler.min_trails(pun)} |")
+                        f"{msites} | {tag} | {euler.min_trails(pdn)}/{euler.min_trails(pun)} |")
     return "\n".join(rows) + "\n"
 
 

@@ -44,8 +44,8 @@ T_SAMPLE_EVAL = 0.8e-9  # after CLK rises
 T_SAMPLE_PRE = 0.1e-9  # before CLK rises
 T_SAMPLE_STATIC = 0.8e-9  # after the input edge
 WIRE_CAP = 1e-15  # per output net, pre-layout wiring estimate
-HIGH_FRAC = 0.9  # a sampled 1 must be >= 0.9 VDD
-LOW_FRAC = 0.1  # a sampled 0 must be <= 0.1 VDD
+HIGH_FRAC = 0.95  # a sampled 1 must be >= 0.95 VDD (full swing: a fight shows)
+LOW_FRAC = 0.05  # a sampled 0 must be <= 0.05 VDD
 
 TSTEP_VECTORS = 20e-12  # ngspice print step (and so maximum step) of the vector benches
 TSTEP_MARGIN = 2e-12
@@ -53,7 +53,7 @@ TSTEP_MARGIN = 2e-12
 # margin bench
 T_DIFF = 200e-12  # differential read this long after CLK rises (50 %)
 RESOLVED_FRAC = 0.9  # resolved: |V(Y) - V(Y_N)| >= 0.9 VDD
-T_SETUP_LATE = 100e-12  # late inputs cross 50 % this long before CLK rises (50 %)
+T_SETUP_LATE = 150e-12  # late inputs cross 50 % this long before CLK rises (50 %)
 
 
 @dataclass(frozen=True)
@@ -258,7 +258,8 @@ def _static_stimulus(m: behaviour.Model, vectors: list[dict[str, int]]) -> Stimu
 
 
 # --- loads: the inputs of the next stage ---------------------------------------------------
-# (load cell, {its pin: net}) per output; unnamed inputs of a load cell go to VGND.
+# (load cell, {its pin: net}) per output; unnamed inputs of a load cell go to VGND, its
+# outputs stay open.
 
 def _loads(m: behaviour.Model) -> list[tuple[str, dict[str, str]]]:
     if m.kind == "threshold":
@@ -326,7 +327,17 @@ def _run(work: Path, c: Corner, title: str, dut_netlist: Path, dut_name: str, du
             seen[lcell] = sub
             load_subckts.append(f".include {path}")
         lname, lpins = subckt_header(work / f"{seen[lcell]}.spice")
-        nets = [_net(p) if p in ("VPWR", "VGND", "VPB", "VNB") else conn.get(p, "VGND") for p in lpins]
+        lc = cdl.read_cell(cell_path(lcell))
+        nets = []
+        for p in lpins:
+            if p in ("VPWR", "VGND", "VPB", "VNB"):
+                nets.append(_net(p))
+            elif p in conn:
+                nets.append(conn[p])
+            elif lc.direction(p) == "output":
+                nets.append(f"LOAD{k}_{p}")  # a load's own outputs stay open
+            else:
+                nets.append("VGND")
         load_lines.append(f"XLOAD{k} {' '.join(nets)} {lname}")
     outs = sorted({n for _, conn in loads for n in conn.values() if n not in ("VPWR", "VGND")})
     load_lines += [f"CW_{n} {n} 0 {WIRE_CAP:g}" for n in outs]

@@ -4,7 +4,7 @@ One model per cell, found by cell name (``htbl_th4`` or ``evlas__htbl_th4``).  T
 simulation benches (evlas.sim) compare SPICE against these, and the Verilog writer reads
 them.  A model also names the input vectors its cell is specified for (``domain``): all of
 them for static gates, and for the htbl_y* gates only the codes that resolved threshold
-gates can produce plus the precharge code (every input high).
+gates can produce (``precharge_inputs`` gives what they see while those precharge).
 
 Clocked cells (``clock`` set) give their outputs while the clock is high (evaluation);
 during precharge both Y and Y_N are high, which ``precharge`` gives.
@@ -52,6 +52,12 @@ class Model:
             return self.domain_fn()
         return [dict(zip(self.inputs, v)) for v in itertools.product((0, 1), repeat=len(self.inputs))]
 
+    def precharge_inputs(self) -> Bits:
+        """Inputs of an htbl_y* gate while the threshold gates precharge: all high."""
+        if self.kind != "htbl_stage2":
+            raise ValueError(f"{self.name} does not take threshold-gate outputs")
+        return {p: 1 for p in self.inputs}
+
     def precharge(self) -> Bits:
         """Outputs of a clocked cell while its clock is low."""
         if self.clock is None:
@@ -98,8 +104,12 @@ def _stage2(name: str, ins: tuple[str, ...], pull_up: Callable[[Bits], int], n: 
         return {"Y": int(pull_up(bits))}
 
     def domain() -> list[Bits]:
-        codes = [{p: thermometer(s, n)[p] for p in ins} for s in range(n + 1)]
-        return codes + [{p: 1 for p in ins}]  # precharge: every threshold output high
+        codes: list[Bits] = []
+        for s in range(n + 1):
+            code = {p: thermometer(s, n)[p] for p in ins}
+            if code not in codes:
+                codes.append(code)
+        return codes
 
     return Model(name, ins, ("Y",), fn, kind="htbl_stage2", domain_fn=domain)
 

@@ -29,44 +29,41 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cdl, magic
+from . import behaviour as behaviour_models
+from . import cdl, magic, sim
 from .model import Cell
 from .reports import write
 from .tools import ToolError, pdk_root, require, scratch_dir
 
-__all__ = ["Corner", "CORNERS", "SLEWS", "CharError", "Behaviour", "behaviour", "loads_for",
+__all__ = ["Corner", "CORNERS", "lib_name", "SLEWS", "CharError", "Behaviour", "behaviour", "loads_for",
            "arcs_for", "characterise", "load_results", "save_results", "cell_kind", "mag_area"]
 
 BENCHES = Path(__file__).parent / "benches"
 POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str      # tt, ss
-    process: str   # model section
-    vdd: float     # V
-    temp: float    # C
-
-    @property
-    def lib_name(self) -> str:
-        """The kit's corner suffix: tt_025C_1v80."""
-        t = f"{int(self.temp):03d}C" if self.temp >= 0 else f"n{int(-self.temp):02d}C"
-        return f"{self.process}_{t}_" + f"{self.vdd:.2f}".replace(".", "v")
+Corner = sim.Corner
+CORNERS = sim.CORNERS   # tt: tt 1.80 V 25 C, ss: ss 1.60 V 100 C (evlas.sim)
 
 
-CORNERS = {"tt": Corner("tt", "tt", 1.80, 25.0), "ss": Corner("ss", "ss", 1.60, 100.0)}
+def lib_name(c: Corner) -> str:
+    """The kit's corner suffix: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95."""
+    t = f"{int(c.temp):03d}C" if c.temp >= 0 else f"n{int(-c.temp):02d}C"
+    return f"{c.section}_{t}_" + f"{c.vdd:.2f}".replace(".", "v")
+
 
 # input transitions (ns): the kit's sky130_fd_sc_hd index_1
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
 # output loads (pF): seven points, geometric from 0.5 fF to a maximum that scales with the
-# output stage (the kit's inv_1, pfet W = 1 um, goes to 0.181284 pF)
+# output stage: 0.16 pF per um of output pfet, so that the slowest output transition at tt
+# stays near the 1.5 ns input maximum (the kit's inv_1, pfet W = 1 um, goes to 0.181 pF)
 LOAD_MIN = 0.0005
-LOAD_PER_UM_PFET = 0.181284
+LOAD_PER_UM_PFET = 0.16
 TYPICAL = (3, 3)   # (slew index, load index) of the datasheet's typical point
 CAP_POINT = (2, 2)  # point whose input charge gives the pin capacitance
-HALF_PERIOD = {"tt": 12.0, "ss": 18.0}   # ns from one input edge to the next
+HALF_PERIOD = {"tt": 12.0, "ss": 18.0, "ff": 12.0}   # ns from one input edge to the next
 SETTLED = 0.02     # an output is settled within 2 % of VDD of its rail
+LEAK_NOISE = 1e-3  # nW: a smaller negative leakage is solver noise (cells without a path)
 
 
 class CharError(ToolError):
@@ -168,17 +165,34 @@ class Behaviour:
 
 
 def behaviour(cell: Cell) -> Behaviour:
-    """The behaviour of `cell`, from its transistors (raises CharError if an output floats)."""
+    """The behaviour of `cell`: from its model in evlas.behaviour where there is one, otherwise
+    from its transistors (switch level; raises CharError if an output floats).
+
+    Clocked cells (CLK -> Y arcs, setup/hold) and cells specified only on part of the input
+    space (dual-rail DCVS inputs, threshold codes), whose arcs need inputs switching together,
+    are refused: their benches are not written yet."""
     ins = [p for p in cell.pins if cell.direction(p) == "input"]
     outs = [p for p in cell.pins if cell.direction(p) == "output"]
+    try:
+        m = behaviour_models.model(cell.name)
+    except KeyError:
+        m = None
+    if m is not None and m.clock is not None:
+        raise CharError(f"{cell.name}: clocked cell ({m.clock}): CLK->output arcs and setup/hold "
+                        "tables are not characterised yet")
+    if m is not None and (m.dual_rail or m.domain_fn is not None):
+        raise CharError(f"{cell.name}: specified only on part of its input space ({m.kind}): arcs with "
+                        "inputs switching together are not characterised yet")
+    if m is not None and (list(m.inputs) != ins or sorted(m.outputs) != sorted(outs)):
+        raise CharError(f"{cell.name}: the model's pins {m.inputs}/{m.outputs} differ from the CDL's {ins}/{outs}")
     table: dict[str, list[int]] = {o: [] for o in outs}
     for idx in range(1 << len(ins)):
         vec = {p: (idx >> i) & 1 for i, p in enumerate(ins)}
-        val = _evaluate(cell, vec)
+        val = m(vec) if m is not None else _evaluate(cell, vec)
         for o in outs:
             if val[o] is None:
                 raise CharError(f"{cell.name}: output {o} floats for inputs {vec}")
-            table[o].append(val[o])
+            table[o].append(int(val[o]))
     return Behaviour(cell.name, ins, outs, table)
 
 
@@ -271,14 +285,6 @@ def arcs_for(cell: Cell, beh: Behaviour) -> list[Arc]:
     return arcs
 
 
-def pex_ports(pex: Path) -> list[str]:
-    for line in pex.read_text().splitlines():
-        tok = line.split()
-        if tok and tok[0].lower() == ".subckt":
-            return tok[2:]
-    raise CharError(f"{pex}: no .subckt line")
-
-
 # --------------------------------------------------------------------------------------------
 # the deck
 # --------------------------------------------------------------------------------------------
@@ -330,12 +336,40 @@ def _supply_nodes(pid: str) -> dict[str, str]:
     return {"VPWR": f"{pid}vdd", "VPB": f"{pid}vdd", "VGND": "0", "VNB": "0"}
 
 
-def build_deck(corner: Corner, cells: list[dict], models: Path) -> tuple[str, list[Point], list[Leak], float]:
+# Forced time points after each input edge: GRID_FIRST ns after it, then each GRID_RATIO times
+# further from the edge, but never more than GRID_CAP ns apart while the input ramps and
+# GRID_ACTIVE ns after (where the fast outputs of light loads switch), up to GRID_SPAN ns.
+GRID_FIRST, GRID_RATIO, GRID_CAP, GRID_ACTIVE, GRID_SPAN = 0.001, 1.15, 0.02, 0.4, 4.0
+# The input edges of the seven slew groups are STAGGER ns apart.  All at once is fastest: the
+# time points are shared by every instance, and ngspice's device bypass, which would make
+# idle groups cheap, gave wrong leakage (measured: 27 s at 0 ns, 77 s at 3 ns, tt corner).
+STAGGER = 0.0
+
+
+def time_grid(edge: float, ramp: float) -> list[float]:
+    """Forced time points (ns) after an input edge at `edge` ns with a ramp of `ramp` ns."""
+    pts, t = [], GRID_FIRST
+    while t < GRID_SPAN:
+        pts.append(round(edge + t, 5))
+        step = t * (GRID_RATIO - 1)
+        if t < ramp + GRID_ACTIVE:
+            step = min(step, GRID_CAP)
+        t += step
+    return pts
+
+
+def edges(si: int, h: float, t1: float = 0.1) -> tuple[float, float]:
+    """(first, second) input edge of slew group si, ns."""
+    e1 = t1 + si * STAGGER
+    return e1, e1 + h
+
+
+def build_deck(corner: Corner, cells: list[dict], models: str) -> tuple[str, list[Point], list[Leak], float]:
     """The corner's netlist, its points and leakage states, and the transient stop time (ns)."""
     v = corner.vdd
     h = HALF_PERIOD[corner.name]
-    t0, t1 = 0.05, 0.1
-    tend = t1 + 2 * h
+    t0 = 0.05
+    tend = edges(len(SLEWS) - 1, h)[1] + h
     body, points, leaks = [], [], []
     includes = []
     for ci, c in enumerate(cells):
@@ -374,6 +408,7 @@ def build_deck(corner: Corner, cells: list[dict], models: Path) -> tuple[str, li
                 rising_out = beh.value(arc.out, {**side, arc.pin: 1}) == 1  # output follows input rise
                 for si, slew in enumerate(SLEWS):
                     ramp = slew / 0.6
+                    t1, t3 = edges(si, h)
                     for li, load in enumerate(loads):
                         pid = f"a{ci}x{ai}x{xi}x{si}x{li}x"
                         nodes = _supply_nodes(pid)
@@ -392,17 +427,23 @@ def build_deck(corner: Corner, cells: list[dict], models: Path) -> tuple[str, li
                             "char_arc.spice", id=pid, cell=cell.name, pin=arc.pin, out=arc.out,
                             sense=arc.sense, side=" ".join(f"{p}={b}" for p, b in side.items()) or "none",
                             slew=_n(slew), load=_n(load), edge1="rise", ramp=_n(ramp), vdd=_n(v),
-                            v0="0", v1=_n(v), t0=_n(t0), t1=_n(t1), t2=_n(t1 + ramp), t3=_n(t1 + h),
-                            t4=_n(t1 + h + ramp), tend=_n(tend), sides="\n".join(sides) or "*",
+                            v0="0", v1=_n(v), t0=_n(t0), t1=_n(t1), t2=_n(t1 + ramp), t3=_n(t3),
+                            t4=_n(t3 + ramp), tend=_n(t3 + h - 0.05), sides="\n".join(sides) or "*",
                             ports=_ports(ports, nodes, cell.name), vmid=_n(v / 2), dir1="RISE", dir2="FALL",
                             odir1=o1, odir2=o2, va1=lo if o1 == "RISE" else hi, vb1=hi if o1 == "RISE" else lo,
                             va2=lo if o2 == "RISE" else hi, vb2=hi if o2 == "RISE" else lo))
                         points.append(Point(pid, cell.name, ai, xi, si, li,
                                             f"{cell.name} {arc.pin}->{arc.out} (side {side or 'none'}) "
                                             f"slew {slew} ns load {load} pF"))
-    deck = _fill("char_deck.spice", corner=corner.name, process=corner.process, vdd=_n(v),
+    slowest: dict[float, float] = {}   # edge time -> longest ramp starting then
+    for si, slew in enumerate(SLEWS):
+        for e in edges(si, h):
+            slowest[e] = max(slowest.get(e, 0.0), slew / 0.6)
+    grid = sorted({0.0, *(t for e, ramp in slowest.items() for t in time_grid(e, ramp))})
+    deck = _fill("char_deck.spice", corner=corner.name, process=corner.section, vdd=_n(v),
                  temp=_n(corner.temp), models=models, includes="\n".join(includes),
-                 body="\n".join(body), tstep="1p", tstop=f"{_n(tend)}n")
+                 grid=" ".join(f"{t:.5f}n {k % 2}" for k, t in enumerate(grid)),
+                 body="\n".join(body), tstep="1p", tstop=f"{_n(tend)}n", tmax="50p")
     return deck, points, leaks, tend
 
 
@@ -414,62 +455,46 @@ _MEAS = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE
 _REF = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
 
 
-def models_file(work: Path) -> Path:
-    """The FET-only model library with $PDK_ROOT filled in, in the build folder."""
-    text = (BENCHES / "char_models.spice").read_text().replace("@PDK_ROOT@", str(pdk_root()))
-    out = work / "sky130_fet_only.lib.spice"
-    if not out.is_file() or out.read_text() != text:
-        write(out, text)
-    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    return out
+def models_block(work: Path, corner: Corner) -> str:
+    """Model include lines of the corner (evlas.sim's FET-only recipe, in `work`) and the
+    .spiceinit beside the deck."""
+    (work / ".spiceinit").write_text((BENCHES / "spiceinit").read_text())
+    return sim.models_block(work, corner)
 
 
 def run_ngspice(deck: Path, tstop_ns: float, progress=None, tag: str = "", timeout: float = 3600.0) -> str:
-    """Run one batch ngspice session on `deck` (in its folder); return stdout.  Progress comes from
-    ngspice's 'Reference value' lines on stderr, as a fraction of the transient."""
+    """Run one batch ngspice session on `deck` (in its folder); return its output.  Progress
+    (every 10 % of the transient) comes from ngspice's 'Reference value' lines."""
     ngspice = require("ngspice")
     log = deck.with_suffix(".log")
     proc = subprocess.Popen([str(ngspice), "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, errors="replace")
-    err_lines: list[str] = []
-
-    def pump_err():
-        last = -1
-        buf = ""
-        assert proc.stderr is not None
-        while True:
-            ch = proc.stderr.read(256)
-            if not ch:
-                break
-            buf += ch
-            parts = re.split(r"[\r\n]", buf)
-            buf = parts.pop()
-            for ln in parts:
-                m = _REF.search(ln)
-                if m:
-                    try:
-                        pct = int(100 * float(m.group(1)) / (tstop_ns * 1e-9))
-                    except ValueError:
-                        continue
-                    if progress and pct // 10 > last:
-                        last = pct // 10
-                        progress(f"{tag} transient {min(pct, 100)} %")
-                elif ln.strip():
-                    err_lines.append(ln)
-
-    th = threading.Thread(target=pump_err, daemon=True)
-    th.start()
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    timer = threading.Timer(timeout, proc.kill)
+    timer.start()
+    lines: list[str] = []
+    last = -1
     try:
-        out, _ = proc.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        proc.kill()
-        proc.communicate()
-        raise CharError(f"ngspice on {deck} timed out after {timeout} s") from None
-    th.join()
-    log.write_text(out + "\n*** stderr\n" + "\n".join(err_lines) + f"\n*** exit {proc.returncode}\n")
-    if proc.returncode != 0:
-        tail = "\n".join((out.splitlines() + err_lines)[-15:])
-        raise CharError(f"ngspice exited with {proc.returncode} on {deck} (log: {log}):\n{tail}")
+        assert proc.stdout is not None
+        for ln in proc.stdout:
+            m = _REF.search(ln)
+            if m:
+                try:
+                    pct = min(100, int(100 * float(m.group(1)) / (tstop_ns * 1e-9)))
+                except ValueError:
+                    continue
+                if progress and pct // 10 > last:
+                    last = pct // 10
+                    progress(f"{tag}: transient {pct} %")
+                continue
+            lines.append(ln.rstrip("\n"))
+        rc = proc.wait()
+    finally:
+        timer.cancel()
+    out = "\n".join(lines)
+    log.write_text(out + f"\n*** exit {rc}\n")
+    if rc != 0:
+        why = f"killed after {timeout} s" if rc < 0 else f"exited with {rc}"
+        raise CharError(f"ngspice {why} on {deck} (log: {log}):\n" + "\n".join(lines[-15:]))
     return out
 
 
@@ -500,15 +525,16 @@ def collect(corner: Corner, cells: list[dict], points: list[Point], leaks: list[
             vals: dict[str, float]) -> dict:
     """Turn the measurements into the corner's results (raises CharError naming the point)."""
     v = corner.vdd
-    res: dict = {"corner": corner.name, "process": corner.process, "vdd": v, "temp": corner.temp,
-                 "lib_name": corner.lib_name, "slews": list(SLEWS), "units": {
+    res: dict = {"corner": corner.name, "process": corner.section, "vdd": v, "temp": corner.temp,
+                 "lib_name": lib_name(corner), "slews": list(SLEWS), "units": {
                      "time": "ns", "capacitance": "pF", "energy": "pJ", "leakage": "nW"}, "cells": {}}
     by_cell = {c["cell"].name: c for c in cells}
     for c in cells:
         cell: Cell = c["cell"]
         beh = c["behaviour"]
         res["cells"][cell.name] = {
-            "kind": c["kind"], "width": c["width"], "height": c["height"], "area": c["area"],
+            "kind": c["kind"], "class": cell.attrs.get("class", ""),
+            "pg_pins": [p for p in cell.pins if p in POWER_PINS], "width": c["width"], "height": c["height"], "area": c["area"],
             "transistors": len(cell.devices), "inputs": beh.inputs if beh else [],
             "outputs": beh.outputs if beh else [],
             "functions": {o: beh.expression(o) for o in beh.outputs} if beh else {},
@@ -517,7 +543,10 @@ def collect(corner: Corner, cells: list[dict], points: list[Point], leaks: list[
     for lk in leaks:
         what = f"{lk.cell} leakage, inputs {lk.state or 'none'}"
         i = _get(vals, f"{lk.id}i", what)
-        entry = {"when": lk.state, "value": round(-i * v * 1e9, 9)}
+        leak = -i * v * 1e9
+        if leak < -LEAK_NOISE:
+            raise CharError(f"{what}: negative leakage {leak:.4g} nW")
+        entry = {"when": lk.state, "value": round(max(leak, 0.0), 9)}
         for k, o in enumerate(lk.outputs):
             lvl = _get(vals, f"{lk.id}v{k}", f"{what}, level of {o}")
             want = lk.expect[o] * v
@@ -587,8 +616,8 @@ def collect(corner: Corner, cells: list[dict], points: list[Point], leaks: list[
             merged = {}
             for k in parts[0]:
                 # several sensitisations (non-unate arcs): the worst delay/transition, mean energy
-                agg = max if "power" not in k else (lambda *xs: sum(xs) / len(xs))
-                merged[k] = [[round(agg(*(pt[k][i][j] for pt in parts)), 7) for j in range(7)]
+                agg = max if "power" not in k else (lambda xs: sum(xs) / len(xs))
+                merged[k] = [[round(agg([pt[k][i][j] for pt in parts]), 7) for j in range(7)]
                              for i in range(7)]
             for k, tb in merged.items():
                 if any(math.isnan(x) for row in tb for x in row):
@@ -618,6 +647,34 @@ def load_results(path: Path | str) -> dict:
 # the whole run
 # --------------------------------------------------------------------------------------------
 
+def canonical_pex(pex: Path) -> Path:
+    """A copy of Magic's parasitic netlist with its R and C lines in a fixed order.
+
+    Magic writes the coupling capacitors in hash order, which differs from run to run; the
+    element order changes the matrix ordering in ngspice and so the last digits of the
+    results.  Sorting (nodes of each element sorted too, elements renumbered) makes the
+    characterisation reproducible to the bit."""
+    head, body, tail = [], [], []
+    for ln in pex.read_text().splitlines():
+        tok = ln.split()
+        if tok and tok[0][0] in "RrCc" and len(tok) == 4:
+            a, b = sorted(tok[1:3])
+            body.append((tok[0][0].upper(), a, b, tok[3]))
+        elif body or (tok and tok[0].lower() == ".ends"):
+            tail.append(ln)
+        else:
+            head.append(ln)
+    counts: dict[str, int] = {}
+    lines = []
+    for kind, a, b, v in sorted(body):
+        k = counts.get(kind, 0)
+        counts[kind] = k + 1
+        lines.append(f"{kind}{k} {a} {b} {v}")
+    out = pex.with_name(pex.stem + "_sorted.spice")
+    out.write_text("\n".join(head + lines + tail) + "\n")
+    return out
+
+
 def prepare(cdl_files: list[Path], mag_dir: Path, work: Path, jobs: int, progress) -> list[dict]:
     """Read the cells, extract each one's parasitic netlist (in parallel Magic runs)."""
     cells = [c for f in cdl_files for c in cdl.read(f)]
@@ -628,7 +685,7 @@ def prepare(cdl_files: list[Path], mag_dir: Path, work: Path, jobs: int, progres
     lock = threading.Lock()
 
     def ext(c: Cell) -> Path:
-        p = magic.extract(mag_dir, c.name, work / "pex" / c.name, pex=True)
+        p = canonical_pex(magic.extract(mag_dir, c.name, work / "pex" / c.name, pex=True))
         with lock:
             done[0] += 1
             progress(f"extracted {c.name} ({done[0]}/{len(cells)})")
@@ -642,7 +699,7 @@ def prepare(cdl_files: list[Path], mag_dir: Path, work: Path, jobs: int, progres
         beh = behaviour(c) if kind != "physical" else None
         arcs = arcs_for(c, beh) if kind == "logic" else []
         w, h, a = mag_area(Path(mag_dir) / f"{c.name}.mag")
-        ports = pex_ports(pex)
+        ports = sim.subckt_header(pex)[1]
         if sorted(ports) != sorted(c.pins):
             raise CharError(f"{c.name}: extracted pins {ports} differ from the CDL's {c.pins}")
         out.append({"cell": c, "kind": kind, "behaviour": beh, "arcs": arcs, "pex": pex.resolve(),
@@ -653,8 +710,7 @@ def prepare(cdl_files: list[Path], mag_dir: Path, work: Path, jobs: int, progres
 
 def run_corner(corner: Corner, cells: list[dict], work: Path, progress) -> tuple[dict, float]:
     cw = scratch_dir(work / corner.name)
-    models = models_file(cw)
-    deck, points, leaks, tend = build_deck(corner, cells, models)
+    deck, points, leaks, tend = build_deck(corner, cells, models_block(cw, corner))
     path = cw / f"char_{corner.name}.spice"
     path.write_text(deck)
     progress(f"{corner.name}: {len(points)} arc points and {len(leaks)} leakage states of "

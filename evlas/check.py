@@ -55,17 +55,45 @@ def pair_sequence(cells: list[str]) -> list[str]:
 
 
 def array_rows(seq: list[str], widths: dict[str, float], max_um: float) -> list[list[str]]:
-    """Cut seq into rows no wider than max_um (taps included), neighbouring rows sharing one cell
-    so that no pair of the sequence is lost at a cut; each row starts and ends with a tap."""
+    """Cut seq into content rows of about max_um, neighbouring rows sharing one cell so that no
+    pair of the sequence is lost at a cut; each starts and ends with a tap.  Under each content
+    row (mirrored, sharing its rail) a support row of fill with taps at most the documented tap
+    pitch apart, so that the array keeps the tap spacing however wide a pair of cells is."""
     rows, cur, w = [], [seq[0]], widths[seq[0]]
     for c in seq[1:]:
-        if w + widths[c] + 2 * widths[TAP] > max_um and len(cur) > 1:
+        if w + widths[c] > max_um and len(cur) > 1:
             rows.append(cur)
             cur, w = [cur[-1]], widths[cur[-1]]
         cur.append(c)
         w += widths[c]
     rows.append(cur)
-    return [[TAP] + r + [TAP] for r in rows]
+    out = []
+    for r in rows:
+        content = [TAP] + r + [TAP]
+        sites = round(sum(widths[c] for c in content) / SITE_UM)
+        out += [content, support_row(sites)]
+    return out
+
+
+SITE_UM = 0.46
+
+
+def support_row(sites: int) -> list[str]:
+    """`sites` wide: taps at most MAX_TAP_PITCH_SITES apart (both ends included), fill between."""
+    row: list[str] = []
+    left = sites
+    while left > 0:
+        row.append(TAP)
+        left -= TAP_SITES
+        gap = min(left - TAP_SITES if left > MAX_TAP_PITCH_SITES - TAP_SITES else left,
+                  MAX_TAP_PITCH_SITES - TAP_SITES)
+        gap = max(0, gap)
+        for f in (4, 2, 1):
+            while gap >= f:
+                row.append(f"evlas__fill_{f}")
+                gap -= f
+                left -= f
+    return row
 
 
 def _pins_only(cell: Cell, extracted: Path) -> netgen.LvsResult:
@@ -102,7 +130,7 @@ def placements(cells: list[str]) -> dict[str, list[list[str]]]:
 
 
 def check(mag_dir: Path, cells: list[Cell], widths: dict[str, float], workdir: Path,
-          jobs: int = 4, max_row_um: float = 20.0, progress=print) -> dict[str, CellCheck]:
+          jobs: int = 4, max_row_um: float = 40.0, progress=print) -> dict[str, CellCheck]:
     """Run every check on the cells whose .mag files are in mag_dir."""
     work = Path(workdir).resolve()
     if work.exists():
@@ -115,6 +143,9 @@ def check(mag_dir: Path, cells: list[Cell], widths: dict[str, float], workdir: P
     places = placements(names)
     seq = pair_sequence(names)
     arrays = {"library__array": array_rows(seq, widths, max_row_um)}
+    for name in ("evlas__fill_1", "evlas__fill_2", "evlas__fill_4", TAP):
+        if name not in names:
+            raise ValueError(f"the checks need {name} in the library")
     progress(f"building {len(places)} placements and the abutment array "
              f"({len(seq)} cells in {len(arrays['library__array'])} rows)")
     with ThreadPoolExecutor(jobs) as pool:

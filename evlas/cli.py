@@ -11,7 +11,7 @@ from . import cdl, euler, reports
 from .fold import FoldError, fold
 from .route import RouteError
 from .rules import template
-from .synth import synth
+from .synth import synth_many
 from .tools import PdkMissing, ToolError, ToolMissing
 
 
@@ -30,16 +30,16 @@ def _cells_arg(args) -> list[Path]:
 def cmd_synth(args) -> int:
     t = template(args.template)
     out = Path(args.output)
-    total = 0.0
     files = _cells_arg(args)
-    for i, f in enumerate(files, 1):
-        t0 = time.perf_counter()
-        for r in synth(f, t, out, args.effort):
-            dt = time.perf_counter() - t0
-            total += dt
+    for f in files:
+        cdl.read(f)  # every file is read before anything is written
+    t0 = time.perf_counter()
+    for i, (f, results, dt) in enumerate(synth_many(files, t, out, args.effort, args.jobs), 1):
+        for r in results:
             print(f"[{i}/{len(files)}] {r.cell:22s} {r.sites:3d} sites {r.width_um:6.2f} um "
-                  f"{r.area_um2:7.3f} um^2  {r.devices:3d} fets  {r.breaks} breaks  {dt:5.2f} s  -> {r.mag}")
-    print(f"{len(files)} cells in {total:.2f} s")
+                  f"{r.area_um2:7.3f} um^2  {r.devices:3d} fets  {r.breaks} breaks  {dt:5.2f} s  -> {r.mag}",
+                  flush=True)
+    print(f"{len(files)} files in {time.perf_counter() - t0:.2f} s")
     return 0
 
 
@@ -132,6 +132,7 @@ def main(argv=None) -> int:
     files(s)
     s.add_argument("-o", "--output", default="build/mag")
     s.add_argument("--effort", type=float, default=0.3, help="seconds of ordering search per cell")
+    s.add_argument("-j", "--jobs", type=int, default=None, help="parallel processes (default: cores)")
     s.set_defaults(func=cmd_synth)
 
     e = sub.add_parser("euler", help="print chains, breaks and width in sites")

@@ -130,7 +130,8 @@ def congestion(cols) -> tuple[int, int]:
 
 
 def _key(s: Sweep, t: Template) -> tuple:
-    return (sites(s.width(), t),) + congestion(s.cols) + (s.width(), s.breaks)
+    density, span = congestion(s.cols)
+    return (sites(s.width(), t), span, density, s.width(), s.breaks)
 
 
 def _greedy(pdn, pun, t: Template, first) -> Sweep:
@@ -143,7 +144,8 @@ def _greedy(pdn, pun, t: Template, first) -> Sweep:
         best = None
         for col, g, n, p in pool.moves():
             nxt = s.push(col)
-            k = (nxt.xs[-1], congestion(nxt.cols)[1], nxt.breaks, nxt.width())
+            same = 0 if s.cols and s.cols[-1].gate == col.gate else 1  # keep fingers together
+            k = (nxt.xs[-1], same, congestion(nxt.cols)[1], nxt.breaks, nxt.width())
             if best is None or k < best[0]:
                 best = (k, nxt, g, n, p)
         _, s, g, n, p = best
@@ -203,7 +205,8 @@ def _search(pdn, pun, t: Template, incumbent: Sweep | None, budget: float | None
         w = s.bound(left) + more * (pt.broken - pt.shared)
         if width_only:
             return (sites(w, t), w)
-        return (sites(w, t),) + congestion(s.cols) + (w, s.breaks)
+        density, span = congestion(s.cols)
+        return (sites(w, t), span, density, w, s.breaks)
 
     def rec(s: Sweep, left: int):
         nodes[0] += 1
@@ -281,32 +284,42 @@ def orient(cols: list[Column]) -> list[Column]:
     return out
 
 
-def _evaluate(cols: list[Column], t: Template) -> tuple[tuple, Sweep]:
+def _evaluate(cols: list[Column], t: Template, compact: bool = False) -> tuple[tuple, Sweep]:
     s = Sweep(Pitch.of(t))
     for c in orient(cols):
         s = s.push(c)
-    return _key(s, t), s
+    k = _key(s, t)
+    if compact:  # wiring first: the summed net extent, then the width
+        k = (k[1], k[0]) + k[2:]
+    return k, s
 
 
-def _improve(s: Sweep, t: Template, effort: float, seed: int = 1) -> Sweep:
+def _improve(s: Sweep, t: Template, effort: float, seed: int = 1, compact: bool = False) -> Sweep:
     """Local search on the column order (moves, swaps, reversals, re-pairings), orientations by
-    orient(); keeps the best order by (sites, density, span, width, breaks)."""
+    orient(); keeps the best order by (sites, span, density, width, breaks), or with
+    compact=True by the summed net extent first."""
     import random
     rnd = random.Random(seed)
     cols = list(s.cols)
     n = len(cols)
     if n < 3:
         return s
-    best_key, best = _evaluate(cols, t)
+    best_key, best = _evaluate(cols, t, compact)
     cur_key = best_key
     deadline = time.monotonic() + effort
     temp = 1.0
     while time.monotonic() < deadline:
         cand = list(cols)
-        m = rnd.randrange(4)
+        m = rnd.randrange(5)
         i, j = sorted(rnd.sample(range(n), 2))
         if m == 0:
             cand.insert(j, cand.pop(i))
+        elif m == 4:
+            ln = rnd.randint(2, 6)
+            seg = cand[i:i + ln]
+            del cand[i:i + ln]
+            k = rnd.randrange(len(cand) + 1)
+            cand[k:k] = seg
         elif m == 1:
             cand[i], cand[j] = cand[j], cand[i]
         elif m == 2:
@@ -316,13 +329,32 @@ def _improve(s: Sweep, t: Template, effort: float, seed: int = 1) -> Sweep:
             if a.gate != b.gate or a.n is None or b.n is None:
                 continue
             cand[i], cand[j] = Column(a.gate, b.n, a.p), Column(b.gate, a.n, b.p)
-        k, sw = _evaluate(cand, t)
+        k, sw = _evaluate(cand, t, compact)
         if k <= cur_key or rnd.random() < temp * 0.02:
             cols, cur_key = cand, k
             if k < best_key:
                 best_key, best = k, sw
         temp *= 0.999
     return best
+
+
+def compact_chains(pdn: list[Device], pun: list[Device], template: Template,
+                   effort: float = 0.3) -> Ordering:
+    """An ordering for wiring rather than width: the least summed net extent (each net's
+    terminals close together), found by the same local search; the fallback when the
+    narrowest ordering cannot be routed."""
+    if not pdn and not pun:
+        return Ordering([], 0, 0, 0, True)
+    pool = _Pool(pdn, pun)
+    best = None
+    for first in list(pool.moves()):
+        s = _greedy(pdn, pun, template, first)
+        k = _evaluate(list(s.cols), template, True)[0]
+        if best is None or k < best[0]:
+            best = (k, s)
+    s = _improve(best[1], template, effort, compact=True)
+    s = _evaluate(list(s.cols), template)[1]
+    return _ordering(s, template, False, 0)
 
 
 def euler_chains(pdn: list[Device], pun: list[Device], template: Template,

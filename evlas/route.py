@@ -110,6 +110,8 @@ class _Board:
             pieces = [q for p in pieces for q in _subtract(p, o)]
             if not pieces:
                 return True
+            if len(pieces) > 64:
+                return False  # too fragmented to tell: filling again is harmless
         return not pieces
 
 
@@ -149,18 +151,19 @@ class Grid:
         xs |= {term.rect.x0 + (term.rect.w // 2) for term in pl.terminals}
         site, off = du(t.site), du(t.site / 2)
         xs |= {off + k * site for k in range(pl.width // site)}
-        edge = du(t.poly_edge)
         xs = sorted(xs)
         # a point midway across every wide gap (diffusion breaks, empty columns)
         xs += [(a + b) // 2 for a, b in zip(xs, xs[1:]) if b - a >= du(0.3)]
-        self.xs = sorted(x for x in set(xs) if self.d.li_half <= x <= pl.width - self.d.li_half)
+        # keep every routed shape half a spacing inside the cell's side edges, so that cells
+        # abut in any order (li.3, m1.2); the widest shape at a point is a via's met1
+        edge = max(self.d.li_half + (self.d.li_space + 1) // 2, self.d.patch_x + (self.d.m1_space + 1) // 2)
+        self.xs = sorted(x for x in set(xs) if edge <= x <= pl.width - edge)
         vn, vp = t.via_y
         levels = [0.0, 0.34, vn, 0.80, t.pad_y, 1.30, 1.47, 1.64, vp, 2.04, t.height]
         self.ys = sorted({du(v) for v in levels})
         self.xi = {x: i for i, x in enumerate(self.xs)}
         self.yi = {y: j for j, y in enumerate(self.ys)}
         self.H = H
-        _ = edge
 
     def node_rect(self, layer: str, x: int, y: int, net: str) -> Rect:
         h = self.d.li_half if layer == "locali" else self.d.m1_half
@@ -306,7 +309,9 @@ def pins_to_grid(pl: Placed, t: Template, grid: Grid, shapes: list[Rect]) -> lis
 
 
 def fill_notches(grid: Grid, shapes: list[Rect]) -> list[Rect]:
-    """Fill every gap narrower than the spacing between two shapes of one net (li1, met1)."""
+    """Fill every gap narrower than the spacing between facing edges of two shapes of one net
+    (li1, met1).  Shapes that only face corner to corner are left alone: within one net that is
+    the inside corner of a bend, which no spacing rule sees."""
     board = _Board(grid.d)
     for r in shapes:
         if r.layer in ("locali", "metal1") and r.net is not None:
@@ -319,8 +324,9 @@ def fill_notches(grid: Grid, shapes: list[Rect]) -> list[Rect]:
         for o in list(board.near(r, s)):
             if o is r or o.net != r.net:
                 continue
+            facing = (min(r.x1, o.x1) > max(r.x0, o.x0)) or (min(r.y1, o.y1) > max(r.y0, o.y0))
             g = r.gap(o)
-            if 0 < g < s and not board.filled(r, o, r.net):
+            if facing and 0 < g < s and not board.filled(r, o, r.net):
                 f = _between(r, o)
                 board.add(f)
                 fills.append(f)

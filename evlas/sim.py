@@ -231,7 +231,7 @@ def _stage2_stimulus(m: behaviour.Model, codes: list[dict[str, int]]) -> Stimulu
     """Threshold outputs as the htbl_y* gates see them: all high while the threshold gates
     precharge (first half cycle), the resolved code in the second half."""
     p = PERIOD_CLOCKED
-    pre = {i: 1 for i in m.inputs}
+    pre = m.precharge_inputs()
     waves = {i: Wave(1) for i in m.inputs}
     samples = []
     for k, code in enumerate(codes):
@@ -446,8 +446,8 @@ def vectors(cell: str, corner_name: str | Corner, work: Path | str, netlist: Pat
         t_text = (f"{T_SAMPLE_EVAL * 1e9:g} ns after CLK rises (50 %), precharge "
                   f"{T_SAMPLE_PRE * 1e9:g} ns before")
     elif m.kind == "htbl_stage2":
-        codes = _unique(m.domain()[:-1])  # the last entry of the domain is the precharge code
-        order = codes + codes[-2::-1]  # every code up then down, precharge between
+        codes = _unique(m.domain())
+        order = codes + codes[-2::-1]  # every code up then down, precharge in between  # every code up then down, precharge between
         stim = _stage2_stimulus(m, order)
         t_text = (f"{T_SAMPLE_EVAL * 1e9:g} ns after the threshold outputs resolve, precharge "
                   f"{T_SAMPLE_PRE * 1e9:g} ns before")

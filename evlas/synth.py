@@ -25,12 +25,12 @@ class Result:
     ordering: euler.Ordering | None
 
 
-def _route_spreading(pl, t: Template, tries: int = 8) -> Routed:
-    """Route; where nets stay in conflict, open the columns around the conflicts by one
-    routing track (li1 pitch) and place and route again."""
+def _route_spreading(pl, t: Template, tries: int = 10) -> Routed:
+    """Route; where nets stay in conflict, open the gap before the column nearest the
+    conflicts by half a routing track, and place and route again."""
     from collections import Counter
     from .rules import Rules
-    step = Rules.du(t.rules.li_width + t.rules.li_space)
+    step = Rules.du(t.rules.li_width + t.rules.li_space) // 2
     spread: dict[int, int] = {}
     for k in range(tries + 1):
         try:
@@ -42,22 +42,46 @@ def _route_spreading(pl, t: Template, tries: int = 8) -> Routed:
             for x in err.hot_x:
                 i = next((j for j, cx in enumerate(pl.xs) if cx > x), len(pl.xs) - 1)
                 votes[max(1, i)] += 1
-            for i, _ in votes.most_common(3):
+            for i, _ in votes.most_common(2):
                 spread[i] = spread.get(i, 0) + step
             pl = place(pl.cell, pl.columns, t, spread)
     raise AssertionError("unreachable")
+
+
+def _layout(folded, t: Template, effort: float):
+    """Order, place and route: the narrowest ordering first; if it needs room to route, also
+    the ordering that keeps each net's terminals together, and keep the narrower result."""
+    pdn, pun = euler.split(folded.devices)
+    effort = max(effort, 0.02 * len(folded.devices))
+    o = euler.euler_chains(pdn, pun, t, effort)
+    first = place(folded, o.columns, t)
+    try:
+        routed = _route_spreading(first, t)
+        if routed.placed.width == first.width:
+            return routed, o
+    except RouteError:
+        routed = None
+    c = euler.compact_chains(pdn, pun, t, effort)
+    try:
+        other = _route_spreading(place(folded, c.columns, t), t)
+    except RouteError:
+        if routed is None:
+            raise
+        return routed, o
+    if routed is None or other.placed.width < routed.placed.width:
+        return other, c
+    return routed, o
 
 
 def synth_cell(cell, t: Template, out_dir: Path | None, effort: float = 0.3) -> Result:
     if not cell.devices:
         pl = place_bare(cell, t)
         o = None
+        routed = route(pl, t)
     else:
         folded = fold(cell, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
-        pdn, pun = euler.split(folded.devices)
-        o = euler.euler_chains(pdn, pun, t, effort)
-        pl = place(folded, o.columns, t)
-    routed = _route_spreading(pl, t)
+        routed, o = _layout(folded, t, effort)
+        pl = routed.placed
     mag = write_mag(routed, out_dir, cell.lef_class) if out_dir is not None else None
     w = pl.width / 200
     return Result(cell.name, pl.sites, w, round(w * t.height, 4), pl.breaks,
@@ -66,3 +90,25 @@ def synth_cell(cell, t: Template, out_dir: Path | None, effort: float = 0.3) -> 
 
 def synth(path: str | Path, t: Template, out_dir: Path | None, effort: float = 0.3) -> list[Result]:
     return [synth_cell(c, t, out_dir, effort) for c in cdl.read(path)]
+
+
+def _synth_file(args):
+    path, t, out_dir, effort = args
+    import time
+    t0 = time.perf_counter()
+    res = synth(path, t, out_dir, effort)
+    return path, res, time.perf_counter() - t0
+
+
+def synth_many(paths: list[Path], t: Template, out_dir: Path | None, effort: float = 0.3,
+               jobs: int = 1):
+    """synth() of several files in `jobs` processes; yields (path, results, seconds) as each ends."""
+    if jobs <= 1:
+        for p in paths:
+            yield _synth_file((p, t, out_dir, effort))
+        return
+    from concurrent.futures import ProcessPoolExecutor, as_completed
+    with ProcessPoolExecutor(jobs) as pool:
+        futs = [pool.submit(_synth_file, (p, t, out_dir, effort)) for p in paths]
+        for f in as_completed(futs):
+            yield f.result()

@@ -10,34 +10,27 @@ from evlas.synth import synth_cell
 pytestmark = pytest.mark.tools
 T = template("d7t")
 CELLS = Path(__file__).parent.parent / "cells"
-CORE = ["inv_1", "inv_2", "buf_2", "buf_4", "tie", "tap_2", "fill_1", "fill_2", "fill_4", "decap_3"]
+ALL = sorted(p.stem for p in CELLS.glob("*.spice"))
 
 
 @pytest.fixture(scope="module")
-def checked(tmp_path_factory):
-    mag = tmp_path_factory.mktemp("mag")
-    cells, widths = [], {}
-    for name in CORE:
-        c = cdl.read_cell(CELLS / f"{name}.spice")
-        r = synth_cell(c, T, mag)
-        cells.append(c)
-        widths[c.name] = r.width_um
-    return check.check(mag, cells, widths, tmp_path_factory.mktemp("check"), jobs=4, progress=lambda m: None)
+def checked(checked_library):
+    return checked_library
 
 
-@pytest.mark.parametrize("cell", CORE)
+@pytest.mark.parametrize("cell", ALL)
 def test_magic_drc_full_is_clean_in_every_placement(checked, cell):
     r = checked[f"evlas__{cell}"]
     assert r.magic == {"tapwrap": 0, "tworow": 0, "array": 0}, r.rules
 
 
-@pytest.mark.parametrize("cell", CORE)
+@pytest.mark.parametrize("cell", ALL)
 def test_klayout_kit_deck_is_clean_in_every_placement(checked, cell):
     r = checked[f"evlas__{cell}"]
     assert r.klayout == {"tapwrap": 0, "tworow": 0, "array": 0}, r.rules
 
 
-@pytest.mark.parametrize("cell", CORE)
+@pytest.mark.parametrize("cell", ALL)
 def test_lvs_matches_the_hand_cdl(checked, cell):
     r = checked[f"evlas__{cell}"]
     assert r.lvs is not None and r.lvs.passed, r.lvs

@@ -56,7 +56,7 @@ def _name(cell: str, corner: str) -> str:
 
 def _expected_vectors(cell: str) -> int:
     m = behaviour.model(cell)
-    return len(sim._unique(m.domain()))
+    return len(m.domain())
 
 
 for _cell, _corner in itertools.product(TH + STAGE2 + DCVS, ("tt", "ss")):
@@ -143,7 +143,7 @@ def test_behaviour_threshold_gates_count_to_t():
 def test_behaviour_stage2_low_during_precharge():
     for c in STAGE2:
         m = behaviour.model(c)
-        assert m({p: 1 for p in m.inputs}) == {"Y": 0}
+        assert m(m.precharge_inputs()) == {"Y": 0}
 
 
 def test_behaviour_dcvs_rejects_non_complementary_inputs():

@@ -1,0 +1,243 @@
+"""The Liberty writer: lib/evlas_d7t__<corner>.lib from the results of `evlas char`.
+
+NLDM tables (cell_rise/cell_fall, rise/fall_transition: input_net_transition x
+total_output_net_capacitance, 7 x 7), internal energy per arc (rise_power/fall_power),
+pin capacitances, leakage per input state and averaged, area from the layout's FIXED_BBOX
+and pg_pins, in the units and thresholds of the kit's sky130_fd_sc_hd files (ns, pF, pJ
+internal energy, nW leakage; delays 50 %, transitions 20-80 %).  Cells without signal pins
+(tap, fill, decap) are physical-only: pg_pins, area and leakage, dont_touch and dont_use.
+"""
+from __future__ import annotations
+
+import datetime as _dt
+import re
+from pathlib import Path
+
+from .reports import write
+
+__all__ = ["LIBRARY", "lib_path", "liberty_text", "write_liberty", "lookup", "read_tables"]
+
+LIBRARY = "evlas_d7t"
+DATE_PREFIX = "    date : "
+PG = {"VPWR": ("primary_power", "VPB"), "VGND": ("primary_ground", "VNB"),
+      "VPB": ("nwell", None), "VNB": ("pwell", None)}
+PHYSICAL_FLAG = {"SPACER": "is_filler_cell", "WELLTAP": "is_tap_cell"}
+
+
+def lib_path(lib_dir: Path | str, res_or_name: dict | str) -> Path:
+    name = res_or_name if isinstance(res_or_name, str) else res_or_name["lib_name"]
+    return Path(lib_dir) / f"{LIBRARY}__{name}.lib"
+
+
+def _f(x: float) -> str:
+    s = f"{x:.6g}"
+    if "e" in s:
+        s = f"{x:.10f}".rstrip("0").rstrip(".")
+        if s in ("-0", ""):
+            s = "0"
+    return s
+
+
+def _row(vals) -> str:
+    return ", ".join(_f(v) for v in vals)
+
+
+def _table(name: str, template: str, i1, i2, values, ind: str) -> list[str]:
+    out = [f"{ind}{name} (\"{template}\") {{",
+           f"{ind}    index_1(\"{_row(i1)}\");",
+           f"{ind}    index_2(\"{_row(i2)}\");"]
+    rows = [f"\"{_row(r)}\"" for r in values]
+    sep = ", \\\n" + ind + "           "
+    out.append(f"{ind}    values({sep.join(rows)});")
+    out.append(f"{ind}}}")
+    return out
+
+
+def _when(state: dict[str, int]) -> str:
+    return "&".join(p if v else f"!{p}" for p, v in state.items())
+
+
+def _footprint(name: str) -> str:
+    return re.sub(r"_\d+$", "", name)
+
+
+def _pg_pins(pins: list[str], ind: str) -> list[str]:
+    out = []
+    for p in sorted(x for x in pins if x in PG):
+        typ, bias = PG[p]
+        out.append(f"{ind}pg_pin (\"{p}\") {{")
+        out.append(f"{ind}    pg_type : \"{typ}\";")
+        if typ in ("nwell", "pwell"):
+            out.append(f"{ind}    physical_connection : \"device_layer\";")
+        if bias and bias in pins:
+            out.append(f"{ind}    related_bias_pin : \"{bias}\";")
+        out.append(f"{ind}    voltage_name : \"{p}\";")
+        out.append(f"{ind}}}")
+    return out
+
+
+def _cell(name: str, c: dict, slew_max: float) -> list[str]:
+    i = "    "
+    out = [f"{i}cell (\"{name}\") {{", f"{i}    area : {_f(c['area'])};",
+           f"{i}    cell_footprint : \"{_footprint(name)}\";",
+           f"{i}    cell_leakage_power : {_f(c['leakage_avg'])};"]
+    if c["kind"] == "physical":
+        out += [f"{i}    dont_touch : true;", f"{i}    dont_use : true;"]
+        flag = PHYSICAL_FLAG.get(c.get("class", ""), "is_decap_cell" if c["transistors"] else None)
+        if flag:
+            out.append(f"{i}    {flag} : true;")
+    if len(c["leakage"]) > 1:
+        for e in c["leakage"]:
+            out += [f"{i}    leakage_power () {{", f"{i}        value : {_f(e['value'])};",
+                    f"{i}        when : \"{_when(e['when'])}\";", f"{i}    }}"]
+    out += _pg_pins(c["pg_pins"], i + "    ")
+    for p in c["inputs"]:
+        cap = c["pins"][p]
+        out += [f"{i}    pin (\"{p}\") {{", f"{i}        direction : \"input\";",
+                f"{i}        capacitance : {_f(cap['capacitance'])};",
+                f"{i}        rise_capacitance : {_f(cap['rise_capacitance'])};",
+                f"{i}        fall_capacitance : {_f(cap['fall_capacitance'])};",
+                f"{i}        max_transition : {_f(slew_max)};",
+                f"{i}        related_power_pin : \"VPWR\";", f"{i}        related_ground_pin : \"VGND\";",
+                f"{i}    }}"]
+    for o in c["outputs"]:
+        fn = c["functions"][o]
+        out += [f"{i}    pin (\"{o}\") {{", f"{i}        direction : \"output\";",
+                f"{i}        function : \"{fn}\";"]
+        if o in c.get("max_capacitance", {}):
+            out.append(f"{i}        max_capacitance : {_f(c['max_capacitance'][o])};")
+        out += [f"{i}        power_down_function : \"(!VPWR + VGND)\";",
+                f"{i}        related_power_pin : \"VPWR\";", f"{i}        related_ground_pin : \"VGND\";"]
+        for a in (x for x in c["arcs"] if x["out"] == o):
+            ind = i + "            "
+            out += [f"{i}        timing () {{", f"{ind}related_pin : \"{a['pin']}\";",
+                    f"{ind}timing_sense : \"{a['sense']}\";", f"{ind}timing_type : \"{a['type']}\";"]
+            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                out += _table(k, "del_1_7_7", a["index_1"], a["index_2"], a[k], ind)
+            out.append(f"{i}        }}")
+            out += [f"{i}        internal_power () {{", f"{ind}related_pin : \"{a['pin']}\";"]
+            for k in ("rise_power", "fall_power"):
+                out += _table(k, "power_outputs_1", a["index_1"], a["index_2"], a[k], ind)
+            out.append(f"{i}        }}")
+        out.append(f"{i}    }}")
+    out.append(f"{i}}}")
+    return out
+
+
+def liberty_text(res: dict, date: str | None = None, source: str = "") -> str:
+    """The Liberty library of one corner's results (`evlas char` JSON)."""
+    name = f"{LIBRARY}__{res['lib_name']}"
+    date = date or _dt.datetime.now(_dt.timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
+    v, t = res["vdd"], res["temp"]
+    slews = res["slews"]
+    one_to_7 = "1, 2, 3, 4, 5, 6, 7"
+    out = [f"/* evlas d7t standard cells for SKY130, corner {res['corner']}: {res['process']} models, "
+           f"{v:.2f} V, {t:g} C. */",
+           "/* Generated by `evlas lib` (evlas/liberty.py) from the ngspice characterisation of the "
+           "extracted layouts (`evlas char`); do not edit. */",
+           f"library (\"{name}\") {{",
+           f"{DATE_PREFIX}\"{date}\";",
+           f"    comment : \"{len(res['cells'])} cells; characterised with ngspice on Magic's parasitic "
+           f"extraction of the layouts{(' (' + source + ')') if source else ''}\";",
+           "    revision : 1.0;",
+           "    technology (\"cmos\");",
+           "    delay_model : \"table_lookup\";",
+           "    time_unit : \"1ns\";", "    voltage_unit : \"1V\";", "    current_unit : \"1mA\";",
+           "    leakage_power_unit : \"1nW\";", "    pulling_resistance_unit : \"1kohm\";",
+           "    capacitive_load_unit (1.0, \"pf\");",
+           "    input_threshold_pct_rise : 50.0;", "    input_threshold_pct_fall : 50.0;",
+           "    output_threshold_pct_rise : 50.0;", "    output_threshold_pct_fall : 50.0;",
+           "    slew_lower_threshold_pct_rise : 20.0;", "    slew_upper_threshold_pct_rise : 80.0;",
+           "    slew_lower_threshold_pct_fall : 20.0;", "    slew_upper_threshold_pct_fall : 80.0;",
+           "    slew_derate_from_library : 1.0;",
+           f"    default_max_transition : {_f(max(slews))};",
+           "    default_input_pin_cap : 0.0;", "    default_output_pin_cap : 0.0;",
+           "    default_inout_pin_cap : 0.0;", "    default_cell_leakage_power : 0.0;",
+           "    default_leakage_power_density : 0.0;", "    default_fanout_load : 1.0;",
+           f"    nom_process : 1.0;", f"    nom_voltage : {_f(v)};", f"    nom_temperature : {_f(t)};",
+           f"    operating_conditions (\"{res['lib_name']}\") {{",
+           "        process : 1.0;", f"        voltage : {_f(v)};", f"        temperature : {_f(t)};",
+           "        tree_type : \"balanced_tree\";", "    }",
+           f"    default_operating_conditions : \"{res['lib_name']}\";",
+           f"    voltage_map (\"VPWR\", {_f(v)});", "    voltage_map (\"VGND\", 0.0);",
+           f"    voltage_map (\"VPB\", {_f(v)});", "    voltage_map (\"VNB\", 0.0);",
+           "    lu_table_template (\"del_1_7_7\") {",
+           "        variable_1 : input_net_transition;", "        variable_2 : total_output_net_capacitance;",
+           f"        index_1 (\"{one_to_7}\");", f"        index_2 (\"{one_to_7}\");", "    }",
+           "    power_lut_template (\"power_outputs_1\") {",
+           "        variable_1 : input_transition_time;", "        variable_2 : total_output_net_capacitance;",
+           f"        index_1 (\"{one_to_7}\");", f"        index_2 (\"{one_to_7}\");", "    }"]
+    for cname in sorted(res["cells"]):
+        out.append("")
+        out += _cell(cname, res["cells"][cname], max(slews))
+    out.append("}")
+    return "\n".join(out) + "\n"
+
+
+def write_liberty(res: dict, lib_dir: Path | str, source: str = "", date: str | None = None) -> Path:
+    path = lib_path(lib_dir, res)
+    write(path, liberty_text(res, date, source))
+    return path
+
+
+def strip_date(text: str) -> str:
+    """The text without its date line (for comparing a committed file with a fresh one)."""
+    return "\n".join(ln for ln in text.splitlines() if not ln.startswith(DATE_PREFIX))
+
+
+# --- reading tables back (tests, datasheets) -----------------------------------------------
+
+def lookup(index_1: list[float], index_2: list[float], values: list[list[float]], x: float, y: float) -> float:
+    """Bilinear interpolation in a table, as an STA tool does (extrapolating at the edges)."""
+    def seg(idx, v):
+        k = 0
+        while k < len(idx) - 2 and v > idx[k + 1]:
+            k += 1
+        return k, (v - idx[k]) / (idx[k + 1] - idx[k])
+    i, fx = seg(index_1, x)
+    j, fy = seg(index_2, y)
+    a, b = values[i][j], values[i][j + 1]
+    c, d = values[i + 1][j], values[i + 1][j + 1]
+    return (a * (1 - fy) + b * fy) * (1 - fx) + (c * (1 - fy) + d * fy) * fx
+
+
+def _floats(s: str) -> list[float]:
+    return [float(x) for x in re.findall(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", s)]
+
+
+def read_tables(text: str, cell: str, pin: str) -> dict[str, dict]:
+    """Tables of the timing()/internal_power() groups of output `pin` of `cell` in Liberty text
+    (for a Liberty file not written by us too, such as the kit's): name -> {index_1, index_2,
+    values}.  Only the first related pin's groups are read."""
+    m = re.search(r'cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
+    if not m:
+        raise KeyError(f"no cell {cell}")
+    body = _group(text, m.end() - 1)
+    m = re.search(r'pin\s*\(\s*"?' + re.escape(pin) + r'"?\s*\)\s*\{', body)
+    if not m:
+        raise KeyError(f"{cell}: no pin {pin}")
+    body = _group(body, m.end() - 1)
+    out = {}
+    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+        m = re.search(k + r'\s*\(\s*"?\w+"?\s*\)\s*\{', body)
+        if not m:
+            continue
+        g = _group(body, m.end() - 1)
+        i1 = _floats(re.search(r'index_1\s*\(([^)]*)\)', g).group(1))
+        i2 = _floats(re.search(r'index_2\s*\(([^)]*)\)', g).group(1))
+        vals = _floats(re.search(r'values\s*\((.*?)\)\s*;', g, re.S).group(1).replace("\\", " "))
+        out[k] = {"index_1": i1, "index_2": i2,
+                  "values": [vals[r * len(i2):(r + 1) * len(i2)] for r in range(len(i1))]}
+    return out
+
+
+def _group(text: str, brace: int) -> str:
+    depth = 0
+    for k in range(brace, len(text)):
+        if text[k] == "{":
+            depth += 1
+        elif text[k] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[brace + 1:k]
+    raise ValueError("unbalanced braces")

@@ -1,0 +1,345 @@
+"""The library views: LEF, Liberty, Verilog (evlas.lef, evlas.char, evlas.liberty, evlas.verilog).
+
+Tool tests (marker `tools`) build the library's cells afresh (synth, extraction, one ngspice
+session per corner) and check the committed lib/ files against them: equal to the
+regenerated ones but for the date line, read by OpenSTA with a path through every cell with
+arcs, one arc per cell within 10 % of an independent ngspice run, the Verilog compiled and
+checked by Icarus.
+"""
+from __future__ import annotations
+
+import re
+import string
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from evlas import cdl, char, lef, liberty, sim, tools, verilog
+from evlas.rules import template
+from evlas.synth import synth_cell
+from evlas.views import MANIFEST, library_cells
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+LIB = ROOT / "lib"
+CORNERS = ("tt", "ss")
+LIBS = {k: liberty.lib_path(LIB, char.lib_name(char.CORNERS[k])) for k in CORNERS}
+LOGIC = ["evlas__inv_1", "evlas__inv_2", "evlas__buf_2", "evlas__buf_4"]
+MAX_BYTES = 512 * 1024
+
+
+# --- no tools --------------------------------------------------------------------------------
+
+def test_sop_gives_minimal_sums_of_products():
+    assert char.sop(["A"], [1, 0]) == "(!A)"
+    assert char.sop(["A"], [0, 1]) == "(A)"
+    assert char.sop(["A", "B"], [0, 0, 0, 1]) == "(A&B)"
+    assert char.sop(["A", "B"], [0, 1, 1, 0]) == "(A&!B) | (!A&B)"
+    assert char.sop(["A", "B", "C"], [0, 0, 0, 1, 0, 1, 1, 1]) == "(A&B) | (A&C) | (B&C)"
+    assert char.sop(["A"], [1, 1]) == "1" and char.sop(["A"], [0, 0]) == "0"
+
+
+def test_behaviour_from_transistors():
+    inv = char.behaviour(cdl.read_cell(ROOT / "cells" / "inv_1.spice"))
+    assert inv.expression("Y") == "(!A)" and inv.sense("A", "Y") == "negative_unate"
+    buf = char.behaviour(cdl.read_cell(ROOT / "cells" / "buf_4.spice"))
+    assert buf.expression("X") == "(A)" and buf.sense("A", "X") == "positive_unate"
+    tie = char.behaviour(cdl.read_cell(ROOT / "cells" / "tie.spice"))
+    assert (tie.expression("HI"), tie.expression("LO")) == ("1", "0")
+    nand = char.behaviour(cdl.read_cell(CASES / "nand2.spice"))
+    out = nand.outputs[0]
+    assert all(nand.sense(p, out) == "negative_unate" for p in nand.inputs)
+    assert nand.table[out] == [1, 1, 1, 0]
+
+
+def test_non_unate_arcs_are_found_and_get_both_sensitisations():
+    b = char.Behaviour("x", ["A", "B"], ["Y"], {"Y": [0, 1, 1, 0]})
+    assert b.sense("A", "Y") == "non_unate"
+    assert len(b.sensitising("A", "Y")) == 2
+
+
+def test_physical_and_clocked_cells_are_classified():
+    assert char.cell_kind(cdl.read_cell(ROOT / "cells" / "tap_2.spice")) == "physical"
+    assert char.cell_kind(cdl.read_cell(ROOT / "cells" / "decap_3.spice")) == "physical"
+    assert char.cell_kind(cdl.read_cell(ROOT / "cells" / "tie.spice")) == "tie"
+    th = ROOT / "cells" / "htbl_th4.spice"
+    if th.is_file():
+        with pytest.raises(char.CharError, match="clocked"):
+            char.behaviour(cdl.read_cell(th))
+
+
+def test_loads_scale_with_the_output_stage():
+    inv1 = char.loads_for(cdl.read_cell(ROOT / "cells" / "inv_1.spice"), "Y")
+    buf4 = char.loads_for(cdl.read_cell(ROOT / "cells" / "buf_4.spice"), "X")
+    assert len(inv1) == 7 and inv1[0] == char.LOAD_MIN and inv1 == sorted(inv1)
+    assert buf4[-1] == pytest.approx(4 * inv1[-1], rel=0.01)
+
+
+def test_lookup_interpolates_and_extrapolates_bilinearly():
+    i1, i2 = [0.0, 1.0, 3.0], [0.0, 2.0, 4.0]
+    v = [[x + 10 * y for y in i2] for x in i1]   # linear: lookup must be exact
+    for x, y in ((0.5, 1.0), (2.0, 3.5), (3.0, 4.0), (4.0, 5.0), (-1.0, 0.0)):
+        assert liberty.lookup(i1, i2, v, x, y) == pytest.approx(x + 10 * y)
+
+
+def test_a_missing_measurement_names_cell_arc_and_point():
+    cell = cdl.read_cell(ROOT / "cells" / "inv_1.spice")
+    beh = char.behaviour(cell)
+    c = {"cell": cell, "kind": "logic", "behaviour": beh, "arcs": char.arcs_for(cell, beh),
+         "pex": Path("x"), "ports": cell.pins, "width": 1.38, "height": 2.38, "area": 3.2844,
+         "loads": {"Y": char.loads_for(cell, "Y")}}
+    corner = char.CORNERS["tt"]
+    _, points, leaks, _ = char.build_deck(corner, [c], ".lib models tt")
+    assert len(points) == 49 and len(leaks) == 2
+    vals = {}
+    for lk in leaks:
+        vals[f"{lk.id}i"] = -1e-12
+        vals[f"{lk.id}v0"] = corner.vdd * (1 - lk.state["A"])
+    p = points[17]
+    with pytest.raises(char.CharError) as err:
+        char.collect(corner, [c], points[17:18], leaks, vals)
+    msg = str(err.value)
+    assert "evlas__inv_1" in msg and "A->Y" in msg
+    assert f"slew {char.SLEWS[p.slew]} ns" in msg and f"load {c['loads']['Y'][p.load]} pF" in msg
+
+
+def test_a_wrong_output_level_is_refused():
+    cell = cdl.read_cell(ROOT / "cells" / "inv_1.spice")
+    beh = char.behaviour(cell)
+    c = {"cell": cell, "kind": "logic", "behaviour": beh, "arcs": [], "pex": Path("x"),
+         "ports": cell.pins, "width": 1.38, "height": 2.38, "area": 3.2844, "loads": {}}
+    corner = char.CORNERS["tt"]
+    _, points, leaks, _ = char.build_deck(corner, [c], ".lib models tt")
+    vals = {f"{lk.id}i": -1e-12 for lk in leaks}
+    vals.update({f"{lk.id}v0": corner.vdd * lk.state["A"] for lk in leaks})  # Y = A: wrong
+    with pytest.raises(char.CharError, match="the function says"):
+        char.collect(corner, [c], points, leaks, vals)
+
+
+def test_lef_macro_check_refuses_off_site_sizes():
+    good = ("MACRO c\n  CLASS CORE ;\n  SIZE 1.380 BY 2.380 ;\n  SITE d7t ;\n  PIN A\n"
+            "    PORT\n      LAYER li1 ;\n        RECT 0 0 1 1 ;\n    END\n  END A\nEND c\n")
+    lef._check_macro(good, "c")
+    with pytest.raises(lef.LefError, match="sites"):
+        lef._check_macro(good.replace("1.380 BY", "1.400 BY"), "c")
+    with pytest.raises(lef.LefError, match="height"):
+        lef._check_macro(good.replace("BY 2.380", "BY 2.720"), "c")
+    with pytest.raises(lef.LefError, match="SITE"):
+        lef._check_macro(good.replace("SITE d7t", "SITE unithd"), "c")
+    with pytest.raises(lef.LefError, match="no shape"):
+        lef._check_macro(good.replace("        RECT 0 0 1 1 ;\n", ""), "c")
+
+
+def test_committed_views_are_small():
+    for p in [LIB / "evlas_d7t.lef", LIB / "evlas_d7t.tlef", *LIBS.values()]:
+        assert p.is_file(), f"{p} is missing: make lef lib"
+        assert p.stat().st_size < MAX_BYTES, f"{p} is {p.stat().st_size} bytes"
+
+
+def test_committed_lef_has_every_library_cell_on_the_d7t_site():
+    text = (LIB / "evlas_d7t.lef").read_text()
+    names = [c.name for f in library_cells() for c in cdl.read(f)]
+    assert sorted(lef.macro_names(text)) == sorted(names)
+    t = template("d7t")
+    for n in names:
+        m = re.search(rf"^MACRO {n}\n(.*?)^END {n}\n", text, re.S | re.M).group(1)
+        assert "SITE d7t ;" in m and "SYMMETRY X Y ;" in m
+        assert f"BY {t.height:.3f} ;" in m
+    assert "CLASS CORE WELLTAP ;" in re.search(r"^MACRO evlas__tap_2\n(.*?)^END", text, re.S | re.M).group(1)
+    tie = re.search(r"^MACRO evlas__tie\n(.*?)^END evlas__tie", text, re.S | re.M).group(1)
+    assert "CLASS CORE ;" in tie and "PIN HI" in tie and "PIN LO" in tie
+    tlef = (LIB / "evlas_d7t.tlef").read_text()
+    assert re.search(r"^SITE d7t\n  SYMMETRY Y ;\n  CLASS CORE ;\n  SIZE 0.46 BY 2.38 ;\nEND d7t", tlef, re.M)
+    assert "unithd" not in tlef and "LAYER met1" in tlef and "VIA M1M2_PR" in tlef
+
+
+def test_committed_liberty_has_every_library_cell():
+    names = sorted(c.name for f in library_cells() for c in cdl.read(f))
+    for k, p in LIBS.items():
+        text = p.read_text()
+        assert sorted(re.findall(r'^    cell \("([^"]+)"\)', text, re.M)) == names
+        for phys in ("evlas__tap_2", "evlas__fill_1", "evlas__decap_3"):
+            body = text[text.index(f'cell ("{phys}")'):]
+            body = body[:body.index("\n    }\n")]
+            assert "dont_use : true;" in body and "dont_touch : true;" in body
+            assert not re.search(r"^\s+pin \(", body, re.M) and 'pg_pin ("VPWR")' in body
+
+
+# --- with the tools --------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def fresh(tmp_path_factory):
+    """The library's cells synthesised, extracted and characterised afresh; views regenerated."""
+    files = library_cells()
+    mag = tmp_path_factory.mktemp("mag")
+    t = template("d7t")
+    names = []
+    for f in files:
+        c = cdl.read_cell(f)
+        synth_cell(c, t, mag)
+        names.append(c.name)
+    work = tmp_path_factory.mktemp("work")
+    out = tmp_path_factory.mktemp("out")
+    paths = char.characterise(files, mag, out / "char", work, list(CORNERS), jobs=4, progress=lambda m: None)
+    res = {k: char.load_results(p) for k, p in paths.items()}
+    libs = {k: liberty.write_liberty(r, out) for k, r in res.items()}
+    lef_path, tlef_path = lef.write_lef(mag, names, out / "evlas_d7t.lef", out / "evlas_d7t.tlef", work / "lef")
+    return {"mag": mag, "work": work, "res": res, "libs": libs, "lef": lef_path, "tlef": tlef_path}
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_equals_regenerated(fresh, corner):
+    new = fresh["libs"][corner].read_text()
+    old = LIBS[corner].read_text()
+    assert sum(ln.startswith(liberty.DATE_PREFIX) for ln in old.splitlines()) == 1
+    assert liberty.strip_date(old) == liberty.strip_date(new), \
+        f"{LIBS[corner]} is stale: regenerate it with `make lib`"
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("name", ["evlas_d7t.lef", "evlas_d7t.tlef"])
+def test_committed_lef_equals_regenerated(fresh, name):
+    new = fresh["lef" if name.endswith(".lef") else "tlef"].read_text()
+    assert (LIB / name).read_text() == new, f"lib/{name} is stale: regenerate it with `make lef`"
+
+
+@pytest.mark.tools
+def test_char_time_per_corner_is_short(fresh):
+    for k, r in fresh["res"].items():
+        assert r["seconds"] < 120, f"{k}: one ngspice session took {r['seconds']} s"
+
+
+def _sta(lib: Path, tmp: Path) -> str:
+    script = tmp / "sta.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {lib}", f"read_verilog {CASES / 'views_chain.v'}", "link_design views_chain",
+        "create_clock -name vclk -period 10", "set_input_delay 0 -clock vclk [get_ports a]",
+        "set_output_delay 0 -clock vclk [get_ports y]", "set_input_transition 0.1 [all_inputs]",
+        "set_load 0.005 [all_outputs]", "report_checks -path_delay max -digits 4",
+        "report_checks -path_delay min -digits 4", ""]))
+    p = subprocess.run([str(tools.require("sta")), "-no_splash", "-no_init", "-exit", str(script)],
+                       cwd=tmp, capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return p.stdout + p.stderr
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_times_a_path_through_every_cell(corner, tmp_path):
+    out = _sta(LIBS[corner], tmp_path)
+    assert not re.search(r"^(Warning|Error)", out, re.M), out
+    for path in out.split("Startpoint:")[1:]:
+        rows = re.findall(r"^\s+(\d+\.\d+)\s+(\d+\.\d+) ([v^]) (u\d)/(\w+) \((evlas__\w+)\)", path, re.M)
+        cells = [r[5] for r in rows]
+        assert cells == LOGIC, path
+        delays = [float(r[0]) for r in rows]
+        assert all(0.005 < d < 1.0 for d in delays), path
+        assert "slack (MET)" in path
+        # the polarity alternates through the two inverters and holds through the buffers
+        edges = [r[2] for r in rows]
+        assert edges[0] != edges[1] == edges[2] == edges[3]
+
+
+def _cross(ts, vs, level, rising, after=0.0):
+    for k in range(1, len(ts)):
+        if ts[k] <= after:
+            continue
+        a, b = vs[k - 1], vs[k]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            return ts[k - 1] + (level - a) / (b - a) * (ts[k] - ts[k - 1])
+    raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} V")
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", LOGIC)
+def test_one_arc_resimulated_alone_lands_within_10_percent(fresh, cell, corner, tmp_path):
+    """An independent ngspice run (own bench, fixed 0.5 ps step, measured in Python) of the
+    cell's arc at table point (slew 3, load 5) against the committed Liberty table."""
+    c = sim.corner(corner)
+    text = LIBS[corner].read_text()
+    r = fresh["res"][corner]["cells"][cell]
+    out_pin, in_pin = r["outputs"][0], r["inputs"][0]
+    tabs = liberty.read_tables(text, cell, out_pin)
+    si, li = 2, 4
+    slew, load = tabs["cell_rise"]["index_1"][si], tabs["cell_rise"]["index_2"][li]
+    pex = fresh["work"] / "pex" / cell / f"{cell}_pex.spice"
+    name, pins = sim.subckt_header(pex)
+    nodes = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", in_pin: "in", out_pin: "out"}
+    ramp = slew / 0.6
+    t1, t3 = 0.2, 0.2 + 6.0
+    (tmp_path / ".spiceinit").write_text((ROOT / "evlas" / "benches" / "spiceinit").read_text())
+    bench = string.Template((CASES / "views_arc_bench.spice").read_text()).substitute(
+        models=sim.models_block(tmp_path, c), temp=f"{c.temp:g}", netlist=pex, vdd=f"{c.vdd:g}",
+        t1=f"{t1}n", t2=f"{t1 + ramp}n", t3=f"{t3}n", t4=f"{t3 + ramp}n",
+        ports=" ".join(nodes[p] for p in pins), cell=name, load=f"{load}p", step="0.5p",
+        tstop=f"{t3 + 6.0}n", outfile="wave.txt")
+    (tmp_path / "bench.spice").write_text(bench)
+    p = subprocess.run([str(tools.require("ngspice")), "-b", "bench.spice"], cwd=tmp_path,
+                       capture_output=True, text=True, timeout=600)
+    assert p.returncode == 0, p.stdout[-2000:]
+    rows = [ln.split() for ln in (tmp_path / "wave.txt").read_text().splitlines()[1:] if ln.strip()]
+    ts = [float(x[0]) * 1e9 for x in rows]
+    vin = [float(x[1]) for x in rows]
+    vout = [float(x[2]) for x in rows]
+    v = c.vdd
+    inverting = r["functions"][out_pin].startswith("(!")
+    got = {}
+    for rising_in, after in ((True, 0.0), (False, t3 - 0.01)):
+        rising_out = rising_in != inverting
+        tin = _cross(ts, vin, v / 2, rising_in, after)
+        tout = _cross(ts, vout, v / 2, rising_out, after)
+        lo, hi = _cross(ts, vout, 0.2 * v, rising_out, after), _cross(ts, vout, 0.8 * v, rising_out, after)
+        kind = "rise" if rising_out else "fall"
+        got[f"cell_{kind}"] = tout - tin
+        got[f"{kind}_transition"] = abs(hi - lo)
+    for k, x in got.items():
+        want = tabs[k]["values"][si][li]
+        assert x == pytest.approx(want, rel=0.10), f"{cell} {corner} {k}: alone {x:.4f} ns, table {want:.4f} ns"
+
+
+@pytest.mark.tools
+def test_icarus_compiles_the_verilog_and_checks_every_function(tmp_path):
+    iverilog = tools.require("iverilog")
+    vvp = tools.require("vvp")
+    sim_out = tmp_path / "tb.vvp"
+    p = subprocess.run([str(iverilog), "-gspecify", "-Ttyp", "-o", str(sim_out), str(LIB / "evlas_d7t.v"),
+                        str(CASES / "views_tb.v")], capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stdout + p.stderr
+    p = subprocess.run([str(vvp), "-n", str(sim_out)], capture_output=True, text=True, timeout=120)
+    assert "PASS" in p.stdout and "FAIL" not in p.stdout, p.stdout
+
+
+@pytest.mark.tools
+def test_yosys_reads_the_verilog(tmp_path):
+    yosys = tools.require("yosys")
+    p = subprocess.run([str(yosys), "-q", "-p", f"read_verilog {LIB / 'evlas_d7t.v'}; "
+                        f"read_verilog {CASES / 'views_chain.v'}; hierarchy -check -top views_chain"],
+                       capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stdout + p.stderr
+
+
+def test_committed_verilog_matches_the_committed_liberty_functions():
+    text = (LIB / "evlas_d7t.v").read_text()
+    lib = LIBS["tt"].read_text()
+    seen = 0
+    for block in lib.split('\n    cell ("')[1:]:
+        cell = block[:block.index('"')]
+        mod = text[text.index(f"module {cell} "):]
+        mod = mod[:mod.index("endmodule")]
+        for pin, fn in re.findall(r'pin \("(\w+)"\) \{\n\s+direction : "output";\n\s+function : "([^"]+)"', block):
+            want = {"1": "1'b1", "0": "1'b0"}.get(fn, fn.replace("!", "~"))
+            assert f"assign {pin} = {want};" in mod, (cell, pin, fn)
+            seen += 1
+    assert seen >= 6
+
+
+def test_manifest_lists_existing_cells():
+    assert MANIFEST.is_file()
+    assert len(library_cells()) >= 10
+
+
+def test_verilog_typical_point_is_a_slew_index_point():
+    assert verilog.TYPICAL_SLEW in [round(s, 6) for s in char.SLEWS]

@@ -4,9 +4,9 @@ JOBS    ?= $(shell nproc)
 CELLS   := $(wildcard cells/*.spice)
 STAMP   := build/.deps
 
-.PHONY: all deps mag check reports test clean
+.PHONY: all deps mag check reports test clean char lef lib verilog datasheet
 
-all: deps mag check reports
+all: deps mag check reports lef lib verilog datasheet
 
 $(STAMP): pyproject.toml scripts/deps.sh
 	sh scripts/deps.sh $(PY)
@@ -21,7 +21,22 @@ check: mag
 	$(PY) -m evlas.cli check --all --mag build/mag --work build/check -j $(JOBS) --report reports/check.md
 
 reports: mag
-	$(PY) -m evlas.cli report all --all --budget 60
+	$(PY) -m evlas.cli report all --all --budget 20
+
+char: mag
+	$(PY) -m evlas.cli char --mag build/mag --char build/char -j $(JOBS)
+
+lef: mag
+	$(PY) -m evlas.cli lef --mag build/mag
+
+lib: char
+	$(PY) -m evlas.cli lib --char build/char
+
+verilog: char
+	$(PY) -m evlas.cli verilog --char build/char
+
+datasheet: char
+	$(PY) -m evlas.cli datasheet --mag build/mag --char build/char
 
 test: $(STAMP)
 	$(PY) -m pytest -q -ra tests

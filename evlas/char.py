@@ -33,7 +33,7 @@ from . import behaviour as behaviour_models
 from . import cdl, magic, sim
 from .model import Cell
 from .reports import write
-from .tools import ToolError, pdk_root, require, scratch_dir
+from .tools import ToolError, require, scratch_dir
 
 __all__ = ["Corner", "CORNERS", "lib_name", "SLEWS", "CharError", "Behaviour", "behaviour", "loads_for",
            "arcs_for", "characterise", "load_results", "save_results", "cell_kind", "mag_area"]
@@ -59,9 +59,12 @@ SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
 # stays near the 1.5 ns input maximum (the kit's inv_1, pfet W = 1 um, goes to 0.181 pF)
 LOAD_MIN = 0.0005
 LOAD_PER_UM_PFET = 0.16
-TYPICAL = (3, 3)   # (slew index, load index) of the datasheet's typical point
 CAP_POINT = (2, 2)  # point whose input charge gives the pin capacitance
 HALF_PERIOD = {"tt": 12.0, "ss": 18.0, "ff": 12.0}   # ns from one input edge to the next
+
+
+def half_period(corner: Corner) -> float:
+    return HALF_PERIOD.get(corner.name, max(HALF_PERIOD.values()))
 SETTLED = 0.02     # an output is settled within 2 % of VDD of its rail
 LEAK_NOISE = 1e-3  # nW: a smaller negative leakage is solver noise (cells without a path)
 
@@ -367,7 +370,7 @@ def edges(si: int, h: float, t1: float = 0.1) -> tuple[float, float]:
 def build_deck(corner: Corner, cells: list[dict], models: str) -> tuple[str, list[Point], list[Leak], float]:
     """The corner's netlist, its points and leakage states, and the transient stop time (ns)."""
     v = corner.vdd
-    h = HALF_PERIOD[corner.name]
+    h = half_period(corner)
     t0 = 0.05
     tend = edges(len(SLEWS) - 1, h)[1] + h
     body, points, leaks = [], [], []
@@ -586,7 +589,7 @@ def collect(corner: Corner, cells: list[dict], points: list[Point], leaks: list[
                 raise CharError(f"{p.desc}: output {lvl:.3f} V {when}, expected {want:.2f} V "
                                 f"(not settled: raise HALF_PERIOD[{corner.name!r}])")
         for x, what in ((d1, "delay"), (d2, "delay"), (t1, "transition"), (t2, "transition")):
-            if not (0 < x * 1e9 < 2 * HALF_PERIOD[corner.name]):
+            if not (0 < x * 1e9 < 2 * half_period(corner)):
                 raise CharError(f"{p.desc}: {what} {x * 1e9:.4g} ns is out of range")
         half = 0.5 * loads[p.load] * v * v  # pJ
         r_d, f_d = (d1, d2) if rising_out else (d2, d1)
@@ -681,6 +684,8 @@ def prepare(cdl_files: list[Path], mag_dir: Path, work: Path, jobs: int, progres
     for c in cells:
         if not (Path(mag_dir) / f"{c.name}.mag").is_file():
             raise CharError(f"{Path(mag_dir) / (c.name + '.mag')} is missing: run `evlas synth` first")
+    kinds = {c.name: cell_kind(c) for c in cells}
+    behs = {c.name: behaviour(c) if kinds[c.name] != "physical" else None for c in cells}  # refuses early
     done = [0]
     lock = threading.Lock()
 
@@ -695,8 +700,7 @@ def prepare(cdl_files: list[Path], mag_dir: Path, work: Path, jobs: int, progres
         pexes = list(pool.map(ext, cells))
     out = []
     for c, pex in zip(cells, pexes):
-        kind = cell_kind(c)
-        beh = behaviour(c) if kind != "physical" else None
+        kind, beh = kinds[c.name], behs[c.name]
         arcs = arcs_for(c, beh) if kind == "logic" else []
         w, h, a = mag_area(Path(mag_dir) / f"{c.name}.mag")
         ports = sim.subckt_header(pex)[1]

@@ -114,6 +114,11 @@ def cmd_report(args) -> int:
         reports.write(Path(args.reports) / "euler.md", reports.euler_report(files, t, args.budget))
     if args.which in ("area", "all"):
         reports.write(Path(args.reports) / "area.md", reports.area_report(files, t))
+    if args.which == "extracted":
+        import os
+        reports.write(Path(args.reports) / "extracted.md",
+                      reports.extracted_report(Path(args.mag).resolve(), Path(args.work).resolve(),
+                                               os.cpu_count() or 2))
     return 0
 
 
@@ -152,10 +157,14 @@ def main(argv=None) -> int:
 
     r = sub.add_parser("report", help="write reports/euler.md and reports/area.md")
     files(r)
-    r.add_argument("which", choices=["euler", "area", "all"])
+    r.add_argument("which", choices=["euler", "area", "all", "extracted"])
+    r.add_argument("--mag", default="build/mag")
+    r.add_argument("--work", default="build/extracted")
     r.add_argument("--reports", default="reports")
     r.add_argument("--budget", type=float, default=60.0)
     r.set_defaults(func=cmd_report)
+    from .views import add_commands
+    add_commands(sub)
 
     args = p.parse_args(argv)
     if getattr(args, "jobs", 1) is None:

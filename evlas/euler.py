@@ -153,6 +153,12 @@ def _greedy(pdn, pun, t: Template, first) -> Sweep:
     return s
 
 
+# Effort is counted in search steps, not seconds, so that a cell comes out the same on any
+# machine: one unit of effort is about a second of search on the development machine.
+ITERATIONS_PER_EFFORT = 1500
+NODES_PER_EFFORT = 8000
+
+
 def _trails(devs) -> int:
     """Least number of trails covering a set of devices (odd vertices per component)."""
     parent: dict[str, str] = {}
@@ -176,7 +182,7 @@ def _trails(devs) -> int:
 
 
 def _search(pdn, pun, t: Template, incumbent: Sweep | None, budget: float | None,
-            width_only: bool = False):
+            width_only: bool = False, max_nodes: int | None = None):
     """Branch and bound over all column sequences; returns (best sweep, exhaustive?, nodes).
 
     The bound: every column still to place adds at least the shared pitch, and each row
@@ -210,6 +216,9 @@ def _search(pdn, pun, t: Template, incumbent: Sweep | None, budget: float | None
 
     def rec(s: Sweep, left: int):
         nodes[0] += 1
+        if max_nodes is not None and nodes[0] > max_nodes:
+            complete[0] = False
+            raise TimeoutError
         if deadline is not None and nodes[0] % 256 == 0 and time.monotonic() > deadline:
             complete[0] = False
             raise TimeoutError
@@ -306,9 +315,8 @@ def _improve(s: Sweep, t: Template, effort: float, seed: int = 1, compact: bool 
         return s
     best_key, best = _evaluate(cols, t, compact)
     cur_key = best_key
-    deadline = time.monotonic() + effort
     temp = 1.0
-    while time.monotonic() < deadline:
+    for _ in range(int(effort * ITERATIONS_PER_EFFORT)):
         cand = list(cols)
         m = rnd.randrange(5)
         i, j = sorted(rnd.sample(range(n), 2))
@@ -370,7 +378,8 @@ def euler_chains(pdn: list[Device], pun: list[Device], template: Template,
         if best is None or _key(s, template) < _key(best, template):
             best = s
     best = _improve(best, template, effort / 2)
-    s, complete, nodes, lower = _search(pdn, pun, template, best, effort / 2)
+    s, complete, nodes, lower = _search(pdn, pun, template, best, None,
+                                        max_nodes=int(effort / 2 * NODES_PER_EFFORT))
     o = _ordering(s, template, complete, nodes)
     o.lower = lower
     return o

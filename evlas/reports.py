@@ -17,6 +17,10 @@ KIT_NEAREST = {
     "inv_1": "inv_1", "inv_2": "inv_2", "buf_2": "buf_2", "buf_4": "buf_4", "tie": "conb_1",
     "tap_2": "tapvpwrvgnd_1", "fill_1": "fill_1", "fill_2": "fill_2", "fill_4": "fill_4",
     "decap_3": "decap_3",
+    # nearest in function and transistor count (the dual-rail DCVS cells against the single-rail
+    # kit gate, the AND-OR stage gates against the kit's AND-OR-invert gates)
+    "dcvs_and2": "and2_1", "dcvs_xor2": "xor2_1", "dcvs_xor3": "xor3_1", "dcvs_maj3": "maj3_1",
+    "htbl_y2": "inv_1", "htbl_y1": "a21oi_1", "htbl_y0": "a221oi_1",
 }
 
 
@@ -86,7 +90,74 @@ def area_report(files: list[Path], t: Template) -> str:
                             f"{round(kw / t.site)} | {ka:.3f} | {r.area_um2 / ka:.2f} |")
             else:
                 rows.append(f"| {cell.short} | {r.sites} | {r.area_um2:.3f} | {r.devices} | - | - | - | - |")
+    counter = _counter_area(files, t)
+    if counter:
+        rows += ["", counter]
     return "\n".join(rows) + "\n"
+
+
+def _kit_fets(name: str) -> int:
+    """Transistors of a kit cell, counted in the kit's SPICE netlist."""
+    text = pdk_file("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice").read_text()
+    start = text.index(f".subckt sky130_fd_sc_hd__{name} ")
+    body = text[start:text.index(".ends", start)]
+    return sum(1 for ln in body.splitlines() if ln[:1] in "XxMm")
+
+
+def _counter_area(files: list[Path], t: Template) -> str:
+    """The 7/3 counter: seven threshold gates and the three AND-OR gates against four fa_1."""
+    from .synth import synth_cell
+    names = [f"htbl_th{k}" for k in range(1, 8)] + ["htbl_y0", "htbl_y1", "htbl_y2"]
+    by_name = {c.short: c for f in files for c in cdl.read(f)}
+    if not all(n in by_name for n in names):
+        return ""
+    area = sum(synth_cell(by_name[n], t, None).area_um2 for n in names)
+    fets = sum(len(by_name[n].devices) for n in names)
+    kw, kh = _kit_bbox("fa_1")
+    fa_fets = _kit_fets("fa_1")
+    return (f"7/3 counter (sum of cell areas, no routing): evlas hybrid (htbl_th1..7 + htbl_y0, y1, y2) "
+            f"{area:.1f} um^2, {fets} transistors; four sky130_fd_sc_hd__fa_1 {4 * kw * kh:.1f} um^2, "
+            f"{4 * fa_fets} transistors; ratio {area / (4 * kw * kh):.2f}.")
+
+
+SIMULATED = [f"htbl_th{t}" for t in range(1, 8)] + ["htbl_y0", "htbl_y1", "htbl_y2", "dcvs_and2",
+                                                     "dcvs_xor2", "dcvs_xor3", "dcvs_maj3"]
+
+
+def extracted_report(mag_dir: Path, work: Path, jobs: int = 4) -> str:
+    """Every vector at tt and ss, and the ss margins, on the extraction with parasitics."""
+    from concurrent.futures import ThreadPoolExecutor
+    from . import magic, sim
+
+    def one(cell: str):
+        pex = magic.extract(mag_dir, f"evlas__{cell}", work / cell, pex=True)
+        vec = {k: sim.vectors(cell, k, work / cell / f"v_{k}", netlist=pex) for k in ("tt", "ss")}
+        mar = sim.margin(cell, work / cell / "m", "ss", netlist=pex) if cell.startswith("htbl_th") else None
+        return cell, vec, mar
+
+    rows = ["# After extraction", "",
+            "Written by `evlas report extracted`: Magic's extraction with parasitics (extresist) of the "
+            "synthesised layouts, the benches of evlas/sim.py (every input vector in one transient, "
+            "outputs compared with evlas/behaviour.py and held to 95 % / 5 % of VDD).", "",
+            "| cell | tt mismatches | tt lowest 1 / highest 0 (V) | ss mismatches | ss lowest 1 / highest 0 (V) |",
+            "|---|---|---|---|---|"]
+    margins = ["", "Threshold-gate margins at ss after extraction (dV 200 ps after CLK rises; the worse "
+               "of two placements of the ones):", "",
+               "| cell | s = T-1: dV (V), decided | s = T: dV (V), decided |", "|---|---|---|"]
+    with ThreadPoolExecutor(jobs) as pool:
+        for cell, vec, mar in pool.map(one, SIMULATED):
+            tt, ss = vec["tt"], vec["ss"]
+            rows.append(f"| {cell} | {len(tt.mismatches)}/{tt.samples} | {tt.min_high:.3f} / {tt.max_low:.3f} | "
+                        f"{len(ss.mismatches)}/{ss.samples} | {ss.min_high:.3f} / {ss.max_low:.3f} |")
+            if mar:
+                cols = []
+                for s_val in sorted({r.s for r in mar.rows}):
+                    rs = [r for r in mar.rows if r.s == s_val]
+                    w = min(rs, key=lambda r: r.diff if r.expected else -r.diff)
+                    ok = "right" if w.resolved_to == w.expected else "WRONG"
+                    cols.append(f"{w.diff:+.3f}, {ok}")
+                margins.append(f"| {cell} | " + " | ".join(cols) + " |")
+    return "\n".join(rows + margins) + "\n"
 
 
 def check_table(res: dict) -> str:

@@ -21,7 +21,7 @@ from . import cdl
 from .char import CORNERS, CharError, characterise, lib_name, load_results
 from .datasheet import write_datasheets
 from .lef import write_lef
-from .liberty import lib_path, write_liberty
+from .liberty import write_liberty
 from .verilog import write_verilog
 
 __all__ = ["add_commands", "library_cells", "MANIFEST"]

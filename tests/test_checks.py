@@ -41,12 +41,25 @@ def test_array_puts_every_cell_beside_every_cell():
     seq = check.pair_sequence(names)
     pairs = set(zip(seq, seq[1:]))
     assert pairs == {(x, y) for x in names for y in names}
-    rows = check.array_rows(seq, {"a": 1, "b": 2, "c": 3, check.TAP: 0.92}, 6.0)
+    rows = check.array_rows(seq, {"a": 1.38, "b": 2.76, "c": 4.6, check.TAP: 0.92}, 6.0)
     kept = set()
-    for r in rows:
+    for r in rows[0::2]:  # content rows
         assert r[0] == check.TAP and r[-1] == check.TAP
         kept |= set(zip(r[1:-1], r[2:-1]))
     assert kept == pairs
+
+
+def test_array_support_rows_keep_the_tap_pitch():
+    for sites in (3, 61, 62, 130, 200):
+        row = check.support_row(sites)
+        x, taps = 0, []
+        for c in row:
+            if c == check.TAP:
+                taps.append(x)
+            x += check.TAP_SITES if c == check.TAP else int(c[-1])
+        assert x == sites and taps[0] == 0
+        assert all(b - a <= check.MAX_TAP_PITCH_SITES for a, b in zip(taps, taps[1:]))
+        assert sites - taps[-1] <= check.MAX_TAP_PITCH_SITES
 
 
 def test_lvs_catches_a_wrong_width(tmp_path):

@@ -22,6 +22,9 @@ The SKY130 kit must be at `$PDK_ROOT/sky130A` (default `/opt/pdk`). `.ci/run` ru
     evlas euler cells/buf_4.spice --minimum   # ... and the brute-force minimum
     evlas check --all                 # Magic DRC (full), KLayout kit deck, extraction, netgen LVS
     evlas report all --all            # reports/euler.md, reports/area.md
+    evlas report extracted            # reports/extracted.md: the cells after extraction
+    evlas char --corners tt,ss        # one ngspice session per corner -> build/char
+    make lef lib verilog datasheet    # lib/evlas_d7t.lef, .tlef, .lib (tt, ss), .v; docs/cells/*.md
 
 The Python API has the same names: `fold(cell, max_w)` (evlas.fold), `euler_chains(pdn, pun,
 template)` (evlas.euler), `place(cell, columns, template)` (evlas.place),
@@ -64,6 +67,23 @@ p-diffusion within 15 um of an n-tap. **Maximum tap spacing: taps at most 60 sit
 rows of inverters with taps 27.6 um apart have no LU errors, and the same rows with taps
 34 um apart do.
 
+## The cells
+
+| cells | what |
+|---|---|
+| inv_1, inv_2, buf_2, buf_4 | inverters and buffers |
+| tie | tie-high (HI) and tie-low (LO); no gate on a rail |
+| tap_2, fill_1/2/4, decap_3 | well tap, fillers, decoupling |
+| htbl_th1 .. htbl_th7 | the clocked differential latch-based threshold gate of the paper (../shared/reference, Section II, Fig. 1): 7 data inputs A0..A6, clock CLK, outputs Y, Y_N; Y = 1 when at least T inputs are 1 |
+| htbl_y0, htbl_y1, htbl_y2 | the AND-OR gates of the 7/3 counter's Boolean stage (Section IV, Eq. 4), built as Fig. 2b; inputs named for the threshold outputs they take (T2, T4_N, T6 ...) |
+| dcvs_and2, dcvs_xor2, dcvs_xor3, dcvs_maj3 | static DCVS gates, dual-rail in and out |
+
+Each cell's CDL starts with a comment that gives its function and sizing. The threshold
+gates share one topology and differ only in how the threshold bank's gates are tied. Each
+side of the latch has its own clocked foot between the latch nfet and its bank, and the
+banks' sources are on VGND. That keeps only one routed net per bank along the nfet row,
+which the 7-track row can route. `python3 -m evlas.sim margin` writes reports/margin.md.
+
 ## The checks (`evlas check`, and `make test`)
 
 Each cell is checked in three placements: between two tap cells; twice, the upper row
@@ -77,6 +97,29 @@ from the layout) and passes only on a unique match with no property errors and e
 (its exit status is 0 either way, so the report is parsed). Cells without transistors (tap,
 fill) have nothing for netgen to compare: their extracted pins must equal the CDL's and
 they must extract no device.
+
+## Simulation
+
+`evlas/sim.py` runs ngspice (the kit's FET models, corners tt = 1.80 V 25 C, ss = 1.60 V 100 C)
+on a cell's netlist: every input vector in one transient, compared with the behavioural
+model in `evlas/behaviour.py`, with the outputs loaded by the next stage's inputs; and the
+threshold gates' margin at s = T-1 and s = T. `tests/test_sim.py` runs it on the netlists
+written from the hand CDL, `tests/test_extracted.py` on Magic's extraction with parasitics of
+the synthesised layouts. The known layout faults are listed, with the reason, in
+`tests/test_extracted.py` (`KNOWN_LAYOUT_FAULTS`, strict expected failures). The biggest is
+that the threshold gates' latch is not laid out symmetrically, so they decide wrongly after
+extraction.
+
+## Views
+
+`make lef lib verilog datasheet` writes the library views of the cells listed in
+`lib/evlas_d7t.cells` (the cells whose characterisation is complete): the cell LEF from
+Magic's `lef write` and a technology LEF with the d7t SITE (`evlas/lef.py`), NLDM Liberty
+at tt_025C_1v80 and ss_100C_1v60 from one ngspice session per corner on the extracted
+netlists (`evlas/char.py`, `evlas/liberty.py`), Verilog models with specify blocks
+(`evlas/verilog.py`) and a datasheet per cell in docs/cells/ (`evlas/datasheet.py`; the
+layout pictures are built into build/, not committed). The clocked threshold gates, the
+AND-OR gates and the DCVS gates are not characterised yet.
 
 ## Layout of the repository
 

@@ -346,6 +346,17 @@ def _improve(s: Sweep, t: Template, effort: float, seed: int = 1, compact: bool 
     return best
 
 
+def _best_greedy(pdn, pun, t: Template, key) -> Sweep:
+    """The greedy order from every possible first column; the best by key."""
+    best = None
+    for first in list(_Pool(pdn, pun).moves()):
+        s = _greedy(pdn, pun, t, first)
+        k = key(s)
+        if best is None or k < best[0]:
+            best = (k, s)
+    return best[1]
+
+
 def compact_chains(pdn: list[Device], pun: list[Device], template: Template,
                    effort: float = 0.3) -> Ordering:
     """An ordering for wiring rather than width: the least summed net extent (each net's
@@ -353,14 +364,8 @@ def compact_chains(pdn: list[Device], pun: list[Device], template: Template,
     narrowest ordering cannot be routed."""
     if not pdn and not pun:
         return Ordering([], 0, 0, 0, True)
-    pool = _Pool(pdn, pun)
-    best = None
-    for first in list(pool.moves()):
-        s = _greedy(pdn, pun, template, first)
-        k = _evaluate(list(s.cols), template, True)[0]
-        if best is None or k < best[0]:
-            best = (k, s)
-    s = _improve(best[1], template, effort, compact=True)
+    best = _best_greedy(pdn, pun, template, lambda s: _evaluate(list(s.cols), template, True)[0])
+    s = _improve(best, template, effort, compact=True)
     s = _evaluate(list(s.cols), template)[1]
     return _ordering(s, template, False, 0)
 
@@ -371,12 +376,7 @@ def euler_chains(pdn: list[Device], pun: list[Device], template: Template,
     then a bounded branch-and-bound seeded with it."""
     if not pdn and not pun:
         return Ordering([], 0, 0, 0, True)
-    pool = _Pool(pdn, pun)
-    best = None
-    for first in list(pool.moves()):
-        s = _greedy(pdn, pun, template, first)
-        if best is None or _key(s, template) < _key(best, template):
-            best = s
+    best = _best_greedy(pdn, pun, template, lambda s: _key(s, template))
     best = _improve(best, template, effort / 2)
     s, complete, nodes, lower = _search(pdn, pun, template, best, None,
                                         max_nodes=int(effort / 2 * NODES_PER_EFFORT))

@@ -33,20 +33,33 @@ def write(path: Path, text: str) -> None:
     os.replace(tmp, path)
 
 
-def euler_report(files: list[Path], t: Template, budget: float | None) -> str:
+def _drawn_sites(mag_dir: Path, cell: str, t: Template) -> str:
+    mag = mag_dir / f"{cell}.mag"
+    if not mag.is_file():
+        return "-"
+    for line in mag.read_text().splitlines():
+        if line.startswith("string FIXED_BBOX"):
+            return str(round(int(line.split()[4]) / 200 / t.site))
+    return "-"
+
+
+def euler_report(files: list[Path], t: Template, budget: float | None, mag_dir: Path = Path("build/mag")) -> str:
     rows = ["# Diffusion ordering: synthesised width against the brute-force minimum", "",
             "Written by `evlas report euler`. *synth* is the order `evlas synth` draws (greedy from "
             "every start plus a bounded branch-and-bound); *minimum* is the exhaustive "
             f"branch-and-bound over every column order and device orientation (time limit {budget} s; "
             "'proven' when it finished). Widths in sites of "
-            f"{t.site} um; trails = networkx lower bound on diffusion chains per row (n/p).", "",
-            "| cell | fets | columns | synth sites | breaks | minimum sites | search | trails n/p |",
-            "|---|---|---|---|---|---|---|---|"]
+            f"{t.site} um; trails = networkx lower bound on diffusion chains per row (n/p). "
+            "*drawn* is the width of the routed cell in build/mag: wider than the ordering where the "
+            "router asked for room (evlas/synth.py), or where the ordering that keeps nets together "
+            "was the one that routed.", "",
+            "| cell | fets | columns | synth sites | drawn sites | breaks | minimum sites | search | trails n/p |",
+            "|---|---|---|---|---|---|---|---|---|"]
     for f in files:
         for cell in cdl.read(f):
             if not cell.devices:
                 pl = place_bare(cell, t)
-                rows.append(f"| {cell.short} | 0 | 0 | {pl.sites} | 0 | {pl.sites} | no devices | - |")
+                rows.append(f"| {cell.short} | 0 | 0 | {pl.sites} | {pl.sites} | 0 | {pl.sites} | no devices | - |")
                 continue
             folded = fold(cell, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
             pdn, pun = euler.split(folded.devices)
@@ -54,11 +67,15 @@ def euler_report(files: list[Path], t: Template, budget: float | None) -> str:
             t0 = time.perf_counter()
             m = euler.minimum(pdn, pun, t, budget)
             dt = time.perf_counter() - t0
+            best = min(m.sites, o.sites)
             if m.proven:
                 tag, msites = f"proven, {m.visited} nodes, {dt:.1f} s", f"{m.sites}"
+            elif m.lower >= best:
+                tag, msites = f"proven by the lower bound ({m.visited} nodes in {budget} s)", f"{best}"
             else:
-                tag, msites = f"cut at {budget} s, {m.visited} nodes", f"{m.lower}..{min(m.sites, o.sites)}"
-            rows.append(f"| {cell.short} | {len(folded.devices)} | {len(o.columns)} | {o.sites} | {o.breaks} | "
+                tag, msites = f"cut at {budget} s, {m.visited} nodes", f"{m.lower}..{best}"
+            rows.append(f"| {cell.short} | {len(folded.devices)} | {len(o.columns)} | {o.sites} | "
+                        f"{_drawn_sites(mag_dir, cell.name, t)} | {o.breaks} | "
                         f"{msites} | {tag} | {euler.min_trails(pdn)}/{euler.min_trails(pun)} |")
     return "\n".join(rows) + "\n"
 

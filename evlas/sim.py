@@ -423,22 +423,26 @@ class VectorResult:
                 f"ngspice {self.seconds:.1f} s")
 
 
+def _netlist(cell: str, work: Path, netlist: Path | str | None) -> tuple[Path, str, list[str], str]:
+    """(file, subckt name, pins, label) of the netlist to simulate: the pre-layout one written
+    from the hand CDL, or a given (extracted) one whose pins must be the CDL's."""
+    cell_cdl = cdl.read_cell(cell_path(cell))
+    if netlist is None:
+        path, name = pre_layout_netlist(cell, work)
+        return path, name, cell_cdl.pins, "pre-layout"
+    path = Path(netlist).resolve()
+    name, pins = subckt_header(path)
+    if pins != cell_cdl.pins:
+        raise ValueError(f"{path}: pins {pins} differ from the CDL's {cell_cdl.pins}")
+    return path, name, pins, str(path)
+
+
 def vectors(cell: str, corner_name: str | Corner, work: Path | str, netlist: Path | str | None = None) -> VectorResult:
     """Exhaustive vector test of `cell` at a corner: one transient, compared with behaviour."""
     c = corner(corner_name)
     m = behaviour.model(cell)
     work = tools.scratch_dir(work)
-    cell_cdl = cdl.read_cell(cell_path(cell))
-    if netlist is None:
-        path, name = pre_layout_netlist(cell, work)
-        pins = cell_cdl.pins
-        label = "pre-layout"
-    else:
-        path = Path(netlist).resolve()
-        name, pins = subckt_header(path)
-        if pins != cell_cdl.pins:
-            raise ValueError(f"{path}: pins {pins} differ from the CDL's {cell_cdl.pins}")
-        label = str(path)
+    path, name, pins, label = _netlist(cell, work, netlist)
     domain = _unique(m.domain())
     if m.kind == "threshold":
         order = [domain[i] for i in clocked_order(len(domain))]
@@ -543,15 +547,7 @@ def margin(cell: str, work: Path | str, corner_name: str | Corner = "ss",
     if m.kind != "threshold":
         raise ValueError(f"{cell} is not a threshold gate")
     work = tools.scratch_dir(work)
-    cell_cdl = cdl.read_cell(cell_path(cell))
-    if netlist is None:
-        path, name = pre_layout_netlist(cell, work)
-        pins = cell_cdl.pins
-    else:
-        path = Path(netlist).resolve()
-        name, pins = subckt_header(path)
-        if pins != cell_cdl.pins:
-            raise ValueError(f"{path}: pins {pins} differ from the CDL's {cell_cdl.pins}")
+    path, name, pins, _ = _netlist(cell, work, netlist)
     cases = _margin_cases(m)
     p = PERIOD_CLOCKED
     waves = {"CLK": Wave(0)} | {i: Wave(cases[0][1][i]) for i in m.inputs}

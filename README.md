@@ -29,7 +29,10 @@ The SKY130 kit must be at `$PDK_ROOT/sky130A` (default `/opt/pdk`). `.ci/run` ru
 The Python API has the same names: `fold(cell, max_w)` (evlas.fold), `euler_chains(pdn, pun,
 template)` (evlas.euler), `place(cell, columns, template)` (evlas.place),
 `route(placed, tracks)` (evlas.route), `write_mag(routed, out_dir)` (evlas.magwrite).
-Bad input stops with the file and line (`evlas: cells/x.spice:4: device MN0: missing W`)
+Synthesis is deterministic: the ordering search is bounded by a count of steps
+(`--effort`), not by time, so a cell comes out the same on any machine. A simple cell takes
+well under a second; a threshold gate 15 to 25 s (the router may ask for room and a second
+ordering). Bad input stops with the file and line (`evlas: cells/x.spice:4: device MN0: missing W`)
 and writes nothing; a missing tool is named with how to install it.
 
 ## The d7t template

@@ -68,7 +68,7 @@ def cmd_euler(args) -> int:
 
 def cmd_check(args) -> int:
     from .check import check
-    t = template(args.template)
+    template(args.template)  # an unknown template is an error before any tool runs
     files = _cells_arg(args)
     mag = Path(args.mag)
     cells, widths = [], {}
@@ -96,7 +96,6 @@ def cmd_check(args) -> int:
         print(f"FAILED: {', '.join(bad)}")
         return 1
     print(f"all {len(res)} cells clean")
-    _ = t
     return 0
 
 

@@ -43,3 +43,5 @@ test: $(STAMP)
 
 clean:
 	rm -rf build
+
+include mk/block.mk

@@ -35,6 +35,7 @@
 *  Matched pairs for layout: MNL0/MNL1, MNF0/MNF1, MPL0/MPL1, MPP0/MPP1, and the ND and
 *  NT banks (same finger count per net, same diffusion sharing).
 *.PININFO CLK:I A0:I A1:I A2:I A3:I A4:I A5:I A6:I VGND:G VNB:G VPB:P VPWR:P Y:O Y_N:O
+*.EVLAS mirror=Y:Y_N,M0:M1,NT:ND
 .subckt evlas__htbl_th1 CLK A0 A1 A2 A3 A4 A5 A6 VGND VNB VPB VPWR Y Y_N
 * precharge
 MPP0 Y CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
@@ -64,4 +65,6 @@ MNT4 NT VGND VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
 MNT5 NT VGND VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
 * half weight, always on
 MNH NT VPWR VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
+* dummy, always off: gives NT the same junction load as ND (14 fingers a side)
+MNX NT VGND VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
 .ends

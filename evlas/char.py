@@ -1,10 +1,21 @@
 """Characterisation: NLDM tables, pin capacitances, leakage and internal energy from ngspice.
 
-One ngspice session per corner holds every cell, arc and table point of that corner: one
-netlist of independent testbench instances (each with its own supply, input source and load,
-on the cell's extracted parasitic netlist <cell>_pex.spice) and .measure statements, simulated
-in a single transient.  Corners run in parallel.  The bench text comes from the templates
-evlas/benches/char_*.spice; this module only fills them in.
+One ngspice session per corner (an interactive `ngspice -p` process, see Session) holds every
+cell, arc and table point of that corner: one netlist of independent testbench instances (each
+with its own supply, input source and load, on the cell's extracted parasitic netlist
+<cell>_pex.spice) and .measure statements, simulated in a single transient; then, for the
+clocked threshold gates, a second deck with one instance per setup/hold table point, run
+again after every bisection step with each instance's data-edge time altered (alterparam).
+Corners run in parallel.  The bench text comes from the templates evlas/benches/char_*.spice;
+this module only fills them in.
+
+Arcs are simulated with legal input vectors only (Behaviour.legal): a dual-rail input switches
+with its complement (A rises while A_N falls; the arc is that of the true rail, the other
+output of the pair carries the same load), the htbl_y* gates switch between threshold codes.
+Clocked cells: CLK -> Y and CLK -> Y_N at the worst pattern (s = T-1 for Y, s = T for Y_N: the
+output that falls on CLK rising, and rises again on precharge), loads up to CLOCKED_LOAD_MAX;
+setup/hold of every data input as 3 x 3 tables (CONS_SLEWS), bisected at s = T-1 / s = T right
+after the opposite decision; leakage in precharge only.
 
 Conventions (those of the kit's sky130_fd_sc_hd Liberty files):
   delays 50 % -> 50 % of VDD; transitions 20 % -> 80 %; an input transition of s ns is a linear
@@ -21,12 +32,13 @@ from __future__ import annotations
 import itertools
 import json
 import math
+import queue
 import re
 import subprocess
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import behaviour as behaviour_models
@@ -59,6 +71,7 @@ SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
 # stays near the 1.5 ns input maximum (the kit's inv_1, pfet W = 1 um, goes to 0.181 pF)
 LOAD_MIN = 0.0005
 LOAD_PER_UM_PFET = 0.16
+CLOCKED_LOAD_MAX = 0.04   # pF: slowest CLK -> Y transition about 2 ns at tt (measured: 8.4 ns at 0.19 pF)
 CAP_POINT = (2, 2)  # point whose input charge gives the pin capacitance
 HALF_PERIOD = {"tt": 12.0, "ss": 18.0, "ff": 12.0}   # ns from one input edge to the next
 
@@ -127,22 +140,60 @@ def _evaluate(cell: Cell, inputs: dict[str, int]) -> dict[str, int | None]:
 
 @dataclass
 class Behaviour:
-    """Inputs, outputs, truth table and per-arc sense of a combinational cell."""
+    """Inputs, outputs, truth table and per-arc sense of a cell.
+
+    `legal` lists the input-vector indices the cell is specified for (None: all of them):
+    the threshold codes of the htbl_y* gates, the complementary pairs of the DCVS gates.
+    `pairs` maps a dual-rail true input to its complement, which switches with it (A rises
+    while A_N falls); arcs are characterised from the true rail.  `clock` names the clock
+    pin of a clocked cell, whose table is that of its outputs with data held: all outputs
+    high while the clock is low (precharge).  `functions` overrides the Liberty function
+    of an output (DCVS: of the true rails only; clocked cells: none, see evlas.liberty)."""
 
     cell: str
     inputs: list[str]
     outputs: list[str]
-    table: dict[str, list[int]]  # output -> value for each input vector (bit i of the index = inputs[i])
+    table: dict[str, list]  # output -> value for each input vector (bit i of the index = inputs[i]); None: not legal
+    legal: list[int] | None = None
+    pairs: dict[str, str] = field(default_factory=dict)
+    clock: str | None = None
+    functions: dict[str, str] | None = None
+    threshold: int | None = None
+
+    def index(self, vec: dict[str, int]) -> int:
+        return sum(vec[p] << i for i, p in enumerate(self.inputs))
+
+    def is_legal(self, vec: dict[str, int]) -> bool:
+        return self.legal is None or self.index(vec) in self.legal
+
+    def vectors(self) -> list[dict[str, int]]:
+        """The legal input vectors, in index order."""
+        idx = range(1 << len(self.inputs)) if self.legal is None else sorted(self.legal)
+        return [{p: (i >> k) & 1 for k, p in enumerate(self.inputs)} for i in idx]
 
     def value(self, out: str, vec: dict[str, int]) -> int:
-        idx = sum(vec[p] << i for i, p in enumerate(self.inputs))
-        return self.table[out][idx]
+        v = self.table[out][self.index(vec)]
+        if v is None:
+            raise CharError(f"{self.cell}: inputs {vec} are outside the cell's specification")
+        return v
+
+    def switched(self, vec: dict[str, int], pin: str, b: int) -> dict[str, int]:
+        """`vec` with `pin` at b (and its complement rail, if any, at 1 - b)."""
+        out = {**vec, pin: b}
+        if pin in self.pairs:
+            out[self.pairs[pin]] = 1 - b
+        return out
+
+    def arc_pins(self) -> list[str]:
+        """The inputs arcs start from: not the complement rails."""
+        comp = set(self.pairs.values())
+        return [p for p in self.inputs if p not in comp]
 
     def sense(self, pin: str, out: str) -> str | None:
         """positive_unate / negative_unate / non_unate, or None if `out` ignores `pin`."""
         pos = neg = False
         for v in self.side_vectors(pin):
-            a, b = self.value(out, {**v, pin: 0}), self.value(out, {**v, pin: 1})
+            a, b = self.value(out, self.switched(v, pin, 0)), self.value(out, self.switched(v, pin, 1))
             pos |= a < b
             neg |= a > b
         if pos and neg:
@@ -150,48 +201,99 @@ class Behaviour:
         return "positive_unate" if pos else ("negative_unate" if neg else None)
 
     def side_vectors(self, pin: str) -> list[dict[str, int]]:
-        side = [p for p in self.inputs if p != pin]
-        return [dict(zip(side, bits)) for bits in itertools.product((0, 1), repeat=len(side))]
+        """Values of the other inputs for which `pin` (with its complement) may switch: both
+        vectors legal."""
+        fixed = {pin, self.pairs.get(pin, pin)}
+        side = [p for p in self.inputs if p not in fixed]
+        out = []
+        for bits in itertools.product((0, 1), repeat=len(side)):
+            v = dict(zip(side, bits))
+            if self.is_legal(self.switched(v, pin, 0)) and self.is_legal(self.switched(v, pin, 1)):
+                out.append(v)
+        return out
 
     def sensitising(self, pin: str, out: str) -> list[dict[str, int]]:
         """Side-input vectors to simulate the arc with: the first that makes `out` follow `pin`
         (unate arcs), or the first of each polarity (non-unate arcs)."""
         found: dict[bool, dict[str, int]] = {}
         for v in self.side_vectors(pin):
-            a, b = self.value(out, {**v, pin: 0}), self.value(out, {**v, pin: 1})
+            a, b = self.value(out, self.switched(v, pin, 0)), self.value(out, self.switched(v, pin, 1))
             if a != b:
                 found.setdefault(a < b, v)
         return list(found.values())
 
     def expression(self, out: str, style: str = "liberty") -> str:
+        if self.functions is not None:
+            fn = self.functions.get(out, "")
+            return fn if style == "liberty" else fn.replace("!", "~")
         return sop(self.inputs, self.table[out], style)
+
+
+def _model_behaviour(m, ins: list[str], outs: list[str]) -> Behaviour:
+    """The Behaviour of a cell with a model in evlas.behaviour (clocked, dual-rail or
+    partially specified cells included)."""
+    name = m.name
+    data = list(m.inputs)
+    clock = m.clock
+    want = ([clock] if clock else []) + data
+    if sorted(want) != sorted(ins) or sorted(m.outputs) != sorted(outs):
+        raise CharError(f"{name}: the model's pins {want}/{list(m.outputs)} differ from the CDL's {ins}/{outs}")
+    legal_data = [{p: v[p] for p in data} for v in m.domain()]
+    table: dict[str, list] = {o: [None] * (1 << len(ins)) for o in outs}
+    legal = []
+    for idx in range(1 << len(ins)):
+        vec = {p: (idx >> i) & 1 for i, p in enumerate(ins)}
+        dv = {p: vec[p] for p in data}
+        if dv not in legal_data:
+            continue
+        if clock and not vec[clock]:
+            val = m.precharge()
+        else:
+            val = m(dv)
+        legal.append(idx)
+        for o in outs:
+            table[o][idx] = int(val[o])
+    functions = None
+    pairs = dict(m.dual_rail)
+    if pairs:
+        # the function of the true rails (the complements carry their inverse)
+        trues = list(pairs)
+        sub = []
+        for idx in range(1 << len(trues)):
+            tv = {p: (idx >> i) & 1 for i, p in enumerate(trues)}
+            full = {**tv, **{pairs[p]: 1 - b for p, b in tv.items()}}
+            sub.append(m(full))
+        functions = {o: sop(trues, [r[o] for r in sub]) for o in outs}
+    elif m.domain_fn is not None:
+        # specified on the threshold codes only: the pull-up function, defined everywhere
+        functions = {}
+        for o in outs:
+            col = []
+            for idx in range(1 << len(ins)):
+                vec = {p: (idx >> i) & 1 for i, p in enumerate(ins)}
+                col.append(int(m.fn(vec)[o]))
+            functions[o] = sop(ins, col)
+    elif clock:
+        functions = {}   # no combinational function: see evlas.liberty
+    return Behaviour(name, ins, outs, table, legal if (clock or m.domain_fn or pairs) else None,
+                     pairs, clock, functions, m.threshold)
 
 
 def behaviour(cell: Cell) -> Behaviour:
     """The behaviour of `cell`: from its model in evlas.behaviour where there is one, otherwise
-    from its transistors (switch level; raises CharError if an output floats).
-
-    Clocked cells (CLK -> Y arcs, setup/hold) and cells specified only on part of the input
-    space (dual-rail DCVS inputs, threshold codes), whose arcs need inputs switching together,
-    are refused: their benches are not written yet."""
+    from its transistors (switch level; raises CharError if an output floats)."""
     ins = [p for p in cell.pins if cell.direction(p) == "input"]
     outs = [p for p in cell.pins if cell.direction(p) == "output"]
     try:
         m = behaviour_models.model(cell.name)
     except KeyError:
         m = None
-    if m is not None and m.clock is not None:
-        raise CharError(f"{cell.name}: clocked cell ({m.clock}): CLK->output arcs and setup/hold "
-                        "tables are not characterised yet")
-    if m is not None and (m.dual_rail or m.domain_fn is not None):
-        raise CharError(f"{cell.name}: specified only on part of its input space ({m.kind}): arcs with "
-                        "inputs switching together are not characterised yet")
-    if m is not None and (list(m.inputs) != ins or sorted(m.outputs) != sorted(outs)):
-        raise CharError(f"{cell.name}: the model's pins {m.inputs}/{m.outputs} differ from the CDL's {ins}/{outs}")
-    table: dict[str, list[int]] = {o: [] for o in outs}
+    if m is not None:
+        return _model_behaviour(m, ins, outs)
+    table: dict[str, list] = {o: [] for o in outs}
     for idx in range(1 << len(ins)):
         vec = {p: (idx >> i) & 1 for i, p in enumerate(ins)}
-        val = m(vec) if m is not None else _evaluate(cell, vec)
+        val = _evaluate(cell, vec)
         for o in outs:
             if val[o] is None:
                 raise CharError(f"{cell.name}: output {o} floats for inputs {vec}")
@@ -263,8 +365,18 @@ def output_pfet_width(cell: Cell, out: str) -> float:
 
 
 def loads_for(cell: Cell, out: str) -> list[float]:
-    """Seven output loads (pF), geometric from LOAD_MIN to a maximum set by the output pfets."""
-    cmax = LOAD_PER_UM_PFET * max(output_pfet_width(cell, out), 0.42)
+    """Seven output loads (pF), geometric from LOAD_MIN to a maximum set by the output pfets;
+    for a clocked (latch) output CLOCKED_LOAD_MAX: its falling edge goes through the latch
+    nfet, the clocked foot and the bank in series."""
+    clocked = any(cell.direction(p) == "input" and p == "CLK" for p in cell.pins)
+    if clocked:
+        cmax = CLOCKED_LOAD_MAX
+    elif cell.short.startswith(("htbl_y", "dcvs_")):
+        # pull-ups of parallel branches (AND-OR) or a cross-coupled keeper (DCVS): one branch
+        # of the narrowest width drives the rising edge
+        cmax = LOAD_PER_UM_PFET * min(d.w for d in cell.devices if d.kind == "p" and out in (d.d, d.s))
+    else:
+        cmax = LOAD_PER_UM_PFET * max(output_pfet_width(cell, out), 0.42)
     r = (cmax / LOAD_MIN) ** (1 / 6)
     return [float(f"{LOAD_MIN * r ** k:.7g}") for k in range(7)]
 
@@ -275,17 +387,43 @@ class Arc:
     out: str
     sense: str
     sides: list[dict[str, int]]
-    type: str = "combinational"
+    type: str = "combinational"   # or "clock": CLK rise -> output falls (evaluate), CLK fall -> rises (precharge)
+    comp: str | None = None       # complement rail switching with `pin` (dual-rail inputs)
+
+
+def clocked_pattern(beh: Behaviour, out: str) -> dict[str, int]:
+    """Data inputs of a threshold gate for its CLK -> `out` arc: the worst case for the output
+    that falls when CLK rises: s = T-1 ones (Y falls) or s = T (Y_N falls), on the lowest-
+    numbered inputs."""
+    data = [p for p in beh.inputs if p != beh.clock]
+    s = beh.threshold - 1 if out == "Y" else beh.threshold
+    return {p: int(i < s) for i, p in enumerate(data)}
 
 
 def arcs_for(cell: Cell, beh: Behaviour) -> list[Arc]:
     arcs = []
     for o in beh.outputs:
-        for p in beh.inputs:
+        if beh.clock:
+            side = clocked_pattern(beh, o)
+            if beh.value(o, {**side, beh.clock: 1}) != 0:
+                raise CharError(f"{cell.name}: pattern {side} does not make {o} fall when {beh.clock} rises")
+            arcs.append(Arc(beh.clock, o, "negative_unate", [side], "clock"))
+            continue
+        for p in beh.arc_pins():
             s = beh.sense(p, o)
             if s is not None:
-                arcs.append(Arc(p, o, s, beh.sensitising(p, o)))
+                arcs.append(Arc(p, o, s, beh.sensitising(p, o), comp=beh.pairs.get(p)))
     return arcs
+
+
+def leak_states(beh: Behaviour) -> list[dict[str, int]]:
+    """Static input states for leakage: every legal vector; for a clocked cell only the
+    precharge (clock low) with all data 0 and all 1 (with the clock high from t = 0 the latch
+    would start from an undetermined operating point)."""
+    if beh.clock:
+        data = [p for p in beh.inputs if p != beh.clock]
+        return [{beh.clock: 0, **{p: b for p in data}} for b in (0, 1)]
+    return beh.vectors()
 
 
 # --------------------------------------------------------------------------------------------
@@ -381,10 +519,8 @@ def build_deck(corner: Corner, cells: list[dict], models: str) -> tuple[str, lis
         ports = c["ports"]
         beh: Behaviour | None = c["behaviour"]
         # leakage: every input state
-        ins = beh.inputs if beh else []
         outs = beh.outputs if beh else []
-        for si in range(1 << len(ins)):
-            state = {p: (si >> i) & 1 for i, p in enumerate(ins)}
+        for si, state in enumerate(leak_states(beh) if beh else [{}]):
             pid = f"l{ci}x{si}x"
             nodes = _supply_nodes(pid)
             srcs = []
@@ -408,7 +544,7 @@ def build_deck(corner: Corner, cells: list[dict], models: str) -> tuple[str, lis
         for ai, arc in enumerate(c["arcs"]):
             loads = c["loads"][arc.out]
             for xi, side in enumerate(arc.sides):
-                rising_out = beh.value(arc.out, {**side, arc.pin: 1}) == 1  # output follows input rise
+                rising_out = beh.value(arc.out, beh.switched(side, arc.pin, 1)) == 1  # output follows input rise
                 for si, slew in enumerate(SLEWS):
                     ramp = slew / 0.6
                     t1, t3 = edges(si, h)
@@ -422,6 +558,17 @@ def build_deck(corner: Corner, cells: list[dict], models: str) -> tuple[str, lis
                             nodes[p] = f"{pid}s{p.lower()}"
                             sides.append(_fill("char_source.spice", src=f"{pid}s{p.lower()}", node=nodes[p],
                                                value=_n(v if b else 0.0)).rstrip("\n"))
+                        t2, t4, tread = t1 + ramp, t3 + ramp, t3 + h - 0.05
+                        if arc.comp:
+                            nodes[arc.comp] = f"{pid}cin"
+                            sides.append(_fill("char_comp.spice", id=pid, pin=arc.comp, true=arc.pin,
+                                               node=nodes[arc.comp], v0="0", v1=_n(v), t1=_n(t1), t2=_n(t2),
+                                               t3=_n(t3), t4=_n(t4), tend=_n(tread)).rstrip("\n"))
+                        for k, o in enumerate(x for x in beh.outputs if x != arc.out):
+                            # the other rail of a dual-rail output pair carries the same load
+                            nodes[o] = f"{pid}o{k}"
+                            sides.append(_fill("char_load.spice", id=pid, name=f"o{k}", node=nodes[o],
+                                               load=_n(load)).rstrip("\n"))
                         for p in ports:
                             nodes.setdefault(p, f"{pid}n{p.lower()}")
                         o1, o2 = ("RISE", "FALL") if rising_out else ("FALL", "RISE")
@@ -451,6 +598,186 @@ def build_deck(corner: Corner, cells: list[dict], models: str) -> tuple[str, lis
 
 
 # --------------------------------------------------------------------------------------------
+# setup and hold of the clocked cells (bisection in the corner's session)
+# --------------------------------------------------------------------------------------------
+# 3 x 3 tables (data transition x CLK transition, points 2, 4, 6 of SLEWS) to keep the run
+# short: every point of every data input of every clocked cell is one instance of one deck,
+# and each bisection step is one more transient of that deck.
+CONS_SLEWS = (SLEWS[1], SLEWS[3], SLEWS[5])
+CONS_LOAD = 0.005          # pF on Y and on Y_N (two htbl_y* inputs and wire)
+CONS_STEPS = 7             # bisection steps after the two checks of the range's ends (15 ps)
+# ns.  Cycle 0 evaluates the opposite decision (CLK up at 0.8, down at 1.6, 100 ps ramps);
+# the other inputs take the test pattern at 1.7; CLK (50 %) rises at CONS_TC; the decision is
+# read CONS_READ after it.  The bisected data edge crosses 50 % CONS_TC - t (setup) or
+# CONS_TC + t (hold) with t in the range below (the latest passing t is reported).
+CONS_TC, CONS_READ = 3.5, 1.8
+CONS_RANGE = {"setup": (-1.0, 0.9), "hold": (-0.6, 1.2)}
+CONS_Q = (0.3, 0.25, 0.75)  # data pin's first edge (100 ps) and its charge window: pin capacitance
+RESOLVED = 0.5             # a decision is read when |V(Y) - V(Y_N)| > RESOLVED * VDD
+
+
+@dataclass
+class ConsPoint:
+    """One constraint instance: a data pin, setup or hold, data rising or falling, a table
+    point; lo fails, hi passes."""
+
+    id: str
+    cell: str
+    pin: str
+    kind: str      # setup / hold
+    dir: str       # rise / fall (the data pin's edge)
+    di: int
+    ci: int
+    expect: int    # Y when the constraint is met
+    lo: float
+    hi: float
+    desc: str
+
+
+def _cons_levels(kind: str, dir: str) -> tuple[int, int, int, int, int]:
+    """(L0, L1, L2, L3, expected Y) of the data pin: L0 until its first edge, L1 in cycle 0
+    (the previous vector: every input at the opposite decision), L2 the test pattern, L3 after
+    the bisected edge.  Setup: the edge makes the right value; hold: the wrong one."""
+    if kind == "setup":
+        return (1, 0, 0, 1, 1) if dir == "rise" else (0, 1, 1, 0, 0)
+    return (0, 1, 0, 1, 0) if dir == "rise" else (1, 0, 1, 0, 1)
+
+
+def build_cons_deck(corner: Corner, cells: list[dict], models: str, select=None
+                    ) -> tuple[str, list[ConsPoint], float]:
+    """The constraint deck of every clocked cell of the corner (or of the (cell, pin) pairs
+    for which `select` is true), its points and stop time (ns)."""
+    v = corner.vdd
+    tstop = CONS_TC + CONS_READ + 0.05
+    shared = []
+    for ci, cs in enumerate(CONS_SLEWS):
+        r = cs / 0.6
+        pts = [(0, 0), (0.75, 0), (0.85, v), (1.55, v), (1.65, 0), (CONS_TC - r / 2, 0), (CONS_TC + r / 2, v)]
+        shared.append(_fill("char_pwl.spice", name=f"cclk{ci}", node=f"cclk{ci}",
+                            points=" ".join(f"{_n(t)}n {_n(x)}" for t, x in pts)).rstrip("\n"))
+    for prev in (0, 1):
+        for pat in (0, 1):
+            pts = [(0, prev * v), (1.7, prev * v), (1.8, pat * v)]
+            shared.append(_fill("char_pwl.spice", name=f"ck{prev}{pat}", node=f"ck{prev}{pat}",
+                                points=" ".join(f"{_n(t)}n {_n(x)}" for t, x in pts)).rstrip("\n"))
+    body, points, includes = [], [], []
+    for cx, c in enumerate(cells):
+        beh: Behaviour | None = c["behaviour"]
+        if not beh or not beh.clock:
+            continue
+        includes.append(f".include {c['pex']}")
+        data = [p for p in beh.inputs if p != beh.clock]
+        for pi, pin in enumerate(data):
+            if select is not None and not select(c["cell"].name, pin):
+                continue
+            others = [p for p in data if p != pin]
+            ones = set(others[:beh.threshold - 1])  # s = T-1 among the others
+            for kind in ("setup", "hold"):
+                for dir in ("rise", "fall"):
+                    l0, l1, l2, l3, exp = _cons_levels(kind, dir)
+                    prev = l1
+                    lo, hi = CONS_RANGE[kind]
+                    for di, ds in enumerate(CONS_SLEWS):
+                        for ci, cs in enumerate(CONS_SLEWS):
+                            pid = f"k{cx}x{pi}x{kind[0]}{dir[0]}x{di}x{ci}x"
+                            nodes = {"VPWR": "cvdd", "VPB": "cvdd", "VGND": "0", "VNB": "0",
+                                     beh.clock: f"cclk{ci}", pin: f"{pid}d", "Y": f"{pid}y", "Y_N": f"{pid}n"}
+                            for p in others:
+                                nodes[p] = f"ck{prev}{int(p in ones)}"
+                            body.append(_fill(
+                                "char_cons.spice", id=pid, cell=c["cell"].name, kind=kind, pin=pin, dir=dir,
+                                dslew=_n(ds), cslew=_n(cs), side=" ".join(sorted(ones)) + " high" if ones else "low",
+                                edge=_n(CONS_TC), tc=_n(CONS_TC), sign="-" if kind == "setup" else "+", t=_n(hi),
+                                half=_n(ds / 1.2), l0=_n(l0 * v), l1=_n(l1 * v), l2=_n(l2 * v), l3=_n(l3 * v),
+                                tq0=_n(CONS_Q[0]), tq1=_n(CONS_Q[0] + 0.1), tp0=_n(1.7), tp1=_n(1.8),
+                                ports=_ports(c["ports"], nodes, c["cell"].name), load=_n(CONS_LOAD),
+                                tchk=_n(CONS_TC + CONS_READ), tqa=_n(CONS_Q[1]), tqb=_n(CONS_Q[2])))
+                            points.append(ConsPoint(pid, c["cell"].name, pin, kind, dir, di, ci, exp, lo, hi,
+                                                    f"{c['cell'].name} {kind} of {pin} ({dir}) data slew {ds} ns, "
+                                                    f"CLK slew {cs} ns"))
+    deck = _fill("char_cons_deck.spice", corner=corner.name, process=corner.section, vdd=_n(v),
+                 temp=_n(corner.temp), models=models, includes="\n".join(includes), shared="\n".join(shared),
+                 body="\n".join(body), tstep="1p", tstop=f"{_n(tstop)}n", tmax="10p")
+    return deck, points, tstop
+
+
+def _decision(vals: dict[str, float], p: ConsPoint, v: float) -> int | None:
+    d = _get(vals, p.id + "vy", f"{p.desc}: Y") - _get(vals, p.id + "vn", f"{p.desc}: Y_N")
+    return None if abs(d) < RESOLVED * v else int(d > 0)
+
+
+def bisect_constraints(session: "Session", corner: Corner, points: list[ConsPoint], progress, tag: str
+                       ) -> tuple[dict[str, float], dict[str, float]]:
+    """Bisect every point's data-edge time in the loaded constraint deck.  Returns (point id ->
+    constraint in ns: the latest passing t, to within range / 2^CONS_STEPS; the measurements of
+    the first run, for the pin capacitances)."""
+    v = corner.vdd
+
+    def run(label: str) -> dict[str, float]:
+        progress(f"{tag}: setup/hold {label}")
+        return parse_measures(session.run())
+
+    def setall(ts: dict[str, float]) -> None:
+        session.alter({f"{pid}t": t for pid, t in ts.items()})
+
+    first = run(f"check at the passing end ({len(points)} instances)")
+    for p in points:
+        if _decision(first, p, v) != p.expect:
+            raise CharError(f"{p.desc}: wrong decision with the data edge at the safe end of the range "
+                            f"(t = {p.hi} ns): the bench cannot measure this point")
+    setall({p.id: p.lo for p in points})
+    vals = run("check at the failing end")
+    for p in points:
+        if _decision(vals, p, v) == p.expect:
+            raise CharError(f"{p.desc}: right decision even at t = {p.lo} ns: widen CONS_RANGE")
+    lo = {p.id: p.lo for p in points}
+    hi = {p.id: p.hi for p in points}
+    for k in range(CONS_STEPS):
+        mid = {pid: (lo[pid] + hi[pid]) / 2 for pid in lo}
+        setall(mid)
+        vals = run(f"bisection step {k + 1}/{CONS_STEPS}")
+        for p in points:
+            if _decision(vals, p, v) == p.expect:
+                hi[p.id] = mid[p.id]
+            else:
+                lo[p.id] = mid[p.id]
+    return hi, first
+
+
+def collect_constraints(corner: Corner, res: dict, points: list[ConsPoint], found: dict[str, float],
+                        first: dict[str, float]) -> None:
+    """Put the setup/hold tables and the data pins' capacitances into the corner's results."""
+    v = corner.vdd
+    n = len(CONS_SLEWS)
+    groups: dict[tuple, list[list[float]]] = {}
+    for p in points:
+        t = groups.setdefault((p.cell, p.pin, p.kind), {}).setdefault(p.dir, _table(n, n))
+        t[p.di][p.ci] = round(found[p.id], 5)
+        if p.kind == "setup" and p.di == 0 and p.ci == 0:
+            q = _get(first, p.id + "q", f"{p.desc}: input charge")
+            pins = res["cells"][p.cell]["pins"].setdefault(p.pin, {})
+            # its first edge is the opposite of L0 -> L1: setup rise starts with a fall
+            key = "fall_capacitance" if p.dir == "rise" else "rise_capacitance"
+            c = q if p.dir == "rise" else -q
+            if c * 1e12 <= 0:
+                raise CharError(f"{p.desc}: input charge {c:.3g} C is not positive")
+            pins[key] = round(c / v * 1e12, 7)
+    for (cell, pin, kind), tabs in sorted(groups.items()):
+        res["cells"][cell]["constraints"].append({
+            "pin": pin, "related": res["cells"][cell]["clock"], "type": f"{kind}_rising",
+            "index_1": list(CONS_SLEWS), "index_2": list(CONS_SLEWS),
+            "rise_constraint": tabs["rise"], "fall_constraint": tabs["fall"]})
+    for name, r in res["cells"].items():
+        if not r.get("clock"):
+            continue
+        for pin in r["inputs"]:
+            cp = r["pins"].get(pin)
+            if not cp or "rise_capacitance" not in cp or "fall_capacitance" not in cp:
+                raise CharError(f"{name}: no capacitance measured for {pin}")
+            cp["capacitance"] = round((cp["rise_capacitance"] + cp["fall_capacitance"]) / 2, 7)
+
+
+# --------------------------------------------------------------------------------------------
 # running ngspice
 # --------------------------------------------------------------------------------------------
 
@@ -465,40 +792,93 @@ def models_block(work: Path, corner: Corner) -> str:
     return sim.models_block(work, corner)
 
 
-def run_ngspice(deck: Path, tstop_ns: float, progress=None, tag: str = "", timeout: float = 3600.0) -> str:
-    """Run one batch ngspice session on `deck` (in its folder); return its output.  Progress
-    (every 10 % of the transient) comes from ngspice's 'Reference value' lines."""
-    ngspice = require("ngspice")
-    log = deck.with_suffix(".log")
-    proc = subprocess.Popen([str(ngspice), "-b", deck.name], cwd=deck.parent, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    timer = threading.Timer(timeout, proc.kill)
-    timer.start()
-    lines: list[str] = []
-    last = -1
-    try:
-        assert proc.stdout is not None
-        for ln in proc.stdout:
+class Session:
+    """One interactive ngspice process (`ngspice -p`, commands on stdin) holding a corner's
+    decks in turn: the arc deck, run once, then the constraint deck, run once per bisection
+    step with its parameters altered.  Output is read by a thread (no pipe deadlock); every
+    command batch ends with an echoed marker."""
+
+    def __init__(self, cwd: Path, log: Path, timeout: float = 3600.0):
+        self.proc = subprocess.Popen([str(require("ngspice")), "-p"], cwd=cwd, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                     errors="replace", bufsize=1)
+        self.lines: queue.Queue = queue.Queue()
+        self.log = log.open("w")
+        self.timeout = timeout
+        self.count = 0
+        threading.Thread(target=self._read, daemon=True).start()
+
+    def _read(self) -> None:
+        assert self.proc.stdout is not None
+        for ln in self.proc.stdout:
+            self.lines.put(ln.rstrip("\n"))
+        self.lines.put(None)
+
+    def send(self, commands: list[str], on_ref=None) -> str:
+        self.count += 1
+        mark = f"EVLAS_DONE_{self.count}"
+        assert self.proc.stdin is not None
+        try:
+            self.proc.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            raise CharError(f"ngspice exited (log: {self.log.name})") from None
+        out = []
+        deadline = time.monotonic() + self.timeout
+        while True:
+            try:
+                ln = self.lines.get(timeout=max(1.0, deadline - time.monotonic()))
+            except queue.Empty:
+                self.close()
+                raise CharError(f"ngspice: no answer in {self.timeout} s (log: {self.log.name})") from None
+            if ln is None:
+                raise CharError(f"ngspice exited (log: {self.log.name}):\n" + "\n".join(out[-15:]))
+            self.log.write(ln + "\n")
+            if ln.strip() == mark:
+                break
             m = _REF.search(ln)
             if m:
-                try:
-                    pct = min(100, int(100 * float(m.group(1)) / (tstop_ns * 1e-9)))
-                except ValueError:
-                    continue
-                if progress and pct // 10 > last:
-                    last = pct // 10
-                    progress(f"{tag}: transient {pct} %")
+                if on_ref:
+                    on_ref(m.group(1))
                 continue
-            lines.append(ln.rstrip("\n"))
-        rc = proc.wait()
-    finally:
-        timer.cancel()
-    out = "\n".join(lines)
-    log.write_text(out + f"\n*** exit {rc}\n")
-    if rc != 0:
-        why = f"killed after {timeout} s" if rc < 0 else f"exited with {rc}"
-        raise CharError(f"ngspice {why} on {deck} (log: {log}):\n" + "\n".join(lines[-15:]))
-    return out
+            out.append(ln)
+        self.log.flush()
+        text = "\n".join(out)
+        bad = [ln for ln in out if re.search(r"^\s*error|timestep too small|simulation interrupted|"
+                                              r"singular matrix|unknown subckt|could not find", ln, re.I)]
+        if bad:
+            raise CharError(f"ngspice failed (log: {self.log.name}):\n" + "\n".join(bad[:10]))
+        return text
+
+    def load(self, deck: Path) -> None:
+        self.send(["destroy all", f"source {deck.name}"])
+
+    def run(self, tstop_ns: float | None = None, progress=None, tag: str = "") -> str:
+        """Run the loaded deck; with a progress callback, report every 10 % of the transient."""
+        last = [-1]
+
+        def on_ref(x: str) -> None:
+            try:
+                pct = min(100, int(100 * float(x) / (tstop_ns * 1e-9)))
+            except ValueError:
+                return
+            if pct // 10 > last[0]:
+                last[0] = pct // 10
+                progress(f"{tag}: transient {pct} %")
+        return self.send(["run"], on_ref if (progress and tstop_ns) else None)
+
+    def alter(self, params: dict[str, float]) -> None:
+        self.send([f"alterparam {k}={_n(x)}" for k, x in params.items()] + ["reset"])
+
+    def close(self) -> None:
+        try:
+            if self.proc.poll() is None and self.proc.stdin:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+                self.proc.wait(timeout=30)
+        except (BrokenPipeError, subprocess.TimeoutExpired, OSError):
+            self.proc.kill()
+        self.log.close()
 
 
 def parse_measures(out: str) -> dict[str, float]:
@@ -541,7 +921,9 @@ def collect(corner: Corner, cells: list[dict], points: list[Point], leaks: list[
             "transistors": len(cell.devices), "inputs": beh.inputs if beh else [],
             "outputs": beh.outputs if beh else [],
             "functions": {o: beh.expression(o) for o in beh.outputs} if beh else {},
-            "pins": {}, "leakage": [], "arcs": []}
+            "clock": beh.clock if beh else None, "pairs": dict(beh.pairs) if beh else {},
+            "threshold": beh.threshold if beh else None,
+            "pins": {}, "leakage": [], "arcs": [], "constraints": []}
     # leakage and static output levels
     for lk in leaks:
         what = f"{lk.cell} leakage, inputs {lk.state or 'none'}"
@@ -570,7 +952,7 @@ def collect(corner: Corner, cells: list[dict], points: list[Point], leaks: list[
         t = tabs.setdefault(key, {k: _table(7, 7) for k in (
             "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")})
         beh = c["behaviour"]
-        rising_out = beh.value(arc.out, {**arc.sides[p.side], arc.pin: 1}) == 1
+        rising_out = beh.value(arc.out, beh.switched(arc.sides[p.side], arc.pin, 1)) == 1
         d1 = _get(vals, p.id + "d1", f"{p.desc}: delay, input rise")
         d2 = _get(vals, p.id + "d2", f"{p.desc}: delay, input fall")
         t1 = _get(vals, p.id + "t1", f"{p.desc}: output transition after input rise")
@@ -608,6 +990,15 @@ def collect(corner: Corner, cells: list[dict], points: list[Point], leaks: list[
             cp = caps.setdefault((p.cell, arc.pin), {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
             cp["rise_capacitance"] = max(cp["rise_capacitance"], q1 / v)
             cp["fall_capacitance"] = max(cp["fall_capacitance"], q2 / v)
+            if arc.comp:
+                # the complement rail falls in window 1 and rises in window 2
+                c1 = _get(vals, p.id + "c1", f"{p.desc}: charge of {arc.comp}, fall") * 1e12
+                c2 = -_get(vals, p.id + "c2", f"{p.desc}: charge of {arc.comp}, rise") * 1e12
+                if c1 <= 0 or c2 <= 0:
+                    raise CharError(f"{p.desc}: charge of {arc.comp} {c2:.3g}/{c1:.3g} pC is not positive")
+                cp = caps.setdefault((p.cell, arc.comp), {"rise_capacitance": 0.0, "fall_capacitance": 0.0})
+                cp["rise_capacitance"] = max(cp["rise_capacitance"], c2 / v)
+                cp["fall_capacitance"] = max(cp["fall_capacitance"], c1 / v)
     for (cname, pin), cp in caps.items():
         cp = {k: round(x, 7) for k, x in cp.items()}
         cp["capacitance"] = round((cp["rise_capacitance"] + cp["fall_capacitance"]) / 2, 7)
@@ -626,9 +1017,11 @@ def collect(corner: Corner, cells: list[dict], points: list[Point], leaks: list[
                 if any(math.isnan(x) for row in tb for x in row):
                     raise CharError(f"{name} {arc.pin}->{arc.out}: table {k} is incomplete")
             res["cells"][name]["arcs"].append({
-                "pin": arc.pin, "out": arc.out, "sense": arc.sense, "type": arc.type,
+                "pin": arc.pin, "out": arc.out, "sense": arc.sense, "type": arc.type, "comp": arc.comp,
                 "when": arc.sides, "index_1": list(SLEWS), "index_2": c["loads"][arc.out], **merged})
         for pin in (c["behaviour"].inputs if c["behaviour"] else []):
+            if c["behaviour"].clock and pin != c["behaviour"].clock:
+                continue   # data pins of clocked cells: measured by the constraint bench
             if pin not in res["cells"][name]["pins"]:
                 raise CharError(f"{name}: input {pin} drives no output: no capacitance measured")
         res["cells"][name]["max_capacitance"] = {o: c["loads"][o][-1] for o in c["loads"]}
@@ -713,16 +1106,32 @@ def prepare(cdl_files: list[Path], mag_dir: Path, work: Path, jobs: int, progres
 
 
 def run_corner(corner: Corner, cells: list[dict], work: Path, progress) -> tuple[dict, float]:
+    """Every cell, arc and constraint of one corner in one ngspice session."""
     cw = scratch_dir(work / corner.name)
-    deck, points, leaks, tend = build_deck(corner, cells, models_block(cw, corner))
+    models = models_block(cw, corner)
+    deck, points, leaks, tend = build_deck(corner, cells, models)
     path = cw / f"char_{corner.name}.spice"
     path.write_text(deck)
+    cdeck, cpoints, _ = build_cons_deck(corner, cells, models)
+    cpath = cw / f"cons_{corner.name}.spice"
+    cpath.write_text(cdeck)
     progress(f"{corner.name}: {len(points)} arc points and {len(leaks)} leakage states of "
-             f"{len(cells)} cells in one ngspice session ({path})")
+             f"{len(cells)} cells, then {len(cpoints)} setup/hold points, in one ngspice session ({cw})")
     t0 = time.perf_counter()
-    out = run_ngspice(path, tend, progress, corner.name)
+    session = Session(cw, cw / f"session_{corner.name}.log")
+    try:
+        session.load(path)
+        progress(f"{corner.name}: arc transient ({_n(tend)} ns)")
+        vals = parse_measures(session.run(tend, progress, f"{corner.name} arcs"))
+        progress(f"{corner.name}: arcs done in {time.perf_counter() - t0:.1f} s")
+        res = collect(corner, cells, points, leaks, vals)
+        if cpoints:
+            session.load(cpath)
+            found, first = bisect_constraints(session, corner, cpoints, progress, corner.name)
+            collect_constraints(corner, res, cpoints, found, first)
+    finally:
+        session.close()
     dt = time.perf_counter() - t0
-    res = collect(corner, cells, points, leaks, parse_measures(out))
     res["seconds"] = round(dt, 2)
     progress(f"{corner.name}: done in {dt:.1f} s")
     return res, dt

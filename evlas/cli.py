@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cdl, euler, reports
+from . import cdl, euler, reports, synth
 from .fold import FoldError, fold
 from .route import RouteError
 from .rules import template
@@ -49,8 +49,9 @@ def cmd_euler(args) -> int:
         for cell in cdl.read(f):
             folded = fold(cell, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
             pdn, pun = euler.split(folded.devices)
-            o = euler.euler_chains(pdn, pun, t, args.effort)
-            print(f"{cell.name}: {len(folded.devices)} fets in {len(o.columns)} columns")
+            o = synth.ordering(folded, t, args.effort)
+            how = " (mirror-symmetric halves)" if "mirror" in folded.attrs else ""
+            print(f"{cell.name}: {len(folded.devices)} fets in {len(o.columns)} columns{how}")
             for row, name in (("p", "pfet row"), ("n", "nfet row")):
                 for k, ch in enumerate(o.chains[row]):
                     print(f"  {name} chain {k + 1}: {' '.join(ch)}")

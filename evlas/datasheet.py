@@ -125,6 +125,18 @@ def datasheet_text(cell: Cell, corners: dict[str, dict], png_rel: str | None) ->
     kind = c0["kind"]
     if kind == "physical":
         out += ["**Function:** none (physical only: dont_use, dont_touch in the Liberty files).", ""]
+    elif c0.get("clock"):
+        data = [p for p in c0["inputs"] if p != c0["clock"]]
+        out += [f"**Function:** clocked threshold gate: while {c0['clock']} is low both Y and Y_N are "
+                f"high (precharge); when {c0['clock']} rises the gate decides Y = 1 if at least "
+                f"{c0['threshold']} of {', '.join(data)} are 1 (Y_N its complement) and holds the "
+                f"decision while {c0['clock']} stays high. {c0['clock']} is a clock pin in the Liberty "
+                "files; the outputs have no combinational function there.", ""]
+    elif c0.get("pairs"):
+        pairs = ", ".join(f"{a}/{b}" for a, b in c0["pairs"].items())
+        out += ["**Function:** " + ", ".join(f"`{o} = {c0['functions'][o]}`" for o in c0["outputs"])
+                + f" (dual rail: inputs {pairs} are complementary pairs; the function is written "
+                "over the true rails).", ""]
     else:
         out += ["**Function:** " + ", ".join(f"`{o} = {c0['functions'][o]}`" for o in c0["outputs"]), ""]
     out += ["| | |", "|---|---|",
@@ -159,7 +171,9 @@ def datasheet_text(cell: Cell, corners: dict[str, dict], png_rel: str | None) ->
                 val = {n: lookup(a["index_1"], a["index_2"], a[n], TYPICAL_SLEW, TYPICAL_LOAD)
                        for n in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                  "rise_power", "fall_power")}
-                out.append(f"| {a['pin']} -> {a['out']} ({a['sense'].replace('_', ' ')}) | {k} | "
+                how = "clock edges" if a["type"] == "clock" else a["sense"].replace("_", " ")
+                pin = f"{a['pin']} (with {a['comp']})" if a.get("comp") else a["pin"]
+                out.append(f"| {pin} -> {a['out']} ({how}) | {k} | "
                            f"{_ps(val['cell_rise'])} | {_ps(val['cell_fall'])} | {_ps(val['rise_transition'])} | "
                            f"{_ps(val['fall_transition'])} | {_fj(val['rise_power'])} | {_fj(val['fall_power'])} |")
                 kit = _kit_equivalent(cell.short, a["out"])
@@ -169,7 +183,41 @@ def datasheet_text(cell: Cell, corners: dict[str, dict], png_rel: str | None) ->
                         out.append(f"| kit {kit[0]} | {k} | {_ps(kv['cell_rise'])} | {_ps(kv['cell_fall'])} | "
                                    f"{_ps(kv['rise_transition'])} | {_ps(kv['fall_transition'])} | "
                                    f"{_fj(kv['rise_power'])} | {_fj(kv['fall_power'])} |")
-        out += ["", "The full 7 x 7 tables are in lib/evlas_d7t__*.lib."]
+        notes = []
+        if any(a.get("comp") for a in c0["arcs"]):
+            notes.append("An arc from a dual-rail input (A) was simulated with its complement (A_N) "
+                         "switching the other way at the same time; the Liberty timing groups are "
+                         "related to the true rail.")
+        if c0.get("clock"):
+            notes.append(f"{c0['clock']} -> Y is measured with s = T-1 inputs high (A0 up), "
+                         f"{c0['clock']} -> Y_N with s = T: the output that loses falls after "
+                         f"{c0['clock']} rises (fall delay, Liberty rising_edge) and rises again "
+                         f"after {c0['clock']} falls (rise delay, falling_edge: precharge). Both "
+                         "outputs carry the load.")
+        out += [""] + [" ".join(notes)] * bool(notes) + [""] * bool(notes)
+        out += ["The full 7 x 7 tables are in lib/evlas_d7t__*.lib."]
+    if any(v.get("constraints") for v in r.values()):
+        out += ["", "## Setup and hold", "",
+                "Constraints of each data input to CLK rising, in ps, at the middle point of the 3 x 3 "
+                "tables (data and CLK transition "
+                f"{_ps(c0['constraints'][0]['index_1'][1])} ps): the latest data change before CLK "
+                "rises (setup) and the earliest after it (hold) that still give the right decision "
+                "at the worst pattern (s = T-1 / s = T, right after the opposite decision), found by "
+                "bisection (to about 15 ps). Negative values: the change may come after (setup) or "
+                "before (hold) CLK.", "",
+                "| pin | corner | setup, data rising | setup, data falling | hold, data rising | "
+                "hold, data falling |", "|---|---|---|---|---|---|"]
+        for k, v in r.items():
+            byp: dict[str, dict] = {}
+            for x in v.get("constraints", []):
+                byp.setdefault(x["pin"], {})[x["type"]] = x
+            for pin, g in byp.items():
+                def mid(x, t):
+                    m = len(x["index_1"]) // 2
+                    return _ps(x[t][m][m])
+                su, ho = g["setup_rising"], g["hold_rising"]
+                out.append(f"| {pin} | {k} | {mid(su, 'rise_constraint')} | {mid(su, 'fall_constraint')} | "
+                           f"{mid(ho, 'rise_constraint')} | {mid(ho, 'fall_constraint')} |")
     return "\n".join(out).rstrip("\n") + "\n"
 
 

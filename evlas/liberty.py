@@ -6,6 +6,16 @@ pin capacitances, leakage per input state and averaged, area from the layout's F
 and pg_pins, in the units and thresholds of the kit's sky130_fd_sc_hd files (ns, pF, pJ
 internal energy, nW leakage; delays 50 %, transitions 20-80 %).  Cells without signal pins
 (tap, fill, decap) are physical-only: pg_pins, area and leakage, dont_touch and dont_use.
+
+Dual-rail inputs (DCVS: A and A_N): the arcs are related to the true rail A and were simulated
+with A_N switching the other way at the same time (a comment in each such timing group and
+on the complement pin says so); the function is written over the true rails.  Clocked
+threshold gates (htbl_th*): CLK is a clock pin; CLK -> Y and CLK -> Y_N are a rising_edge
+group (evaluation: the losing output falls; cell_fall, fall_transition) and a falling_edge
+group (precharge: it rises again; cell_rise, rise_transition); each data input has
+setup_rising and hold_rising groups with 3 x 3 rise/fall_constraint tables (data transition x
+CLK transition, template con_3_3).  Their outputs have no function: they are not
+combinational (precharged high while CLK is low, the decision latched while it is high).
 """
 from __future__ import annotations
 
@@ -91,30 +101,56 @@ def _cell(name: str, c: dict, slew_max: float) -> list[str]:
             out += [f"{i}    leakage_power () {{", f"{i}        value : {_f(e['value'])};",
                     f"{i}        when : \"{_when(e['when'])}\";", f"{i}    }}"]
     out += _pg_pins(c["pg_pins"], i + "    ")
+    comps = {b: a for a, b in c.get("pairs", {}).items()}
+    clock = c.get("clock")
     for p in c["inputs"]:
         cap = c["pins"][p]
-        out += [f"{i}    pin (\"{p}\") {{", f"{i}        direction : \"input\";",
-                f"{i}        capacitance : {_f(cap['capacitance'])};",
+        out += [f"{i}    pin (\"{p}\") {{", f"{i}        direction : \"input\";"]
+        if p == clock:
+            out.append(f"{i}        clock : true;")
+        if p in comps:
+            out.append(f"{i}        /* complement rail of {comps[p]}: switches with it (dual rail); the "
+                       f"arcs of {comps[p]} include it */")
+        out += [f"{i}        capacitance : {_f(cap['capacitance'])};",
                 f"{i}        rise_capacitance : {_f(cap['rise_capacitance'])};",
                 f"{i}        fall_capacitance : {_f(cap['fall_capacitance'])};",
                 f"{i}        max_transition : {_f(slew_max)};",
-                f"{i}        related_power_pin : \"VPWR\";", f"{i}        related_ground_pin : \"VGND\";",
-                f"{i}    }}"]
+                f"{i}        related_power_pin : \"VPWR\";", f"{i}        related_ground_pin : \"VGND\";"]
+        for k in (x for x in c.get("constraints", []) if x["pin"] == p):
+            ind = i + "            "
+            out += [f"{i}        timing () {{", f"{ind}related_pin : \"{k['related']}\";",
+                    f"{ind}timing_type : \"{k['type']}\";"]
+            for t in ("rise_constraint", "fall_constraint"):
+                out += _table(t, "con_3_3", k["index_1"], k["index_2"], k[t], ind)
+            out.append(f"{i}        }}")
+        out.append(f"{i}    }}")
     for o in c["outputs"]:
-        fn = c["functions"][o]
-        out += [f"{i}    pin (\"{o}\") {{", f"{i}        direction : \"output\";",
-                f"{i}        function : \"{fn}\";"]
+        fn = c["functions"].get(o)
+        out += [f"{i}    pin (\"{o}\") {{", f"{i}        direction : \"output\";"]
+        if fn:
+            out.append(f"{i}        function : \"{fn}\";")
         if o in c.get("max_capacitance", {}):
             out.append(f"{i}        max_capacitance : {_f(c['max_capacitance'][o])};")
         out += [f"{i}        power_down_function : \"(!VPWR + VGND)\";",
                 f"{i}        related_power_pin : \"VPWR\";", f"{i}        related_ground_pin : \"VGND\";"]
         for a in (x for x in c["arcs"] if x["out"] == o):
             ind = i + "            "
-            out += [f"{i}        timing () {{", f"{ind}related_pin : \"{a['pin']}\";",
-                    f"{ind}timing_sense : \"{a['sense']}\";", f"{ind}timing_type : \"{a['type']}\";"]
-            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                out += _table(k, "del_1_7_7", a["index_1"], a["index_2"], a[k], ind)
-            out.append(f"{i}        }}")
+            if a["type"] == "clock":
+                # evaluation: CLK rises, the losing output falls; precharge: CLK falls, it rises
+                groups = (("rising_edge", ("cell_fall", "fall_transition")),
+                          ("falling_edge", ("cell_rise", "rise_transition")))
+            else:
+                groups = ((a["type"], ("cell_rise", "cell_fall", "rise_transition", "fall_transition")),)
+            for typ, tabs in groups:
+                out += [f"{i}        timing () {{", f"{ind}related_pin : \"{a['pin']}\";"]
+                if a.get("comp"):
+                    out.append(f"{ind}/* {a['pin']} with {a['comp']} switching the other way (dual rail) */")
+                if a["type"] != "clock":
+                    out.append(f"{ind}timing_sense : \"{a['sense']}\";")
+                out.append(f"{ind}timing_type : \"{typ}\";")
+                for k in tabs:
+                    out += _table(k, "del_1_7_7", a["index_1"], a["index_2"], a[k], ind)
+                out.append(f"{i}        }}")
             out += [f"{i}        internal_power () {{", f"{ind}related_pin : \"{a['pin']}\";"]
             for k in ("rise_power", "fall_power"):
                 out += _table(k, "power_outputs_1", a["index_1"], a["index_2"], a[k], ind)
@@ -167,6 +203,10 @@ def liberty_text(res: dict, date: str | None = None, source: str = "") -> str:
            "    power_lut_template (\"power_outputs_1\") {",
            "        variable_1 : input_transition_time;", "        variable_2 : total_output_net_capacitance;",
            f"        index_1 (\"{one_to_7}\");", f"        index_2 (\"{one_to_7}\");", "    }"]
+    if any(c.get("constraints") for c in res["cells"].values()):
+        out += ["    lu_table_template (\"con_3_3\") {",
+                "        variable_1 : constrained_pin_transition;", "        variable_2 : related_pin_transition;",
+                "        index_1 (\"1, 2, 3\");", "        index_2 (\"1, 2, 3\");", "    }"]
     for cname in sorted(res["cells"]):
         out.append("")
         out += _cell(cname, res["cells"][cname], max(slews))

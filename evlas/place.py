@@ -204,19 +204,77 @@ def sweep(columns: list[Column], t: Template, spread: tuple = ()) -> Sweep:
 def place(cell: Cell, columns: list[Column], t: Template, spread: dict[int, int] | None = None) -> Placed:
     """Positions and device geometry for an ordered list of columns.
 
-    spread: extra space (database units) before some columns, asked for by the router."""
-    s = sweep(columns, t, tuple(sorted((spread or {}).items())))
+    spread: extra space (database units) before some columns, asked for by the router.
+    A cell with matched halves (*.EVLAS mirror=) gets the same gaps on both sides."""
+    spread = dict(spread or {})
+    s = sweep(columns, t, tuple(sorted(spread.items())))
+    if "mirror" in cell.attrs:
+        s = _symmetric(columns, t, spread, s)
     site = Rules.du(t.site)
     width = sites(s.width(), t) * site if columns else sites(1, t) * site
     shift = (width - s.width()) // 2 if columns else 0
+    if "mirror" in cell.attrs and columns:
+        # centre the columns themselves, not the pads: the halves are images about the middle
+        lo, hi = s.xs[0], s.width() - s.xs[-1]
+        width = sites(s.xs[-1] - s.xs[0] + 2 * max(lo, hi), t) * site
+        shift = (width - s.xs[0] - s.xs[-1]) // 2
     xs = [x + shift for x in s.xs]
     pads = [(g, a, b, p + shift, r + shift) for g, a, b, p, r in s.closed()]
     pads = _pads_on_grid(pads, xs, [c.lh for c in columns], t, width)
+    if "mirror" in cell.attrs and columns:
+        pads = _mirror_pads(pads, xs, [c.lh for c in columns], width, Pitch.of(t))
     pl = Placed(cell, t, list(columns), xs, pads, width, breaks=s.breaks)
     pl.implants = implant_bands(t, width)
     if columns:
         _draw_devices(pl)
     return pl
+
+
+def _symmetric(columns: list[Column], t: Template, spread: dict[int, int], s: Sweep) -> Sweep:
+    """Widen each gap to the larger of itself and its mirror-image gap, until the column
+    positions read the same from either end (the left-to-right sweep packs the two halves
+    differently where their pads group differently)."""
+    n = len(columns)
+    for _ in range(2 * n):
+        gaps = [b - a for a, b in zip(s.xs, s.xs[1:])]
+        grown = False
+        for i in range(len(gaps)):
+            j = len(gaps) - 1 - i
+            if gaps[i] < gaps[j]:
+                spread[i + 1] = spread.get(i + 1, 0) + gaps[j] - gaps[i]
+                grown = True
+        if not grown:
+            return s
+        s = sweep(columns, t, tuple(sorted(spread.items())))
+    return s
+
+
+def _mirror_pads(pads: list[tuple], xs: list[int], lhs: list[int], width: int, pt: Pitch) -> list[tuple]:
+    """Draw each right-half pad whose column group is the image of a left-half group as the
+    image of that group's pad, so that matched gates are reached alike (the sweep leans
+    every pad the same way).  Pads without an image move right if crowded; if one cannot,
+    or the poly spacing would break, the pads stay as they were."""
+    n = len(xs)
+    out = list(pads)
+    by_cols = {(a, b): k for k, (_g, a, b, _p, _r) in enumerate(pads)}
+    images = set()
+    for k, (_g, a, b, p, _r) in enumerate(pads):
+        j = by_cols.get((n - 1 - b, n - 1 - a))
+        if j is not None and j > k:
+            g2, a2, b2, _p2, _r2 = pads[j]
+            out[j] = (g2, a2, b2, width - p, max(xs[b2] + lhs[b2], width - p + pt.pad_half))
+            images.add(j)
+    for k in range(1, len(out)):
+        g, a, b, p, _r = out[k]
+        r1 = out[k - 1][4]
+        if k not in images:
+            p = max(p, r1 + pt.poly_space + pt.pad_half)
+            if p > xs[b] + pt.pad_slide:
+                return pads
+            out[k] = (g, a, b, p, max(xs[b] + lhs[b], p + pt.pad_half))
+        if min(xs[a] - lhs[a], p - pt.pad_half) - r1 < pt.poly_space:
+            return pads
+    return out
 
 
 def _pads_on_grid(pads: list[tuple], xs: list[int], lhs: list[int], t: Template, width: int) -> list[tuple]:
@@ -259,6 +317,15 @@ def _contact_ys(lo: int, hi: int, r: Rules) -> list[int]:
     return [start + c // 2 + k * (c + sp) for k in range(n)]
 
 
+def _split(pl: Placed, pt: Pitch, ia: int, ib: int) -> bool:
+    """Do two devices that meet at one net stand so far apart (columns spread by the
+    router, or aligned to the other row) that a diffusion break fits between them?
+    Then each keeps its own contact and li1 joins them: a long shared diffusion would
+    add junction capacitance to the net for nothing."""
+    lhs = pl.columns[ia].lh + pl.columns[ib].lh
+    return pl.xs[ib] - pl.xs[ia] >= pt.broken + lhs - 2 * pt.poly_half
+
+
 def _draw_devices(pl: Placed) -> None:
     t, r, du = pl.template, pl.template.rules, Rules.du
     pt = Pitch.of(t)
@@ -291,7 +358,8 @@ def _draw_devices(pl: Placed) -> None:
         while k < len(devs):
             # one diffusion region: a run of devices meeting at shared nets
             run = [devs[k]]
-            while k + 1 < len(devs) and joins((0, run[-1][1].d, run[-1][1].w), devs[k + 1][1]):
+            while (k + 1 < len(devs) and joins((0, run[-1][1].d, run[-1][1].w), devs[k + 1][1])
+                   and not _split(pl, pt, run[-1][0], devs[k + 1][0])):
                 k += 1
                 run.append(devs[k])
             k += 1

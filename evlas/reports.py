@@ -6,7 +6,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import cdl, euler
+from . import cdl, euler, synth
 from .fold import fold
 from .place import place_bare
 from .rules import Template
@@ -52,7 +52,9 @@ def euler_report(files: list[Path], t: Template, budget: float | None, mag_dir: 
             f"{t.site} um; trails = networkx lower bound on diffusion chains per row (n/p). "
             "*drawn* is the width of the routed cell in build/mag: wider than the ordering where the "
             "router asked for room (evlas/synth.py), or where the ordering that keeps nets together "
-            "was the one that routed.", "",
+            "was the one that routed. Cells with matched halves (the threshold gates, `*.EVLAS mirror=`) "
+            "are ordered as a left half and its mirror image, so that both sides of the latch load "
+            "their nets alike (evlas/mirror.py); their minimum is that of the unconstrained order.", "",
             "| cell | fets | columns | synth sites | drawn sites | breaks | minimum sites | search | trails n/p |",
             "|---|---|---|---|---|---|---|---|---|"]
     for f in files:
@@ -63,7 +65,7 @@ def euler_report(files: list[Path], t: Template, budget: float | None, mag_dir: 
                 continue
             folded = fold(cell, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
             pdn, pun = euler.split(folded.devices)
-            o = euler.euler_chains(pdn, pun, t)
+            o = synth.ordering(folded, t, 0.3)
             t0 = time.perf_counter()
             m = euler.minimum(pdn, pun, t, budget)
             dt = time.perf_counter() - t0

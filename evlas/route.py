@@ -183,6 +183,10 @@ class Grid:
 
 LAYERS = ("locali", "metal1")
 COST = {"locali": 3, "metal1": 2, "via": 60}
+# a matched pair's nets (the banks' NT/ND of a threshold gate) carry the currents being
+# compared: li1 (12.8 ohm/sq) along a bank would weaken its far devices, so they run on met1
+PREFER_PENALTY = 1  # per unit length of a step off the partner's image
+COST_LOW_R = {"locali": 30, "metal1": 2, "via": 60}
 
 
 def _rails(pl: Placed, t: Template) -> list[Rect]:
@@ -228,7 +232,14 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12) 
                 todo[net] = [r for r in rails if r.net == net and r.layer != "viali"] + pads
         elif len(rects) >= 2:
             todo[net] = rects
-    order = sorted(todo, key=lambda n: (_span(todo[n]), n))
+    images = _mirror_images(pl, todo)
+    order = sorted((n for n in todo if n not in images.values()), key=lambda n: (_span(todo[n]), n))
+    # pairs that cannot be drawn as images (the cross-coupled Y/Y_N of a latch, whose wires
+    # cross the centre): the second is routed right after the first and prefers its image
+    follows = {b: a for a, b in _crossing_pairs(pl, todo, images).items()}
+    for b, a in follows.items():
+        order.remove(b)
+        order.insert(order.index(a) + 1, b)
     fixed = _Board(grid.d)
     for r in pl.shapes + rails:
         if r.layer in fixed.layers:
@@ -241,22 +252,30 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12) 
     node_sets = {net: _terminal_nodes(grid, rects) for net, rects in todo.items()}
     for it in range(1, max_iterations + 1):
         for net in order:
+            image = images.get(net)
             others = _Board(grid.d)
             for o, shapes in routes.items():
-                if o != net:
+                if o not in (net, image):
                     for r in shapes:
                         others.add(r)
+            mirror = (lambda r: _mirror(r, pl.width, image)) if image else None
+            prefer = None
+            if net in follows:
+                prefer = {(r.layer, r.x0, r.y0, r.x1, r.y1)
+                          for r in (_mirror(q, pl.width, net) for q in routes.get(follows[net], []))}
             got = _route_net(grid, fixed, others, net, node_sets[net], hist, pres,
-                             fixed_cache.setdefault(net, {}))
+                             fixed_cache.setdefault(net, {}), mirror, prefer)
             if got is None:
                 raise RouteError(f"{pl.cell.name}: net {net} has no legal route to all its terminals")
             routes[net] = got
+            if image:
+                routes[image] = [mirror(r) for r in got]
         conflicts = _conflicts(grid, routes)
         history.append(len(conflicts))
         if len(history) > 4 and min(history[-4:]) >= min(history[:-4]):
             break  # no progress for four iterations: let the caller make room
         if not conflicts:
-            wires = [r for net in order for r in routes[net]]
+            wires = [r for net in routes for r in routes[net]]
             wires += fill_notches(grid, pl.shapes + rails + wires)
             stubs = pins_to_grid(pl, t, grid, pl.shapes + rails + wires)
             return Routed(pl, rails + wires + stubs, order, it, stubs)
@@ -265,11 +284,49 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12) 
         pres = int(pres * 1.6) + 20
     clash = _conflicts(grid, routes, with_net=True)
     bad = sorted({k[0] for k in clash})
-    partial = Routed(pl, rails + [r for net in order for r in routes[net]], order, max_iterations)
+    partial = Routed(pl, rails + [r for net in routes for r in routes[net]], order, max_iterations)
     err = RouteError(f"{pl.cell.name}: nets {', '.join(bad)} still conflict after {max_iterations} iterations",
                      partial)
     err.hot_x = sorted((k[1][1] + k[1][3]) // 2 for k in clash)
     raise err
+
+
+def _mirror(r: Rect, width: int, net: str) -> Rect:
+    return Rect(r.layer, width - r.x1, r.y0, width - r.x0, r.y1, net)
+
+
+def _crossing_pairs(pl: Placed, todo: dict[str, list[Rect]], images: dict[str, str]) -> dict[str, str]:
+    """The mirrored pairs of a mirrored cell that are not drawn as images: {first: second}."""
+    from .mirror import parse_pairs
+    pairs = parse_pairs(pl.cell.attrs.get("mirror", ""))
+    done = set(images) | set(images.values())
+    out: dict[str, str] = {}
+    for a, b in pairs.items():
+        if a in todo and b in todo and a not in done and b not in done and b not in out:
+            out[a] = b
+    return out
+
+
+def _mirror_images(pl: Placed, todo: dict[str, list[Rect]]) -> dict[str, str]:
+    """{left net: its mirror partner} for the mirrored pairs of a mirrored cell whose
+    terminals all stand in the left half and are the mirror image of the partner's:
+    the partner's route is drawn as the image of the net's, wire for wire."""
+    from .mirror import parse_pairs
+    pairs = parse_pairs(pl.cell.attrs.get("mirror", ""))
+    out = {}
+    half = pl.width // 2
+    for a, b in pairs.items():
+        if a not in todo or b not in todo:
+            continue
+        ra, rb = todo[a], todo[b]
+        images = sorted((r.layer, r.x0, r.y0, r.x1, r.y1) for r in (_mirror(q, pl.width, b) for q in ra))
+        actual = sorted((r.layer, r.x0, r.y0, r.x1, r.y1) for r in rb)
+        # contact centres are rounded down to the 5 nm grid, so an image may be 1 unit off
+        if all(r.x1 < half for r in ra) and len(images) == len(actual) and all(
+                p[0] == q[0] and p[2:5:2] == q[2:5:2] and abs(p[1] - q[1]) <= 1 and abs(p[3] - q[3]) <= 1
+                for p, q in zip(images, actual)):
+            out[a] = b
+    return out
 
 
 def pins_to_grid(pl: Placed, t: Template, grid: Grid, shapes: list[Rect]) -> list[Rect]:
@@ -370,8 +427,15 @@ def _terminal_nodes(grid: Grid, targets: list[Rect]) -> list[set] | None:
 
 
 def _route_net(grid: Grid, fixed: _Board, others: _Board, net: str, groups: list[set] | None,
-               hist: dict, pres: int, fixed_cache: dict) -> list[Rect] | None:
-    """Grow a tree over the net's terminals (sets of grid nodes); return the shapes, or None."""
+               hist: dict, pres: int, fixed_cache: dict, mirror=None, prefer: set | None = None
+               ) -> list[Rect] | None:
+    """Grow a tree over the net's terminals (sets of grid nodes); return the shapes, or None.
+
+    mirror: for a net whose partner is drawn as its mirror image, the function giving
+    the image of a shape; each step must then be legal in both halves, and may not
+    reach the centre line, where the net would meet its own image.
+    prefer: shapes (layer, box) the net should follow where it can (the image of its
+    partner's route); every other step costs its length once more."""
     if groups is None:
         return None
     tree = set(groups[0])
@@ -383,14 +447,21 @@ def _route_net(grid: Grid, fixed: _Board, others: _Board, net: str, groups: list
     def price(key, rects):
         """Extra cost of drawing rects, or None when they break a hard rule."""
         if key not in cache:
+            if mirror is not None:
+                images = [mirror(r) for r in rects]
+                gap = max(grid.d.li_space, grid.d.m1_space)
+                if any(i.x0 - r.x1 < gap for r, i in zip(rects, images)):
+                    cache[key] = None
+                    return None
+                rects = rects + images
             if key not in fixed_cache:
-                fixed_cache[key] = all(fixed.legal(r, net) for r in rects)
+                fixed_cache[key] = all(fixed.legal(r, r.net) for r in rects)
             if not fixed_cache[key]:
                 cache[key] = None
             else:
                 extra = 0
                 for r in rects:
-                    if not others.legal(r, net):
+                    if not others.legal(r, r.net):
                         extra += pres + hist.get((r.layer, r.x0, r.y0, r.x1, r.y1), 0)
                     else:
                         extra += hist.get((r.layer, r.x0, r.y0, r.x1, r.y1), 0) // 4
@@ -399,11 +470,13 @@ def _route_net(grid: Grid, fixed: _Board, others: _Board, net: str, groups: list
             return None
         if not all(local.legal(r, net) for r in rects if r.layer == "viali"):
             return None
+        if prefer is not None and not all((r.layer, r.x0, r.y0, r.x1, r.y1) in prefer for r in rects):
+            return cache[key] + PREFER_PENALTY * _length(rects)
         return cache[key]
 
     while left:
         goal = set().union(*left)
-        path = _dijkstra(grid, tree, goal, net, price)
+        path = _dijkstra(grid, tree, goal, net, price, COST_LOW_R if mirror is not None else COST)
         if path is None:
             return None
         shapes = _draw_path(grid, path, net)
@@ -417,22 +490,26 @@ def _route_net(grid: Grid, fixed: _Board, others: _Board, net: str, groups: list
     return drawn
 
 
-def _neighbours(grid: Grid, node: tuple):
+def _length(rects: list[Rect]) -> int:
+    return max(max(r.w, r.h) for r in rects)
+
+
+def _neighbours(grid: Grid, node: tuple, costs: dict = COST):
     lay, x, y = node
     i, j = grid.xi[x], grid.yi[y]
     for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
         ii, jj = i + di, j + dj
         if 0 <= ii < len(grid.xs) and 0 <= jj < len(grid.ys):
             nx_, ny = grid.xs[ii], grid.ys[jj]
-            yield (lay, nx_, ny), COST[lay] * (abs(nx_ - x) + abs(ny - y)), "step"
+            yield (lay, nx_, ny), costs[lay] * (abs(nx_ - x) + abs(ny - y)), "step"
     other = "metal1" if lay == "locali" else "locali"
-    yield (other, x, y), COST["via"], "via"
+    yield (other, x, y), costs["via"], "via"
 
 
-def _dijkstra(grid: Grid, sources: set, goal: set, net: str, ok):
+def _dijkstra(grid: Grid, sources: set, goal: set, net: str, ok, costs: dict = COST):
     """A* from the tree to the nearest goal node (admissible: the cheapest layer's cost)."""
     gx = sorted({(n[1], n[2]) for n in goal})
-    cheap = min(COST["locali"], COST["metal1"])
+    cheap = min(costs["locali"], costs["metal1"])
 
     def h(node) -> int:
         return cheap * min(abs(node[1] - x) + abs(node[2] - y) for x, y in gx)
@@ -452,7 +529,7 @@ def _dijkstra(grid: Grid, sources: set, goal: set, net: str, ok):
             while path[-1] in prev:
                 path.append(prev[path[-1]])
             return path[::-1]
-        for nb, cost, kind in _neighbours(grid, node):
+        for nb, cost, kind in _neighbours(grid, node, costs):
             if nb in done:
                 continue
             if kind == "via":

@@ -4,7 +4,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cdl, euler
+from . import cdl, euler, mirror
 from .fold import fold
 from .magwrite import write_mag
 from .place import place, place_bare
@@ -25,9 +25,10 @@ class Result:
     ordering: euler.Ordering | None
 
 
-def _route_spreading(pl, t: Template, tries: int = 10) -> Routed:
+def _route_spreading(pl, t: Template, tries: int = 10, mirror: bool = False) -> Routed:
     """Route; where nets stay in conflict, open the gap before the column nearest the
-    conflicts by half a routing track, and place and route again."""
+    conflicts by half a routing track, and place and route again.  In a mirrored cell
+    the mirror-image gap opens with it, so that the two halves stay alike."""
     from collections import Counter
     from .rules import Rules
     step = Rules.du(t.rules.li_width + t.rules.li_space) // 2
@@ -43,9 +44,19 @@ def _route_spreading(pl, t: Template, tries: int = 10) -> Routed:
                 i = next((j for j, cx in enumerate(pl.xs) if cx > x), len(pl.xs) - 1)
                 votes[max(1, i)] += 1
             for i, _ in votes.most_common(2):
-                spread[i] = spread.get(i, 0) + step
+                for j in {i, len(pl.xs) - i} if mirror else {i}:
+                    spread[j] = spread.get(j, 0) + step
             pl = place(pl.cell, pl.columns, t, spread)
     raise AssertionError("unreachable")
+
+
+def ordering(folded, t: Template, effort: float) -> euler.Ordering:
+    """The first ordering synthesis tries: the mirror-symmetric one for a cell that names
+    matched net pairs (*.EVLAS mirror=...), else euler's narrowest."""
+    pdn, pun = euler.split(folded.devices)
+    if "mirror" in folded.attrs:
+        return mirror.mirror_chains(pdn, pun, t, mirror.parse_pairs(folded.attrs["mirror"]), effort)
+    return euler.euler_chains(pdn, pun, t, effort)
 
 
 def _layout(folded, t: Template, effort: float):
@@ -53,7 +64,9 @@ def _layout(folded, t: Template, effort: float):
     the ordering that keeps each net's terminals together, and keep the narrower result."""
     pdn, pun = euler.split(folded.devices)
     effort = max(effort, 0.02 * len(folded.devices))
-    o = euler.euler_chains(pdn, pun, t, effort)
+    o = ordering(folded, t, effort)
+    if "mirror" in folded.attrs:
+        return _route_spreading(place(folded, o.columns, t), t, mirror=True), o
     first = place(folded, o.columns, t)
     try:
         routed = _route_spreading(first, t)

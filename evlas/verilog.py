@@ -5,8 +5,11 @@ from evlas.behaviour or the transistor netlist by evlas.char) and a specify bloc
 path delay per arc, (min:typ:max) = (tt:tt:ss) in ns at the datasheet's typical input
 transition and load (evlas.datasheet.TYPICAL_SLEW / TYPICAL_LOAD), rise and fall.  Power
 pins are ports only under `ifdef USE_POWER_PINS`, as in the kit.  Physical cells (tap, fill,
-decap) are empty modules.  Clocked cells will add CLK -> Y edge paths and $setup/$hold
-checks (not written yet).  Reads with Icarus (iverilog -gspecify) and Yosys.
+decap) are empty modules.  Clocked threshold gates (htbl_th*) latch their decision when CLK
+rises and are precharged high while it is low, with CLK -> Y/Y_N paths and $setup/$hold
+checks of every data input.  DCVS gates take the function of their true rails (A, B, ...);
+the complement rails (A_N ...) are ports the model does not read.  Reads with Icarus
+(iverilog -gspecify) and Yosys.
 """
 from __future__ import annotations
 
@@ -52,9 +55,14 @@ def _module(name: str, corners: dict[str, dict]) -> list[str]:
         out.append(f"    output {p};")
     if pg:
         out += ["`ifdef USE_POWER_PINS", f"    inout {', '.join(pg)};", "`endif"]
-    for o in tt["outputs"]:
-        out.append(f"    assign {o} = {_expr(tt['functions'][o])};")
-    if tt["arcs"]:
+    if tt.get("clock"):
+        out += _clocked_body(tt)
+    else:
+        for o in tt["outputs"]:
+            out.append(f"    assign {o} = {_expr(tt['functions'][o])};")
+    if tt.get("clock"):
+        out += _clocked_specify(tt, ss)
+    elif tt["arcs"]:
         out.append("    specify")
         for a, b in zip(tt["arcs"], ss["arcs"]):
             # timing sense: in the Liberty file (Yosys reads no +=> / -=> polarity)
@@ -64,6 +72,44 @@ def _module(name: str, corners: dict[str, dict]) -> list[str]:
                        f"({r[0]:.4f}:{r[0]:.4f}:{r[1]:.4f}, {f[0]:.4f}:{f[0]:.4f}:{f[1]:.4f});")
         out.append("    endspecify")
     out += ["endmodule", "`endcelldefine", ""]
+    return out
+
+
+def _clocked_body(c: dict) -> list[str]:
+    """A threshold gate: the decision (at least T data inputs high) taken when CLK rises and
+    held while it is high; both outputs high (precharge) while CLK is low."""
+    clk = c["clock"]
+    data = [p for p in c["inputs"] if p != clk]
+    width = len(data).bit_length() + 1
+    total = " + ".join(data)
+    return ["    reg decision;",
+            f"    // threshold {c['threshold']}: Y = 1 when at least {c['threshold']} of {', '.join(data)} are 1",
+            f"    always @(posedge {clk}) decision = ({total}) >= {width}'d{c['threshold']};",
+            f"    assign Y = {clk} ? decision : 1'b1;",
+            f"    assign Y_N = {clk} ? ~decision : 1'b1;"]
+
+
+def _clocked_specify(tt: dict, ss: dict) -> list[str]:
+    """CLK -> Y, Y_N (rise: precharge after CLK falls; fall: evaluation after CLK rises) and
+    $setup/$hold of every data input at the middle point of the 3 x 3 tables, the worse of
+    the data rising and falling, (tt:tt:ss); a negative limit is written as 0."""
+    out = ["    specify"]
+    for a, b in zip(tt["arcs"], ss["arcs"]):
+        r = (typical(a, "cell_rise"), typical(b, "cell_rise"))
+        f = (typical(a, "cell_fall"), typical(b, "cell_fall"))
+        out.append(f"        ({a['pin']} => {a['out']}) = "
+                   f"({r[0]:.4f}:{r[0]:.4f}:{r[1]:.4f}, {f[0]:.4f}:{f[0]:.4f}:{f[1]:.4f});")
+    for k, m in zip(tt.get("constraints", []), ss.get("constraints", [])):
+        vals = []
+        for x in (k, m):
+            mid = len(x["index_1"]) // 2
+            vals.append(max(0.0, x["rise_constraint"][mid][mid], x["fall_constraint"][mid][mid]))
+        lim = f"{vals[0]:.4f}:{vals[0]:.4f}:{vals[1]:.4f}"
+        if k["type"].startswith("setup"):
+            out.append(f"        $setup({k['pin']}, posedge {k['related']}, {lim});")
+        else:
+            out.append(f"        $hold(posedge {k['related']}, {k['pin']}, {lim});")
+    out.append("    endspecify")
     return out
 
 

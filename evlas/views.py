@@ -89,20 +89,23 @@ def cmd_char(args) -> int:
     for k, path in paths.items():
         res = load_results(path)
         arcs = sum(len(c["arcs"]) for c in res["cells"].values())
+        cons = sum(len(c.get("constraints", [])) for c in res["cells"].values())
         p(f"{k} ({lib_name(CORNERS[k])}): {len(res['cells'])} cells, {arcs} arcs x 49 points, "
-          f"ngspice {res['seconds']:.1f} s -> {path}")
+          f"{cons} setup/hold groups x 2 x 9 points, ngspice {res['seconds']:.1f} s -> {path}")
     return 0
 
 
 def cmd_lib(args) -> int:
     corners = _corners(args)
     names = set(_names(_files(args)))
-    for k, res in _results(args, corners).items():
+    results = _results(args, corners)
+    for k, res in results.items():   # every corner checked before any file is written
         missing = names - set(res["cells"])
         extra = set(res["cells"]) - names
         if missing or extra:
             raise CharError(f"{Path(args.char) / (k + '.json')} covers other cells than asked "
                             f"(missing {sorted(missing)}, extra {sorted(extra)}): run `evlas char` again")
+    for k, res in results.items():
         path = write_liberty(res, Path(args.lib))
         print(f"wrote {path} ({path.stat().st_size} bytes, {len(res['cells'])} cells)")
     return 0

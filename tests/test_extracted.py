@@ -41,16 +41,18 @@ def test_extraction_has_parasitic_resistors_and_capacitors(pex):
 
 # Known faults of the synthesised layouts, measured on the extraction (issue 3 stays open
 # until they are fixed).  strict: a case that starts to pass fails, so that its entry goes.
-THRESHOLD_FAULT = ("the latch is not laid out symmetrically: the extracted Y and Y_N (and ND, NT) "
-                   "wiring differ, and the difference outweighs the half-unit current step "
-                   "between s = T-1 and s = T, so the decision moves")
+DECIDES_WRONG = ("decides wrongly at s = T on vectors that follow an s >= T vector: the latch sources M0/M1 "
+                 "recharge in precharge through the latch nfets, whose gates (Y, Y_N) come back at "
+                 "different times after a decision, so the next evaluation starts biased (htbl_th4: every "
+                 "failing vector follows one with s >= T); after extraction this outweighs the half-unit step")
 KNOWN_LAYOUT_FAULTS = {
-    **{(c, k): THRESHOLD_FAULT for c in TH for k in ("tt", "ss", "margin")},
+    **{(c, "tt"): DECIDES_WRONG for c in ("htbl_th4", "htbl_th5", "htbl_th6", "htbl_th7")},
+    **{(c, "ss"): DECIDES_WRONG for c in ("htbl_th3", "htbl_th4", "htbl_th5", "htbl_th6", "htbl_th7")},
     ("htbl_y0", "ss"): "a 1 reaches 1.40 V (88 % of VDD) at the sample time: slow through the extracted wiring",
-    ("dcvs_and2", "ss"): "a 1 reaches 1.28 V (80 % of VDD) at the sample time: slow through the extracted wiring",
+    ("dcvs_xor2", "ss"): "a 1 reaches 1.49 V (93 % of VDD) at the sample time: slow through the extracted wiring",
+    ("dcvs_maj3", "ss"): "a 1 reaches 1.33 V (83 % of VDD) at the sample time: slow through the extracted wiring",
     ("dcvs_xor3", "tt"): "a 1 reaches 1.38 V (77 % of VDD) at the sample time: slow through the extracted wiring",
-    **{(c, "ss"): "does not switch within the 0.8 ns sample after extraction at ss"
-       for c in ("dcvs_xor2", "dcvs_xor3", "dcvs_maj3")},
+    ("dcvs_xor3", "ss"): "does not switch within the 0.8 ns sample after extraction at ss",
 }
 
 

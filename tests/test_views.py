@@ -63,10 +63,96 @@ def test_physical_and_clocked_cells_are_classified():
     assert char.cell_kind(cdl.read_cell(ROOT / "cells" / "tap_2.spice")) == "physical"
     assert char.cell_kind(cdl.read_cell(ROOT / "cells" / "decap_3.spice")) == "physical"
     assert char.cell_kind(cdl.read_cell(ROOT / "cells" / "tie.spice")) == "tie"
-    th = ROOT / "cells" / "htbl_th4.spice"
-    if th.is_file():
-        with pytest.raises(char.CharError, match="clocked"):
-            char.behaviour(cdl.read_cell(th))
+    th = char.behaviour(cdl.read_cell(ROOT / "cells" / "htbl_th4.spice"))
+    assert th.clock == "CLK" and th.threshold == 4 and th.functions == {}
+    # precharge: both outputs high while CLK is low, whatever the data
+    assert th.value("Y", {"CLK": 0, **{f"A{i}": 1 for i in range(7)}}) == 1
+    assert th.value("Y_N", {"CLK": 0, **{f"A{i}": 1 for i in range(7)}}) == 1
+
+
+def test_clocked_cells_get_clk_arcs_at_the_worst_pattern_only():
+    cell = cdl.read_cell(ROOT / "cells" / "htbl_th4.spice")
+    beh = char.behaviour(cell)
+    arcs = char.arcs_for(cell, beh)
+    assert [(a.pin, a.out, a.type) for a in arcs] == [("CLK", "Y", "clock"), ("CLK", "Y_N", "clock")]
+    y, yn = arcs
+    assert sum(y.sides[0].values()) == 3 and sum(yn.sides[0].values()) == 4   # s = T-1, s = T
+    assert char.loads_for(cell, "Y")[-1] == char.CLOCKED_LOAD_MAX
+    assert char.leak_states(beh) == [{"CLK": 0, **{f"A{i}": b for i in range(7)}} for b in (0, 1)]
+
+
+def test_dual_rail_arcs_switch_the_pair_and_start_from_the_true_rail():
+    cell = cdl.read_cell(ROOT / "cells" / "dcvs_and2.spice")
+    beh = char.behaviour(cell)
+    assert beh.pairs == {"A": "A_N", "B": "B_N"} and len(beh.vectors()) == 4
+    assert beh.expression("Y") == "(A&B)"
+    arcs = char.arcs_for(cell, beh)
+    assert {(a.pin, a.out, a.sense, a.comp) for a in arcs} == {
+        ("A", "Y", "positive_unate", "A_N"), ("B", "Y", "positive_unate", "B_N"),
+        ("A", "Y_N", "negative_unate", "A_N"), ("B", "Y_N", "negative_unate", "B_N")}
+    for a in arcs:   # every simulated vector is legal: the other pair complementary
+        for side in a.sides:
+            for b in (0, 1):
+                assert beh.is_legal(beh.switched(side, a.pin, b))
+    with pytest.raises(char.CharError, match="outside"):
+        beh.value("Y", {"A": 1, "A_N": 1, "B": 1, "B_N": 0})
+    xor3 = char.behaviour(cdl.read_cell(ROOT / "cells" / "dcvs_xor3.spice"))
+    assert all(len(a.sides) == 2 and a.sense == "non_unate"
+               for a in char.arcs_for(cdl.read_cell(ROOT / "cells" / "dcvs_xor3.spice"), xor3))
+
+
+def test_and_or_gates_switch_between_threshold_codes_only():
+    for name, n in (("htbl_y0", 7), ("htbl_y1", 3), ("htbl_y2", 1)):
+        cell = cdl.read_cell(ROOT / "cells" / f"{name}.spice")
+        beh = char.behaviour(cell)
+        arcs = char.arcs_for(cell, beh)
+        assert sorted(a.pin for a in arcs) == sorted(beh.inputs) and len(arcs) == n
+        for a in arcs:
+            assert a.sense == "negative_unate" and len(a.sides) == 1
+            for b in (0, 1):
+                assert beh.is_legal(beh.switched(a.sides[0], a.pin, b)), (name, a)
+
+
+def test_constraint_deck_has_every_data_input_setup_and_hold():
+    cell = cdl.read_cell(ROOT / "cells" / "htbl_th2.spice")
+    beh = char.behaviour(cell)
+    c = {"cell": cell, "behaviour": beh, "pex": Path("x.spice"), "ports": cell.pins}
+    deck, points, tstop = char.build_cons_deck(char.CORNERS["tt"], [c], "* models")
+    n = len(char.CONS_SLEWS) ** 2
+    assert len(points) == 7 * 2 * 2 * n
+    assert {(p.pin, p.kind, p.dir) for p in points} == {
+        (f"A{i}", k, d) for i in range(7) for k in ("setup", "hold") for d in ("rise", "fall")}
+    # setup: the data edge makes the decision right (rise -> s = T, Y = 1); hold: wrong
+    assert {(p.kind, p.dir, p.expect) for p in points} == {
+        ("setup", "rise", 1), ("setup", "fall", 0), ("hold", "rise", 0), ("hold", "fall", 1)}
+    assert deck.count(".param ") == len(points) and "@" not in deck
+    assert tstop > char.CONS_TC + char.CONS_READ
+
+
+def test_constraints_are_bisected_to_the_passing_edge():
+    class Fake:
+        """A session whose instances pass when t >= 0.123 ns (setup) / 0.0456 ns (hold)."""
+        def __init__(self, points):
+            self.t = {p.id: p.hi for p in points}
+            self.points = points
+        def alter(self, params):
+            self.t.update({k[:-1]: x for k, x in params.items()})
+        def run(self):
+            v = char.CORNERS["tt"].vdd
+            lines = []
+            for p in self.points:
+                ok = self.t[p.id] >= (0.123 if p.kind == "setup" else 0.0456)
+                y = p.expect if ok else 1 - p.expect
+                lines += [f"{p.id}vy = {y * v}", f"{p.id}vn = {(1 - y) * v}", f"{p.id}q = -1e-15"]
+            return "\n".join(lines)
+    cell = cdl.read_cell(ROOT / "cells" / "htbl_th2.spice")
+    c = {"cell": cell, "behaviour": char.behaviour(cell), "pex": Path("x"), "ports": cell.pins}
+    _, points, _ = char.build_cons_deck(char.CORNERS["tt"], [c], "", select=lambda n, p: p == "A3")
+    found, _ = char.bisect_constraints(Fake(points), char.CORNERS["tt"], points, lambda m: None, "tt")
+    for p in points:
+        want = 0.123 if p.kind == "setup" else 0.0456
+        step = (p.hi - p.lo) / 2 ** char.CONS_STEPS
+        assert want <= found[p.id] <= want + step, (p.desc, found[p.id])
 
 
 def test_loads_scale_with_the_output_stage():
@@ -242,6 +328,75 @@ def test_opensta_times_a_path_through_every_cell(corner, tmp_path):
         assert edges[0] != edges[1] == edges[2] == edges[3]
 
 
+def _lib_cells(text: str) -> dict[str, dict]:
+    """cell -> {"in": [pins], "out": [pins], "clock": pin or None, "arcs": bool} of a Liberty file."""
+    cells = {}
+    for block in text.split('\n    cell ("')[1:]:
+        name = block[:block.index('"')]
+        pins = re.findall(r'^        pin \("(\w+)"\) \{\n\s+direction : "(\w+)";(\n\s+clock : true;)?', block, re.M)
+        cells[name] = {"in": [p for p, d, _ in pins if d == "input"], "out": [p for p, d, _ in pins if d == "output"],
+                       "clock": next((p for p, _, c in pins if c), None), "arcs": "related_pin" in block}
+    return cells
+
+
+def _every_cell_netlist(cells: dict[str, dict]) -> str:
+    """One instance of every cell with arcs, each input from its own port (clock pins from the
+    clock port clk), each output to its own port: a path through every cell."""
+    ports, body = ["clk"], []
+    for k, (name, c) in enumerate(sorted((n, c) for n, c in cells.items() if c["arcs"])):
+        conn = []
+        for p in c["in"]:
+            if p == c["clock"]:
+                conn.append(f".{p}(clk)")
+            else:
+                ports.append(f"i{k}_{p}")
+                conn.append(f".{p}(i{k}_{p})")
+        for p in c["out"]:
+            ports.append(f"o{k}_{p}")
+            conn.append(f".{p}(o{k}_{p})")
+        body.append(f"  {name} u{k} ({', '.join(conn)});")
+    ins = [p for p in ports if not p.startswith("o")]
+    outs = [p for p in ports if p.startswith("o")]
+    return "\n".join([f"module every_cell ({', '.join(ports)});", f"  input {', '.join(ins)};",
+                      f"  output {', '.join(outs)};", *body, "endmodule", ""])
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_times_every_cell_type_and_the_clocked_checks(corner, tmp_path):
+    """Every library cell with arcs on a reported path; clocked cells launch from CLK and have
+    setup and hold checks on their data inputs."""
+    cells = _lib_cells(LIBS[corner].read_text())
+    (tmp_path / "every.v").write_text(_every_cell_netlist(cells))
+    script = tmp_path / "sta.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {LIBS[corner]}", f"read_verilog {tmp_path / 'every.v'}", "link_design every_cell",
+        "create_clock -name clk -period 20 [get_ports clk]",
+        "set_input_delay 1 -clock clk [delete_from_list [all_inputs] [get_ports clk]]",
+        "set_output_delay 0 -clock clk [all_outputs]", "set_input_transition 0.1 [all_inputs]",
+        "set_load 0.005 [all_outputs]",
+        "report_checks -path_delay max -group_path_count 1000 -endpoint_path_count 1 -digits 4",
+        "report_checks -path_delay min -group_path_count 1000 -endpoint_path_count 1 -digits 4", ""]))
+    p = subprocess.run([str(tools.require("sta")), "-no_splash", "-no_init", "-exit", str(script)],
+                       cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and not re.search(r"^(Warning|Error)", out, re.M), out
+    seen = set(re.findall(r"\((evlas__\w+)\)", out))
+    want = {n for n, c in cells.items() if c["arcs"]}
+    assert want <= seen, f"no path through {sorted(want - seen)}"
+    paths = out.split("Startpoint:")[1:]
+    order = sorted(n for n, x in cells.items() if x["arcs"])
+    for name, c in cells.items():
+        if c["clock"]:
+            k = order.index(name)
+            # launched by the clock pin through the cell, and checked at its data inputs
+            assert any(f"u{k}/{c['clock']} ({name})" in p and f"u{k}/Y ({name})" in p for p in paths), \
+                f"{name}: no path from its clock through Y"
+            for check in ("library setup time", "library hold time"):
+                assert any(re.search(rf"u{k}/A\d \({name}\)", p) and check in p for p in paths), \
+                    f"{name}: no {check} check on a data input"
+
+
 def _cross(ts, vs, level, rising, after=0.0):
     for k in range(1, len(ts)):
         if ts[k] <= after:
@@ -343,3 +498,89 @@ def test_manifest_lists_existing_cells():
 
 def test_verilog_typical_point_is_a_slew_index_point():
     assert verilog.TYPICAL_SLEW in [round(s, 6) for s in char.SLEWS]
+
+
+def _synthetic(names: list[str]) -> dict[str, dict]:
+    """`evlas char`-shaped results with flat tables (0.1 ns, setup 0.05, hold 0.02 ns) for
+    the Verilog writer: the models, not the numbers, are under test."""
+    out = {}
+    for corner in CORNERS:
+        cells = {}
+        for n in names:
+            cell = cdl.read_cell(ROOT / "cells" / f"{n}.spice")
+            beh = char.behaviour(cell)
+            flat = [[0.1] * 7 for _ in range(7)]
+            arcs = [{"pin": a.pin, "out": a.out, "sense": a.sense, "type": a.type, "comp": a.comp,
+                     "index_1": list(char.SLEWS), "index_2": char.loads_for(cell, a.out),
+                     **{k: flat for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                          "rise_power", "fall_power")}} for a in char.arcs_for(cell, beh)]
+            cons = []
+            for p in (x for x in beh.inputs if beh.clock and x != beh.clock):
+                for typ, val in (("setup_rising", 0.05), ("hold_rising", 0.02)):
+                    t = [[val] * 3 for _ in range(3)]
+                    cons.append({"pin": p, "related": beh.clock, "type": typ, "index_1": list(char.CONS_SLEWS),
+                                 "index_2": list(char.CONS_SLEWS), "rise_constraint": t, "fall_constraint": t})
+            cells[cell.name] = {"kind": "logic", "inputs": beh.inputs, "outputs": beh.outputs,
+                                "pg_pins": ["VGND", "VNB", "VPB", "VPWR"], "transistors": len(cell.devices),
+                                "width": 1.0, "height": 2.38, "clock": beh.clock, "threshold": beh.threshold,
+                                "pairs": beh.pairs, "functions": {o: beh.expression(o) for o in beh.outputs},
+                                "arcs": arcs, "constraints": cons}
+        out[corner] = {"cells": cells}
+    return out
+
+
+NEW_KINDS = ["htbl_th3", "htbl_y0", "dcvs_xor3", "dcvs_and2"]
+
+
+def test_verilog_of_clocked_and_dual_rail_cells_has_edge_paths_and_checks():
+    text = verilog.verilog_text(_synthetic(NEW_KINDS))
+    th = text[text.index("module evlas__htbl_th3 "):text.index("endmodule", text.index("module evlas__htbl_th3 "))]
+    assert "(CLK => Y) = " in th and "(CLK => Y_N) = " in th
+    for i in range(7):
+        assert f"$setup(A{i}, posedge CLK, 0.0500:0.0500:0.0500);" in th
+        assert f"$hold(posedge CLK, A{i}, 0.0200:0.0200:0.0200);" in th
+    x = text[text.index("module evlas__dcvs_xor3 "):]
+    assert "(A => Y) = " in x and "(A_N => Y)" not in x[:x.index("endmodule")]
+
+
+@pytest.mark.tools
+def test_icarus_runs_the_clocked_and_dual_rail_models_against_the_behaviour(tmp_path):
+    """Every legal vector of each model in Icarus, compared with evlas.behaviour; threshold
+    gates: high in precharge, the decision after CLK rises, held when the data change."""
+    from evlas import behaviour as bm
+    (tmp_path / "cells.v").write_text(verilog.verilog_text(_synthetic(NEW_KINDS)))
+    lines = ["`timescale 1ns / 1ps", "module tb;", "  integer errors = 0;"]
+    checks = []
+    for k, n in enumerate(NEW_KINDS):
+        m = bm.model(n)
+        pins = ([m.clock] if m.clock else []) + list(m.inputs)
+        lines += [f"  reg {', '.join(f'r{k}_{p}' for p in pins)};",
+                  f"  wire {', '.join(f'w{k}_{o}' for o in m.outputs)};",
+                  f"  evlas__{n} u{k} (" + ", ".join([f".{p}(r{k}_{p})" for p in pins]
+                                                     + [f".{o}(w{k}_{o})" for o in m.outputs]) + ");"]
+        for vec in m.domain():
+            sets = " ".join(f"r{k}_{p} = {vec[p]};" for p in m.inputs)
+            want = m(vec)
+            if m.clock:
+                checks.append(f"    r{k}_CLK = 0; {sets} #5;")
+                checks += [f"    if (w{k}_{o} !== 1) begin $display(\"FAIL {n} precharge {o}\"); errors = errors + 1; end"
+                           for o in m.outputs]
+                checks.append(f"    r{k}_CLK = 1; #5;")
+                flip = " ".join(f"r{k}_{p} = {1 - vec[p]};" for p in m.inputs)
+                checks.append(f"    {flip} #5;")   # data change after the edge: decision held
+            else:
+                checks.append(f"    {sets} #5;")
+            checks += [f"    if (w{k}_{o} !== {want[o]}) begin $display(\"FAIL {n} {vec} {o}\"); "
+                       f"errors = errors + 1; end" for o in m.outputs]
+    lines += ["  initial begin", *checks, "    if (errors == 0) $display(\"PASS\");", "    $finish;",
+              "  end", "endmodule", ""]
+    (tmp_path / "tb.v").write_text("\n".join(lines))
+    p = subprocess.run([str(tools.require("iverilog")), "-gspecify", "-Ttyp", "-o", str(tmp_path / "tb.vvp"),
+                        str(tmp_path / "cells.v"), str(tmp_path / "tb.v")], capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stdout + p.stderr
+    p = subprocess.run([str(tools.require("vvp")), "-n", str(tmp_path / "tb.vvp")], capture_output=True,
+                       text=True, timeout=120)
+    assert "PASS" in p.stdout and "FAIL" not in p.stdout, p.stdout
+    p = subprocess.run([str(tools.require("yosys")), "-q", "-p", f"read_verilog -specify {tmp_path / 'cells.v'}; "
+                        "hierarchy -check"], capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stdout + p.stderr

@@ -1,0 +1,1 @@
+C@ID@@NAME@ @NODE@ 0 @LOAD@p

@@ -1,0 +1,1 @@
+V@NAME@ @NODE@ 0 PWL(@POINTS@)

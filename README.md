@@ -31,8 +31,7 @@ template)` (evlas.euler), `place(cell, columns, template)` (evlas.place),
 `route(placed, tracks)` (evlas.route), `write_mag(routed, out_dir)` (evlas.magwrite).
 Synthesis is deterministic: the ordering search is bounded by a count of steps
 (`--effort`), not by time, so a cell comes out the same on any machine. A simple cell takes
-well under a second; a threshold gate 15 to 25 s (the router may ask for room and a second
-ordering). Bad input stops with the file and line (`evlas: cells/x.spice:4: device MN0: missing W`)
+well under a second; a threshold gate about 3 s. Bad input stops with the file and line (`evlas: cells/x.spice:4: device MN0: missing W`)
 and writes nothing; a missing tool is named with how to install it.
 
 ## The d7t template
@@ -87,6 +86,17 @@ side of the latch has its own clocked foot between the latch nfet and its bank, 
 banks' sources are on VGND. That keeps only one routed net per bank along the nfet row,
 which the 7-track row can route. `python3 -m evlas.sim margin` writes reports/margin.md.
 
+A comparator decides on the difference between its two sides, so the threshold gates are
+laid out as two mirror-image halves. The CDL names the matched nets
+(`*.EVLAS mirror=Y:Y_N,M0:M1,NT:ND`); `evlas/mirror.py` orders the left half with euler and
+draws the right half as its image, device for partner device, with the latch in the centre.
+The router draws each matched net whose terminals lie in one half (NT/ND) as the image of
+its partner, wire for wire, and routes the cross-coupled Y_N right after Y, preferring the
+image of Y's wires. An always-off dummy nfet on NT (MNX) gives NT the same 14 fingers of
+junction as ND. Where two devices that share a net stand a diffusion break or more apart,
+each keeps its own contact and li1 joins them (evlas/place.py), so no net carries a long
+strip of junction.
+
 ## The checks (`evlas check`, and `make test`)
 
 Each cell is checked in three placements: between two tap cells; twice, the upper row
@@ -109,9 +119,11 @@ model in `evlas/behaviour.py`, with the outputs loaded by the next stage's input
 threshold gates' margin at s = T-1 and s = T. `tests/test_sim.py` runs it on the netlists
 written from the hand CDL, `tests/test_extracted.py` on Magic's extraction with parasitics of
 the synthesised layouts. The known layout faults are listed, with the reason, in
-`tests/test_extracted.py` (`KNOWN_LAYOUT_FAULTS`, strict expected failures). The biggest is
-that the threshold gates' latch is not laid out symmetrically, so they decide wrongly after
-extraction.
+`tests/test_extracted.py` (`KNOWN_LAYOUT_FAULTS`, strict expected failures). All seven
+threshold gates resolve the margin cases the right way after extraction at ss, and th1, th2
+pass all 128 vectors at tt and ss, but th3..th7 still decide wrongly on some vectors or
+resolve later than the 0.8 ns sample: the cross-coupled wires leave a residual offset of the
+size of the half-unit step (reports/extracted.md).
 
 ## Views
 
@@ -123,6 +135,46 @@ netlists (`evlas/char.py`, `evlas/liberty.py`), Verilog models with specify bloc
 (`evlas/verilog.py`) and a datasheet per cell in docs/cells/ (`evlas/datasheet.py`; the
 layout pictures are built into build/, not committed). The clocked threshold gates, the
 AND-OR gates and the DCVS gates are not characterised yet.
+
+## The routed block (`make block`, in progress)
+
+A 48-input population counter of 7/3 counters (evlas/block.py writes it as structural
+Verilog), placed and routed by OpenROAD-flow-scripts on the project's own platform
+platform/evlas_d7t, then checked on its merged GDS: Magic drc(full), the kit's KLayout
+deck, and netgen LVS of Magic's extraction against the routed netlist expanded with each
+cell's hand CDL.
+
+    X0..X47 --buf_2--+--> C0 ... C6  (level 1: 7/3 counters = htbl_th1..7 + htbl_y0/y1/y2,
+    (C6.A6: tie LO)  |                clock CLK --buf_4--> clk1)
+                     |      Y0 Y1 Y2 of each Ck (weights 1, 2, 4)
+                     v
+           D0 <- Y0 of C0..C6   D1 <- Y1 of C0..C6   D2 <- Y2 of C0..C6
+           (level 2: three 7/3 counters; clk2 = clk1 delayed by two buf_2, because a
+            counter's outputs are valid only while its clock is high)
+                     |      Dj.Yi has weight 2^(i+j): columns 1, 2, 4, 8, 16
+                     v
+           static DCVS adder: dual rail by inv_1 / inv_2; half adders dcvs_xor2 + dcvs_and2,
+           full adders dcvs_xor3 + dcvs_maj3  --buf_2--> S0..S5 (= number of ones, 0..48)
+
+Every first-level counter is loaded by the second-level counters. The flow adds the tap
+(evlas__tap_2, also the row end cap, at most 60 sites apart in every row: OpenROAD's
+`tapcell -distance` is a checkerboard distance, so the platform asks for 13.8 um),
+decap_3 (insert_decap, before routing), fill_1/2/4 (after routing) and a clock tree of
+buf_2/buf_4, so the block uses all 24 cells and nothing of sky130_fd_sc_hd.
+
+The platform: SITE d7t from lib/evlas_d7t.tlef (the kit's layers and vias); tracks on the
+0.34 um pitch (met1 y = 0.17 + k 0.34, seven per 2.38 um row; li1/met2 on the site grid);
+met1 follow-pin rails 0.48 um wide, pitch 4.76 um, met4/met5 straps; routing met1..met5.
+The cell LEF is written by Magic `lef write` and the cell GDS by Magic from build/mag into
+build/block. Cells not yet characterised get a placeholder Liberty (pin functions, fixed
+delays) for the flow only: it is not a characterisation.
+
+Status: `make block-smoke` (2 htbl_th1, 2 htbl_th7 and a tie on an 82.8 x 66.64 um die)
+routes, and its merged GDS has 0 Magic and 0 KLayout DRC errors and passes LVS.
+`make block` stops at detailed routing: 34 of 122 signal pins of the library have no access
+point (an mcon on the pin is blocked by the cell's own met1 of another net); `make
+block-pinaccess` lists them. The fix belongs in the synthesiser (access points kept free
+of in-cell met1).
 
 ## Layout of the repository
 

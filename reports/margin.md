@@ -6,12 +6,12 @@ Each case is evaluated right after the opposite decision (all inputs 1 before s 
 
 | cell | T | s = T-1: dV (V) | t_res (ps) | s = T: dV (V) | t_res (ps) | ok |
 |---|---|---|---|---|---|---|
-| htbl_th1 | 1 | -0.369 | 399 | +0.683 | 317 | yes |
-| htbl_th2 | 2 | -0.357 | 361 | +0.225 | 393 | yes |
-| htbl_th3 | 3 | -0.152 | 421 | +0.114 | 443 | yes |
-| htbl_th4 | 4 | -0.088 | 463 | +0.072 | 477 | yes |
-| htbl_th5 | 5 | -0.060 | 491 | +0.052 | 503 | yes |
+| htbl_th1 | 1 | -0.371 | 399 | +0.673 | 319 | yes |
+| htbl_th2 | 2 | -0.359 | 361 | +0.222 | 395 | yes |
+| htbl_th3 | 3 | -0.153 | 421 | +0.113 | 443 | yes |
+| htbl_th4 | 4 | -0.089 | 461 | +0.072 | 479 | yes |
+| htbl_th5 | 5 | -0.061 | 491 | +0.052 | 503 | yes |
 | htbl_th6 | 6 | -0.046 | 513 | +0.041 | 523 | yes |
-| htbl_th7 | 7 | -0.038 | 531 | +0.035 | 537 | yes |
+| htbl_th7 | 7 | -0.038 | 529 | +0.034 | 537 | yes |
 
 Slowest resolution: 537 ps.  All cases resolve the right way: yes.

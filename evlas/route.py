@@ -15,6 +15,7 @@ from __future__ import annotations
 import heapq
 from dataclasses import dataclass, field
 
+from . import access
 from .geometry import Rect, box
 from .place import Placed
 from .rules import Rules, Template
@@ -211,7 +212,8 @@ def _net_terminals(pl: Placed) -> dict[str, list[Rect]]:
     return nets
 
 
-def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12) -> Routed:
+def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12,
+          plan: list | None = None) -> Routed:
     """Route every net of a placed cell; raise RouteError naming the nets left in conflict.
 
     Negotiated congestion (PathFinder): every net is routed with the others in
@@ -241,7 +243,7 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12) 
         order.remove(b)
         order.insert(order.index(a) + 1, b)
     fixed = _Board(grid.d)
-    for r in pl.shapes + rails:
+    for r in pl.shapes + rails + access.reservations(plan or []):
         if r.layer in fixed.layers:
             fixed.add(r)
     routes: dict[str, list[Rect]] = {}
@@ -277,7 +279,9 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12) 
         if not conflicts:
             wires = [r for net in routes for r in routes[net]]
             wires += fill_notches(grid, pl.shapes + rails + wires)
-            stubs = pins_to_grid(pl, t, grid, pl.shapes + rails + wires)
+            stubs = [s for a in plan or [] for s in a.stub]
+            stubs += pins_to_grid(pl, t, grid, pl.shapes + rails + wires + stubs,
+                                  skip={a.pin for a in plan or []})
             return Routed(pl, rails + wires + stubs, order, it, stubs)
         for key in conflicts:
             hist[key] = hist.get(key, 0) + 40
@@ -329,7 +333,8 @@ def _mirror_images(pl: Placed, todo: dict[str, list[Rect]]) -> dict[str, str]:
     return out
 
 
-def pins_to_grid(pl: Placed, t: Template, grid: Grid, shapes: list[Rect]) -> list[Rect]:
+def pins_to_grid(pl: Placed, t: Template, grid: Grid, shapes: list[Rect],
+                 skip: set = frozenset()) -> list[Rect]:
     """Give each signal pin li1 across a vertical site-grid track (x = site/2 + k * site).
 
     A pin whose li1 already spans a track is left alone; otherwise the nearest legal
@@ -344,7 +349,7 @@ def pins_to_grid(pl: Placed, t: Template, grid: Grid, shapes: list[Rect]) -> lis
     tracks = [off + k * site for k in range(pl.width // site)]
     stubs: list[Rect] = []
     for pin in pl.cell.pins:
-        if pin in ("VPWR", "VGND", "VPB", "VNB"):
+        if pin in ("VPWR", "VGND", "VPB", "VNB") or pin in skip:
             continue
         terms = [term.rect for term in pl.terminals if term.net == pin]
         if any(r.x0 <= x - h and x + h <= r.x1 for r in terms for x in tracks):

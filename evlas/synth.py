@@ -4,7 +4,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cdl, euler, mirror
+from . import access, cdl, euler, mirror
 from .fold import fold
 from .magwrite import write_mag
 from .place import place, place_bare
@@ -35,7 +35,7 @@ def _route_spreading(pl, t: Template, tries: int = 10, mirror: bool = False) -> 
     spread: dict[int, int] = {}
     for k in range(tries + 1):
         try:
-            return route(pl, t)
+            return access.route_with_access(pl, t, route)
         except RouteError as err:
             if k == tries or not pl.columns:
                 raise
@@ -90,7 +90,7 @@ def synth_cell(cell, t: Template, out_dir: Path | None, effort: float = 0.3) -> 
     if not cell.devices:
         pl = place_bare(cell, t)
         o = None
-        routed = route(pl, t)
+        routed = access.route_with_access(pl, t, route)
     else:
         folded = fold(cell, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
         routed, o = _layout(folded, t, effort)

@@ -17,7 +17,7 @@ module evlas__buf_2 (A, X
 `endif
     assign X = (A);
     specify
-        (A => X) = (0.1234:0.1234:0.1727, 0.1419:0.1419:0.1851);
+        (A => X) = (0.1244:0.1244:0.1741, 0.1430:0.1430:0.1868);
     endspecify
 endmodule
 `endcelldefine
@@ -36,7 +36,7 @@ module evlas__buf_4 (A, X
 `endif
     assign X = (A);
     specify
-        (A => X) = (0.1293:0.1293:0.1737, 0.1595:0.1595:0.2080);
+        (A => X) = (0.1302:0.1302:0.1750, 0.1606:0.1606:0.2096);
     endspecify
 endmodule
 `endcelldefine
@@ -107,7 +107,7 @@ module evlas__inv_1 (A, Y
 `endif
     assign Y = (~A);
     specify
-        (A => Y) = (0.1026:0.1026:0.1222, 0.0741:0.0741:0.1008);
+        (A => Y) = (0.1030:0.1030:0.1227, 0.0743:0.0743:0.1012);
     endspecify
 endmodule
 `endcelldefine
@@ -126,7 +126,7 @@ module evlas__inv_2 (A, Y
 `endif
     assign Y = (~A);
     specify
-        (A => Y) = (0.0761:0.0761:0.0906, 0.0542:0.0542:0.0772);
+        (A => Y) = (0.0762:0.0762:0.0906, 0.0542:0.0542:0.0773);
     endspecify
 endmodule
 `endcelldefine

@@ -119,11 +119,14 @@ model in `evlas/behaviour.py`, with the outputs loaded by the next stage's input
 threshold gates' margin at s = T-1 and s = T. `tests/test_sim.py` runs it on the netlists
 written from the hand CDL, `tests/test_extracted.py` on Magic's extraction with parasitics of
 the synthesised layouts. The known layout faults are listed, with the reason, in
-`tests/test_extracted.py` (`KNOWN_LAYOUT_FAULTS`, strict expected failures). All seven
-threshold gates resolve the margin cases the right way after extraction at ss, and th1, th2
-pass all 128 vectors at tt and ss, but th3..th7 still decide wrongly on some vectors or
-resolve later than the 0.8 ns sample: the cross-coupled wires leave a residual offset of the
-size of the half-unit step (reports/extracted.md).
+`tests/test_extracted.py` (`KNOWN_LAYOUT_FAULTS`, strict expected failures). After
+extraction, htbl_th1 and htbl_th2 pass all 128 vectors at tt and ss and the margin test;
+th3..th7 do not (reports/extracted.md). Two causes are measured. First, the cross-coupled
+Y/Y_N wires cannot be mirror images of each other, and the residual mismatch (0.1 to 0.3 fF)
+is of the size of the half-unit step at T >= 3. Second, the latch sources M0/M1 remember
+the last decision: they recharge in precharge through the latch nfets, whose gates Y and
+Y_N come back at different times, so an evaluation that follows an s >= T vector starts
+biased (at htbl_th4 every failing vector follows one with s >= T).
 
 ## Views
 
@@ -133,8 +136,18 @@ Magic's `lef write` and a technology LEF with the d7t SITE (`evlas/lef.py`), NLD
 at tt_025C_1v80 and ss_100C_1v60 from one ngspice session per corner on the extracted
 netlists (`evlas/char.py`, `evlas/liberty.py`), Verilog models with specify blocks
 (`evlas/verilog.py`) and a datasheet per cell in docs/cells/ (`evlas/datasheet.py`; the
-layout pictures are built into build/, not committed). The clocked threshold gates, the
-AND-OR gates and the DCVS gates are not characterised yet.
+layout pictures are built into build/, not committed).
+
+The characteriser also handles the other cells, but they are not in lib/evlas_d7t.cells
+yet. For the threshold gates it does CLK->Y and CLK->Y_N arcs (evaluation on the rising
+edge, precharge on the falling edge) and 3x3 setup and hold tables for each data input, each
+point found by bisection. For the DCVS gates it does arcs from the true rail, with the
+complement switching the other way at the same time. For the AND-OR gates it switches only
+between threshold codes. They wait for two things: the threshold gates that still decide
+wrongly after extraction, and run time, since the whole library would take about 30 min of
+arcs and 100 min of constraints per corner. On a four-cell subset (inv_1, dcvs_and2,
+htbl_y2, htbl_th2): htbl_th2 CLK->Y is 209.5 ps at tt and 353.0 ps at ss (0.122 ns slew,
+5 fF), and dcvs_and2 A->Y rises in 375 ps and falls in 96 ps at tt.
 
 ## The routed block (`make block`, in progress)
 
@@ -171,14 +184,16 @@ delays) for the flow only: it is not a characterisation.
 
 Status: `make block-smoke` (2 htbl_th1, 2 htbl_th7 and a tie on an 82.8 x 66.64 um die)
 routes, and its merged GDS has 0 Magic and 0 KLayout DRC errors and passes LVS.
-`make block` stops at detailed routing: 34 of 122 signal pins of the library have no access
-point (an mcon on the pin is blocked by the cell's own met1 of another net); `make
-block-pinaccess` lists them. The fix belongs in the synthesiser (access points kept free
-of in-cell met1).
+Synthesis now keeps one access point per signal pin clear of in-cell met1
+(evlas/access.py: an mcon with the kit's L1M1_PR met1 pad, on a site-grid track, reserved
+before routing); `make block-pinaccess` finds access on all 122 signal pins. `make block`
+(popcount48, 97.82 x 97.82 um) gets through floorplan, placement and CTS, but OpenROAD's
+pin access still finds no point on dcvs_xor3's A in 2 of its instances (DRT-0073), so
+the block does not route yet.
 
 ## Layout of the repository
 
-    cells/            hand-written CDL, one cell a file (*.PININFO directions, *.EVLAS class/sites)
+    cells/            hand-written CDL, one cell a file (*.PININFO directions, *.EVLAS class/sites/mirror)
     evlas/rules.py    the rule table and the d7t template
     evlas/cdl.py      the netlist reader          evlas/model.py   devices and cells
     evlas/fold.py     folding                     evlas/euler.py   gate order, brute force
@@ -186,7 +201,12 @@ of in-cell met1).
     evlas/magwrite.py the .mag writer             evlas/check.py   the placements and checks
     evlas/magic.py, netgen.py, klayout.py, tools.py   tool drivers; decks/*.tcl their scripts
     evlas/spice.py    netlists from the CDL       evlas/reports.py reports/*.md
-    reports/          euler.md, area.md, check.md (short, generated)
+    evlas/mirror.py   mirror-image halves         evlas/access.py  pin access points
+    evlas/sim.py, behaviour.py   vector and margin benches, behavioural models
+    evlas/char.py, liberty.py, lef.py, verilog.py, datasheet.py, views.py   the views
+    evlas/block.py    the routed block: netlist, placeholder Liberty, checks
+    platform/         the ORFS platform evlas_d7t and the block's design config; mk/block.mk
+    reports/          euler.md, area.md, check.md, margin.md, extracted.md (short, generated)
     tests/            tests; tests/cases/ inputs written for them
 
 Build products (`build/`: .mag, GDS, extraction, DRC databases) are never committed.

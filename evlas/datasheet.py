@@ -28,20 +28,7 @@ KIT_LIB = ("libs.ref", "sky130_fd_sc_hd", "lib")
 KIT_CORNER = {"tt": "sky130_fd_sc_hd__tt_025C_1v80.lib", "ss": "sky130_fd_sc_hd__ss_100C_1v60.lib"}
 PX_PER_UM = 250
 
-# KLayout batch script (run with -zz): renders each GDS to a PNG with the kit's layer colours.
-RENDER = '''import pya
-for item in jobs.split(";"):
-    gds, png, w, h = item.split(",")
-    lv = pya.LayoutView()
-    lv.load_layout(gds, False)
-    lv.load_layer_props(lyp)
-    lv.max_hier()
-    lv.set_config("background-color", "#ffffff")
-    lv.set_config("grid-visible", "false")
-    lv.zoom_fit()
-    lv.save_image(png, int(w), int(h))
-    print("EVLAS_PNG " + png)
-'''
+RENDER = Path(__file__).parent / "decks" / "render_png.py"  # KLayout batch script
 
 
 def render_pngs(mag_dir: Path | str, cells: list[str], out_dir: Path | str, jobs: int = 4,
@@ -62,8 +49,7 @@ def render_pngs(mag_dir: Path | str, cells: list[str], out_dir: Path | str, jobs
         w, h, _ = mag_area(Path(mag_dir) / f"{c}.mag")
         pngs[c].unlink(missing_ok=True)
         items.append(f"{files[c]},{pngs[c]},{int((w + 0.6) * PX_PER_UM)},{int((h + 0.6) * PX_PER_UM)}")
-    script = out / "render.py"
-    script.write_text(RENDER)
+    script = RENDER
     text = run([klayout, "-zz", "-r", script, "-rd", f"jobs={';'.join(items)}", "-rd", f"lyp={lyp}"],
                out, out / "render.log", timeout)
     for c, p in pngs.items():

@@ -242,6 +242,9 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12,
     for b, a in follows.items():
         order.remove(b)
         order.insert(order.index(a) + 1, b)
+    # from the second iteration on the first of the pair also prefers the image of the
+    # second's route, so that neither keeps the better path to itself
+    partners = {**follows, **{a: b for b, a in follows.items()}}
     fixed = _Board(grid.d)
     for r in pl.shapes + rails + access.reservations(plan or []):
         if r.layer in fixed.layers:
@@ -252,26 +255,29 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12,
     fixed_cache: dict = {}
     history: list[int] = []
     node_sets = {net: _terminal_nodes(grid, rects) for net, rects in todo.items()}
+    def route_one(net: str) -> None:
+        image = images.get(net)
+        others = _Board(grid.d)
+        for o, shapes in routes.items():
+            if o not in (net, image):
+                for r in shapes:
+                    others.add(r)
+        mirror = (lambda r: _mirror(r, pl.width, image)) if image else None
+        prefer = None
+        if net in partners and routes.get(partners[net]):
+            prefer = {(r.layer, r.x0, r.y0, r.x1, r.y1)
+                      for r in (_mirror(q, pl.width, net) for q in routes[partners[net]])}
+        got = _route_net(grid, fixed, others, net, node_sets[net], hist, pres,
+                         fixed_cache.setdefault(net, {}), mirror, prefer)
+        if got is None:
+            raise RouteError(f"{pl.cell.name}: net {net} has no legal route to all its terminals")
+        routes[net] = got
+        if image:
+            routes[image] = [mirror(r) for r in got]
+
     for it in range(1, max_iterations + 1):
         for net in order:
-            image = images.get(net)
-            others = _Board(grid.d)
-            for o, shapes in routes.items():
-                if o not in (net, image):
-                    for r in shapes:
-                        others.add(r)
-            mirror = (lambda r: _mirror(r, pl.width, image)) if image else None
-            prefer = None
-            if net in follows:
-                prefer = {(r.layer, r.x0, r.y0, r.x1, r.y1)
-                          for r in (_mirror(q, pl.width, net) for q in routes.get(follows[net], []))}
-            got = _route_net(grid, fixed, others, net, node_sets[net], hist, pres,
-                             fixed_cache.setdefault(net, {}), mirror, prefer)
-            if got is None:
-                raise RouteError(f"{pl.cell.name}: net {net} has no legal route to all its terminals")
-            routes[net] = got
-            if image:
-                routes[image] = [mirror(r) for r in got]
+            route_one(net)
         conflicts = _conflicts(grid, routes)
         history.append(len(conflicts))
         if len(history) > 4 and min(history[-4:]) >= min(history[:-4]):

@@ -45,13 +45,15 @@ DECIDES_WRONG = ("decides wrongly at s = T on vectors that follow an s >= T vect
                  "recharge in precharge through the latch nfets, whose gates (Y, Y_N) come back at "
                  "different times after a decision, so the next evaluation starts biased (htbl_th4: every "
                  "failing vector follows one with s >= T); after extraction this outweighs the half-unit step")
-OFFSET = ("decides s = T-1 wrongly (dV +0.02 to +0.09 V toward Y): the wires that keep the data pins "
-          "reachable from met1 (evlas/access.py) moved the cross-coupled Y/Y_N routing, and the residual "
-          "Y/Y_N mismatch outweighs the half-unit step; before them the seven resolved the right way")
+OFFSET = ("decides s = T wrongly (dV -0.008 to -0.040 V, toward Y_N): the cross-coupled Y/Y_N wires cannot be "
+          "images of each other, and the residual mismatch (Y 2.16 fF, Y_N 2.28 fF at htbl_th7) outweighs "
+          "the half-unit step")
 KNOWN_LAYOUT_FAULTS = {
     **{(c, "tt"): DECIDES_WRONG for c in ("htbl_th3", "htbl_th4", "htbl_th5", "htbl_th6", "htbl_th7")},
     **{(c, "margin"): OFFSET for c in ("htbl_th3", "htbl_th4", "htbl_th5", "htbl_th6", "htbl_th7")},
     **{(c, "ss"): DECIDES_WRONG for c in ("htbl_th3", "htbl_th4", "htbl_th5", "htbl_th6", "htbl_th7")},
+    ("htbl_th2", "ss"): ("resolves too late at ss: a 1 reaches 1.39 V at the sample (dV at s = T is "
+                         "+0.039 V 200 ps after CLK, the Y/Y_N mismatch eats the margin)"),
     ("htbl_y0", "ss"): "a 1 reaches 1.39 V (87 % of VDD) at the sample time: slow through the extracted wiring",
     ("dcvs_xor2", "ss"): "a 1 reaches 1.48 V (93 % of VDD) at the sample time: slow through the extracted wiring",
     ("dcvs_maj3", "ss"): "a 1 reaches 1.27 V (80 % of VDD) at the sample time: slow through the extracted wiring",

@@ -120,10 +120,12 @@ threshold gates' margin at s = T-1 and s = T. `tests/test_sim.py` runs it on the
 written from the hand CDL, `tests/test_extracted.py` on Magic's extraction with parasitics of
 the synthesised layouts. The known layout faults are listed, with the reason, in
 `tests/test_extracted.py` (`KNOWN_LAYOUT_FAULTS`, strict expected failures). After
-extraction, htbl_th1 and htbl_th2 pass all 128 vectors at tt and ss and the margin test;
-th3..th7 do not (reports/extracted.md). Two causes are measured. First, the cross-coupled
-Y/Y_N wires cannot be mirror images of each other, and the residual mismatch (0.1 to 0.3 fF)
-is of the size of the half-unit step at T >= 3. Second, the latch sources M0/M1 remember
+extraction, htbl_th1 passes all 128 vectors at tt and ss and the margin test, htbl_th2
+all vectors at tt; th3..th7 do not (reports/extracted.md). Two causes are measured. First,
+the cross-coupled Y/Y_N wires cannot be mirror images of each other. The router routes Y
+and Y_N each preferring the image of the other's wires, which brought the mismatch from
+0.36 to 0.13 fF (htbl_th7: Y 2.16 fF, Y_N 2.28 fF). That is still of the size of the
+half-unit step at T >= 3 (0.1 fF moves the decision by about 15 mV). Second, the latch sources M0/M1 remember
 the last decision: they recharge in precharge through the latch nfets, whose gates Y and
 Y_N come back at different times, so an evaluation that follows an s >= T vector starts
 biased (at htbl_th4 every failing vector follows one with s >= T).

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import pytest
 
-from evlas import cdl, char, lef, liberty, sim, tools, verilog
+from evlas import cdl, char, constraints, lef, liberty, sim, tools, verilog
 from evlas.rules import template
 from evlas.synth import synth_cell
 from evlas.views import MANIFEST, library_cells
@@ -117,8 +117,8 @@ def test_constraint_deck_has_every_data_input_setup_and_hold():
     cell = cdl.read_cell(ROOT / "cells" / "htbl_th2.spice")
     beh = char.behaviour(cell)
     c = {"cell": cell, "behaviour": beh, "pex": Path("x.spice"), "ports": cell.pins}
-    deck, points, tstop = char.build_cons_deck(char.CORNERS["tt"], [c], "* models")
-    n = len(char.CONS_SLEWS) ** 2
+    deck, points, tstop = constraints.build_cons_deck(char.CORNERS["tt"], [c], "* models")
+    n = len(constraints.CONS_SLEWS) ** 2
     assert len(points) == 7 * 2 * 2 * n
     assert {(p.pin, p.kind, p.dir) for p in points} == {
         (f"A{i}", k, d) for i in range(7) for k in ("setup", "hold") for d in ("rise", "fall")}
@@ -126,7 +126,7 @@ def test_constraint_deck_has_every_data_input_setup_and_hold():
     assert {(p.kind, p.dir, p.expect) for p in points} == {
         ("setup", "rise", 1), ("setup", "fall", 0), ("hold", "rise", 0), ("hold", "fall", 1)}
     assert deck.count(".param ") == len(points) and "@" not in deck
-    assert tstop > char.CONS_TC + char.CONS_READ
+    assert tstop > constraints.CONS_TC + constraints.CONS_READ
 
 
 def test_constraints_are_bisected_to_the_passing_edge():
@@ -147,11 +147,11 @@ def test_constraints_are_bisected_to_the_passing_edge():
             return "\n".join(lines)
     cell = cdl.read_cell(ROOT / "cells" / "htbl_th2.spice")
     c = {"cell": cell, "behaviour": char.behaviour(cell), "pex": Path("x"), "ports": cell.pins}
-    _, points, _ = char.build_cons_deck(char.CORNERS["tt"], [c], "", select=lambda n, p: p == "A3")
-    found, _ = char.bisect_constraints(Fake(points), char.CORNERS["tt"], points, lambda m: None, "tt")
+    _, points, _ = constraints.build_cons_deck(char.CORNERS["tt"], [c], "", select=lambda n, p: p == "A3")
+    found, _ = constraints.bisect_constraints(Fake(points), char.CORNERS["tt"], points, lambda m: None, "tt")
     for p in points:
         want = 0.123 if p.kind == "setup" else 0.0456
-        step = (p.hi - p.lo) / 2 ** char.CONS_STEPS
+        step = (p.hi - p.lo) / 2 ** constraints.CONS_STEPS
         assert want <= found[p.id] <= want + step, (p.desc, found[p.id])
 
 
@@ -518,8 +518,8 @@ def _synthetic(names: list[str]) -> dict[str, dict]:
             for p in (x for x in beh.inputs if beh.clock and x != beh.clock):
                 for typ, val in (("setup_rising", 0.05), ("hold_rising", 0.02)):
                     t = [[val] * 3 for _ in range(3)]
-                    cons.append({"pin": p, "related": beh.clock, "type": typ, "index_1": list(char.CONS_SLEWS),
-                                 "index_2": list(char.CONS_SLEWS), "rise_constraint": t, "fall_constraint": t})
+                    cons.append({"pin": p, "related": beh.clock, "type": typ, "index_1": list(constraints.CONS_SLEWS),
+                                 "index_2": list(constraints.CONS_SLEWS), "rise_constraint": t, "fall_constraint": t})
             cells[cell.name] = {"kind": "logic", "inputs": beh.inputs, "outputs": beh.outputs,
                                 "pg_pins": ["VGND", "VNB", "VPB", "VPWR"], "transistors": len(cell.devices),
                                 "width": 1.0, "height": 2.38, "clock": beh.clock, "threshold": beh.threshold,

@@ -40,7 +40,7 @@ def _sigma(pairs: dict[str, str], net: str) -> str:
 
 def match(devices: list[Device], pairs: dict[str, str]) -> list[tuple[Device, Device]]:
     """(left, right) device pairs; left devices touch the first net of a pair."""
-    left_nets = {a for a, b in pairs.items() if list(pairs).index(a) < list(pairs).index(b)}
+    left_nets = set(list(pairs)[::2])  # parse_pairs enters each pair left net first
     right_nets = {pairs[a] for a in left_nets}
     left, right = [], []
     for d in devices:

@@ -16,6 +16,7 @@ import heapq
 from dataclasses import dataclass, field
 
 from . import access
+from .mirror import parse_pairs
 from .geometry import Rect, box
 from .place import Placed
 from .rules import Rules, Template
@@ -234,11 +235,12 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12,
                 todo[net] = [r for r in rails if r.net == net and r.layer != "viali"] + pads
         elif len(rects) >= 2:
             todo[net] = rects
-    images = _mirror_images(pl, todo)
+    pairs = parse_pairs(pl.cell.attrs.get("mirror", ""))
+    images = _mirror_images(pl, todo, pairs)
     order = sorted((n for n in todo if n not in images.values()), key=lambda n: (_span(todo[n]), n))
     # pairs that cannot be drawn as images (the cross-coupled Y/Y_N of a latch, whose wires
     # cross the centre): the second is routed right after the first and prefers its image
-    follows = {b: a for a, b in _crossing_pairs(pl, todo, images).items()}
+    follows = {b: a for a, b in _crossing_pairs(todo, pairs, images).items()}
     for b, a in follows.items():
         order.remove(b)
         order.insert(order.index(a) + 1, b)
@@ -305,10 +307,9 @@ def _mirror(r: Rect, width: int, net: str) -> Rect:
     return Rect(r.layer, width - r.x1, r.y0, width - r.x0, r.y1, net)
 
 
-def _crossing_pairs(pl: Placed, todo: dict[str, list[Rect]], images: dict[str, str]) -> dict[str, str]:
+def _crossing_pairs(todo: dict[str, list[Rect]], pairs: dict[str, str],
+                    images: dict[str, str]) -> dict[str, str]:
     """The mirrored pairs of a mirrored cell that are not drawn as images: {first: second}."""
-    from .mirror import parse_pairs
-    pairs = parse_pairs(pl.cell.attrs.get("mirror", ""))
     done = set(images) | set(images.values())
     out: dict[str, str] = {}
     for a, b in pairs.items():
@@ -317,12 +318,10 @@ def _crossing_pairs(pl: Placed, todo: dict[str, list[Rect]], images: dict[str, s
     return out
 
 
-def _mirror_images(pl: Placed, todo: dict[str, list[Rect]]) -> dict[str, str]:
+def _mirror_images(pl: Placed, todo: dict[str, list[Rect]], pairs: dict[str, str]) -> dict[str, str]:
     """{left net: its mirror partner} for the mirrored pairs of a mirrored cell whose
     terminals all stand in the left half and are the mirror image of the partner's:
     the partner's route is drawn as the image of the net's, wire for wire."""
-    from .mirror import parse_pairs
-    pairs = parse_pairs(pl.cell.attrs.get("mirror", ""))
     out = {}
     half = pl.width // 2
     for a, b in pairs.items():

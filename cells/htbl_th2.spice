@@ -2,69 +2,75 @@
 * inputs, threshold T = 2: Y = 1 when at least 2 of A0..A6 are 1 (Y_N its complement).
 * Circuit style: paper Section II, Fig. 1 (latched comparator, data bank, threshold mapping
 * bank, always-on half-weight device).  All htbl_th1..7 cells share this topology and differ
-* only in the gates of the threshold bank MNT0..MNT5: T-1 of them tied to VPWR, the rest
-* to VGND (retie one gate to shift T by one).
+* only in the gates of the threshold bank MNT0..MNT5: T-1 of them tied to VPWR (on), the rest
+* to VGND (off).  Retie one gate to shift T by one.
 *
-* Clock: precharge on CLK low (Y, Y_N pulled to VPWR by MPP0, MPP1; the clocked feet
-* MNF0, MNF1 off, so no current flows), evaluate on CLK high.  Data must be stable
-* before CLK rises and is ignored once the latch has resolved; Y/Y_N are both high during
-* precharge and complementary, full swing, while CLK is high (a dual-rail pair for the
-* htbl_y* gates).
-* Data side: the data bank pulls ND to VGND; ND sits under foot MNF1 and latch nfet MNL1
-* (drain Y_N), so more data current pulls Y_N down and Y up.  Threshold side: NT under
-* MNF0 and MNL0 (drain Y) with T-1 unit devices plus the half-weight MNH:
-* Y = 1 iff s > T - 1/2, i.e. s >= T; never a tie.
+* Clock: precharge on CLK low: Y, Y_N (MPP0, MPP1) and the bank nets NT, ND (MPM0, MPM1)
+* pulled to VPWR, the tail switch MNF off, so no current flows.  Evaluate on CLK high: MNF
+* pulls the banks' common source VS down, each bank discharges its net (NT, ND) at a rate set
+* by its number of on units, and the latch (MNL0/1, MPL0/1) resolves the difference.  Data
+* must be stable before CLK rises; Y/Y_N are both high during precharge and complementary,
+* full swing, while CLK is high (a dual-rail pair for the htbl_y* gates).
+* Data side: the data bank is between ND and VS, ND is the source of MNL1 (drain Y_N): more
+* data current pulls Y_N down and Y up.  Threshold side: NT (source of MNL0, drain Y) with
+* T-1 unit devices plus the half-weight MNH: Y = 1 iff s > T - 1/2, i.e. s >= T; never a tie.
 *
-* Layout: each bank sits between its net (ND or NT) and VGND, and each side has its own
-* clocked foot between the latch and the bank, so that along the nfet row the bank's
-* contacts alternate between its one net and VGND (which the contacts reach straight down
-* on li1); a shared foot under both banks would interleave two routed nets in one row.
+* Why this topology (a StrongARM-style comparator) and not a clocked foot between each latch
+* device and its bank: with the foot in series on each side the bank's half-unit step is
+* divided by the foot's resistance (pre-layout margin at T = 7, ss: +0.03 V); with one tail
+* shared by both banks and both bank nets precharged, the banks steer the tail current and
+* integrate their difference on NT/ND before the latch fires (+0.2 V at T = 7, ss).  The
+* precharge of NT/ND (MPM0/1) is what makes each decision independent of the last: without
+* it NT/ND start from wherever the previous evaluation left them.
 *
-* Sizing (L = 0.15 um everywhere; the kit's special_nfet_01v8 below 0.42 um exists only
-* for L = 0.15..0.18 and W = 0.36..0.42, so a longer-L half device is not available):
-*  - unit weight = two 0.36 um fingers (m=2); half weight MNH = one 0.36 um finger.
-*    All bank devices are the same 0.36 um special_nfet, so the 2:1 ratio holds at every
-*    process corner.
-*  - latch nfets MNL0/1 and feet MNF0/1 one 0.54 um finger each.  Two fingers each
-*    doubles the s = T margin at T = 7 (+0.14 V against +0.035 V at ss, pre-layout) but
-*    the extra latch contacts could only be routed in a 45-site cell instead of 31.
-*  - no precharge of the latch sources M0, M1: the latch nfets, on while Y and Y_N are
-*    precharged, hold them near VPWR - Vt on both sides alike.
-*  - pfets: precharge of Y, Y_N 0.42 um; the cross-coupled pair 0.775 um (they cost no
-*    width: the nfet row sets the cell width).
-*  Matched pairs for layout: MNL0/MNL1, MNF0/MNF1, MPL0/MPL1, MPP0/MPP1, and the ND and
-*  NT banks (same finger count per net, same diffusion sharing).
+* Sizing (L = 0.15 um everywhere; the kit's special_nfet_01v8 below 0.42 um exists only for
+* L = 0.15..0.18 and W = 0.36..0.42, so a longer-L half device is not available):
+*  - unit weight = two 0.36 um fingers (m=2); half weight MNH = one 0.36 um finger.  All bank
+*    devices are the same 0.36 um special_nfet, so the 2:1 ratio holds at every corner.
+*  - an always-off dummy MNX on NT gives NT the same 14 fingers of junction as ND.
+*  - latch nfets MNL0/1 0.54 um; tail MNF two 0.54 um fingers, one each side of the centre.
+*  - pfets 0.42 um: precharge MPP0/1 of Y, Y_N and MPM0/1 of NT, ND, and the cross-coupled
+*    MPL0/1 (0.42 um keeps their contacts clear of the wires that cross between the rows).
+*  - off units have their gate on VGND, a static net, as the data inputs are while the gate
+*    evaluates: a gate on VS (their own source, reachable in layout without leaving the bank)
+*    would couple the tail's fall into NT alone, through the overlap capacitance of seven
+*    fingers, and decide s = T wrongly before any layout.
+* Layout: *.EVLAS mirror= names the matched nets (two mirror-image halves, the latch in the
+* centre columns, the cross-coupled wires drawn by evlas.crossing); rise= names the nets whose
+* nfet contacts are reached from above the gate contacts (the bank nets and the latch drains),
+* so that gate contacts keep clear of them.
 *.PININFO CLK:I A0:I A1:I A2:I A3:I A4:I A5:I A6:I VGND:G VNB:G VPB:P VPWR:P Y:O Y_N:O
-*.EVLAS mirror=Y:Y_N,M0:M1,NT:ND
+*.EVLAS mirror=Y:Y_N,NT:ND rise=NT,ND,Y,Y_N
 .subckt evlas__htbl_th2 CLK A0 A1 A2 A3 A4 A5 A6 VGND VNB VPB VPWR Y Y_N
 * precharge
 MPP0 Y CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 MPP1 Y_N CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+MPM0 NT CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+MPM1 ND CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 * latched comparator
-MPL0 Y Y_N VPWR VPB sky130_fd_pr__pfet_01v8 W=0.775 L=0.15
-MPL1 Y_N Y VPWR VPB sky130_fd_pr__pfet_01v8 W=0.775 L=0.15
-MNL0 Y Y_N M0 VNB sky130_fd_pr__nfet_01v8 W=0.54 L=0.15
-MNL1 Y_N Y M1 VNB sky130_fd_pr__nfet_01v8 W=0.54 L=0.15
-* clocked feet, one a side
-MNF0 M0 CLK NT VNB sky130_fd_pr__nfet_01v8 W=0.54 L=0.15
-MNF1 M1 CLK ND VNB sky130_fd_pr__nfet_01v8 W=0.54 L=0.15
+MPL0 Y Y_N VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+MPL1 Y_N Y VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+MNL0 Y Y_N NT VNB sky130_fd_pr__nfet_01v8 W=0.54 L=0.15
+MNL1 Y_N Y ND VNB sky130_fd_pr__nfet_01v8 W=0.54 L=0.15
+* clocked tail, shared by both banks
+MNF VS CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.54 L=0.15 m=2
 * data bank: unit weight each
-MND0 ND A0 VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MND1 ND A1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MND2 ND A2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MND3 ND A3 VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MND4 ND A4 VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MND5 ND A5 VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MND6 ND A6 VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MND0 ND A0 VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MND1 ND A1 VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MND2 ND A2 VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MND3 ND A3 VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MND4 ND A4 VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MND5 ND A5 VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MND6 ND A6 VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
 * threshold mapping bank: 1 unit(s) on (gate VPWR), 5 off (gate VGND)
-MNT0 NT VPWR VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MNT1 NT VGND VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MNT2 NT VGND VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MNT3 NT VGND VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MNT4 NT VGND VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MNT5 NT VGND VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MNT0 NT VPWR VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MNT1 NT VGND VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MNT2 NT VGND VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MNT3 NT VGND VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MNT4 NT VGND VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MNT5 NT VGND VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
 * half weight, always on
-MNH NT VPWR VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
+MNH NT VPWR VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
 * dummy, always off: gives NT the same junction load as ND (14 fingers a side)
-MNX NT VGND VGND VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
+MNX NT VGND VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
 .ends

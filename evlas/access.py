@@ -162,10 +162,11 @@ def _try(pl, t: Template, board: Shapes, pin: str, x: int, y: int, stub: tuple =
 
 
 def fixed_shapes(pl, t: Template) -> list[Rect]:
-    """What no router moves: the placed devices, contacts and terminals, and the rails
-    (with their mcons), as route.route draws them."""
-    from .route import _rails
-    return [r for r in pl.shapes + _rails(pl, t) if r.layer in ("locali", "metal1", "viali")]
+    """What no router moves: the placed devices, contacts and terminals, the rails (with their
+    mcons), as route.route draws them, and the keep-out of a latch's crossing (evlas.crossing):
+    no pin is reached there."""
+    from .route import _rails, crossing_keepout
+    return [r for r in pl.shapes + _rails(pl, t) + crossing_keepout(pl, t) if r.layer in ("locali", "metal1", "viali")]
 
 
 def plan(pl, t: Template, ys: list[int], avoid: list[Rect] = (), rank: int = 0) -> list[Access]:

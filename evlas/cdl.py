@@ -109,8 +109,8 @@ def read(path: str | Path) -> list[Cell]:
                 if "=" not in item:
                     raise CdlError(path, no, f"bad *.EVLAS item {item!r} (want key=value)")
                 k, v = item.split("=", 1)
-                if k not in ("class", "sites", "mirror"):
-                    raise CdlError(path, no, f"unknown *.EVLAS key {k!r} (known: class, sites, mirror)")
+                if k not in ("class", "sites", "mirror", "rise"):
+                    raise CdlError(path, no, f"unknown *.EVLAS key {k!r} (known: class, sites, mirror, rise)")
                 attrs[k] = v
             continue
         if head == ".subckt":

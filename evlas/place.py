@@ -205,8 +205,35 @@ def place(cell: Cell, columns: list[Column], t: Template, spread: dict[int, int]
     """Positions and device geometry for an ordered list of columns.
 
     spread: extra space (database units) before some columns, asked for by the router.
-    A cell with matched halves (*.EVLAS mirror=) gets the same gaps on both sides."""
+    A cell with matched halves (*.EVLAS mirror=) gets the same gaps on both sides.  In a
+    cell that names nets whose nfet contacts must reach up past the gate contacts
+    (*.EVLAS rise=NT,ND), every gate contact keeps the li1 spacing from those contacts'
+    li1, and columns move apart where it cannot."""
     spread = dict(spread or {})
+    rise = {n for n in cell.attrs.get("rise", "").split(",") if n}
+    for _ in range(4 * len(columns) + 1):
+        xs, pads, width, s = _positions(cell, columns, t, spread)
+        if not rise or not columns:
+            break
+        short = _pads_clear(pads, xs, columns, t, width, rise, _latch_gates(cell, columns))
+        if isinstance(short, list):
+            pads = short
+            break
+        for i, amount in short.items():
+            spread[i] = spread.get(i, 0) + amount
+    else:
+        raise ValueError(f"{cell.name}: no room for the gate contacts beside the rising contacts of {sorted(rise)}")
+    if "mirror" in cell.attrs and columns:
+        pads = _mirror_pads(pads, xs, [c.lh for c in columns], width, Pitch.of(t))
+    pl = Placed(cell, t, list(columns), xs, pads, width, breaks=s.breaks)
+    pl.implants = implant_bands(t, width)
+    if columns:
+        _draw_devices(pl)
+    return pl
+
+
+def _positions(cell: Cell, columns: list[Column], t: Template, spread: dict[int, int]):
+    """(column x, pads on the site grid where they can be, cell width, sweep)."""
     s = sweep(columns, t, tuple(sorted(spread.items())))
     if "mirror" in cell.attrs:
         s = _symmetric(columns, t, spread, s)
@@ -221,13 +248,70 @@ def place(cell: Cell, columns: list[Column], t: Template, spread: dict[int, int]
     xs = [x + shift for x in s.xs]
     pads = [(g, a, b, p + shift, r + shift) for g, a, b, p, r in s.closed()]
     pads = _pads_on_grid(pads, xs, [c.lh for c in columns], t, width)
-    if "mirror" in cell.attrs and columns:
-        pads = _mirror_pads(pads, xs, [c.lh for c in columns], width, Pitch.of(t))
-    pl = Placed(cell, t, list(columns), xs, pads, width, breaks=s.breaks)
-    pl.implants = implant_bands(t, width)
-    if columns:
-        _draw_devices(pl)
-    return pl
+    return xs, pads, width, s
+
+
+def _latch_gates(cell: Cell, columns: list[Column]) -> set[str]:
+    """The gates of the two centre columns of a mirrored cell when they are a matched pair
+    (a latch's cross-coupled devices): their pads stand towards the centre, between the
+    drains, where evlas.crossing joins each to the other's drain."""
+    n = len(columns) // 2
+    if "mirror" not in cell.attrs or not n:
+        return set()
+    pairs = {}
+    for item in filter(None, cell.attrs["mirror"].split(",")):
+        a, _, b = item.partition(":")
+        pairs[a], pairs[b] = b, a
+    a, b = columns[n - 1].gate, columns[n].gate
+    return {a, b} if pairs.get(a) == b else set()
+
+
+def _pads_clear(pads: list[tuple], xs: list[int], columns: list[Column], t: Template, width: int,
+                rise: set[str], inward: set[str] = frozenset()) -> list[tuple] | dict[int, int]:
+    """Move each pad, within its legal range, to the nearest place that keeps the li1 spacing
+    (li.3) from the li1 of every nfet contact on a rising net; the pads of `inward` gates (a
+    latch in the centre columns) go as near the centre as they can.  Returns the pads, or,
+    where a pad has no such place, {column index: extra space before it} for the gaps to
+    open.  A pad may stand off its columns, joined to them by the poly of the band."""
+    pt, r, du = Pitch.of(t), t.rules, Rules.du
+    keep = du(r.li_width + r.li_space)  # pad li1 centre to stub li1 centre
+    rising = sorted(x for run in diffusion_runs(columns, xs, t, "n")
+                    for x, net, _w in run_contacts(run, columns, xs, t) if net in rise)
+    lhs = [c.lh for c in columns]
+    out: list[tuple] = []
+    short: dict[int, int] = {}
+    for k, (g, a, b, p, _r) in enumerate(pads):
+        # the pad may stand off its columns, joined by the poly of the band, as far as the
+        # neighbouring columns and pads allow
+        lo = max(xs[a - 1] + lhs[a - 1] if a else 0, out[-1][4] if out else 0) + pt.poly_space + pt.pad_half
+        lo = max(lo, pt.edge_poly + pt.pad_half)
+        hi = min(xs[b] + lhs[b] + 10 ** 9 if b + 1 == len(xs) else xs[b + 1] - lhs[b + 1] - pt.poly_space - pt.pad_half,
+                 width - pt.edge_poly - pt.pad_half)
+        if k + 1 < len(pads):
+            na, np_ = pads[k + 1][1], pads[k + 1][3]
+            hi = min(hi, min(xs[na] - lhs[na], np_ - pt.pad_half) - pt.poly_space - pt.pad_half)
+        near = [c for c in rising if lo - keep < c < hi + keep]
+        if g in inward:
+            # as near the centre as its own half allows, the image pad just across it
+            off = (2 * pt.pad_half + pt.poly_space + 1) // 2
+            p = width // 2 - off if xs[a] + xs[b] < width else width - width // 2 + off
+        elif g == "VGND":
+            # a gate tied to ground reaches the rail past the nfet row only at the cell's
+            # edge: its pad stands as near the nearer edge as it can
+            p = lo if xs[a] + xs[b] < width else hi
+        cands = {p, lo, hi} | {c + keep for c in near} | {c - keep for c in near}
+        ok = sorted((c for c in cands if lo <= c <= hi and all(abs(c - x) >= keep for x in near)),
+                    key=lambda c: (abs(c - p), c))
+        if ok:
+            q = ok[0]
+            out.append((g, a, b, q, max(xs[b] + lhs[b], q + pt.pad_half)))
+            continue
+        # open the gap at the rising contact nearest where the pad would stand
+        c = min(near, key=lambda x: abs(x - p))
+        j = next((i for i, x in enumerate(xs) if x > c), len(xs) - 1)
+        short[j] = short.get(j, 0) + 2 * du(0.02)
+        out.append((g, a, b, p, _r))
+    return short if short else out
 
 
 def _symmetric(columns: list[Column], t: Template, spread: dict[int, int], s: Sweep) -> Sweep:
@@ -269,7 +353,7 @@ def _mirror_pads(pads: list[tuple], xs: list[int], lhs: list[int], width: int, p
         r1 = out[k - 1][4]
         if k not in images:
             p = max(p, r1 + pt.poly_space + pt.pad_half)
-            if p > xs[b] + pt.pad_slide:
+            if b + 1 < n and p + pt.pad_half + pt.poly_space > xs[b + 1] - lhs[b + 1]:
                 return pads
             out[k] = (g, a, b, p, max(xs[b] + lhs[b], p + pt.pad_half))
         if min(xs[a] - lhs[a], p - pt.pad_half) - r1 < pt.poly_space:
@@ -317,13 +401,43 @@ def _contact_ys(lo: int, hi: int, r: Rules) -> list[int]:
     return [start + c // 2 + k * (c + sp) for k in range(n)]
 
 
-def _split(pl: Placed, pt: Pitch, ia: int, ib: int) -> bool:
+def _split(columns: list[Column], xs: list[int], pt: Pitch, ia: int, ib: int) -> bool:
     """Do two devices that meet at one net stand so far apart (columns spread by the
     router, or aligned to the other row) that a diffusion break fits between them?
     Then each keeps its own contact and li1 joins them: a long shared diffusion would
     add junction capacitance to the net for nothing."""
-    lhs = pl.columns[ia].lh + pl.columns[ib].lh
-    return pl.xs[ib] - pl.xs[ia] >= pt.broken + lhs - 2 * pt.poly_half
+    lhs = columns[ia].lh + columns[ib].lh
+    return xs[ib] - xs[ia] >= pt.broken + lhs - 2 * pt.poly_half
+
+
+def diffusion_runs(columns: list[Column], xs: list[int], t: Template, row: str) -> list[list[tuple]]:
+    """The diffusion regions of a row: runs of (column index, device) meeting at shared nets."""
+    pt = Pitch.of(t)
+    devs = [(i, c.dev(row)) for i, c in enumerate(columns) if c.dev(row) is not None]
+    runs: list[list[tuple]] = []
+    for i, d in devs:
+        if runs:
+            ia, da = runs[-1][-1]
+            if joins((0, da.d, da.w), d) and not _split(columns, xs, pt, ia, i):
+                runs[-1].append((i, d))
+                continue
+        runs.append([(i, d)])
+    return runs
+
+
+def run_contacts(run: list[tuple], columns: list[Column], xs: list[int], t: Template) -> list[tuple]:
+    """(x, net, W) of each contact of a diffusion run: its two ends and between its gates."""
+    r, du = t.rules, Rules.du
+    licon = du(r.licon)
+    lhs = [c.lh for c in columns]
+    i0, d0 = run[0]
+    out = [(xs[i0] - lhs[i0] - du(r.licon_gate_space) - licon // 2, d0.s, du(d0.w))]
+    for (ia, da), (ib, db) in zip(run, run[1:]):
+        mid = (xs[ia] + lhs[ia] + xs[ib] - lhs[ib]) // 2
+        out.append((mid, da.d, max(du(da.w), du(db.w))))
+    il, dl = run[-1]
+    out.append((xs[il] + lhs[il] + du(r.licon_gate_space) + licon // 2, dl.d, du(dl.w)))
+    return out
 
 
 def _draw_devices(pl: Placed) -> None:
@@ -352,25 +466,8 @@ def _draw_devices(pl: Placed) -> None:
         fet = "scnmos" if row == "n" else "scpmos"
         cont = "ndiffc" if row == "n" else "pdiffc"
         rail = "VGND" if row == "n" else "VPWR"
-        devs = [(i, c.dev(row)) for i, c in enumerate(pl.columns) if c.dev(row) is not None]
-        # contacts: (x, net, height of diffusion there, is_end_left, is_end_right)
-        k = 0
-        while k < len(devs):
-            # one diffusion region: a run of devices meeting at shared nets
-            run = [devs[k]]
-            while (k + 1 < len(devs) and joins((0, run[-1][1].d, run[-1][1].w), devs[k + 1][1])
-                   and not _split(pl, pt, run[-1][0], devs[k + 1][0])):
-                k += 1
-                run.append(devs[k])
-            k += 1
-            contacts = []  # (x, net, w)
-            i0, d0 = run[0]
-            contacts.append((pl.xs[i0] - lhs[i0] - du(r.licon_gate_space) - licon // 2, d0.s, du(d0.w)))
-            for (ia, da), (ib, db) in zip(run, run[1:]):
-                mid = (pl.xs[ia] + lhs[ia] + pl.xs[ib] - lhs[ib]) // 2
-                contacts.append((mid, da.d, max(du(da.w), du(db.w))))
-            il, dl = run[-1]
-            contacts.append((pl.xs[il] + lhs[il] + du(r.licon_gate_space) + licon // 2, dl.d, du(dl.w)))
+        for run in diffusion_runs(pl.columns, pl.xs, t, row):
+            contacts = [(x, net, w) for x, net, w in run_contacts(run, pl.columns, pl.xs, t)]
             # diffusion: contact regions and gate regions
             def span(w: int) -> tuple[int, int]:
                 return (lo_row, lo_row + w) if row == "n" else (hi_row - w, hi_row)

@@ -15,7 +15,7 @@ from __future__ import annotations
 import heapq
 from dataclasses import dataclass, field
 
-from . import access
+from . import access, crossing
 from .mirror import parse_pairs
 from .geometry import Rect, box
 from .place import Placed
@@ -72,6 +72,7 @@ class _Board:
         self.d = dims
         self.layers: dict[str, dict[int, list[Rect]]] = {"locali": {}, "metal1": {}, "viali": {}}
         self.space = {"locali": dims.li_space, "metal1": dims.m1_space, "viali": dims.mcon_space}
+        self.keep_ok: set[str] = set()  # nets that may draw on the latch crossing's keep-out
 
     def add(self, r: Rect) -> None:
         lay = self.layers[r.layer]
@@ -97,7 +98,7 @@ class _Board:
                 if g < 0 and o.net == net and (o.x0, o.y0, o.x1, o.y1) == (r.x0, r.y0, r.x1, r.y1):
                     continue
                 return False
-            if o.net == net:
+            if o.net == net or (o.net == crossing.KEEP and net in self.keep_ok):
                 continue  # gaps within a net are filled afterwards (fill_notches)
             return False
         return True
@@ -186,9 +187,10 @@ class Grid:
 LAYERS = ("locali", "metal1")
 COST = {"locali": 3, "metal1": 2, "via": 60}
 # a matched pair's nets (the banks' NT/ND of a threshold gate) carry the currents being
-# compared: li1 (12.8 ohm/sq) along a bank would weaken its far devices, so they run on met1
+# compared: li1 (12.8 ohm/sq) along a bank would weaken its far devices, so they run along it
+# on met1; a short li1 riser from a contact ("locali|": vertical steps) costs as usual
 PREFER_PENALTY = 1  # per unit length of a step off the partner's image
-COST_LOW_R = {"locali": 30, "metal1": 2, "via": 60}
+COST_LOW_R = {"locali": 30, "locali|": 3, "metal1": 2, "via": 60}
 
 
 def _rails(pl: Placed, t: Template) -> list[Rect]:
@@ -237,6 +239,16 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12,
             todo[net] = rects
     pairs = parse_pairs(pl.cell.attrs.get("mirror", ""))
     images = _mirror_images(pl, todo, pairs)
+    selfsym = _self_images(pl, todo, pairs) if pairs else set()
+    fixed = _Board(grid.d)
+    for r in pl.shapes + rails + access.reservations(plan or []):
+        if r.layer in fixed.layers:
+            fixed.add(r)
+    # the latch's cross-coupled pair, drawn by construction where the cell has its latch in the
+    # centre columns (evlas.crossing): the rest of the first net is routed, the second is its image
+    pre, first = _crossing(pl, t, grid, fixed, pairs, todo)
+    if first:
+        images[first] = pairs[first]
     order = sorted((n for n in todo if n not in images.values()), key=lambda n: (_span(todo[n]), n))
     # pairs that cannot be drawn as images (the cross-coupled Y/Y_N of a latch, whose wires
     # cross the centre): the second is routed right after the first and prefers its image
@@ -247,23 +259,36 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12,
     # from the second iteration on the first of the pair also prefers the image of the
     # second's route, so that neither keeps the better path to itself
     partners = {**follows, **{a: b for b, a in follows.items()}}
-    fixed = _Board(grid.d)
-    for r in pl.shapes + rails + access.reservations(plan or []):
-        if r.layer in fixed.layers:
-            fixed.add(r)
     routes: dict[str, list[Rect]] = {}
     hist: dict = {}
     pres = 50
     fixed_cache: dict = {}
     history: list[int] = []
     node_sets = {net: _terminal_nodes(grid, rects) for net, rects in todo.items()}
+    for net in selfsym:
+        # routed over the left half's terminals and the right one nearest the centre (unless
+        # one stands on the centre); the rest of the right half is the image
+        rects = todo[net]
+        keep = [i for i, r in enumerate(rects) if r.x0 + r.x1 <= pl.width]
+        if not any(r.x0 < pl.width // 2 < r.x1 for r in rects):
+            keep.append(min((i for i, r in enumerate(rects) if r.x0 + r.x1 > pl.width), key=lambda i: rects[i].x0))
+        node_sets[net] = [node_sets[net][i] for i in keep] if node_sets[net] else None
+    if first and node_sets[first]:
+        # the crossing's first net: its left half's terminals, joined to the crossing, which is
+        # one connected piece whatever grid nodes its shapes happen to cover
+        keep = [g for g, r in zip(node_sets[first], todo[first]) if r.x0 + r.x1 <= pl.width]
+        drawn = set().union(*(_covered(grid, r) for r in pre[first] if r.layer in LAYERS))
+        node_sets[first] = _merge_groups([drawn] + keep)
+
     def route_one(net: str) -> None:
-        image = images.get(net)
+        image = net if net in selfsym else images.get(net)
         others = _Board(grid.d)
         for o, shapes in routes.items():
             if o not in (net, image):
                 for r in shapes:
                     others.add(r)
+        for r in pre.get(net, []) + pre.get(image, []):
+            others.add(r)
         mirror = (lambda r: _mirror(r, pl.width, image)) if image else None
         prefer = None
         if net in partners and routes.get(partners[net]):
@@ -274,8 +299,13 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12,
         if got is None:
             raise RouteError(f"{pl.cell.name}: net {net} has no legal route to all its terminals")
         routes[net] = got
-        if image:
+        if image == net:
+            routes[net] = got + [m for m in map(mirror, got) if m not in got]
+        elif image:
             routes[image] = [mirror(r) for r in got]
+        if net in pre:
+            routes[net] = pre[net] + routes[net]
+            routes[image] = pre[image] + routes[image]
 
     for it in range(1, max_iterations + 1):
         for net in order:
@@ -316,6 +346,80 @@ def _crossing_pairs(todo: dict[str, list[Rect]], pairs: dict[str, str],
         if a in todo and b in todo and a not in done and b not in done and b not in out:
             out[a] = b
     return out
+
+
+def _self_images(pl: Placed, todo: dict[str, list[Rect]], pairs: dict[str, str]) -> set[str]:
+    """The nets of a mirrored cell that are their own mirror image (the clock of a threshold
+    gate): terminals symmetric about the centre (contact centres rounded to the grid may be 1
+    unit off).  They are routed as their own image, so that both halves see the same wires."""
+    out = set()
+    W = pl.width
+    for net, rects in todo.items():
+        if net in pairs or net in ("VPWR", "VGND"):
+            continue
+        have = sorted((r.layer, r.x0, r.y0, r.x1, r.y1) for r in rects)
+        images = sorted((r.layer, r.x0, r.y0, r.x1, r.y1) for r in (_mirror(q, W, net) for q in rects))
+        if all(p[0] == q[0] and p[2:5:2] == q[2:5:2] and abs(p[1] - q[1]) <= 1 and abs(p[3] - q[3]) <= 1
+               for p, q in zip(images, have)):
+            out.add(net)
+    return out
+
+
+def _crossing(pl: Placed, t: Template, grid: Grid, fixed: _Board, pairs: dict[str, str],
+              todo: dict[str, list[Rect]]) -> tuple[dict[str, list[Rect]], str | None]:
+    """The latch's cross-coupled pair drawn by construction (evlas.crossing), and its first
+    net, when the cell has its latch in the centre columns and the shapes are legal against
+    the fixed ones; else ({}, None).  Its keep-out joins the fixed shapes: only the pair and
+    a net reached on the nfet contacts of both halves (the banks' common source, which
+    crosses under the pair) may draw there."""
+    cp = crossing.centre_pair(pl, pairs) if pairs else None
+    if cp is None or cp.a not in todo or cp.b not in todo:
+        return {}, None
+    levels = _crossing_levels(t, grid)
+    got = crossing.build(pl, t, cp, levels) if levels[1] is not None else None
+    if not got or not all(fixed.legal(r, r.net) for rs in got.values() for r in rs):
+        return {}, None
+    for r in crossing.keepout(pl, t, cp, levels):
+        fixed.add(r)
+    below = {n for n in todo if n not in pairs and n not in ("VPWR", "VGND") and
+             sum(1 for term in pl.terminals if term.net == n and term.kind == "diff" and term.row == "n") >= 2}
+    fixed.keep_ok = {cp.a, cp.b} | below
+    return got, cp.a
+
+
+def crossing_keepout(pl: Placed, t: Template) -> list[Rect]:
+    """The keep-out of the cell's latch crossing, if it has one (for the pin access plan)."""
+    pairs = parse_pairs(pl.cell.attrs.get("mirror", ""))
+    cp = crossing.centre_pair(pl, pairs) if pairs else None
+    if cp is None:
+        return []
+    levels = _crossing_levels(t, Grid(pl, t))
+    return crossing.keepout(pl, t, cp, levels) if levels[1] is not None else []
+
+
+def _crossing_levels(t: Template, grid: Grid) -> tuple[int, int | None]:
+    """(D, U): the pads' level and the first router level above it where a met1 line clears
+    the met1 of an mcon on a pad."""
+    d = crossing.Dims.of(t.rules)
+    D = Rules.du(t.pad_y)
+    return D, min((y for y in grid.ys if y >= D + d.py + d.m1_space + d.m1), default=None)
+
+
+def _covered(grid: Grid, r: Rect) -> set:
+    """The grid nodes a drawn shape covers, on its layer."""
+    return {(r.layer, x, y) for x in grid.xs if r.x0 <= x <= r.x1 for y in grid.ys if r.y0 <= y <= r.y1}
+
+
+def _merge_groups(groups: list[set]) -> list[set]:
+    """Node groups merged where they share a node."""
+    merged: list[set] = []
+    for g in groups:
+        for m in [m for m in merged if m & g]:
+            merged.remove(m)
+            g = g | m
+        if g:
+            merged.append(g)
+    return merged
 
 
 def _mirror_images(pl: Placed, todo: dict[str, list[Rect]], pairs: dict[str, str]) -> dict[str, str]:
@@ -460,7 +564,7 @@ def _route_net(grid: Grid, fixed: _Board, others: _Board, net: str, groups: list
             if mirror is not None:
                 images = [mirror(r) for r in rects]
                 gap = max(grid.d.li_space, grid.d.m1_space)
-                if any(i.x0 - r.x1 < gap for r, i in zip(rects, images)):
+                if any(i.x0 - r.x1 < gap and i.net != net for r, i in zip(rects, images)):
                     cache[key] = None
                     return None
                 rects = rects + images
@@ -511,7 +615,8 @@ def _neighbours(grid: Grid, node: tuple, costs: dict = COST):
         ii, jj = i + di, j + dj
         if 0 <= ii < len(grid.xs) and 0 <= jj < len(grid.ys):
             nx_, ny = grid.xs[ii], grid.ys[jj]
-            yield (lay, nx_, ny), costs[lay] * (abs(nx_ - x) + abs(ny - y)), "step"
+            per = costs.get(lay + "|", costs[lay]) if di == 0 else costs[lay]
+            yield (lay, nx_, ny), per * (abs(nx_ - x) + abs(ny - y)), "step"
     other = "metal1" if lay == "locali" else "locali"
     yield (other, x, y), costs["via"], "via"
 

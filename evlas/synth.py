@@ -4,7 +4,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import access, cdl, euler, mirror
+from . import access, cdl, crossing, euler, mirror
 from .fold import fold
 from .magwrite import write_mag
 from .place import place, place_bare
@@ -55,18 +55,42 @@ def ordering(folded, t: Template, effort: float) -> euler.Ordering:
     matched net pairs (*.EVLAS mirror=...), else euler's narrowest."""
     pdn, pun = euler.split(folded.devices)
     if "mirror" in folded.attrs:
-        return mirror.mirror_chains(pdn, pun, t, mirror.parse_pairs(folded.attrs["mirror"]), effort)
+        rise = {n for n in folded.attrs.get("rise", "").split(",") if n}
+        return mirror.mirror_chains(pdn, pun, t, mirror.parse_pairs(folded.attrs["mirror"]), effort, rise)
     return euler.euler_chains(pdn, pun, t, effort)
+
+
+MIRROR_TRIES = 4  # orderings of a cell with matched halves tried, best first, until one routes
+
+
+def _layout_mirrored(folded, t: Template, effort: float):
+    """A cell with matched halves: its orderings best first (mirror.mirror_orderings), each
+    placed with room at the centre for the latch's crossing (evlas.crossing) and routed; the
+    first that routes."""
+    pdn, pun = euler.split(folded.devices)
+    pairs = mirror.parse_pairs(folded.attrs["mirror"])
+    rise = {n for n in folded.attrs.get("rise", "").split(",") if n}
+    err = None
+    for o in mirror.mirror_orderings(pdn, pun, t, pairs, effort, rise)[:MIRROR_TRIES]:
+        pl = place(folded, o.columns, t)
+        cp = crossing.centre_pair(pl, pairs)
+        if cp is not None and crossing.room(t, cp, pl.width):
+            pl = place(folded, o.columns, t, {len(o.columns) // 2: crossing.room(t, cp, pl.width)})
+        try:
+            return _route_spreading(pl, t, tries=3, mirror=True), o
+        except RouteError as e:
+            err = e
+    raise err
 
 
 def _layout(folded, t: Template, effort: float):
     """Order, place and route: the narrowest ordering first; if it needs room to route, also
     the ordering that keeps each net's terminals together, and keep the narrower result."""
-    pdn, pun = euler.split(folded.devices)
     effort = max(effort, 0.02 * len(folded.devices))
-    o = ordering(folded, t, effort)
     if "mirror" in folded.attrs:
-        return _route_spreading(place(folded, o.columns, t), t, mirror=True), o
+        return _layout_mirrored(folded, t, effort)
+    pdn, pun = euler.split(folded.devices)
+    o = ordering(folded, t, effort)
     first = place(folded, o.columns, t)
     try:
         routed = _route_spreading(first, t)

@@ -44,8 +44,79 @@ def test_threshold_gate_diffusion_is_alike_on_both_sides(th4):
     for r in th4.routed.placed.shapes:
         if r.layer in ("ndiff", "pdiff") and r.net:
             area[r.net] = area.get(r.net, 0) + r.w * r.h
-    for a, b in (("Y", "Y_N"), ("M0", "M1"), ("NT", "ND")):
+    for a, b in (("Y", "Y_N"), ("NT", "ND")):
         assert area[a] == area[b], (a, b)
+
+
+def _zone(th):
+    """The crossing's x range (between the latch drains) and its keep-out rects."""
+    from evlas import crossing
+    from evlas.route import crossing_keepout
+    pl = th.routed.placed
+    cp = crossing.centre_pair(pl, parse_pairs(pl.cell.attrs["mirror"]))
+    return cp, crossing_keepout(pl, T)
+
+
+def test_threshold_gate_has_its_latch_in_the_centre_columns(th4):
+    cols = th4.routed.placed.columns
+    n = len(cols) // 2
+    assert (cols[n - 1].gate, cols[n].gate) == ("Y_N", "Y")
+
+
+def test_only_the_cross_coupled_pair_wires_the_crossing_keep_out(th4):
+    """Between the latch drains, from the pads' level up, li1 and met1 belong to Y and Y_N alone
+    (the banks' common source may pass under them on met1, at the nfet contacts' level)."""
+    cp, keep = _zone(th4)
+    assert cp is not None and keep
+    for r in th4.routed.wires:
+        for k in keep:
+            if r.layer == k.layer and r.overlaps(k) and r.net not in ("Y", "Y_N"):
+                assert r.net == "VS" and r.layer == "metal1" and r.y1 <= T.via_y[0] * 200 + 30, r
+
+
+def test_y_and_y_n_are_images_of_each_other_outside_the_crossing(th4):
+    cp, keep = _zone(th4)
+    W = th4.routed.placed.width
+    x0, x1 = cp.spine - 30, W - cp.spine + 30  # the crossing, its spines and their vias
+    y = {_box(r) for r in th4.routed.wires if r.net == "Y" and (r.x1 < x0 or r.x0 > x1)}
+    yn = {(r.layer, W - r.x1, r.y0, W - r.x0, r.y1) for r in th4.routed.wires
+          if r.net == "Y_N" and (r.x1 < x0 or r.x0 > x1)}
+    assert y and y == yn
+
+
+def test_the_clock_is_routed_as_its_own_mirror_image(th4):
+    W = th4.routed.placed.width
+    clk = {_box(r) for r in th4.routed.wires if r.net == "CLK" and r not in th4.routed.stubs}
+    assert clk and clk == {(r[0], W - r[3], r[2], W - r[1], r[4]) for r in clk}
+
+
+def test_gate_contacts_keep_clear_of_the_contacts_that_rise_past_them(th4):
+    """rise=NT,ND,Y,Y_N: no pad's li1 within li.3 of an nfet contact strip of those nets."""
+    pl = th4.routed.placed
+    space = round(T.rules.li_space * 200)
+    rising = [term.rect for term in pl.terminals if term.kind == "diff" and term.row == "n"
+              and term.net in ("NT", "ND", "Y", "Y_N")]
+    pads = [term.rect for term in pl.terminals if term.kind == "pad"]
+    for p in pads:
+        for c in rising:
+            assert abs((p.x0 + p.x1) // 2 - (c.x0 + c.x1) // 2) >= p.w // 2 + c.w // 2 + space, (p, c)
+
+
+def test_bank_units_keep_their_two_fingers_together_around_the_common_source(th4):
+    """Each data input's two fingers stand side by side, sharing the VS contact between them,
+    so that the input's one gate contact stands over it."""
+    chains = th4.ordering.chains["n"]
+    data = next(ch for ch in chains if "[A0]" in ch)
+    for i in range(7):
+        k = data.index(f"[A{i}]")
+        assert data[k + 2] == f"[A{i}]" and data[k + 1] == "VS", data
+
+
+def test_the_shared_tail_has_one_finger_in_each_half(th4):
+    pl = th4.routed.placed
+    n = len(pl.columns) // 2
+    sides = [i < n for i, c in enumerate(pl.columns) if c.n is not None and c.n.g == "CLK"]
+    assert sorted(sides) == [False, True]
 
 
 def test_a_device_without_mirror_partner_is_refused():

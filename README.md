@@ -31,7 +31,7 @@ template)` (evlas.euler), `place(cell, columns, template)` (evlas.place),
 `route(placed, tracks)` (evlas.route), `write_mag(routed, out_dir)` (evlas.magwrite).
 Synthesis is deterministic: the ordering search is bounded by a count of steps
 (`--effort`), not by time, so a cell comes out the same on any machine. A simple cell takes
-well under a second; a threshold gate about 3 s. Bad input stops with the file and line (`evlas: cells/x.spice:4: device MN0: missing W`)
+well under a second; a threshold gate about 10 s. Bad input stops with the file and line (`evlas: cells/x.spice:4: device MN0: missing W`)
 and writes nothing; a missing tool is named with how to install it.
 
 ## The d7t template
@@ -81,19 +81,32 @@ rows of inverters with taps 27.6 um apart have no LU errors, and the same rows w
 | dcvs_and2, dcvs_xor2, dcvs_xor3, dcvs_maj3 | static DCVS gates, dual-rail in and out |
 
 Each cell's CDL starts with a comment that gives its function and sizing. The threshold
-gates share one topology and differ only in how the threshold bank's gates are tied. Each
-side of the latch has its own clocked foot between the latch nfet and its bank, and the
-banks' sources are on VGND. That keeps only one routed net per bank along the nfet row,
-which the 7-track row can route. `python3 -m evlas.sim margin` writes reports/margin.md.
+gates share one topology and differ only in how the threshold bank's gates are tied (T-1
+units on VPWR, the rest on VGND). They are StrongARM-style comparators: one
+clocked tail (MNF) under both banks, the banks' common source VS, the bank nets NT/ND and
+the outputs Y/Y_N precharged to VPWR while CLK is low. When CLK rises the banks steer the
+tail current and integrate their difference on NT/ND before the latch fires; a clocked foot
+in series with each side instead divides the half-unit step by the foot's resistance (at
+T = 7, ss, pre-layout: dV at s = 6 / 7 of -0.038 / +0.034 V before, -0.173 / +0.103 V now).
+`python3 -m evlas.sim margin` writes reports/margin.md.
 
 A comparator decides on the difference between its two sides, so the threshold gates are
 laid out as two mirror-image halves. The CDL names the matched nets
-(`*.EVLAS mirror=Y:Y_N,M0:M1,NT:ND`); `evlas/mirror.py` orders the left half with euler and
-draws the right half as its image, device for partner device, with the latch in the centre.
-The router draws each matched net whose terminals lie in one half (NT/ND) as the image of
-its partner, wire for wire, and routes the cross-coupled Y_N right after Y, preferring the
-image of Y's wires. An always-off dummy nfet on NT (MNX) gives NT the same 14 fingers of
-junction as ND. Where two devices that share a net stand a diffusion break or more apart,
+(`*.EVLAS mirror=Y:Y_N,NT:ND`); `evlas/mirror.py` orders the left half and draws the right
+half as its image, device for partner device. The bank is laid as a chain of two-finger units
+(each data input's two fingers share the VS contact under their one gate contact), the two
+fingers of the tail go one to each half, and the latch stands in the two centre columns
+(`mirror.mirror_orderings` lists the orderings best first; synthesis routes the first that
+routes). The bank nets and the latch drains are reached from above the gate contacts
+(`*.EVLAS rise=NT,ND,Y,Y_N`): every gate contact keeps the li1 spacing from their contacts
+(evlas/place.py). The router draws NT/ND as images of each other and the clock as its own
+image. The cross-coupled Y/Y_N cannot be images (they cross), and a wire of one of them
+that passes nearer a switching net than its partner couples that net's edge into one side
+only: 0.05 fF of clock coupling moves a seven-input gate's decision by more than its
+half-unit step. So `evlas/crossing.py` draws them by construction between the two latch
+drains, where a keep-out lets no other net pass but the banks' common source underneath;
+outside it they are images. An always-off dummy nfet on NT (MNX) gives NT the same 14 fingers
+of junction as ND. Where two devices that share a net stand a diffusion break or more apart,
 each keeps its own contact and li1 joins them (evlas/place.py), so no net carries a long
 strip of junction.
 
@@ -120,15 +133,12 @@ threshold gates' margin at s = T-1 and s = T. `tests/test_sim.py` runs it on the
 written from the hand CDL, `tests/test_extracted.py` on Magic's extraction with parasitics of
 the synthesised layouts. The known layout faults are listed, with the reason, in
 `tests/test_extracted.py` (`KNOWN_LAYOUT_FAULTS`, strict expected failures). After
-extraction, htbl_th1 passes all 128 vectors at tt and ss and the margin test, htbl_th2
-all vectors at tt; th3..th7 do not (reports/extracted.md). Two causes are measured. First,
-the cross-coupled Y/Y_N wires cannot be mirror images of each other. The router routes Y
-and Y_N each preferring the image of the other's wires, which brought the mismatch from
-0.36 to 0.13 fF (htbl_th7: Y 2.16 fF, Y_N 2.28 fF). That is still of the size of the
-half-unit step at T >= 3 (0.1 fF moves the decision by about 15 mV). Second, the latch sources M0/M1 remember
-the last decision: they recharge in precharge through the latch nfets, whose gates Y and
-Y_N come back at different times, so an evaluation that follows an s >= T vector starts
-biased (at htbl_th4 every failing vector follows one with s >= T).
+extraction, htbl_th1..th3 pass all 128 vectors at tt and ss and the margin test; th4..th7 do
+not (reports/extracted.md). The cause is measured: the clock crosses the cell above the latch
+crossing, where Y runs on met1 and Y_N on li1, and couples 0.234 fF into Y against 0.125 fF
+into Y_N; with that 0.109 fF difference equalised in the extracted netlist, htbl_th4 decides
+s = 3 / 4 right at ss (dV -0.071 / +0.118 V) and tt. Making the clock's crossing see both nets
+alike is the next step. The pre-layout netlists decide every vector right at tt and ss.
 
 ## Views
 
@@ -195,7 +205,7 @@ the block does not route yet.
 
 ## Layout of the repository
 
-    cells/            hand-written CDL, one cell a file (*.PININFO directions, *.EVLAS class/sites/mirror)
+    cells/            hand-written CDL, one cell a file (*.PININFO directions, *.EVLAS class/sites/mirror/rise)
     evlas/rules.py    the rule table and the d7t template
     evlas/cdl.py      the netlist reader          evlas/model.py   devices and cells
     evlas/fold.py     folding                     evlas/euler.py   gate order, brute force
@@ -204,6 +214,7 @@ the block does not route yet.
     evlas/magic.py, netgen.py, klayout.py, tools.py   tool drivers; decks/*.tcl their scripts
     evlas/spice.py    netlists from the CDL       evlas/reports.py reports/*.md
     evlas/mirror.py   mirror-image halves         evlas/access.py  pin access points
+    evlas/crossing.py a latch's cross-coupled pair, drawn by construction
     evlas/sim.py, behaviour.py   vector and margin benches, behavioural models
     evlas/char.py, liberty.py, lef.py, verilog.py, datasheet.py, views.py   the views
     evlas/block.py    the routed block: netlist, placeholder Liberty, checks

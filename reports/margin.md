@@ -6,12 +6,12 @@ Each case is evaluated right after the opposite decision (all inputs 1 before s 
 
 | cell | T | s = T-1: dV (V) | t_res (ps) | s = T: dV (V) | t_res (ps) | ok |
 |---|---|---|---|---|---|---|
-| htbl_th1 | 1 | -0.371 | 399 | +0.673 | 319 | yes |
-| htbl_th2 | 2 | -0.359 | 361 | +0.222 | 395 | yes |
-| htbl_th3 | 3 | -0.153 | 421 | +0.113 | 443 | yes |
-| htbl_th4 | 4 | -0.089 | 461 | +0.072 | 479 | yes |
-| htbl_th5 | 5 | -0.061 | 491 | +0.052 | 503 | yes |
-| htbl_th6 | 6 | -0.046 | 513 | +0.041 | 523 | yes |
-| htbl_th7 | 7 | -0.038 | 529 | +0.034 | 537 | yes |
+| htbl_th1 | 1 | -0.993 | 311 | +1.135 | 269 | yes |
+| htbl_th2 | 2 | -1.010 | 283 | +0.782 | 307 | yes |
+| htbl_th3 | 3 | -0.640 | 325 | +0.491 | 347 | yes |
+| htbl_th4 | 4 | -0.423 | 359 | +0.324 | 379 | yes |
+| htbl_th5 | 5 | -0.299 | 385 | +0.220 | 409 | yes |
+| htbl_th6 | 6 | -0.222 | 409 | +0.151 | 437 | yes |
+| htbl_th7 | 7 | -0.173 | 427 | +0.103 | 467 | yes |
 
-Slowest resolution: 537 ps.  All cases resolve the right way: yes.
+Slowest resolution: 467 ps.  All cases resolve the right way: yes.

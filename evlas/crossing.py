@@ -27,6 +27,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from .geometry import Rect, box
+from .mirror import latch_in_centre
 from .place import Placed
 from .rules import Rules, Template
 
@@ -48,8 +49,8 @@ def centre_pair(pl: Placed, pairs: dict[str, str]) -> Pair | None:
     n = len(cols) // 2
     if not n or len(cols) % 2:
         return None
-    left, right = cols[n - 1], cols[n]
-    if left.gate not in pairs or pairs[left.gate] != right.gate or left.n is None:
+    left = cols[n - 1]
+    if not latch_in_centre(cols, pairs) or left.n is None:
         return None
     a, b = left.n.d, left.gate  # the left latch device drains (inner side) into a, gated by b
     if pairs.get(a) != b:
@@ -114,8 +115,7 @@ def build(pl: Placed, t: Template, pair: Pair, levels: tuple[int, int]) -> dict[
     img = lambda x: W - x  # noqa: E731
     if not (xs + d.li_pitch <= xp < W // 2):
         return None
-    strip = {t_.net: t_.rect for t_ in pl.terminals if t_.kind == "diff" and t_.row == "n"
-             and min(abs((t_.rect.x0 + t_.rect.x1) // 2 - x) for x in (xs, img(xs))) <= 1}
+    strip = _contacts_at(pl, "n", (xs, img(xs)))
     if a not in strip or b not in strip:
         return None
     out: dict[str, list[Rect]] = {a: [], b: []}
@@ -128,8 +128,7 @@ def build(pl: Placed, t: Template, pair: Pair, levels: tuple[int, int]) -> dict[
         out[net] += [box("viali", x, y, 2 * d.cut, 2 * d.cut, net), box("metal1", x, y, 2 * d.px, 2 * d.py, net),
                      box("locali", x, y, 2 * d.cut, 2 * d.cut, net)]
 
-    pstrip = {t_.net: t_.rect for t_ in pl.terminals if t_.kind == "diff" and t_.row == "p"
-              and min(abs((t_.rect.x0 + t_.rect.x1) // 2 - x) for x in (xs, img(xs))) <= 1}
+    pstrip = _contacts_at(pl, "p", (xs, img(xs)))
     for net, x in ((a, xs), (b, img(xs))):  # the spines: drain contact up to U, and on up to
         top = pstrip[net].y0 + d.li if net in pstrip else U  # the latch pfet's drain above it
         wire("locali", net, x, strip[net].y1 - d.li, x, top)
@@ -140,6 +139,13 @@ def build(pl: Placed, t: Template, pair: Pair, levels: tuple[int, int]) -> dict[
     wire("locali", b, xp, U, img(xs), U)
     wire("locali", b, xp, U, xp, D)
     return out
+
+
+def _contacts_at(pl: Placed, row: str, xs: tuple[int, ...]) -> dict[str, Rect]:
+    """{net: contact strip} of the row's diffusion contacts centred on one of xs (1 du off
+    allowed: centres rounded to the grid)."""
+    return {t.net: t.rect for t in pl.terminals if t.kind == "diff" and t.row == row
+            and min(abs((t.rect.x0 + t.rect.x1) // 2 - x) for x in xs) <= 1}
 
 
 KEEP = "__crossing__"  # the net name of the crossing's keep-out

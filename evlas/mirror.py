@@ -34,6 +34,12 @@ def parse_pairs(text: str) -> dict[str, str]:
     return out
 
 
+def parse_rise(text: str) -> set[str]:
+    """'NT,ND,Y,Y_N' (*.EVLAS rise=) -> the nets whose nfet contacts reach up past the gate
+    contacts."""
+    return {n for n in text.split(",") if n}
+
+
 def _sigma(pairs: dict[str, str], net: str) -> str:
     return pairs.get(net, net)
 

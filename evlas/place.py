@@ -210,7 +210,8 @@ def place(cell: Cell, columns: list[Column], t: Template, spread: dict[int, int]
     (*.EVLAS rise=NT,ND), every gate contact keeps the li1 spacing from those contacts'
     li1, and columns move apart where it cannot."""
     spread = dict(spread or {})
-    rise = {n for n in cell.attrs.get("rise", "").split(",") if n}
+    from .mirror import parse_rise  # mirror builds on place
+    rise = parse_rise(cell.attrs.get("rise", ""))
     for _ in range(4 * len(columns) + 1):
         xs, pads, width, s = _positions(cell, columns, t, spread)
         if not rise or not columns:
@@ -255,15 +256,11 @@ def _latch_gates(cell: Cell, columns: list[Column]) -> set[str]:
     """The gates of the two centre columns of a mirrored cell when they are a matched pair
     (a latch's cross-coupled devices): their pads stand towards the centre, between the
     drains, where evlas.crossing joins each to the other's drain."""
-    n = len(columns) // 2
-    if "mirror" not in cell.attrs or not n:
+    from .mirror import latch_in_centre, parse_pairs  # mirror builds on place
+    if "mirror" not in cell.attrs or not latch_in_centre(columns, parse_pairs(cell.attrs["mirror"])):
         return set()
-    pairs = {}
-    for item in filter(None, cell.attrs["mirror"].split(",")):
-        a, _, b = item.partition(":")
-        pairs[a], pairs[b] = b, a
-    a, b = columns[n - 1].gate, columns[n].gate
-    return {a, b} if pairs.get(a) == b else set()
+    n = len(columns) // 2
+    return {columns[n - 1].gate, columns[n].gate}
 
 
 def _pads_clear(pads: list[tuple], xs: list[int], columns: list[Column], t: Template, width: int,
@@ -467,7 +464,7 @@ def _draw_devices(pl: Placed) -> None:
         cont = "ndiffc" if row == "n" else "pdiffc"
         rail = "VGND" if row == "n" else "VPWR"
         for run in diffusion_runs(pl.columns, pl.xs, t, row):
-            contacts = [(x, net, w) for x, net, w in run_contacts(run, pl.columns, pl.xs, t)]
+            contacts = run_contacts(run, pl.columns, pl.xs, t)
             # diffusion: contact regions and gate regions
             def span(w: int) -> tuple[int, int]:
                 return (lo_row, lo_row + w) if row == "n" else (hi_row - w, hi_row)

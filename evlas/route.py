@@ -372,11 +372,11 @@ def _crossing(pl: Placed, t: Template, grid: Grid, fixed: _Board, pairs: dict[st
     the fixed ones; else ({}, None).  Its keep-out joins the fixed shapes: only the pair and
     a net reached on the nfet contacts of both halves (the banks' common source, which
     crosses under the pair) may draw there."""
-    cp = crossing.centre_pair(pl, pairs) if pairs else None
-    if cp is None or cp.a not in todo or cp.b not in todo:
+    site = _crossing_site(pl, t, grid, pairs)
+    if site is None or site[0].a not in todo or site[0].b not in todo:
         return {}, None
-    levels = _crossing_levels(t, grid)
-    got = crossing.build(pl, t, cp, levels) if levels[1] is not None else None
+    cp, levels = site
+    got = crossing.build(pl, t, cp, levels)
     if not got or not all(fixed.legal(r, r.net) for rs in got.values() for r in rs):
         return {}, None
     for r in crossing.keepout(pl, t, cp, levels):
@@ -389,12 +389,18 @@ def _crossing(pl: Placed, t: Template, grid: Grid, fixed: _Board, pairs: dict[st
 
 def crossing_keepout(pl: Placed, t: Template) -> list[Rect]:
     """The keep-out of the cell's latch crossing, if it has one (for the pin access plan)."""
-    pairs = parse_pairs(pl.cell.attrs.get("mirror", ""))
+    site = _crossing_site(pl, t, Grid(pl, t), parse_pairs(pl.cell.attrs.get("mirror", "")))
+    return crossing.keepout(pl, t, *site) if site else []
+
+
+def _crossing_site(pl: Placed, t: Template, grid: Grid, pairs: dict[str, str]):
+    """(pair, (D, U)) of the cell's latch crossing, or None when it has none or no router
+    level fits above its pads."""
     cp = crossing.centre_pair(pl, pairs) if pairs else None
     if cp is None:
-        return []
-    levels = _crossing_levels(t, Grid(pl, t))
-    return crossing.keepout(pl, t, cp, levels) if levels[1] is not None else []
+        return None
+    levels = _crossing_levels(t, grid)
+    return (cp, levels) if levels[1] is not None else None
 
 
 def _crossing_levels(t: Template, grid: Grid) -> tuple[int, int | None]:

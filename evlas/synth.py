@@ -55,7 +55,7 @@ def ordering(folded, t: Template, effort: float) -> euler.Ordering:
     matched net pairs (*.EVLAS mirror=...), else euler's narrowest."""
     pdn, pun = euler.split(folded.devices)
     if "mirror" in folded.attrs:
-        rise = {n for n in folded.attrs.get("rise", "").split(",") if n}
+        rise = mirror.parse_rise(folded.attrs.get("rise", ""))
         return mirror.mirror_chains(pdn, pun, t, mirror.parse_pairs(folded.attrs["mirror"]), effort, rise)
     return euler.euler_chains(pdn, pun, t, effort)
 
@@ -69,13 +69,14 @@ def _layout_mirrored(folded, t: Template, effort: float):
     first that routes."""
     pdn, pun = euler.split(folded.devices)
     pairs = mirror.parse_pairs(folded.attrs["mirror"])
-    rise = {n for n in folded.attrs.get("rise", "").split(",") if n}
+    rise = mirror.parse_rise(folded.attrs.get("rise", ""))
     err = None
     for o in mirror.mirror_orderings(pdn, pun, t, pairs, effort, rise)[:MIRROR_TRIES]:
         pl = place(folded, o.columns, t)
         cp = crossing.centre_pair(pl, pairs)
-        if cp is not None and crossing.room(t, cp, pl.width):
-            pl = place(folded, o.columns, t, {len(o.columns) // 2: crossing.room(t, cp, pl.width)})
+        extra = crossing.room(t, cp, pl.width) if cp is not None else 0
+        if extra:
+            pl = place(folded, o.columns, t, {len(o.columns) // 2: extra})
         try:
             return _route_spreading(pl, t, tries=3, mirror=True), o
         except RouteError as e:

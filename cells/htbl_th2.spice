@@ -36,7 +36,7 @@
 *    would couple the tail's fall into NT alone, through the overlap capacitance of seven
 *    fingers, and decide s = T wrongly before any layout.
 * Layout: *.EVLAS mirror= names the matched nets (two mirror-image halves, the latch in the
-* centre columns, the cross-coupled wires drawn by evlas.crossing); rise= names the nets whose
+* centre columns, crossing in poly: evlas.place.latch_bands, evlas.crossing); rise= names the nets whose
 * nfet contacts are reached from above the gate contacts (the bank nets and the latch drains),
 * so that gate contacts keep clear of them.
 *.PININFO CLK:I A0:I A1:I A2:I A3:I A4:I A5:I A6:I VGND:G VNB:G VPB:P VPWR:P Y:O Y_N:O

@@ -3,24 +3,19 @@
 In a mirrored cell (a threshold gate: two matched halves about a vertical centre line) the
 cross-coupled pair Y / Y_N cannot be mirror images of each other: Y runs from its drain in
 the left half to the gate of the right latch device, Y_N the other way, and the two must
-cross.  A comparator decides on the difference between its halves, and a wire of one side
-that passes nearer a switching net (the clock, the banks' common source) than its partner
-couples that net's edge into one side only (0.05 fF of clock coupling moves the decision
-of a seven-input gate by more than its half-unit step).  So the pair is drawn here, not by
-the maze router, with the latch's two devices in the two centre columns, their drains
-facing each other, their gates' pads between the drains, and nothing else between the
-drains but the latch pfets' supply contact:
+cross.  A comparator decides on the difference between its halves: a wire of one net that
+another net (the clock, the banks' common source) sees more of than its partner's, or a
+net with more capacitance than its partner, moves the decision (0.04 fF of clock coupling
+moves the decision of a seven-input gate by more than its half-unit step).
 
-* each drain contact (the "spine", on li1) rises to the upper level U;
-* Y runs on met1 at U from its spine across the centre to above the pad of the right
-  latch device (its gate) and drops onto it;
-* Y_N runs on li1 at U from its spine across the centre, under Y, to above the pad of the
-  left latch device and drops onto it.
-
-The two are not images of each other between the drains, but there they meet no net but
-each other and the supply, so no switching net couples into one more than the other.  The
-router connects the rest of each net (its precharge and latch pfets), the second as the
-image of the first.  All numbers are database units.
+So the pair crosses in poly, under everything (evlas.place.latch_bands): each latch gate's
+poly runs from its column across the centre, under the other net's drain contact, to a pad
+beside its own net's drain contact, one run above the other.  Here each drain contact (the
+"spine", li1) rises to the upper router level U, or to the latch pfet's drain above it,
+and li1 joins it to its pad.  The two nets are images of each other but for the height of
+their pad and poly run, and no metal of theirs crosses the centre.  The router connects
+the rest of each net (its precharge and latch pfets), the second as the image of the
+first.  All numbers are database units.
 """
 from __future__ import annotations
 
@@ -39,12 +34,14 @@ class Pair:
     a: str
     b: str
     spine: int  # x of a's drain contact next to the centre (b's is its image)
-    pad: int  # x of the left latch device's pad (gate b; a's pad is its image)
+    pad: int  # x of a's pad (the right latch device's gate; b's pad is its image)
+    pad_y: tuple[int, int]  # heights of a's and b's pads
 
 
 def centre_pair(pl: Placed, pairs: dict[str, str]) -> Pair | None:
     """The cross-coupled pair of a mirrored cell whose two centre columns are the latch
-    (gates on two matched nets, each draining into the other's gate), or None."""
+    (gates on two matched nets, each draining into the other's gate) with its gates' pads
+    placed beside the drains (place.latch_bands), or None."""
     cols = pl.columns
     n = len(cols) // 2
     if not n or len(cols) % 2:
@@ -53,15 +50,15 @@ def centre_pair(pl: Placed, pairs: dict[str, str]) -> Pair | None:
     if not latch_in_centre(cols, pairs) or left.n is None:
         return None
     a, b = left.n.d, left.gate  # the left latch device drains (inner side) into a, gated by b
-    if pairs.get(a) != b:
+    if pairs.get(a) != b or a not in pl.bands or b not in pl.bands:
         return None
     spine = [t for t in pl.terminals if t.net == a and t.row == "n" and t.kind == "diff"
              and t.rect.x1 <= pl.width // 2]
-    pad = [p for g, lo, hi, p, _r in pl.pads if g == b and lo <= n - 1 <= hi]
+    pad = [p for g, lo, hi, p, _r in pl.pads if g == a and lo <= n <= hi]
     if not spine or not pad:
         return None
     x = max((t.rect.x0 + t.rect.x1) // 2 for t in spine)
-    return Pair(a, b, x, pad[0])
+    return Pair(a, b, x, pad[0], (pl.bands[a].pad_y, pl.bands[b].pad_y))
 
 
 @dataclass(frozen=True)
@@ -88,56 +85,34 @@ class Dims:
         return 2 * self.li + self.li_space
 
 
-def room(t: Template, pair: Pair, width: int) -> int:
-    """Extra width (du) the centre gap needs for the crossing: each spine keeps the li1
-    spacing from the other net's drop onto its pad, and the two pads the poly spacing."""
-    d = Dims.of(t.rules)
-    r, du = t.rules, Rules.du
-    half_pads = du(r.licon + 2 * r.poly_licon_enc + r.poly_space) // 2  # pad centre to the centre line
-    need = half_pads + d.li_pitch
-    have = width // 2 - pair.spine
-    return max(0, 2 * (need - have))
-
-
 def build(pl: Placed, t: Template, pair: Pair, levels: tuple[int, int]) -> dict[str, list[Rect]] | None:
     """The crossing's shapes per net, or None when the cell has no room for it.
     levels: (D, U), the pad level and the upper level, both router levels.
 
-    a: from its spine up to U, across on met1 to above its pad on the right, down on met1.
-    b: from its spine up to U, across on li1, under a, to above its pad on the left, down on
-    li1.  Between the two spines there is nothing but the pair, its gates' pads and the
-    latch pfets' supply contact."""
+    Each net: its spine from the drain contact up to U (or on up to the latch pfet's drain
+    above it), and li1 across from the spine to its pad at the pad's height."""
     d = Dims.of(t.rules)
-    D, U = levels
+    _D, U = levels
     W = pl.width
     a, b = pair.a, pair.b
-    xs, xp = pair.spine, pair.pad
+    xs = pair.spine
     img = lambda x: W - x  # noqa: E731
-    if not (xs + d.li_pitch <= xp < W // 2):
+    if not (xs < pair.pad < W // 2):
         return None
     strip = _contacts_at(pl, "n", (xs, img(xs)))
     if a not in strip or b not in strip:
         return None
     out: dict[str, list[Rect]] = {a: [], b: []}
 
-    def wire(layer, net, x0, y0, x1, y1):
-        h = d.li if layer == "locali" else d.m1
-        out[net].append(Rect(layer, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h, net))
-
-    def via(net, x, y):
-        out[net] += [box("viali", x, y, 2 * d.cut, 2 * d.cut, net), box("metal1", x, y, 2 * d.px, 2 * d.py, net),
-                     box("locali", x, y, 2 * d.cut, 2 * d.cut, net)]
+    def wire(net, x0, y0, x1, y1):
+        out[net].append(Rect("locali", min(x0, x1) - d.li, min(y0, y1) - d.li,
+                             max(x0, x1) + d.li, max(y0, y1) + d.li, net))
 
     pstrip = _contacts_at(pl, "p", (xs, img(xs)))
-    for net, x in ((a, xs), (b, img(xs))):  # the spines: drain contact up to U, and on up to
-        top = pstrip[net].y0 + d.li if net in pstrip else U  # the latch pfet's drain above it
-        wire("locali", net, x, strip[net].y1 - d.li, x, top)
-    via(a, xs, U)
-    wire("metal1", a, xs, U, img(xp), U)
-    wire("metal1", a, img(xp), U, img(xp), D)
-    via(a, img(xp), D)
-    wire("locali", b, xp, U, img(xs), U)
-    wire("locali", b, xp, U, xp, D)
+    for net, x, pad, y in ((a, xs, pair.pad, pair.pad_y[0]), (b, img(xs), img(pair.pad), pair.pad_y[1])):
+        top = pstrip[net].y0 + d.li if net in pstrip else U
+        wire(net, x, strip[net].y1 - d.li, x, max(top, y))
+        wire(net, x, y, pad, y)
     return out
 
 

@@ -188,6 +188,7 @@ class Placed:
     terminals: list[Terminal] = field(default_factory=list)
     breaks: int = 0
     implants: list[Rect] = field(default_factory=list)  # nsdm/psdm mask hints, whole-cell bands
+    bands: dict = field(default_factory=dict)  # gate -> LatchBand: a latch gate's pad off the pad band
 
     @property
     def sites(self) -> int:
@@ -212,11 +213,15 @@ def place(cell: Cell, columns: list[Column], t: Template, spread: dict[int, int]
     spread = dict(spread or {})
     from .mirror import parse_rise  # mirror builds on place
     rise = parse_rise(cell.attrs.get("rise", ""))
+    latch = _latch_gates(cell, columns)
     for _ in range(4 * len(columns) + 1):
         xs, pads, width, s = _positions(cell, columns, t, spread)
-        if not rise or not columns:
-            break
-        short = _pads_clear(pads, xs, columns, t, width, rise, _latch_gates(cell, columns))
+        short: dict[int, int] | list = pads
+        if rise and columns:
+            short = _pads_clear(pads, xs, columns, t, width, rise, latch)
+        if isinstance(short, list) and latch:
+            gap = _latch_short(xs, columns, t)
+            short = {len(columns) // 2: gap} if gap else short
         if isinstance(short, list):
             pads = short
             break
@@ -226,7 +231,10 @@ def place(cell: Cell, columns: list[Column], t: Template, spread: dict[int, int]
         raise ValueError(f"{cell.name}: no room for the gate contacts beside the rising contacts of {sorted(rise)}")
     if "mirror" in cell.attrs and columns:
         pads = _mirror_pads(pads, xs, [c.lh for c in columns], width, Pitch.of(t))
-    pl = Placed(cell, t, list(columns), xs, pads, width, breaks=s.breaks)
+    bands = {}
+    if latch:
+        pads, bands = _latch_pads(pads, xs, columns, t, width)
+    pl = Placed(cell, t, list(columns), xs, pads, width, breaks=s.breaks, bands=bands)
     pl.implants = implant_bands(t, width)
     if columns:
         _draw_devices(pl)
@@ -254,8 +262,7 @@ def _positions(cell: Cell, columns: list[Column], t: Template, spread: dict[int,
 
 def _latch_gates(cell: Cell, columns: list[Column]) -> set[str]:
     """The gates of the two centre columns of a mirrored cell when they are a matched pair
-    (a latch's cross-coupled devices): their pads stand towards the centre, between the
-    drains, where evlas.crossing joins each to the other's drain."""
+    (a latch's cross-coupled devices, drawn as _latch_pads says)."""
     from .mirror import latch_in_centre, parse_pairs  # mirror builds on place
     if "mirror" not in cell.attrs or not latch_in_centre(columns, parse_pairs(cell.attrs["mirror"])):
         return set()
@@ -263,11 +270,93 @@ def _latch_gates(cell: Cell, columns: list[Column]) -> set[str]:
     return {columns[n - 1].gate, columns[n].gate}
 
 
+@dataclass(frozen=True)
+class LatchBand:
+    """Where a latch gate's pad and the poly that reaches it stand (database units)."""
+
+    pad_y: int  # centre of the pad
+    y0: int  # the poly run from the gate's column to the pad, bottom and top
+    y1: int
+
+
+def latch_bands(columns: list[Column], t: Template) -> tuple[LatchBand, LatchBand] | None:
+    """(lower, upper) bands of a latch's two gates, or None when the rows leave no room.
+
+    The cross-coupled pair of a latch in the centre columns (drain of the left device and
+    gate of the right on one net, and the image) must cross.  Here they cross in poly: each
+    gate's poly runs from its column across the centre, under the other net's drain contact,
+    to a pad beside its own net's drain contact, where li1 joins them.  The two runs pass
+    each other one above the other between the rows, no metal crosses, and the two nets are
+    each other's image but for the height of their pad.  Lower: the pad on the pad band, its
+    run just above the nfet diffusion (poly.4); upper: its pad the poly spacing (poly.2) above
+    that run, its run the poly spacing above the lower pad, under the pfet diffusion
+    (poly.4) and with the pad's contact clear of it (licon.9)."""
+    r, du = t.rules, Rules.du
+    n = len(columns) // 2
+    centre = columns[n - 1:n + 1]
+    rows = (du(t.nrow[0]), du(t.prow[1]))
+    n_top = max(rows[0] + du(c.n.w) for c in centre if c.n is not None)
+    p_bot = min(rows[1] - du(c.p.w) for c in centre if c.p is not None)
+    poly, space, licon = du(r.poly_width), du(r.poly_space), du(r.licon)
+    pad_h = licon + 2 * du(r.poly_licon_enc1)
+    lo_run = n_top + du(r.poly_diff_space)
+    lower = LatchBand(du(t.pad_y), lo_run, lo_run + poly)
+    up_pad = lower.y1 + space + pad_h // 2
+    up_run = lower.pad_y + pad_h // 2 + space
+    upper = LatchBand(up_pad, up_run, up_run + poly)
+    if (up_pad + licon // 2 + du(r.pcon_pdiff_space) > p_bot
+            or upper.y1 + du(r.poly_diff_space) > p_bot or lower.pad_y - pad_h // 2 < lo_run):
+        return None
+    return lower, upper
+
+
+def _latch_gap(xs: list[int], columns: list[Column], t: Template) -> tuple[int, int]:
+    """(x of the lower pad, the gap it needs between the centre columns' poly beyond the
+    gap there is): the two pads side by side between the columns, each the poly spacing
+    from its neighbour column and from the other pad."""
+    pt = Pitch.of(t)
+    n = len(columns) // 2
+    left = xs[n - 1] + columns[n - 1].lh
+    right = xs[n] - columns[n].lh
+    x = left + pt.poly_space + pt.pad_half
+    need = 3 * pt.poly_space + 4 * pt.pad_half
+    return x, max(0, need - (right - left))
+
+
+def _latch_short(xs: list[int], columns: list[Column], t: Template) -> int:
+    """Extra space the centre gap needs for the latch's pads (0 when it has it, or when the
+    rows leave no room for the crossing at all, which then falls to the router)."""
+    if latch_bands(columns, t) is None:
+        return 0
+    return _latch_gap(xs, columns, t)[1]
+
+
+def _latch_pads(pads: list[tuple], xs: list[int], columns: list[Column], t: Template,
+                width: int) -> tuple[list[tuple], dict]:
+    """The pads with the latch gates' pads moved beside the drains they join (latch_bands),
+    and {gate: its LatchBand}; the pads unchanged and {} when there is no room."""
+    bands = latch_bands(columns, t)
+    x, short = _latch_gap(xs, columns, t)
+    if bands is None or short:
+        return pads, {}
+    n = len(columns) // 2
+    pt = Pitch.of(t)
+    right_gate, left_gate = columns[n].gate, columns[n - 1].gate
+    at = {right_gate: (x, bands[0]), left_gate: (width - x, bands[1])}
+    out = []
+    for g, a, b, p, r in pads:
+        if g in at and a == b and a in (n - 1, n):
+            p = at[g][0]
+            r = max(xs[b] + columns[b].lh, p + pt.pad_half)
+        out.append((g, a, b, p, r))
+    return out, {g: band for g, (_x, band) in at.items()}
+
+
 def _pads_clear(pads: list[tuple], xs: list[int], columns: list[Column], t: Template, width: int,
                 rise: set[str], inward: set[str] = frozenset()) -> list[tuple] | dict[int, int]:
     """Move each pad, within its legal range, to the nearest place that keeps the li1 spacing
-    (li.3) from the li1 of every nfet contact on a rising net; the pads of `inward` gates (a
-    latch in the centre columns) go as near the centre as they can.  Returns the pads, or,
+    (li.3) from the li1 of every nfet contact on a rising net, but the pads of `inward` gates (a
+    latch in the centre columns), which _latch_pads places.  Returns the pads, or,
     where a pad has no such place, {column index: extra space before it} for the gaps to
     open.  A pad may stand off its columns, joined to them by the poly of the band."""
     pt, r, du = Pitch.of(t), t.rules, Rules.du
@@ -289,13 +378,17 @@ def _pads_clear(pads: list[tuple], xs: list[int], columns: list[Column], t: Temp
             hi = min(hi, min(xs[na] - lhs[na], np_ - pt.pad_half) - pt.poly_space - pt.pad_half)
         near = [c for c in rising if lo - keep < c < hi + keep]
         if g in inward:
-            # as near the centre as its own half allows, the image pad just across it
-            off = (2 * pt.pad_half + pt.poly_space + 1) // 2
-            p = width // 2 - off if xs[a] + xs[b] < width else width - width // 2 + off
-        elif g == "VGND":
+            out.append((g, a, b, p, _r))  # a latch gate: its pad is placed by _latch_pads
+            continue
+        if g == "VGND":
             # a gate tied to ground reaches the rail past the nfet row only at the cell's
             # edge: its pad stands as near the nearer edge as it can
             p = lo if xs[a] + xs[b] < width else hi
+        elif g == "VPWR" and b > a:
+            # gates tied high along a bank (a threshold gate's on units): the pad in the middle
+            # of their poly band, which halves the band's resistance to the farthest gate
+            # (the banks' common source couples into the gates through it as it falls)
+            p = (xs[a] + xs[b]) // 2
         cands = {p, lo, hi} | {c + keep for c in near} | {c - keep for c in near}
         ok = sorted((c for c in cands if lo <= c <= hi and all(abs(c - x) >= keep for x in near)),
                     key=lambda c: (abs(c - p), c))
@@ -524,6 +617,8 @@ def _draw_devices(pl: Placed) -> None:
         for i in range(a, b + 1):
             c = pl.columns[i]
             ys = [band0, band1]
+            if gate in pl.bands:
+                ys += [pl.bands[gate].y0, pl.bands[gate].y1]
             if c.n is not None:
                 ys.append(rows["n"][0] - gate_ext)
             if c.p is not None:
@@ -531,9 +626,16 @@ def _draw_devices(pl: Placed) -> None:
             shapes.append(Rect("poly", pl.xs[i] - lhs[i], min(ys), pl.xs[i] + lhs[i], max(ys), gate))
         x0 = min(pl.xs[a] - lhs[a], px - pad_w // 2)
         x1 = max(pl.xs[b] + lhs[b], px + pad_w // 2)
-        shapes.append(Rect("poly", x0, band0, x1, band1, gate))
-        shapes.append(box("polycont", px, pad_y, licon, licon, gate))
-        pad_li = box("locali", px, pad_y, licon, pad_li_h, gate)
+        py = pad_y
+        if gate in pl.bands:  # a latch gate: a thin run to a pad off the band (latch_bands)
+            lb = pl.bands[gate]
+            py = lb.pad_y
+            shapes.append(Rect("poly", x0, lb.y0, x1, lb.y1, gate))
+            shapes.append(box("poly", px, py, pad_w, pad_h, gate))
+        else:
+            shapes.append(Rect("poly", x0, band0, x1, band1, gate))
+        shapes.append(box("polycont", px, py, licon, licon, gate))
+        pad_li = box("locali", px, py, licon, pad_li_h, gate)
         shapes.append(pad_li)
         terms.append(Terminal(gate, pad_li, "pad"))
 

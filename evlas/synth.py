@@ -4,7 +4,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import access, cdl, crossing, euler, mirror
+from . import access, cdl, euler, mirror
 from .fold import fold
 from .magwrite import write_mag
 from .place import place, place_bare
@@ -65,7 +65,7 @@ MIRROR_TRIES = 4  # orderings of a cell with matched halves tried, best first, u
 
 def _layout_mirrored(folded, t: Template, effort: float):
     """A cell with matched halves: its orderings best first (mirror.mirror_orderings), each
-    placed with room at the centre for the latch's crossing (evlas.crossing) and routed; the
+    placed (with the latch's pads beside its drains, place.latch_bands) and routed; the
     first that routes."""
     pdn, pun = euler.split(folded.devices)
     pairs = mirror.parse_pairs(folded.attrs["mirror"])
@@ -73,10 +73,6 @@ def _layout_mirrored(folded, t: Template, effort: float):
     err = None
     for o in mirror.mirror_orderings(pdn, pun, t, pairs, effort, rise)[:MIRROR_TRIES]:
         pl = place(folded, o.columns, t)
-        cp = crossing.centre_pair(pl, pairs)
-        extra = crossing.room(t, cp, pl.width) if cp is not None else 0
-        if extra:
-            pl = place(folded, o.columns, t, {len(o.columns) // 2: extra})
         try:
             return _route_spreading(pl, t, tries=3, mirror=True), o
         except RouteError as e:

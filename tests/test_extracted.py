@@ -41,18 +41,12 @@ def test_extraction_has_parasitic_resistors_and_capacitors(pex):
 
 # Known faults of the synthesised layouts, measured on the extraction (issue 3 stays open
 # until they are fixed).  strict: a case that starts to pass fails, so that its entry goes.
-# htbl_th1..3 decide every vector right at tt and ss and pass the margin test.
-CLOCK_BIAS = ("decides s = T-1 as s = T (Y = 1): the clock crosses the cell above the latch's crossing "
-              "(evlas.crossing), where Y runs on met1 and Y_N on li1, and couples 0.234 fF into Y against "
-              "0.125 fF into Y_N (extracted); with that 0.109 fF equalised in the extracted htbl_th4 it decides "
-              "s = 3 / 4 right at ss (-0.071 / +0.118 V) and tt (-0.180 / +0.351 V)")
-# cell: (wrong samples of 512 at tt, at ss, dV at s = T-1 at ss)
-CLOCK_BIASED = {"htbl_th4": (70, 70, +0.038), "htbl_th5": (70, 70, +0.080),
-                "htbl_th6": (112, 42, +0.103), "htbl_th7": (56, 29, +0.130)}
+# htbl_th1..7 decide every vector right at tt and ss; th1..6 pass the margin test.
 KNOWN_LAYOUT_FAULTS = {
-    **{(c, "tt"): f"{CLOCK_BIAS}; {tt} of 512 samples wrong" for c, (tt, _, _) in CLOCK_BIASED.items()},
-    **{(c, "ss"): f"{CLOCK_BIAS}; {ss} of 512 samples wrong" for c, (_, ss, _) in CLOCK_BIASED.items()},
-    **{(c, "margin"): f"{CLOCK_BIAS}; s = T-1 gives dV {dv:+.3f} V" for c, (_, _, dv) in CLOCK_BIASED.items()},
+    ("htbl_th7", "margin"): "s = 7 leaves dV = +0.010 V at 200 ps and does not resolve to 90 % in the "
+                            "window: the clock's pin stub runs 2.5 um along ND on the data side only "
+                            "(CLK-ND 0.284 fF against CLK-NT 0.193 fF, extracted); with that equalised in "
+                            "the extracted netlist s = 6 / 7 give -0.026 / +0.026 V",
     ("htbl_y0", "ss"): "a 1 reaches 1.39 V (87 % of VDD) at the sample time: slow through the extracted wiring",
     ("dcvs_xor2", "ss"): "a 1 reaches 1.48 V (93 % of VDD) at the sample time: slow through the extracted wiring",
     ("dcvs_maj3", "ss"): "a 1 reaches 1.27 V (80 % of VDD) at the sample time: slow through the extracted wiring",

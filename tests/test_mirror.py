@@ -91,15 +91,67 @@ def test_the_clock_is_routed_as_its_own_mirror_image(th4):
 
 
 def test_gate_contacts_keep_clear_of_the_contacts_that_rise_past_them(th4):
-    """rise=NT,ND,Y,Y_N: no pad's li1 within li.3 of an nfet contact strip of those nets."""
+    """rise=NT,ND,Y,Y_N: no pad's li1 within li.3 of an nfet contact strip of those nets, but
+    the latch gates' pads, which stand beside their own net's drain contact and join it."""
     pl = th4.routed.placed
     space = round(T.rules.li_space * 200)
-    rising = [term.rect for term in pl.terminals if term.kind == "diff" and term.row == "n"
+    rising = [term for term in pl.terminals if term.kind == "diff" and term.row == "n"
               and term.net in ("NT", "ND", "Y", "Y_N")]
-    pads = [term.rect for term in pl.terminals if term.kind == "pad"]
+    pads = [term for term in pl.terminals if term.kind == "pad"]
     for p in pads:
         for c in rising:
-            assert abs((p.x0 + p.x1) // 2 - (c.x0 + c.x1) // 2) >= p.w // 2 + c.w // 2 + space, (p, c)
+            if p.net == c.net:
+                continue
+            gap = abs((p.rect.x0 + p.rect.x1) // 2 - (c.rect.x0 + c.rect.x1) // 2)
+            assert gap >= p.rect.w // 2 + c.rect.w // 2 + space, (p, c)
+
+
+def _area(shapes, layer):
+    """Union area (du^2) of the shapes on one layer."""
+    xs = sorted({x for r in shapes for x in (r.x0, r.x1)})
+    total = 0
+    for a, b in zip(xs, xs[1:]):
+        spans = sorted((r.y0, r.y1) for r in shapes if r.layer == layer and r.x0 <= a and r.x1 >= b)
+        y_end = None
+        for y0, y1 in spans:
+            if y_end is None or y0 > y_end:
+                total += (b - a) * (y1 - y0)
+                y_end = y1
+            elif y1 > y_end:
+                total += (b - a) * (y1 - y_end)
+                y_end = y1
+    return total
+
+
+def test_the_latch_pair_crosses_in_poly_with_no_metal_across_the_centre(th4):
+    """Each latch gate's poly runs across the centre to a pad beside its own net's drain; no
+    li1 or met1 of Y or Y_N crosses the centre line, and neither has any met1 there."""
+    W = th4.routed.placed.width
+    for r in th4.routed.shapes:
+        if r.net in ("Y", "Y_N") and r.layer in ("locali", "metal1"):
+            assert not (r.x0 < W // 2 < r.x1), r
+    polys = [r for r in th4.routed.placed.shapes if r.layer == "poly" and r.net in ("Y", "Y_N")
+             and r.x0 < W // 2 < r.x1]
+    assert {r.net for r in polys} == {"Y", "Y_N"}
+
+
+def test_y_and_y_n_have_the_same_li1_met1_and_poly(th4):
+    """Images but for the height of their pads: equal areas per layer."""
+    shapes = th4.routed.shapes
+    for layer in ("locali", "metal1", "poly"):
+        y = [r for r in shapes if r.net == "Y" and r.layer == layer]
+        yn = [r for r in shapes if r.net == "Y_N" and r.layer == layer]
+        assert _area(y, layer) == _area(yn, layer), layer
+
+
+def test_gates_tied_high_along_the_threshold_bank_have_their_pad_mid_band(th4):
+    """One pad for the on units' shared poly band, in its middle: the farthest gate is half
+    the band away from the supply, not all of it."""
+    pl = th4.routed.placed
+    for g, a, b, p, _r in pl.pads:
+        if g == "VPWR" and b > a:
+            mid = (pl.xs[a] + pl.xs[b]) // 2
+            assert abs(p - mid) <= (pl.xs[b] - pl.xs[a]) // 4, (a, b, p, mid)
 
 
 def test_bank_units_keep_their_two_fingers_together_around_the_common_source(th4):

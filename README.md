@@ -100,12 +100,20 @@ fingers of the tail go one to each half, and the latch stands in the two centre 
 routes). The bank nets and the latch drains are reached from above the gate contacts
 (`*.EVLAS rise=NT,ND,Y,Y_N`): every gate contact keeps the li1 spacing from their contacts
 (evlas/place.py). The router draws NT/ND as images of each other and the clock as its own
-image. The cross-coupled Y/Y_N cannot be images (they cross), and a wire of one of them
-that passes nearer a switching net than its partner couples that net's edge into one side
-only: 0.05 fF of clock coupling moves a seven-input gate's decision by more than its
-half-unit step. So `evlas/crossing.py` draws them by construction between the two latch
-drains, where a keep-out lets no other net pass but the banks' common source underneath;
-outside it they are images. An always-off dummy nfet on NT (MNX) gives NT the same 14 fingers
+image. The cross-coupled Y/Y_N cannot be images (they cross), and whatever one of them sees
+more of than its partner (a switching net's edge, capacitance, resistance) the comparator
+reads as signal: 0.04 fF of clock coupling moves a seven-input gate's decision by more than
+its half-unit step. So the pair crosses in poly, under everything (`place.latch_bands`):
+each latch gate's poly runs from its column across the centre, under the other net's drain
+contact, to a pad beside its own net's drain contact, the two runs one above the other
+between the rows; `evlas/crossing.py` joins each drain to its pad in li1, and a keep-out
+between the drains lets no other net pass but the banks' common source underneath. No
+metal of the pair crosses the centre; the two nets are images but for the height of their
+pad. The gates tied high along the threshold bank share one poly band; its pad stands in
+the middle of the band (a pad at one end put 0.4 to 1 kOhm of poly between the supply and
+the far gates, and the banks' common source, falling, couples into the gates through it:
+that slowed the threshold bank and decided s = 6 as 7 in htbl_th7).
+An always-off dummy nfet on NT (MNX) gives NT the same 14 fingers
 of junction as ND. Where two devices that share a net stand a diffusion break or more apart,
 each keeps its own contact and li1 joins them (evlas/place.py), so no net carries a long
 strip of junction.
@@ -133,12 +141,9 @@ threshold gates' margin at s = T-1 and s = T. `tests/test_sim.py` runs it on the
 written from the hand CDL, `tests/test_extracted.py` on Magic's extraction with parasitics of
 the synthesised layouts. The known layout faults are listed, with the reason, in
 `tests/test_extracted.py` (`KNOWN_LAYOUT_FAULTS`, strict expected failures). After
-extraction, htbl_th1..th3 pass all 128 vectors at tt and ss and the margin test; th4..th7 do
-not (reports/extracted.md). The cause is measured: the clock crosses the cell above the latch
-crossing, where Y runs on met1 and Y_N on li1, and couples 0.234 fF into Y against 0.125 fF
-into Y_N; with that 0.109 fF difference equalised in the extracted netlist, htbl_th4 decides
-s = 3 / 4 right at ss (dV -0.071 / +0.118 V) and tt. Making the clock's crossing see both nets
-alike is the next step. The pre-layout netlists decide every vector right at tt and ss.
+extraction, htbl_th1..th7 pass all 128 vectors at tt and ss and the margin test
+(reports/extracted.md, reports/margin.md). The pre-layout netlists decide every vector right
+at tt and ss.
 
 ## Views
 

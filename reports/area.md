@@ -14,7 +14,7 @@ Written by `evlas report area`. evlas d7t: 2.38 um rows, 0.46 um sites; sky130_f
 | fill_1 | 1 | 1.095 | 0 | fill_1 | 1 | 1.251 | 0.87 |
 | fill_2 | 2 | 2.190 | 0 | fill_2 | 2 | 2.502 | 0.87 |
 | fill_4 | 4 | 4.379 | 0 | fill_4 | 4 | 5.005 | 0.87 |
-| htbl_th1 | 40 | 43.792 | 38 | - | - | - | - |
+| htbl_th1 | 44 | 48.171 | 38 | - | - | - | - |
 | htbl_th2 | 38 | 41.602 | 38 | - | - | - | - |
 | htbl_th3 | 38 | 41.602 | 38 | - | - | - | - |
 | htbl_th4 | 38 | 41.602 | 38 | - | - | - | - |
@@ -29,4 +29,4 @@ Written by `evlas report area`. evlas d7t: 2.38 um rows, 0.46 um sites; sky130_f
 | tap_2 | 2 | 2.190 | 0 | tapvpwrvgnd_1 | 1 | 1.251 | 1.75 |
 | tie | 3 | 3.284 | 4 | conb_1 | 3 | 3.754 | 0.88 |
 
-7/3 counter (sum of cell areas, no routing): evlas hybrid (htbl_th1..7 + htbl_y0, y1, y2) 317.5 um^2, 288 transistors; four sky130_fd_sc_hd__fa_1 80.1 um^2, 112 transistors; ratio 3.96.
+7/3 counter (sum of cell areas, no routing): evlas hybrid (htbl_th1..7 + htbl_y0, y1, y2) 321.9 um^2, 288 transistors; four sky130_fd_sc_hd__fa_1 80.1 um^2, 112 transistors; ratio 4.02.

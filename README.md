@@ -141,8 +141,11 @@ threshold gates' margin at s = T-1 and s = T. `tests/test_sim.py` runs it on the
 written from the hand CDL, `tests/test_extracted.py` on Magic's extraction with parasitics of
 the synthesised layouts. The known layout faults are listed, with the reason, in
 `tests/test_extracted.py` (`KNOWN_LAYOUT_FAULTS`, strict expected failures). After
-extraction, htbl_th1..th7 pass all 128 vectors at tt and ss and the margin test
-(reports/extracted.md, reports/margin.md). The pre-layout netlists decide every vector right
+extraction, htbl_th1..th7 pass all 128 vectors at tt and ss, and th1..th6 the margin test
+(reports/extracted.md). htbl_th7 at s = 7 leaves only +0.010 V at 200 ps and does not
+resolve within the window at ss: the clock's pin stub runs 2.5 um along ND on the data side
+only (extracted CLK-ND 0.284 fF, CLK-NT 0.193 fF); equalised in the extracted netlist, s = 6 / 7
+give -0.026 / +0.026 V. A stub with a mirror image on the threshold side is the next step. The pre-layout netlists decide every vector right
 at tt and ss.
 
 ## Views

@@ -21,7 +21,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from .geometry import Rect, box
+from .geometry import Rect
 from .mirror import latch_in_centre
 from .place import Placed
 from .rules import Rules, Template
@@ -67,22 +67,13 @@ class Dims:
 
     li: int  # li1 half width
     m1: int  # met1 half width
-    cut: int  # mcon half size
-    px: int  # half width of the met1 over an mcon (m1.4 enclosure)
-    py: int  # half height of it (m1.5 enclosure)
-    li_space: int
+    py: int  # half height of the met1 over an mcon (m1.5 enclosure)
     m1_space: int
 
     @classmethod
     def of(cls, r: Rules) -> "Dims":
         du = Rules.du
-        return cls(du(r.li_width / 2), du(r.m1_width / 2), du(r.mcon / 2), du(r.mcon / 2 + r.m1_mcon_enc),
-                   du(r.mcon / 2 + r.m1_mcon_enc1), du(r.li_space), du(r.m1_space))
-
-    @property
-    def li_pitch(self) -> int:
-        """Centre to centre of two li1 lines of different nets."""
-        return 2 * self.li + self.li_space
+        return cls(du(r.li_width / 2), du(r.m1_width / 2), du(r.mcon / 2 + r.m1_mcon_enc1), du(r.m1_space))
 
 
 def build(pl: Placed, t: Template, pair: Pair, levels: tuple[int, int]) -> dict[str, list[Rect]] | None:

@@ -214,13 +214,14 @@ def place(cell: Cell, columns: list[Column], t: Template, spread: dict[int, int]
     from .mirror import parse_rise  # mirror builds on place
     rise = parse_rise(cell.attrs.get("rise", ""))
     latch = _latch_gates(cell, columns)
+    bands = latch_bands(columns, t) if latch else None
     for _ in range(4 * len(columns) + 1):
         xs, pads, width, s = _positions(cell, columns, t, spread)
         short: dict[int, int] | list = pads
         if rise and columns:
             short = _pads_clear(pads, xs, columns, t, width, rise, latch)
-        if isinstance(short, list) and latch:
-            gap = _latch_short(xs, columns, t)
+        if isinstance(short, list) and bands:
+            gap = _latch_gap(xs, columns, t)[1]  # room for the latch's two pads between its columns
             short = {len(columns) // 2: gap} if gap else short
         if isinstance(short, list):
             pads = short
@@ -231,10 +232,10 @@ def place(cell: Cell, columns: list[Column], t: Template, spread: dict[int, int]
         raise ValueError(f"{cell.name}: no room for the gate contacts beside the rising contacts of {sorted(rise)}")
     if "mirror" in cell.attrs and columns:
         pads = _mirror_pads(pads, xs, [c.lh for c in columns], width, Pitch.of(t))
-    bands = {}
-    if latch:
-        pads, bands = _latch_pads(pads, xs, columns, t, width)
-    pl = Placed(cell, t, list(columns), xs, pads, width, breaks=s.breaks, bands=bands)
+    at = {}
+    if bands:
+        pads, at = _latch_pads(pads, xs, columns, t, width, bands)
+    pl = Placed(cell, t, list(columns), xs, pads, width, breaks=s.breaks, bands=at)
     pl.implants = implant_bands(t, width)
     if columns:
         _draw_devices(pl)
@@ -323,21 +324,12 @@ def _latch_gap(xs: list[int], columns: list[Column], t: Template) -> tuple[int, 
     return x, max(0, need - (right - left))
 
 
-def _latch_short(xs: list[int], columns: list[Column], t: Template) -> int:
-    """Extra space the centre gap needs for the latch's pads (0 when it has it, or when the
-    rows leave no room for the crossing at all, which then falls to the router)."""
-    if latch_bands(columns, t) is None:
-        return 0
-    return _latch_gap(xs, columns, t)[1]
-
-
 def _latch_pads(pads: list[tuple], xs: list[int], columns: list[Column], t: Template,
-                width: int) -> tuple[list[tuple], dict]:
+                width: int, bands: tuple[LatchBand, LatchBand]) -> tuple[list[tuple], dict]:
     """The pads with the latch gates' pads moved beside the drains they join (latch_bands),
-    and {gate: its LatchBand}; the pads unchanged and {} when there is no room."""
-    bands = latch_bands(columns, t)
+    and {gate: its LatchBand}; the pads unchanged and {} when the centre gap is too narrow."""
     x, short = _latch_gap(xs, columns, t)
-    if bands is None or short:
+    if short:
         return pads, {}
     n = len(columns) // 2
     pt = Pitch.of(t)
@@ -355,8 +347,8 @@ def _latch_pads(pads: list[tuple], xs: list[int], columns: list[Column], t: Temp
 def _pads_clear(pads: list[tuple], xs: list[int], columns: list[Column], t: Template, width: int,
                 rise: set[str], inward: set[str] = frozenset()) -> list[tuple] | dict[int, int]:
     """Move each pad, within its legal range, to the nearest place that keeps the li1 spacing
-    (li.3) from the li1 of every nfet contact on a rising net, but the pads of `inward` gates (a
-    latch in the centre columns), which _latch_pads places.  Returns the pads, or,
+    (li.3) from the li1 of every nfet contact on a rising net; the pads of `inward` gates (a
+    latch in the centre columns) stay as they are, for _latch_pads to place.  Returns the pads, or,
     where a pad has no such place, {column index: extra space before it} for the gaps to
     open.  A pad may stand off its columns, joined to them by the poly of the band."""
     pt, r, du = Pitch.of(t), t.rules, Rules.du

@@ -4,7 +4,7 @@ JOBS    ?= $(shell nproc)
 CELLS   := $(wildcard cells/*.spice)
 STAMP   := build/.deps
 
-.PHONY: all deps mag check reports test clean char lef lib verilog datasheet
+.PHONY: all deps mag check reports test clean char lef lib lib-verify verilog datasheet
 
 all: deps mag check reports lef lib verilog datasheet
 
@@ -31,6 +31,13 @@ lef: mag
 
 lib: char
 	$(PY) -m evlas.cli lib --char build/char
+
+# The whole library's Liberty regenerated and compared with lib/ (make test regenerates a
+# subset only: the whole characterisation takes longer than the CI budget, see README).
+lib-verify: char
+	$(PY) -m evlas.cli lib --char build/char --lib build/lib-verify
+	for f in build/lib-verify/*.lib; do diff -I '^    date :' $$f lib/$$(basename $$f) || exit 1; done
+	@echo "lib/ equals the regenerated Liberty"
 
 verilog: char
 	$(PY) -m evlas.cli verilog --char build/char

@@ -14,7 +14,7 @@ with its complement (A rises while A_N falls; the arc is that of the true rail, 
 output of the pair carries the same load), the htbl_y* gates switch between threshold codes.
 Clocked cells: CLK -> Y and CLK -> Y_N at the worst pattern (s = T-1 for Y, s = T for Y_N: the
 output that falls on CLK rising, and rises again on precharge), loads up to CLOCKED_LOAD_MAX;
-setup/hold of every data input as 3 x 3 tables (evlas/constraints.py), bisected at s = T-1 / s = T right
+setup/hold of every data input as 2 x 2 tables (evlas/constraints.py), bisected at s = T-1 / s = T right
 after the opposite decision; leakage in precharge only.
 
 Conventions (those of the kit's sky130_fd_sc_hd Liberty files):
@@ -626,6 +626,7 @@ class Session:
         self.log = log.open("w")
         self.timeout = timeout
         self.count = 0
+        self.loaded = False
         threading.Thread(target=self._read, daemon=True).start()
 
     def _read(self) -> None:
@@ -671,7 +672,9 @@ class Session:
         return text
 
     def load(self, deck: Path) -> None:
-        self.send(["destroy all", f"source {deck.name}"])
+        """Replace the loaded circuit (and its results) by the deck's."""
+        self.send((["remcirc"] if self.loaded else []) + ["destroy all", f"source {deck.name}"])
+        self.loaded = True
 
     def run(self, tstop_ns: float | None = None, progress=None, tag: str = "") -> str:
         """Run the loaded deck; with a progress callback, report every 10 % of the transient."""
@@ -926,33 +929,41 @@ def prepare(cdl_files: list[Path], mag_dir: Path, work: Path, jobs: int, progres
 
 
 def run_corner(corner: Corner, cells: list[dict], work: Path, progress) -> tuple[dict, float]:
-    """Every cell, arc and constraint of one corner in one ngspice session."""
+    """Every cell, arc and constraint of one corner in one ngspice session: one arc deck per
+    cell (and one constraint deck per clocked cell), loaded and run in turn, so that memory and
+    the transient's time grid stay those of one cell."""
     from . import constraints  # it builds on this module's bench helpers
     cw = scratch_dir(work / corner.name)
     models = models_block(cw, corner)
-    deck, points, leaks, tend = build_deck(corner, cells, models)
-    path = cw / f"char_{corner.name}.spice"
-    path.write_text(deck)
-    cdeck, cpoints, _ = constraints.build_cons_deck(corner, cells, models)
-    cpath = cw / f"cons_{corner.name}.spice"
-    cpath.write_text(cdeck)
-    progress(f"{corner.name}: {len(points)} arc points and {len(leaks)} leakage states of "
-             f"{len(cells)} cells, then {len(cpoints)} setup/hold points, in one ngspice session ({cw})")
     t0 = time.perf_counter()
     session = Session(cw, cw / f"session_{corner.name}.log")
+    res: dict | None = None
     try:
-        session.load(path)
-        progress(f"{corner.name}: arc transient ({_n(tend)} ns)")
-        vals = parse_measures(session.run(tend, progress, f"{corner.name} arcs"))
-        progress(f"{corner.name}: arcs done in {time.perf_counter() - t0:.1f} s")
-        res = collect(corner, cells, points, leaks, vals)
-        if cpoints:
-            session.load(cpath)
-            found, first = constraints.bisect_constraints(session, corner, cpoints, progress, corner.name)
-            constraints.collect_constraints(corner, res, cpoints, found, first)
+        for n, c in enumerate(cells, 1):
+            name = c["cell"].name
+            tag = f"{corner.name} {name} ({n}/{len(cells)})"
+            deck, points, leaks, tend = build_deck(corner, [c], models)
+            path = cw / f"char_{name}.spice"
+            path.write_text(deck)
+            session.load(path)
+            progress(f"{tag}: {len(points)} arc points, {len(leaks)} leakage states ({_n(tend)} ns)")
+            part = collect(corner, [c], points, leaks, parse_measures(session.run(tend, None, tag)))
+            cdeck, cpoints, _ = constraints.build_cons_deck(corner, [c], models)
+            if cpoints:
+                cpath = cw / f"cons_{name}.spice"
+                cpath.write_text(cdeck)
+                session.load(cpath)
+                found, first = constraints.bisect_constraints(session, corner, cpoints, progress, tag)
+                constraints.collect_constraints(corner, part, cpoints, found, first)
+            if res is None:
+                res = part
+            else:
+                res["cells"].update(part["cells"])
+            progress(f"{tag}: done at {time.perf_counter() - t0:.1f} s")
     finally:
         session.close()
     dt = time.perf_counter() - t0
+    assert res is not None
     res["seconds"] = round(dt, 2)
     progress(f"{corner.name}: done in {dt:.1f} s")
     return res, dt

@@ -1,4 +1,4 @@
-"""constraints: setup and hold of the clocked cells.  Each point of a 3 x 3 table is one
+"""constraints: setup and hold of the clocked cells.  Each point of a 2 x 2 table is one
 instance of one deck; its data edge is found by bisection, one transient of the deck per
 step, in the corner's ngspice session that evlas.char runs."""
 from __future__ import annotations
@@ -11,10 +11,12 @@ from .char import SLEWS, Behaviour, CharError, Corner, _fill, _get, _n, _ports, 
 # --------------------------------------------------------------------------------------------
 # setup and hold of the clocked cells (bisection in the corner's session)
 # --------------------------------------------------------------------------------------------
-# 3 x 3 tables (data transition x CLK transition, points 2, 4, 6 of SLEWS) to keep the run
-# short: every point of every data input of every clocked cell is one instance of one deck,
-# and each bisection step is one more transient of that deck.
-CONS_SLEWS = (SLEWS[1], SLEWS[3], SLEWS[5])
+# 2 x 2 tables (data transition x CLK transition, points 4 and 6 of SLEWS: the typical 122 ps
+# and 651 ps) to keep the run short: every point of every data input of a clocked cell is one
+# instance of that cell's constraint deck, and each bisection step is one more transient of it
+# (a 3 x 3 table took 15 min per cell and corner; measured on htbl_th4 at tt).
+CONS_SLEWS = (SLEWS[3], SLEWS[5])
+CONS_TYPICAL = 0           # the index point of the Verilog limits and the datasheet
 CONS_LOAD = 0.005          # pF on Y and on Y_N (two htbl_y* inputs and wire)
 CONS_STEPS = 7             # bisection steps after the two checks of the range's ends (15 ps)
 # ns.  Cycle 0 evaluates the opposite decision (CLK up at 0.8, down at 1.6, 100 ps ramps);

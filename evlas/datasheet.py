@@ -15,6 +15,7 @@ from pathlib import Path
 
 from . import cdl, magic
 from .char import mag_area
+from .constraints import CONS_SLEWS, CONS_TYPICAL
 from .liberty import lookup, read_tables
 from .model import Cell
 from .reports import KIT_NEAREST, write
@@ -29,6 +30,7 @@ KIT_CORNER = {"tt": "sky130_fd_sc_hd__tt_025C_1v80.lib", "ss": "sky130_fd_sc_hd_
 PX_PER_UM = 250
 
 RENDER = Path(__file__).parent / "decks" / "render_png.py"  # KLayout batch script
+REPORTS = Path(__file__).resolve().parent.parent / "reports"
 
 
 def render_pngs(mag_dir: Path | str, cells: list[str], out_dir: Path | str, jobs: int = 4,
@@ -184,9 +186,9 @@ def datasheet_text(cell: Cell, corners: dict[str, dict], png_rel: str | None) ->
         out += ["The full 7 x 7 tables are in lib/evlas_d7t__*.lib."]
     if any(v.get("constraints") for v in r.values()):
         out += ["", "## Setup and hold", "",
-                "Constraints of each data input to CLK rising, in ps, at the middle point of the 3 x 3 "
-                "tables (data and CLK transition "
-                f"{_ps(c0['constraints'][0]['index_1'][1])} ps): the latest data change before CLK "
+                "Constraints of each data input to CLK rising, in ps, at the typical point of the "
+                f"{len(CONS_SLEWS)} x {len(CONS_SLEWS)} tables (data and CLK transition "
+                f"{_ps(c0['constraints'][0]['index_1'][CONS_TYPICAL])} ps): the latest data change before CLK "
                 "rises (setup) and the earliest after it (hold) that still give the right decision "
                 "at the worst pattern (s = T-1 / s = T, right after the opposite decision), found by "
                 "bisection (to about 15 ps). Negative values: the change may come after (setup) or "
@@ -199,12 +201,42 @@ def datasheet_text(cell: Cell, corners: dict[str, dict], png_rel: str | None) ->
                 byp.setdefault(x["pin"], {})[x["type"]] = x
             for pin, g in byp.items():
                 def mid(x, t):
-                    m = len(x["index_1"]) // 2
+                    m = CONS_TYPICAL
                     return _ps(x[t][m][m])
                 su, ho = g["setup_rising"], g["hold_rising"]
                 out.append(f"| {pin} | {k} | {mid(su, 'rise_constraint')} | {mid(su, 'fall_constraint')} | "
                            f"{mid(ho, 'rise_constraint')} | {mid(ho, 'fall_constraint')} |")
+    if c0.get("clock"):
+        out += _margins(cell.short)
     return "\n".join(out).rstrip("\n") + "\n"
+
+
+def _report_rows(report: Path, short: str) -> list[tuple[str, str]]:
+    """(header line, the row of `short`) of every table in a report that has that row."""
+    if not report.is_file():
+        return []
+    lines = report.read_text().splitlines()
+    out = []
+    for k, ln in enumerate(lines):
+        if ln.startswith(f"| {short} |"):
+            h = k
+            while h > 0 and lines[h - 1].startswith("|"):
+                h -= 1
+            out.append((lines[h], ln))
+    return out
+
+
+def _margins(short: str) -> list[str]:
+    """The margin figures of a threshold gate, quoted from reports/margin.md (hand CDL) and
+    reports/extracted.md (extracted layout), both at the ss corner."""
+    out = ["", "## Margin (ss corner)", "",
+           "Latch differential dV = V(Y) - V(Y_N) 200 ps after CLK rises at s = T-1 and s = T, "
+           "the worst input patterns, from reports/margin.md (hand CDL, with the resolution "
+           "times) and reports/extracted.md (extracted layout with parasitics):", ""]
+    for name, what in (("margin.md", "hand CDL"), ("extracted.md", "extracted layout")):
+        for head, row in _report_rows(REPORTS / name, short):
+            out += [f"{what} (reports/{name}):", "", head, "|" + "---|" * (head.count("|") - 1), row, ""]
+    return out
 
 
 def write_datasheets(cdl_files: list[Path], mag_dir: Path | str, corners: dict[str, dict],

@@ -13,8 +13,8 @@ on the complement pin says so); the function is written over the true rails.  Cl
 threshold gates (htbl_th*): CLK is a clock pin; CLK -> Y and CLK -> Y_N are a rising_edge
 group (evaluation: the losing output falls; cell_fall, fall_transition) and a falling_edge
 group (precharge: it rises again; cell_rise, rise_transition); each data input has
-setup_rising and hold_rising groups with 3 x 3 rise/fall_constraint tables (data transition x
-CLK transition, template con_3_3).  Their outputs have no function: they are not
+setup_rising and hold_rising groups with 2 x 2 rise/fall_constraint tables (data transition x
+CLK transition, template con_2_2).  Their outputs have no function: they are not
 combinational (precharged high while CLK is low, the decision latched while it is high).
 """
 from __future__ import annotations
@@ -121,7 +121,7 @@ def _cell(name: str, c: dict, slew_max: float) -> list[str]:
             out += [f"{i}        timing () {{", f"{ind}related_pin : \"{k['related']}\";",
                     f"{ind}timing_type : \"{k['type']}\";"]
             for t in ("rise_constraint", "fall_constraint"):
-                out += _table(t, "con_3_3", k["index_1"], k["index_2"], k[t], ind)
+                out += _table(t, f"con_{len(k['index_1'])}_{len(k['index_2'])}", k["index_1"], k["index_2"], k[t], ind)
             out.append(f"{i}        }}")
         out.append(f"{i}    }}")
     for o in c["outputs"]:
@@ -203,10 +203,13 @@ def liberty_text(res: dict, date: str | None = None, source: str = "") -> str:
            "    power_lut_template (\"power_outputs_1\") {",
            "        variable_1 : input_transition_time;", "        variable_2 : total_output_net_capacitance;",
            f"        index_1 (\"{one_to_7}\");", f"        index_2 (\"{one_to_7}\");", "    }"]
-    if any(c.get("constraints") for c in res["cells"].values()):
-        out += ["    lu_table_template (\"con_3_3\") {",
+    sizes = sorted({(len(k["index_1"]), len(k["index_2"])) for c in res["cells"].values()
+                    for k in c.get("constraints", [])})
+    for n1, n2 in sizes:
+        out += [f"    lu_table_template (\"con_{n1}_{n2}\") {{",
                 "        variable_1 : constrained_pin_transition;", "        variable_2 : related_pin_transition;",
-                "        index_1 (\"1, 2, 3\");", "        index_2 (\"1, 2, 3\");", "    }"]
+                f"        index_1 (\"{', '.join(str(k + 1) for k in range(n1))}\");",
+                f"        index_2 (\"{', '.join(str(k + 1) for k in range(n2))}\");", "    }"]
     for cname in sorted(res["cells"]):
         out.append("")
         out += _cell(cname, res["cells"][cname], max(slews))
@@ -241,14 +244,27 @@ def lookup(index_1: list[float], index_2: list[float], values: list[list[float]]
     return (a * (1 - fy) + b * fy) * (1 - fx) + (c * (1 - fy) + d * fy) * fx
 
 
+def split_cells(text: str) -> tuple[str, dict[str, str]]:
+    """A Liberty file of ours as (its text before the first cell group, {cell: its group's
+    text}), so that the cells regenerated in a shorter run can be compared one by one."""
+    starts = [(m.start(), m.group(1)) for m in re.finditer(r'^    cell \("([^"]+)"\) \{$', text, re.M)]
+    if not starts:
+        return text, {}
+    groups = {}
+    for k, (at, name) in enumerate(starts):
+        end = starts[k + 1][0] if k + 1 < len(starts) else text.rindex("\n}")
+        groups[name] = text[at:end].rstrip("\n")
+    return text[:starts[0][0]], groups
+
+
 def _floats(s: str) -> list[float]:
     return [float(x) for x in re.findall(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", s)]
 
 
-def read_tables(text: str, cell: str, pin: str) -> dict[str, dict]:
+def read_tables(text: str, cell: str, pin: str, related: str | None = None) -> dict[str, dict]:
     """Tables of the timing()/internal_power() groups of output `pin` of `cell` in Liberty text
     (for a Liberty file not written by us too, such as the kit's): name -> {index_1, index_2,
-    values}.  Only the first related pin's groups are read."""
+    values}.  Only the groups of input `related` are read (default: the first related pin)."""
     m = re.search(r'cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
     if not m:
         raise KeyError(f"no cell {cell}")
@@ -258,16 +274,26 @@ def read_tables(text: str, cell: str, pin: str) -> dict[str, dict]:
         raise KeyError(f"{cell}: no pin {pin}")
     body = _group(body, m.end() - 1)
     out = {}
-    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
-        m = re.search(k + r'\s*\(\s*"?\w+"?\s*\)\s*\{', body)
-        if not m:
+    for g in re.finditer(r'(?:timing|internal_power)\s*\(\s*\)\s*\{', body):
+        group = _group(body, g.end() - 1)
+        rel = re.search(r'related_pin\s*:\s*"?(\w+)"?', group)
+        if rel is None:
             continue
-        g = _group(body, m.end() - 1)
-        i1 = _floats(re.search(r'index_1\s*\(([^)]*)\)', g).group(1))
-        i2 = _floats(re.search(r'index_2\s*\(([^)]*)\)', g).group(1))
-        vals = _floats(re.search(r'values\s*\((.*?)\)\s*;', g, re.S).group(1).replace("\\", " "))
-        out[k] = {"index_1": i1, "index_2": i2,
-                  "values": [vals[r * len(i2):(r + 1) * len(i2)] for r in range(len(i1))]}
+        related = related or rel.group(1)
+        if rel.group(1) != related:
+            continue
+        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+            m = re.search(k + r'\s*\(\s*"?\w+"?\s*\)\s*\{', group)
+            if not m or k in out:
+                continue
+            t = _group(group, m.end() - 1)
+            i1 = _floats(re.search(r'index_1\s*\(([^)]*)\)', t).group(1))
+            i2 = _floats(re.search(r'index_2\s*\(([^)]*)\)', t).group(1))
+            vals = _floats(re.search(r'values\s*\((.*?)\)\s*;', t, re.S).group(1).replace("\\", " "))
+            out[k] = {"index_1": i1, "index_2": i2,
+                      "values": [vals[r * len(i2):(r + 1) * len(i2)] for r in range(len(i1))]}
+    if related is not None and not out:
+        raise KeyError(f"{cell}: no timing of {pin} related to {related}")
     return out
 
 

@@ -15,6 +15,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from .constraints import CONS_TYPICAL
 from .liberty import lookup
 from .reports import write
 
@@ -91,7 +92,7 @@ def _clocked_body(c: dict) -> list[str]:
 
 def _clocked_specify(tt: dict, ss: dict) -> list[str]:
     """CLK -> Y, Y_N (rise: precharge after CLK falls; fall: evaluation after CLK rises) and
-    $setup/$hold of every data input at the middle point of the 3 x 3 tables, the worse of
+    $setup/$hold of every data input at the typical point of the tables (constraints.CONS_TYPICAL), the worse of
     the data rising and falling, (tt:tt:ss); a negative limit is written as 0."""
     out = ["    specify"]
     for a, b in zip(tt["arcs"], ss["arcs"]):
@@ -102,7 +103,7 @@ def _clocked_specify(tt: dict, ss: dict) -> list[str]:
     for k, m in zip(tt.get("constraints", []), ss.get("constraints", [])):
         vals = []
         for x in (k, m):
-            mid = len(x["index_1"]) // 2
+            mid = CONS_TYPICAL
             vals.append(max(0.0, x["rise_constraint"][mid][mid], x["fall_constraint"][mid][mid]))
         lim = f"{vals[0]:.4f}:{vals[0]:.4f}:{vals[1]:.4f}"
         if k["type"].startswith("setup"):

@@ -18,6 +18,7 @@ import time
 from pathlib import Path
 
 from . import cdl
+from .constraints import CONS_SLEWS
 from .char import CORNERS, CharError, characterise, lib_name, load_results
 from .datasheet import write_datasheets
 from .lef import write_lef
@@ -91,7 +92,7 @@ def cmd_char(args) -> int:
         arcs = sum(len(c["arcs"]) for c in res["cells"].values())
         cons = sum(len(c.get("constraints", [])) for c in res["cells"].values())
         p(f"{k} ({lib_name(CORNERS[k])}): {len(res['cells'])} cells, {arcs} arcs x 49 points, "
-          f"{cons} setup/hold groups x 2 x 9 points, ngspice {res['seconds']:.1f} s -> {path}")
+          f"{cons} setup/hold groups x 2 x {len(CONS_SLEWS) ** 2} points, ngspice {res['seconds']:.1f} s -> {path}")
     return 0
 
 

@@ -8,14 +8,18 @@ checked by Icarus.
 """
 from __future__ import annotations
 
+import os
 import re
 import string
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from evlas import cdl, char, constraints, lef, liberty, sim, tools, verilog
+from evlas import cdl, char, constraints, lef, liberty, magic, sim, tools, verilog
+from evlas.model import Cell
+from evlas.tools import scratch_dir
 from evlas.rules import template
 from evlas.synth import synth_cell
 from evlas.views import MANIFEST, library_cells
@@ -25,7 +29,8 @@ CASES = Path(__file__).parent / "cases"
 LIB = ROOT / "lib"
 CORNERS = ("tt", "ss")
 LIBS = {k: liberty.lib_path(LIB, char.lib_name(char.CORNERS[k])) for k in CORNERS}
-LOGIC = ["evlas__inv_1", "evlas__inv_2", "evlas__buf_2", "evlas__buf_4"]
+CHAIN = ["evlas__inv_1", "evlas__inv_2", "evlas__buf_2", "evlas__buf_4"]   # tests/cases/views_chain.v
+LOGIC = [c.name for f in library_cells() for c in cdl.read(f) if char.cell_kind(c) == "logic"]
 MAX_BYTES = 512 * 1024
 
 
@@ -254,24 +259,48 @@ def test_committed_liberty_has_every_library_cell():
 
 # --- with the tools --------------------------------------------------------------------------
 
+# The cells whose Liberty groups `make test` regenerates and compares: the simple cells, two
+# AND-OR gates and one DCVS gate.  The whole library takes about 100 min a corner (README);
+# `make lib-verify` regenerates and compares all of it.
+REGEN = [n for n in ("evlas__inv_1", "evlas__inv_2", "evlas__buf_2", "evlas__buf_4", "evlas__tie",
+                     "evlas__tap_2", "evlas__fill_1", "evlas__fill_2", "evlas__fill_4", "evlas__decap_3",
+                     "evlas__htbl_y1", "evlas__htbl_y2", "evlas__dcvs_and2")
+         if n in {c.name for f in library_cells() for c in cdl.read(f)}]
+REGEN_SECONDS = 600   # per corner, on one core: the CI budget of these cells
+
+
 @pytest.fixture(scope="module")
-def fresh(tmp_path_factory):
-    """The library's cells synthesised, extracted and characterised afresh; views regenerated."""
+def fresh(library, tmp_path_factory):
+    """The REGEN cells (synthesised once per session) extracted and characterised afresh, their
+    Liberty regenerated; the LEF of every library cell regenerated."""
+    mag, _ = library
     files = library_cells()
-    mag = tmp_path_factory.mktemp("mag")
-    t = template("d7t")
-    names = []
-    for f in files:
-        c = cdl.read_cell(f)
-        synth_cell(c, t, mag)
-        names.append(c.name)
+    names = [c.name for f in files for c in cdl.read(f)]
     work = tmp_path_factory.mktemp("work")
     out = tmp_path_factory.mktemp("out")
-    paths = char.characterise(files, mag, out / "char", work, list(CORNERS), jobs=4, progress=lambda m: None)
+    subset = [f for f in files if any(c.name in REGEN for c in cdl.read(f))]
+    paths = char.characterise(subset, mag, out / "char", work, list(CORNERS), jobs=os.cpu_count() or 2,
+                              progress=lambda m: None)
     res = {k: char.load_results(p) for k, p in paths.items()}
     libs = {k: liberty.write_liberty(r, out) for k, r in res.items()}
     lef_path, tlef_path = lef.write_lef(mag, names, out / "evlas_d7t.lef", out / "evlas_d7t.tlef", work / "lef")
     return {"mag": mag, "work": work, "res": res, "libs": libs, "lef": lef_path, "tlef": tlef_path}
+
+
+def _header(text: str) -> list[str]:
+    """A Liberty file's lines before its cells, but for those that name the cells it has (the
+    date, the cell count, the constraint templates)."""
+    head, _ = liberty.split_cells(text)
+    skip = (liberty.DATE_PREFIX, "    comment :")
+    lines = [ln for ln in head.splitlines() if not ln.startswith(skip)]
+    out, k = [], 0
+    while k < len(lines):   # lu_table_template ("con_...") groups: 5 lines
+        if lines[k].startswith('    lu_table_template ("con_'):
+            k += 5
+            continue
+        out.append(lines[k])
+        k += 1
+    return out
 
 
 @pytest.mark.tools
@@ -280,8 +309,13 @@ def test_committed_liberty_equals_regenerated(fresh, corner):
     new = fresh["libs"][corner].read_text()
     old = LIBS[corner].read_text()
     assert sum(ln.startswith(liberty.DATE_PREFIX) for ln in old.splitlines()) == 1
-    assert liberty.strip_date(old) == liberty.strip_date(new), \
-        f"{LIBS[corner]} is stale: regenerate it with `make lib`"
+    assert _header(old) == _header(new), f"{LIBS[corner]} is stale: regenerate it with `make lib`"
+    _, old_cells = liberty.split_cells(old)
+    _, new_cells = liberty.split_cells(new)
+    assert sorted(new_cells) == sorted(REGEN)
+    for name in REGEN:
+        assert old_cells[name] == new_cells[name], \
+            f"{LIBS[corner]}: {name} is stale: regenerate it with `make lib`"
 
 
 @pytest.mark.tools
@@ -292,9 +326,9 @@ def test_committed_lef_equals_regenerated(fresh, name):
 
 
 @pytest.mark.tools
-def test_char_time_per_corner_is_short(fresh):
+def test_char_of_the_regenerated_cells_fits_the_ci_budget(fresh):
     for k, r in fresh["res"].items():
-        assert r["seconds"] < 120, f"{k}: one ngspice session took {r['seconds']} s"
+        assert r["seconds"] < REGEN_SECONDS, f"{k}: one ngspice session took {r['seconds']} s"
 
 
 def _sta(lib: Path, tmp: Path) -> str:
@@ -319,7 +353,7 @@ def test_opensta_times_a_path_through_every_cell(corner, tmp_path):
     for path in out.split("Startpoint:")[1:]:
         rows = re.findall(r"^\s+(\d+\.\d+)\s+(\d+\.\d+) ([v^]) (u\d)/(\w+) \((evlas__\w+)\)", path, re.M)
         cells = [r[5] for r in rows]
-        assert cells == LOGIC, path
+        assert cells == CHAIN, path
         delays = [float(r[0]) for r in rows]
         assert all(0.005 < d < 1.0 for d in delays), path
         assert "slack (MET)" in path
@@ -407,52 +441,85 @@ def _cross(ts, vs, level, rising, after=0.0):
     raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} V")
 
 
+def _resim(cell: Cell, mag: Path, corner: str, work: Path) -> dict:
+    """One arc of `cell` (its first, every sensitising side vector as its own instance) at
+    table point (slew 3, load 5), simulated alone: the delays and transitions measured in
+    Python, the worst over the sides (as the characteriser merges them)."""
+    c = sim.corner(corner)
+    beh = char.behaviour(cell)
+    arc = char.arcs_for(cell, beh)[0]
+    si, li = 2, 4
+    slew, load = char.SLEWS[si], char.loads_for(cell, arc.out)[li]
+    pex = magic.extract(mag, cell.name, work / "pex", pex=True)
+    name, pins = sim.subckt_header(pex)
+    ramp = slew / 0.6
+    half = {"tt": 4.0, "ss": 6.0}[corner]
+    t1, t3 = 0.2, 0.2 + half
+    insts, outs = [], []
+    for k, side in enumerate(arc.sides):
+        nodes = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", arc.pin: "in"}
+        if arc.comp:
+            nodes[arc.comp] = "inb"
+        for p, b in side.items():
+            nodes[p] = "vdd" if b else "0"
+        for o in beh.outputs:
+            nodes[o] = f"o{k}{o.lower()}"
+            insts.append(f"C{k}{o} {nodes[o]} 0 {load}p")
+        insts.append(f"X{k} {' '.join(nodes[p] for p in pins)} {name}")
+        outs.append(f"v({nodes[arc.out]})")
+    (work / ".spiceinit").write_text((ROOT / "evlas" / "benches" / "spiceinit").read_text())
+    bench = string.Template((CASES / "views_arc_bench.spice").read_text()).substitute(
+        models=sim.models_block(work, c), temp=f"{c.temp:g}", netlist=pex, vdd=f"{c.vdd:g}",
+        t1=f"{t1}n", t2=f"{t1 + ramp}n", t3=f"{t3}n", t4=f"{t3 + ramp}n", instances="\n".join(insts),
+        step="1p", tstop=f"{t3 + half}n", outfile="wave.txt", outs=" ".join(outs))
+    (work / "bench.spice").write_text(bench)
+    p = subprocess.run([str(tools.require("ngspice")), "-b", "bench.spice"], cwd=work,
+                       capture_output=True, text=True, timeout=900)
+    assert p.returncode == 0, p.stdout[-2000:]
+    rows = [[float(x) for x in ln.split()] for ln in (work / "wave.txt").read_text().splitlines()[1:] if ln.strip()]
+    ts = [x[0] * 1e9 for x in rows]
+    vin = [x[1] for x in rows]
+    v = c.vdd
+    got: dict[str, float] = {}
+    for k, side in enumerate(arc.sides):
+        vout = [x[2 + k] for x in rows]
+        follows = beh.value(arc.out, beh.switched(side, arc.pin, 1)) == 1
+        for rising_in, after in ((True, 0.0), (False, t3 - 0.01)):
+            rising_out = rising_in == follows
+            tin = _cross(ts, vin, v / 2, rising_in, after)
+            tout = _cross(ts, vout, v / 2, rising_out, after)
+            lo, hi = _cross(ts, vout, 0.2 * v, rising_out, after), _cross(ts, vout, 0.8 * v, rising_out, after)
+            kind = "rise" if rising_out else "fall"
+            for key, x in ((f"cell_{kind}", tout - tin), (f"{kind}_transition", abs(hi - lo))):
+                got[key] = max(got.get(key, 0.0), x)
+    return {"pin": arc.pin, "out": arc.out, "si": si, "li": li, "got": got}
+
+
+@pytest.fixture(scope="module")
+def resimulated(library, tmp_path_factory):
+    """(cell, corner) -> one arc re-simulated alone, every logic cell of the library, in
+    parallel."""
+    mag, _ = library
+    cells = [c for f in library_cells() for c in cdl.read(f) if char.cell_kind(c) == "logic"]
+    jobs = [(c, k) for c in cells for k in CORNERS]
+    root = tmp_path_factory.mktemp("resim")
+    with ThreadPoolExecutor(os.cpu_count() or 2) as pool:
+        out = pool.map(lambda ck: _resim(ck[0], mag, ck[1], scratch_dir(root / f"{ck[0].name}_{ck[1]}")), jobs)
+        return {(c.name, k): r for (c, k), r in zip(jobs, out)}
+
+
 @pytest.mark.tools
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("cell", LOGIC)
-def test_one_arc_resimulated_alone_lands_within_10_percent(fresh, cell, corner, tmp_path):
-    """An independent ngspice run (own bench, fixed 0.5 ps step, measured in Python) of the
-    cell's arc at table point (slew 3, load 5) against the committed Liberty table."""
-    c = sim.corner(corner)
-    text = LIBS[corner].read_text()
-    r = fresh["res"][corner]["cells"][cell]
-    out_pin, in_pin = r["outputs"][0], r["inputs"][0]
-    tabs = liberty.read_tables(text, cell, out_pin)
-    si, li = 2, 4
-    slew, load = tabs["cell_rise"]["index_1"][si], tabs["cell_rise"]["index_2"][li]
-    pex = fresh["work"] / "pex" / cell / f"{cell}_pex.spice"
-    name, pins = sim.subckt_header(pex)
-    nodes = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", in_pin: "in", out_pin: "out"}
-    ramp = slew / 0.6
-    t1, t3 = 0.2, 0.2 + 6.0
-    (tmp_path / ".spiceinit").write_text((ROOT / "evlas" / "benches" / "spiceinit").read_text())
-    bench = string.Template((CASES / "views_arc_bench.spice").read_text()).substitute(
-        models=sim.models_block(tmp_path, c), temp=f"{c.temp:g}", netlist=pex, vdd=f"{c.vdd:g}",
-        t1=f"{t1}n", t2=f"{t1 + ramp}n", t3=f"{t3}n", t4=f"{t3 + ramp}n",
-        ports=" ".join(nodes[p] for p in pins), cell=name, load=f"{load}p", step="0.5p",
-        tstop=f"{t3 + 6.0}n", outfile="wave.txt")
-    (tmp_path / "bench.spice").write_text(bench)
-    p = subprocess.run([str(tools.require("ngspice")), "-b", "bench.spice"], cwd=tmp_path,
-                       capture_output=True, text=True, timeout=600)
-    assert p.returncode == 0, p.stdout[-2000:]
-    rows = [ln.split() for ln in (tmp_path / "wave.txt").read_text().splitlines()[1:] if ln.strip()]
-    ts = [float(x[0]) * 1e9 for x in rows]
-    vin = [float(x[1]) for x in rows]
-    vout = [float(x[2]) for x in rows]
-    v = c.vdd
-    inverting = r["functions"][out_pin].startswith("(!")
-    got = {}
-    for rising_in, after in ((True, 0.0), (False, t3 - 0.01)):
-        rising_out = rising_in != inverting
-        tin = _cross(ts, vin, v / 2, rising_in, after)
-        tout = _cross(ts, vout, v / 2, rising_out, after)
-        lo, hi = _cross(ts, vout, 0.2 * v, rising_out, after), _cross(ts, vout, 0.8 * v, rising_out, after)
-        kind = "rise" if rising_out else "fall"
-        got[f"cell_{kind}"] = tout - tin
-        got[f"{kind}_transition"] = abs(hi - lo)
-    for k, x in got.items():
-        want = tabs[k]["values"][si][li]
-        assert x == pytest.approx(want, rel=0.10), f"{cell} {corner} {k}: alone {x:.4f} ns, table {want:.4f} ns"
+def test_one_arc_resimulated_alone_lands_within_10_percent(resimulated, cell, corner):
+    """An independent ngspice run (own bench, fixed 1 ps step, measured in Python) of the
+    cell's first arc at table point (slew 3, load 5) against the committed Liberty table."""
+    r = resimulated[(cell, corner)]
+    tabs = liberty.read_tables(LIBS[corner].read_text(), cell, r["out"], r["pin"])
+    for k, x in r["got"].items():
+        want = tabs[k]["values"][r["si"]][r["li"]]
+        assert x == pytest.approx(want, rel=0.10), \
+            f"{cell} {corner} {r['pin']}->{r['out']} {k}: alone {x:.4f} ns, table {want:.4f} ns"
 
 
 @pytest.mark.tools
@@ -517,7 +584,7 @@ def _synthetic(names: list[str]) -> dict[str, dict]:
             cons = []
             for p in (x for x in beh.inputs if beh.clock and x != beh.clock):
                 for typ, val in (("setup_rising", 0.05), ("hold_rising", 0.02)):
-                    t = [[val] * 3 for _ in range(3)]
+                    t = [[val] * len(constraints.CONS_SLEWS) for _ in constraints.CONS_SLEWS]
                     cons.append({"pin": p, "related": beh.clock, "type": typ, "index_1": list(constraints.CONS_SLEWS),
                                  "index_2": list(constraints.CONS_SLEWS), "rise_constraint": t, "fall_constraint": t})
             cells[cell.name] = {"kind": "logic", "inputs": beh.inputs, "outputs": beh.outputs,

@@ -160,7 +160,7 @@ layout pictures are built into build/, not committed).
 
 The characteriser also handles the other cells, but they are not in lib/evlas_d7t.cells
 yet. For the threshold gates it does CLK->Y and CLK->Y_N arcs (evaluation on the rising
-edge, precharge on the falling edge) and 3x3 setup and hold tables for each data input, each
+edge, precharge on the falling edge) and 2x2 setup and hold tables for each data input, each
 point found by bisection. For the DCVS gates it does arcs from the true rail, with the
 complement switching the other way at the same time. For the AND-OR gates it switches only
 between threshold codes. They wait for two things: the threshold gates that still decide

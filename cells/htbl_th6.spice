@@ -35,42 +35,50 @@
 *    evaluates: a gate on VS (their own source, reachable in layout without leaving the bank)
 *    would couple the tail's fall into NT alone, through the overlap capacitance of seven
 *    fingers, and decide s = T wrongly before any layout.
+* Wells: taps=ends draws a well tap at each end of the cell (evlas/taps.py), so the
+* p-well under both banks and the n-well under the latch are tied to VGND and VPWR at the
+* cell's own edges, symmetrically, wherever the row's tap cells stand: the bulk of every
+* nfet is VGND and of every pfet VPWR, and the cell has no VNB/VPB pin.  Tied only by tap
+* cells (up to 60 sites apart, one nearer than the other), the p-well sheet between them
+* (Magic: 4.4 kOhm/sq) let the tail's edge bounce the two banks' bodies unequally: in
+* htbl_th7 extracted alone, an offset of 1.2 units toward the threshold side, and s = 7
+* decided as 6 with any CLK edge slower than 53 ps.
 * Layout: *.EVLAS mirror= names the matched nets (two mirror-image halves, the latch in the
 * centre columns, crossing in poly: evlas.place.latch_bands, evlas.crossing); rise= names the nets whose
 * nfet contacts are reached from above the gate contacts (the bank nets and the latch drains),
 * so that gate contacts keep clear of them.
-*.PININFO CLK:I A0:I A1:I A2:I A3:I A4:I A5:I A6:I VGND:G VNB:G VPB:P VPWR:P Y:O Y_N:O
-*.EVLAS mirror=Y:Y_N,NT:ND rise=NT,ND,Y,Y_N
-.subckt evlas__htbl_th6 CLK A0 A1 A2 A3 A4 A5 A6 VGND VNB VPB VPWR Y Y_N
+*.PININFO CLK:I A0:I A1:I A2:I A3:I A4:I A5:I A6:I VGND:G VPWR:P Y:O Y_N:O
+*.EVLAS mirror=Y:Y_N,NT:ND rise=NT,ND,Y,Y_N taps=ends
+.subckt evlas__htbl_th6 CLK A0 A1 A2 A3 A4 A5 A6 VGND VPWR Y Y_N
 * precharge
-MPP0 Y CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-MPP1 Y_N CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-MPM0 NT CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-MPM1 ND CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+MPP0 Y CLK VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+MPP1 Y_N CLK VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+MPM0 NT CLK VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+MPM1 ND CLK VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 * latched comparator
-MPL0 Y Y_N VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-MPL1 Y_N Y VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-MNL0 Y Y_N NT VNB sky130_fd_pr__nfet_01v8 W=0.54 L=0.15
-MNL1 Y_N Y ND VNB sky130_fd_pr__nfet_01v8 W=0.54 L=0.15
+MPL0 Y Y_N VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+MPL1 Y_N Y VPWR VPWR sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+MNL0 Y Y_N NT VGND sky130_fd_pr__nfet_01v8 W=0.54 L=0.15
+MNL1 Y_N Y ND VGND sky130_fd_pr__nfet_01v8 W=0.54 L=0.15
 * clocked tail, shared by both banks
-MNF VS CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.54 L=0.15 m=2
+MNF VS CLK VGND VGND sky130_fd_pr__nfet_01v8 W=0.54 L=0.15 m=2
 * data bank: unit weight each
-MND0 ND A0 VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MND1 ND A1 VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MND2 ND A2 VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MND3 ND A3 VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MND4 ND A4 VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MND5 ND A5 VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MND6 ND A6 VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MND0 ND A0 VS VGND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MND1 ND A1 VS VGND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MND2 ND A2 VS VGND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MND3 ND A3 VS VGND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MND4 ND A4 VS VGND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MND5 ND A5 VS VGND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MND6 ND A6 VS VGND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
 * threshold mapping bank: 5 unit(s) on (gate VPWR), 1 off (gate VGND)
-MNT0 NT VPWR VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MNT1 NT VPWR VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MNT2 NT VPWR VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MNT3 NT VPWR VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MNT4 NT VPWR VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
-MNT5 NT VGND VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MNT0 NT VPWR VS VGND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MNT1 NT VPWR VS VGND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MNT2 NT VPWR VS VGND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MNT3 NT VPWR VS VGND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MNT4 NT VPWR VS VGND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
+MNT5 NT VGND VS VGND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15 m=2
 * half weight, always on
-MNH NT VPWR VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
+MNH NT VPWR VS VGND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
 * dummy, always off: gives NT the same junction load as ND (14 fingers a side)
-MNX NT VGND VS VNB sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
+MNX NT VGND VS VGND sky130_fd_pr__nfet_01v8 W=0.36 L=0.15
 .ends

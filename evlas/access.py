@@ -165,8 +165,8 @@ def fixed_shapes(pl, t: Template) -> list[Rect]:
     """What no router moves: the placed devices, contacts and terminals, the rails (with their
     mcons), as route.route draws them, and the keep-out of a latch's crossing (evlas.crossing):
     no pin is reached there."""
-    from .route import _rails, crossing_keepout
-    return [r for r in pl.shapes + _rails(pl, t) + crossing_keepout(pl, t) if r.layer in ("locali", "metal1", "viali")]
+    from .route import crossing_keepout, rail_shapes
+    return [r for r in pl.shapes + rail_shapes(pl.width, t) + crossing_keepout(pl, t) if r.layer in ("locali", "metal1", "viali")]
 
 
 def plan(pl, t: Template, ys: list[int], avoid: list[Rect] = (), rank: int = 0) -> list[Access]:

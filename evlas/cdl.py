@@ -109,8 +109,10 @@ def read(path: str | Path) -> list[Cell]:
                 if "=" not in item:
                     raise CdlError(path, no, f"bad *.EVLAS item {item!r} (want key=value)")
                 k, v = item.split("=", 1)
-                if k not in ("class", "sites", "mirror", "rise"):
-                    raise CdlError(path, no, f"unknown *.EVLAS key {k!r} (known: class, sites, mirror, rise)")
+                if k not in ("class", "sites", "mirror", "rise", "taps"):
+                    raise CdlError(path, no, f"unknown *.EVLAS key {k!r} (known: class, sites, mirror, rise, taps)")
+                if k == "taps" and v != "ends":
+                    raise CdlError(path, no, f"taps={v}: the only placement of a cell's own taps is taps=ends")
                 attrs[k] = v
             continue
         if head == ".subckt":
@@ -163,9 +165,16 @@ def _validate(cell: Cell, pininfo: dict[str, str], path: str, line: int) -> None
             count[n] = count.get(n, 0) + 1
         if d.b not in ("VPB", "VNB", "VPWR", "VGND"):
             raise CdlError(path, line, f"{cell.name}: device {d.name} bulk {d.b} is not a well pin")
-        want = "VNB" if d.kind == "n" else "VPB"
+        # a cell with its own taps (taps=ends) ties its wells to its rails (evlas.taps)
+        if cell.attrs.get("taps") == "ends":
+            want = "VGND" if d.kind == "n" else "VPWR"
+        else:
+            want = "VNB" if d.kind == "n" else "VPB"
         if d.b != want:
             raise CdlError(path, line, f"{cell.name}: device {d.name} bulk must be {want}")
+    if cell.attrs.get("taps") == "ends" and {"VNB", "VPB"} & set(cell.pins):
+        raise CdlError(path, line, f"{cell.name}: taps=ends ties the wells to VGND and VPWR, so VNB and VPB "
+                                   "cannot be pins")
     for n, c in count.items():
         if n not in cell.pins and c < 2:
             raise CdlError(path, line, f"{cell.name}: net {n} touches nothing but one device terminal")

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cdl, euler, reports, synth
+from . import cdl, euler, reports, synth, taps
 from .fold import FoldError, fold
 from .route import RouteError
 from .rules import template
@@ -57,6 +57,9 @@ def cmd_euler(args) -> int:
                     print(f"  {name} chain {k + 1}: {' '.join(ch)}")
             print(f"  gate order: {' '.join(c.gate for c in o.columns)}")
             print(f"  breaks: {o.breaks}   width: {o.sites} sites ({o.width_du / 200:.2f} um drawn)")
+            if taps.wants_end_taps(cell):
+                print(f"  own well taps (taps=ends): {taps.SITES} sites at each end, "
+                      f"{o.sites + 2 * taps.SITES} sites in all")
             if args.minimum:
                 m = euler.minimum(pdn, pun, t, args.budget)
                 if m.proven:

@@ -633,43 +633,12 @@ def _draw_devices(pl: Placed) -> None:
 
 
 def place_bare(cell: Cell, t: Template) -> Placed:
-    """A cell without transistors: fill (SPACER) or well tap (WELLTAP), `sites` wide.
-
-    Every cell of the library has n+ implant along the VGND rail and p+ along the
-    VPWR rail, so that cells meet implant-to-same-implant across a shared rail
-    however the rows are staggered.  The tap keeps those bands and puts its p+ tap
-    and n+ tap in implant islands between them, the implant spacing (nsd.2/psd.2)
-    away from the other type's band of its neighbours at the well edge.
-    """
-    r, du = t.rules, Rules.du
+    """A cell without transistors: fill (SPACER) or well tap (WELLTAP, evlas.taps), `sites` wide."""
+    from .taps import tap_geometry
     n = int(cell.attrs.get("sites", "1"))
-    pl = Placed(cell, t, [], [], [], n * du(t.site))
+    pl = Placed(cell, t, [], [], [], n * Rules.du(t.site))
     if cell.attrs.get("class") != "WELLTAP":
         pl.implants = implant_bands(t, pl.width)
         return pl
-    H, edge, W = du(t.height), du(t.well_edge), pl.width
-    licon, enc = du(r.licon), du(r.tap_licon_enc1)
-    li_enc = du(r.li_licon_enc1)
-    band, space, imp = du(r.implant_width), du(r.implant_space), du(r.implant_diff_enc)
-    islands = {"VGND": ("PSDM", band, edge - space), "VPWR": ("NSDM", edge + space, H - band)}
-    # minimum tap area (nsd.10b/psd.10b, 0.07011 um^2) at the height the island leaves
-    area = du(1) * du(1) * 0.07011
-    pl.implants = [Rect("NSDM", 0, 0, W, band), Rect("PSDM", 0, H - band, W, H)]
-    cx = W // 2
-    for net, (layer, lo, hi) in islands.items():
-        pl.implants.append(Rect(layer, 0, lo, W, hi))
-        y0, y1 = lo + imp, hi - imp
-        w = max(licon + 2 * enc, int(-(-area // (y1 - y0))))
-        w += w % 2
-        if y1 - y0 < licon or cx - w // 2 < du(t.edge_diff):
-            raise ValueError(f"{cell.name}: no room for the {layer} tap in {n} sites")
-        diff, cont = ("psubdiff", "psubdiffcont") if net == "VGND" else ("nsubdiff", "nsubdiffcont")
-        pl.shapes.append(Rect(diff, cx - w // 2, y0, cx + w // 2, y1, net))
-        cy = (y0 + y1) // 2
-        pl.shapes.append(box(cont, cx, cy, licon, licon, net))
-        if net == "VGND":
-            li = Rect("locali", cx - licon // 2, 0, cx + licon // 2, cy + licon // 2 + li_enc, net)
-        else:
-            li = Rect("locali", cx - licon // 2, cy - licon // 2 - li_enc, cx + licon // 2, H, net)
-        pl.shapes.append(li)
+    pl.shapes, pl.implants = tap_geometry(t, 0, cell.name, n)
     return pl

@@ -6,7 +6,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import cdl, euler, synth
+from . import cdl, euler, synth, taps
 from .fold import fold
 from .place import place_bare
 from .rules import Template
@@ -54,7 +54,10 @@ def euler_report(files: list[Path], t: Template, budget: float | None, mag_dir: 
             "router asked for room (evlas/synth.py), or where the ordering that keeps nets together "
             "was the one that routed. Cells with matched halves (the threshold gates, `*.EVLAS mirror=`) "
             "are ordered as a left half and its mirror image, so that both sides of the latch load "
-            "their nets alike (evlas/mirror.py); their minimum is that of the unconstrained order.", "",
+            "their nets alike (evlas/mirror.py); their minimum is that of the unconstrained order. "
+            f"A cell with its own well taps (`*.EVLAS taps=ends`, the threshold gates) carries a tap of "
+            f"{taps.SITES} sites at each end: synth and minimum include those {2 * taps.SITES} sites "
+            "(evlas/taps.py).", "",
             "| cell | fets | columns | synth sites | drawn sites | breaks | minimum sites | search | trails n/p |",
             "|---|---|---|---|---|---|---|---|---|"]
     for f in files:
@@ -70,13 +73,14 @@ def euler_report(files: list[Path], t: Template, budget: float | None, mag_dir: 
             m = euler.minimum(pdn, pun, t, budget)
             dt = time.perf_counter() - t0
             best = min(m.sites, o.sites)
+            tap = 2 * taps.SITES if taps.wants_end_taps(cell) else 0
             if m.proven:
-                tag, msites = f"proven, {m.visited} nodes, {dt:.1f} s", f"{m.sites}"
+                tag, msites = f"proven, {m.visited} nodes, {dt:.1f} s", f"{m.sites + tap}"
             elif m.lower >= best:
-                tag, msites = f"proven by the lower bound ({m.visited} nodes in {budget} s)", f"{best}"
+                tag, msites = f"proven by the lower bound ({m.visited} nodes in {budget} s)", f"{best + tap}"
             else:
-                tag, msites = f"cut at {budget} s, {m.visited} nodes", f"{m.lower}..{best}"
-            rows.append(f"| {cell.short} | {len(folded.devices)} | {len(o.columns)} | {o.sites} | "
+                tag, msites = f"cut at {budget} s, {m.visited} nodes", f"{m.lower + tap}..{best + tap}"
+            rows.append(f"| {cell.short} | {len(folded.devices)} | {len(o.columns)} | {o.sites + tap} | "
                         f"{_drawn_sites(mag_dir, cell.name, t)} | {o.breaks} | "
                         f"{msites} | {tag} | {euler.min_trails(pdn)}/{euler.min_trails(pun)} |")
     return "\n".join(rows) + "\n"

@@ -193,9 +193,10 @@ PREFER_PENALTY = 1  # per unit length of a step off the partner's image
 COST_LOW_R = {"locali": 30, "locali|": 3, "metal1": 2, "via": 60}
 
 
-def _rails(pl: Placed, t: Template) -> list[Rect]:
+def rail_shapes(W: int, t: Template) -> list[Rect]:
+    """The li1 and met1 rails of a cell W wide, with an mcon every site."""
     du = Rules.du
-    H, W = du(t.height), pl.width
+    H = du(t.height)
     li, m1 = du(t.li_rail_width / 2), du(t.rail_width / 2)
     out = []
     for net, y in (("VGND", 0), ("VPWR", H)):
@@ -227,7 +228,7 @@ def route(pl: Placed, tracks: Template | None = None, max_iterations: int = 12,
     """
     t = tracks or pl.template
     grid = Grid(pl, t)
-    rails = _rails(pl, t)
+    rails = rail_shapes(pl.width, t)
     terms = _net_terminals(pl)
     todo: dict[str, list[Rect]] = {}
     for net, rects in terms.items():

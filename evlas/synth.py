@@ -4,7 +4,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import access, cdl, euler, mirror
+from . import access, cdl, euler, mirror, taps
 from .fold import fold
 from .magwrite import write_mag
 from .place import place, place_bare
@@ -115,6 +115,8 @@ def synth_cell(cell, t: Template, out_dir: Path | None, effort: float = 0.3) -> 
     else:
         folded = fold(cell, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
         routed, o = _layout(folded, t, effort)
+        if taps.wants_end_taps(cell):
+            routed = taps.with_end_taps(routed, t)
         pl = routed.placed
     mag = write_mag(routed, out_dir, cell.lef_class) if out_dir is not None else None
     w = pl.width / 200

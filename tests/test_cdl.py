@@ -40,6 +40,8 @@ def test_continuation_lines_comments_m_and_nf():
     ("bad_pin_unused", "pin B touches no device", 1),
     ("bad_no_ends", "has no .ends", 1),
     ("bad_line", "cannot read line", 4),
+    ("bad_taps_well_pin", "taps=ends ties the wells to VGND and VPWR, so VNB and VPB cannot be pins", 2),
+    ("bad_taps_bulk", "device MP0 bulk must be VPWR", 2),
 ])
 def test_bad_input_names_file_and_line(case, words, line):
     path = CASES / f"{case}.spice"
@@ -53,3 +55,10 @@ def test_special_nfet_name_below_042():
     from evlas.model import Device
     assert Device("m", "n", "d", "g", "s", "VNB", 0.36, 0.15).model == "sky130_fd_pr__special_nfet_01v8"
     assert Device("m", "n", "d", "g", "s", "VNB", 0.42, 0.15).model == "sky130_fd_pr__nfet_01v8"
+
+
+def test_a_cell_with_its_own_taps_has_rail_bulks_and_no_well_pins():
+    c = cdl.read_cell(CASES / "inv_own_taps.spice")
+    assert c.attrs["taps"] == "ends"
+    assert c.pins == ["A", "VGND", "VPWR", "Y"]
+    assert {d.kind: d.b for d in c.devices} == {"n": "VGND", "p": "VPWR"}

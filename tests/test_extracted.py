@@ -8,10 +8,14 @@ be told apart: a cell that passes there and fails here is wrong in its layout.
 from __future__ import annotations
 
 import itertools
+import re
+import string
+import subprocess
+from pathlib import Path
 
 import pytest
 
-from evlas import magic, sim
+from evlas import cdl, char, magic, sim, tools
 
 pytestmark = [pytest.mark.tools, pytest.mark.sim]
 TH = [f"htbl_th{t}" for t in range(1, 8)]
@@ -43,10 +47,13 @@ def test_extraction_has_parasitic_resistors_and_capacitors(pex):
 # until they are fixed).  strict: a case that starts to pass fails, so that its entry goes.
 # htbl_th1..7 decide every vector right at tt and ss; th1..6 pass the margin test.
 KNOWN_LAYOUT_FAULTS = {
-    ("htbl_th7", "margin"): "s = 7 leaves dV = +0.010 V at 200 ps and does not resolve to 90 % in the "
-                            "window: the clock's pin stub runs 2.5 um along ND on the data side only "
-                            "(CLK-ND 0.284 fF against CLK-NT 0.193 fF, extracted); with that equalised in "
-                            "the extracted netlist s = 6 / 7 give -0.026 / +0.026 V",
+    ("htbl_th7", "margin"): "s = 7 decides as 6 when the seven inputs rise 150 ps before CLK (dV = -0.044 V "
+                            "at 200 ps; s = 6: -0.054 V): ND's met1 runs over the data inputs' gate pads "
+                            "(0.6 fF, extracted), NT's image over the static VPWR band; without that "
+                            "coupling in the extracted netlist, or with the inputs 1 ns before CLK, s = 7 "
+                            "is decided right",
+    ("htbl_th7", "ss"): "every vector decided right, but the slowest 1 is at 1.509 V (94 % of VDD) at the "
+                        "sample, 0.8 ns after CLK: s = 7 resolves slowly (small margin, see margin)",
     ("htbl_y0", "ss"): "a 1 reaches 1.39 V (87 % of VDD) at the sample time: slow through the extracted wiring",
     ("dcvs_xor2", "ss"): "a 1 reaches 1.48 V (93 % of VDD) at the sample time: slow through the extracted wiring",
     ("dcvs_maj3", "ss"): "a 1 reaches 1.27 V (80 % of VDD) at the sample time: slow through the extracted wiring",
@@ -89,3 +96,45 @@ def _margin(cell: str):
 
 for _t in range(1, 8):
     globals()[f"test_htbl_th{_t}_resolves_s_eq_{_t - 1}_and_{_t}_after_extraction_ss"] = _margin(f"htbl_th{_t}")
+
+
+# --- the clock edge ---------------------------------------------------------------------------
+# A threshold gate's decision at s = T-1 and s = T with the library's typical input transition
+# (122 ps, 20-80 %) on CLK and 5 fF on each output: the edge a clock tree leaf gives.  Before the
+# gates had taps of their own (evlas/taps.py), extracted alone they decided s = T wrong with
+# slow edges (tt, 0.5 fF: th5 from 651 ps, th6 from 282 ps, th7 from 122 ps): their p-well,
+# driven from one corner, gave the data side a body that bounced more than the threshold side's.
+CLK_SLEW = 0.122474  # ns, 20-80 %
+
+
+def _clk_slew(cell: str, corner: str):
+    def test(pex, tmp_path):
+        c = sim.corner(corner)
+        netlist = pex(cell)
+        name, pins = sim.subckt_header(netlist)
+        beh = char.behaviour(cdl.read_cell(Path(__file__).parent.parent / "cells" / f"{cell}.spice"))
+        ports = {}
+        for tag, out in (("lose", "Y"), ("win", "Y_N")):
+            nodes = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "CLK": "clk",
+                     "Y": f"{tag}_y", "Y_N": f"{tag}_yn"}
+            nodes.update({p: "vdd" if b else "0" for p, b in char.clocked_pattern(beh, out).items()})
+            ports[tag] = " ".join(nodes[p] for p in pins)
+        (tmp_path / ".spiceinit").write_text(
+            (Path(__file__).parent.parent / "evlas" / "benches" / "spiceinit").read_text())
+        bench = string.Template((Path(__file__).parent / "cases" / "clk_slew_bench.spice").read_text()).substitute(
+            models=sim.models_block(tmp_path, c), temp=f"{c.temp:g}", netlist=netlist, vdd=f"{c.vdd:g}",
+            ramp=f"{CLK_SLEW / 0.6:.6f}", t1=f"{0.2 + CLK_SLEW / 0.6:.6f}n", cell=name,
+            ports_lose=ports["lose"], ports_win=ports["win"], load="0.005p")
+        (tmp_path / "bench.spice").write_text(bench)
+        p = subprocess.run([str(tools.require("ngspice")), "-b", "bench.spice"], cwd=tmp_path,
+                           capture_output=True, text=True, timeout=600)
+        v = {k: float(x) for k, x in re.findall(r"^(lose_yn?|win_yn?)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
+        assert len(v) == 4, p.stdout[-2000:]
+        hi, lo = 0.9 * c.vdd, 0.1 * c.vdd
+        assert v["lose_y"] < lo and v["lose_yn"] > hi, f"s = T-1: Y {v['lose_y']:.3f} V, Y_N {v['lose_yn']:.3f} V"
+        assert v["win_y"] > hi and v["win_yn"] < lo, f"s = T: Y {v['win_y']:.3f} V, Y_N {v['win_yn']:.3f} V"
+    return test
+
+
+for _cell, _corner in itertools.product(TH, ("tt", "ss")):
+    globals()[f"test_{_cell}_decides_right_with_a_122_ps_clock_edge_{_corner}"] = _clk_slew(_cell, _corner)

@@ -107,3 +107,20 @@ def test_unknown_template_is_a_clear_error(capsys):
     rc = main(["--template", "d9t", "synth", str(CELLS / "inv_1.spice"), "-o", "/tmp/unused"])
     assert rc == 2
     assert "unknown template 'd9t'" in capsys.readouterr().err
+
+
+def test_a_cell_with_its_own_taps_has_a_well_tap_at_each_end_and_no_well_pins(tmp_path):
+    """taps=ends (evlas/taps.py): the cell is its core between two taps of the tap cell's
+    geometry, 2 sites each, and its wells carry no VNB/VPB label."""
+    from evlas import taps
+    plain = synth_cell(cdl.read_cell(CELLS / "inv_1.spice"), T, None)
+    r = synth_cell(cdl.read_cell(Path(__file__).parent / "cases" / "inv_own_taps.spice"), T, tmp_path)
+    assert r.sites == plain.sites + 2 * taps.SITES
+    site = Rules.du(T.site)
+    W = r.routed.placed.width
+    for layer, net in (("psubdiff", "VGND"), ("nsubdiff", "VPWR")):
+        xs = sorted((s.x0 + s.x1) // 2 for s in r.routed.shapes if s.layer == layer)
+        assert xs == [taps.SITES * site // 2, W - taps.SITES * site // 2], layer
+        assert all(s.net == net for s in r.routed.shapes if s.layer == layer)
+    labels = [ln.split()[-1] for ln in r.mag.read_text().splitlines() if ln.startswith("flabel")]
+    assert "VNB" not in labels and "VPB" not in labels and {"A", "Y", "VGND", "VPWR"} <= set(labels)

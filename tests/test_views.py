@@ -174,6 +174,23 @@ def test_lookup_interpolates_and_extrapolates_bilinearly():
         assert liberty.lookup(i1, i2, v, x, y) == pytest.approx(x + 10 * y)
 
 
+def test_liberty_splits_into_cell_groups_that_rebuild_the_file():
+    text = LIBS["tt"].read_text()
+    head, groups = liberty.split_cells(text)
+    assert sorted(groups) == sorted(c.name for f in library_cells() for c in cdl.read(f))
+    assert head + "\n\n".join(groups.values()) + "\n}\n" == text
+
+
+@pytest.mark.tools
+def test_liberty_tables_are_read_for_the_related_pin_asked():
+    kit = tools.pdk_file("libs.ref", "sky130_fd_sc_hd", "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib").read_text()
+    a = liberty.read_tables(kit, "sky130_fd_sc_hd__fa_1", "COUT", "A")
+    b = liberty.read_tables(kit, "sky130_fd_sc_hd__fa_1", "COUT", "CIN")
+    assert a["cell_rise"]["values"] != b["cell_rise"]["values"]
+    with pytest.raises(KeyError):
+        liberty.read_tables(kit, "sky130_fd_sc_hd__fa_1", "COUT", "X")
+
+
 def test_a_missing_measurement_names_cell_arc_and_point():
     cell = cdl.read_cell(ROOT / "cells" / "inv_1.spice")
     beh = char.behaviour(cell)

@@ -62,6 +62,11 @@ bands and puts its taps in implant islands kept the implant spacing (nsd.2/psd.2
 away from its neighbours' bands. The islands leave a tap 0.18 um tall, and the minimum
 tap area (nsd.10b/psd.10b, 0.0701 um^2) then needs 0.41 um of width, more than one site allows.
 
+The threshold gates carry taps of their own as well (`*.EVLAS taps=ends`, evlas/taps.py): the
+same two-site tap drawn at each end of the cell, so that their wells are tied to the rails
+symmetrically at their own edges, whatever stands beside them; their wells have no VNB/VPB pin
+(their nfet bulks are VGND, their pfet bulks VPWR, as in the kit's tap cell). See "The cells".
+
 Latch-up rules LU.2/LU.3 want every n-diffusion within 15 um of a p-tap and every
 p-diffusion within 15 um of an n-tap. **Maximum tap spacing: taps at most 60 sites
 (27.6 um) apart, left edge to left edge, in every row**, which keeps every diffusion within
@@ -118,6 +123,17 @@ of junction as ND. Where two devices that share a net stand a diffusion break or
 each keeps its own contact and li1 joins them (evlas/place.py), so no net carries a long
 strip of junction.
 
+Each threshold gate ties its own wells at both ends (taps=ends, 4 sites). A comparator's two
+halves must see the same body, and the p-well under the banks is a resistive sheet (Magic
+extracts 4.4 kOhm/sq, about 1.3 kOhm a device pitch). Tied only from outside, by tap cells that
+may stand up to 60 sites apart and nearer on one side, the tail's edge bounced the two banks'
+bodies unequally: htbl_th7 extracted alone (its p-well driven from one corner) had an offset of
+1.2 units toward the threshold side (measured by the extra data-side width at which s = 7
+flips) and decided s = 7 as 6 with any CLK edge slower than 53 ps; between a tap at its left
+edge and one 16 sites off its right edge (a legal row), 0.77 units; between two taps, 0.29.
+With its own taps, extracted alone: 0.26 to 0.37 units at tt and ss with 122 ps and 650 ps
+edges, and every gate decides right with CLK edges from 53 ps to 1.5 ns.
+
 ## The checks (`evlas check`, and `make test`)
 
 Each cell is checked in three placements: between two tap cells; twice, the upper row
@@ -142,11 +158,14 @@ written from the hand CDL, `tests/test_extracted.py` on Magic's extraction with 
 the synthesised layouts. The known layout faults are listed, with the reason, in
 `tests/test_extracted.py` (`KNOWN_LAYOUT_FAULTS`, strict expected failures). After
 extraction, htbl_th1..th7 pass all 128 vectors at tt and ss, and th1..th6 the margin test
-(reports/extracted.md). htbl_th7 at s = 7 leaves only +0.010 V at 200 ps and does not
-resolve within the window at ss: the clock's pin stub runs 2.5 um along ND on the data side
-only (extracted CLK-ND 0.284 fF, CLK-NT 0.193 fF); equalised in the extracted netlist, s = 6 / 7
-give -0.026 / +0.026 V. A stub with a mirror image on the threshold side is the next step. The pre-layout netlists decide every vector right
-at tt and ss.
+(reports/extracted.md). htbl_th7 decides every vector right at tt and ss, but at ss its
+slowest 1 is at 1.509 V at the sample (94 % of VDD, 0.8 ns after CLK), and in the margin test
+(the seven inputs rising 150 ps before CLK) s = 7 decides as 6: ND's met1 runs over the data
+inputs' gate pads (0.6 fF extracted), NT's image over the static VPWR band, and the inputs'
+edge kicks ND just before the decision. Without that coupling in the extracted netlist, or with
+the inputs 1 ns before CLK, s = 7 is right. A router cost that keeps matched nets off switching
+poly removed the overlap but moved the other gates' offsets the other way (htbl_th6 then failed
+at tt), so it is not in; the next step is a bank whose two nets see the same neighbours.
 
 ## Views
 
@@ -158,16 +177,28 @@ netlists (`evlas/char.py`, `evlas/liberty.py`), Verilog models with specify bloc
 (`evlas/verilog.py`) and a datasheet per cell in docs/cells/ (`evlas/datasheet.py`; the
 layout pictures are built into build/, not committed).
 
-The characteriser also handles the other cells, but they are not in lib/evlas_d7t.cells
-yet. For the threshold gates it does CLK->Y and CLK->Y_N arcs (evaluation on the rising
-edge, precharge on the falling edge) and 2x2 setup and hold tables for each data input, each
-point found by bisection. For the DCVS gates it does arcs from the true rail, with the
-complement switching the other way at the same time. For the AND-OR gates it switches only
-between threshold codes. They wait for two things: the threshold gates that still decide
-wrongly after extraction, and run time, since the whole library would take about 30 min of
-arcs and 100 min of constraints per corner. On a four-cell subset (inv_1, dcvs_and2,
-htbl_y2, htbl_th2): htbl_th2 CLK->Y is 209.5 ps at tt and 353.0 ps at ss (0.122 ns slew,
-5 fF), and dcvs_and2 A->Y rises in 375 ps and falls in 96 ps at tt.
+`evlas char` runs one ngspice session per corner, corners in parallel; in it each cell's
+arc deck (and a clocked cell's constraint deck) is loaded, run and freed in turn (all cells
+in one transient ran out of 16 GB). For the DCVS gates the arcs start from the true rail,
+with the complement switching the other way at the same time; the AND-OR gates switch only
+between threshold codes; a threshold gate gets CLK->Y and CLK->Y_N arcs (evaluation on the
+rising edge, precharge on the falling edge) and 2x2 setup and hold tables for each data
+input, each point found by bisection.
+
+Run time per cell and corner on one core of this machine (one session per corner): simple
+cells 1-30 s, htbl_y2 3 s, htbl_y1 66 s, dcvs_and2 2 min, dcvs_xor2 4.5 min, htbl_y0 6.6 min,
+dcvs_maj3 6 min, dcvs_xor3 10 min, a threshold gate 14 min (3 min arcs, 11 min setup/hold).
+So `make test` regenerates and compares, cell group by cell group, only the simple cells
+and, once they are in lib/evlas_d7t.cells, htbl_y1, htbl_y2 and dcvs_and2 (tests/test_views.py
+REGEN), within the CI budget; `make lib-verify` regenerates the whole Liberty and compares it
+with lib/. Every logic cell of the library has one arc re-simulated by an independent bench
+within 10 % of its table. lib/ still holds the 10 simple cells: the AND-OR and DCVS gates wait
+for their speed faults at ss (tests/test_extracted.py), the threshold gates for the margin.
+
+The threshold gates are not in the library yet. Their characterisation stopped at htbl_th5,
+which decided s = T wrong with slow CLK edges; since they carry their own taps (see "The
+cells") every gate decides right with edges from 53 ps to 1.5 ns, and tests/test_extracted.py
+checks each with the library's typical 0.122 ns clock edge and 5 fF loads at tt and ss.
 
 ## The routed block (`make block`, in progress)
 
@@ -207,9 +238,17 @@ routes, and its merged GDS has 0 Magic and 0 KLayout DRC errors and passes LVS.
 Synthesis now keeps one access point per signal pin clear of in-cell met1
 (evlas/access.py: an mcon with the kit's L1M1_PR met1 pad, on a site-grid track, reserved
 before routing); `make block-pinaccess` finds access on all 122 signal pins. `make block`
-(popcount48, 97.82 x 97.82 um) gets through floorplan, placement and CTS, but OpenROAD's
-pin access still finds no point on dcvs_xor3's A in 2 of its instances (DRT-0073), so
-the block does not route yet.
+(popcount48, 97.82 x 97.82 um) gets through floorplan, placement and CTS, then stops at
+pin access (DRT-0073): no access point on htbl_th1 A6, htbl_th7 A6 and dcvs_xor3 A. OpenROAD
+finds access per unique instance (master and orientation) and names only the first instance
+of each, which is why it lists c0_th1 and c1_th1 but not c2_th1; moving or swapping those
+instances changes nothing. Each of these pins is a 0.17 x 0.33 um li1 stub inside a ring
+of another net's met1 (for th1 A6 the CLK net, 0.64 x 0.72 um inside). evlas's own check
+(an mcon and an L1M1_PR pad legal there) passes; OpenROAD accepts the pin only when that
+met1 is removed from the LEF, and not when the ring is widened by 0.1 um on any one side.
+So the access rule in evlas/access.py is weaker than the detailed router's; the next step
+is to find and add the missing condition (an up-via or an on-track met1 escape), which
+changes the layouts of these cells.
 
 ## Layout of the repository
 

@@ -14,13 +14,13 @@ Written by `evlas report area`. evlas d7t: 2.38 um rows, 0.46 um sites; sky130_f
 | fill_1 | 1 | 1.095 | 0 | fill_1 | 1 | 1.251 | 0.87 |
 | fill_2 | 2 | 2.190 | 0 | fill_2 | 2 | 2.502 | 0.87 |
 | fill_4 | 4 | 4.379 | 0 | fill_4 | 4 | 5.005 | 0.87 |
-| htbl_th1 | 44 | 48.171 | 38 | - | - | - | - |
-| htbl_th2 | 38 | 41.602 | 38 | - | - | - | - |
-| htbl_th3 | 38 | 41.602 | 38 | - | - | - | - |
-| htbl_th4 | 38 | 41.602 | 38 | - | - | - | - |
-| htbl_th5 | 38 | 41.602 | 38 | - | - | - | - |
-| htbl_th6 | 38 | 41.602 | 38 | - | - | - | - |
-| htbl_th7 | 42 | 45.982 | 38 | - | - | - | - |
+| htbl_th1 | 48 | 52.550 | 38 | - | - | - | - |
+| htbl_th2 | 42 | 45.982 | 38 | - | - | - | - |
+| htbl_th3 | 42 | 45.982 | 38 | - | - | - | - |
+| htbl_th4 | 42 | 45.982 | 38 | - | - | - | - |
+| htbl_th5 | 42 | 45.982 | 38 | - | - | - | - |
+| htbl_th6 | 42 | 45.982 | 38 | - | - | - | - |
+| htbl_th7 | 46 | 50.361 | 38 | - | - | - | - |
 | htbl_y0 | 11 | 12.043 | 14 | a221oi_1 | 7 | 8.758 | 1.37 |
 | htbl_y1 | 4 | 4.379 | 6 | a21oi_1 | 4 | 5.005 | 0.87 |
 | htbl_y2 | 3 | 3.284 | 2 | inv_1 | 3 | 3.754 | 0.88 |
@@ -29,4 +29,4 @@ Written by `evlas report area`. evlas d7t: 2.38 um rows, 0.46 um sites; sky130_f
 | tap_2 | 2 | 2.190 | 0 | tapvpwrvgnd_1 | 1 | 1.251 | 1.75 |
 | tie | 3 | 3.284 | 4 | conb_1 | 3 | 3.754 | 0.88 |
 
-7/3 counter (sum of cell areas, no routing): evlas hybrid (htbl_th1..7 + htbl_y0, y1, y2) 321.9 um^2, 288 transistors; four sky130_fd_sc_hd__fa_1 80.1 um^2, 112 transistors; ratio 4.02.
+7/3 counter (sum of cell areas, no routing): evlas hybrid (htbl_th1..7 + htbl_y0, y1, y2) 352.5 um^2, 288 transistors; four sky130_fd_sc_hd__fa_1 80.1 um^2, 112 transistors; ratio 4.40.

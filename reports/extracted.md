@@ -4,13 +4,13 @@ Written by `evlas report extracted`: Magic's extraction with parasitics (extresi
 
 | cell | tt mismatches | tt lowest 1 / highest 0 (V) | ss mismatches | ss lowest 1 / highest 0 (V) |
 |---|---|---|---|---|
-| htbl_th1 | 0/512 | 1.799 / 0.005 | 0/512 | 1.590 / 0.025 |
-| htbl_th2 | 0/512 | 1.798 / 0.004 | 0/512 | 1.596 / 0.010 |
-| htbl_th3 | 0/512 | 1.798 / 0.005 | 0/512 | 1.595 / 0.010 |
-| htbl_th4 | 0/512 | 1.798 / 0.005 | 0/512 | 1.589 / 0.011 |
-| htbl_th5 | 0/512 | 1.798 / 0.005 | 0/512 | 1.578 / 0.014 |
-| htbl_th6 | 0/512 | 1.798 / 0.005 | 0/512 | 1.563 / 0.017 |
-| htbl_th7 | 0/512 | 1.797 / 0.006 | 0/512 | 1.552 / 0.022 |
+| htbl_th1 | 0/512 | 1.800 / 0.001 | 0/512 | 1.590 / 0.021 |
+| htbl_th2 | 0/512 | 1.800 / 0.000 | 0/512 | 1.597 / 0.004 |
+| htbl_th3 | 0/512 | 1.800 / 0.000 | 0/512 | 1.595 / 0.004 |
+| htbl_th4 | 0/512 | 1.800 / 0.001 | 0/512 | 1.590 / 0.005 |
+| htbl_th5 | 0/512 | 1.799 / 0.001 | 0/512 | 1.582 / 0.007 |
+| htbl_th6 | 0/512 | 1.798 / 0.001 | 0/512 | 1.571 / 0.010 |
+| htbl_th7 | 0/512 | 1.798 / 0.001 | 0/512 | 1.509 / 0.024 |
 | htbl_y0 | 0/30 | 1.733 / 0.001 | 0/30 | 1.406 / 0.002 |
 | htbl_y1 | 0/14 | 1.800 / 0.000 | 0/14 | 1.598 / 0.000 |
 | htbl_y2 | 0/6 | 1.800 / 0.000 | 0/6 | 1.600 / 0.000 |
@@ -23,10 +23,10 @@ Threshold-gate margins at ss after extraction (dV 200 ps after CLK rises; the wo
 
 | cell | s = T-1: dV (V), decided | s = T: dV (V), decided |
 |---|---|---|
-| htbl_th1 | -0.060, right | +0.258, right |
-| htbl_th2 | -0.328, right | +0.276, right |
-| htbl_th3 | -0.150, right | +0.175, right |
-| htbl_th4 | -0.079, right | +0.106, right |
-| htbl_th5 | -0.045, right | +0.073, right |
-| htbl_th6 | -0.026, right | +0.049, right |
-| htbl_th7 | -0.038, right | +0.010, WRONG |
+| htbl_th1 | -0.050, right | +0.210, right |
+| htbl_th2 | -0.347, right | +0.221, right |
+| htbl_th3 | -0.159, right | +0.134, right |
+| htbl_th4 | -0.065, right | +0.072, right |
+| htbl_th5 | -0.024, right | +0.033, right |
+| htbl_th6 | -0.021, right | +0.008, right |
+| htbl_th7 | -0.054, right | -0.044, WRONG |

@@ -385,6 +385,24 @@ def euler_chains(pdn: list[Device], pun: list[Device], template: Template,
     return o
 
 
+def alternatives(pdn: list[Device], pun: list[Device], template: Template,
+                 effort: float = 0.3, seeds: int = 8) -> list[Ordering]:
+    """Other narrow orderings, for a cell whose first orderings do not route: the local
+    search of euler_chains from the best greedy order with seeds 1..seeds, distinct ones
+    only, in seed order (deterministic)."""
+    if not pdn and not pun:
+        return []
+    start = _best_greedy(pdn, pun, template, lambda s: _key(s, template))
+    out, seen = [], set()
+    for seed in range(1, seeds + 1):
+        s = _improve(start, template, effort / 2, seed=seed)
+        sig = tuple((c.gate, c.n and c.n.name, c.p and c.p.name) for c in s.cols)
+        if sig not in seen:
+            seen.add(sig)
+            out.append(_ordering(s, template, False, 0))
+    return out
+
+
 def minimum(pdn: list[Device], pun: list[Device], template: Template,
             budget: float | None = None) -> Ordering:
     """The least width over every ordering (exhaustive unless a time budget cuts it)."""

@@ -100,11 +100,37 @@ def _layout(folded, t: Template, effort: float):
         other = _route_spreading(place(folded, c.columns, t), t)
     except RouteError:
         if routed is None:
-            raise
+            return _layout_fallback(folded, t, effort)
         return routed, o
     if routed is None or other.placed.width < routed.placed.width:
         return other, c
     return routed, o
+
+
+FALLBACK_SEEDS = 8  # further local searches tried when neither ordering above routes
+
+
+def _layout_fallback(folded, t: Template, effort: float):
+    """Neither the narrowest nor the compact ordering routes (e.g. wide pfets whose contacts
+    close the level above a gate pad that pin access needs): the orderings of the local
+    search from other seeds (euler.alternatives), each placed and routed; the narrowest
+    result, stopping at the first that routes at its ordering's own width."""
+    pdn, pun = euler.split(folded.devices)
+    best, err = None, None
+    for o in euler.alternatives(pdn, pun, t, effort, FALLBACK_SEEDS):
+        pl = place(folded, o.columns, t)
+        try:
+            r = _route_spreading(pl, t)
+        except RouteError as e:
+            err = e
+            continue
+        if best is None or r.placed.width < best[0].placed.width:
+            best = (r, o)
+        if r.placed.width == pl.width:
+            break
+    if best is None:
+        raise err
+    return best
 
 
 def synth_cell(cell, t: Template, out_dir: Path | None, effort: float = 0.3) -> Result:

@@ -54,11 +54,16 @@ KNOWN_LAYOUT_FAULTS = {
                             "is decided right",
     ("htbl_th7", "ss"): "every vector decided right, but the slowest 1 is at 1.509 V (94 % of VDD) at the "
                         "sample, 0.8 ns after CLK: s = 7 resolves slowly (small margin, see margin)",
-    ("htbl_y0", "ss"): "a 1 reaches 1.39 V (87 % of VDD) at the sample time: slow through the extracted wiring",
-    ("dcvs_xor2", "ss"): "a 1 reaches 1.48 V (93 % of VDD) at the sample time: slow through the extracted wiring",
-    ("dcvs_maj3", "ss"): "a 1 reaches 1.27 V (80 % of VDD) at the sample time: slow through the extracted wiring",
+    ("dcvs_maj3", "ss"): "a 1 reaches 1.27 V (80 % of VDD) at the sample time: the rising side charges its "
+                         "internal node and wiring through one 0.42 um pfet once the falling side wins; "
+                         "all nfets 1.08 um and pfets 0.55 um pass (1.557 V) but take 29 sites for 16, "
+                         "not taken",
     ("dcvs_xor3", "tt"): "a 1 reaches 1.51 V (84 % of VDD) at the sample time: slow through the extracted wiring",
-    ("dcvs_xor3", "ss"): "does not switch within the 0.8 ns sample after extraction at ss",
+    ("dcvs_xor3", "ss"): "does not switch within the 0.8 ns sample after extraction at ss (9 of 130 samples "
+                         "wrong): the three-high tree loses the ratioed fight against the 0.42 um pfet.  "
+                         "On the extraction, without its C the cell switches (1.32 V), without R and C "
+                         "1.50 V, without R, C and junctions 1.585 V (= pre-layout); B/C-level nfets "
+                         "1.08 um give 0.93 V, L 0.18 / 0.2 um pfets 0.07 / 0.11 V",
 }
 
 

@@ -184,8 +184,15 @@ def latch_in_centre(cols: list[Column], pairs: dict[str, str]) -> bool:
     n = len(cols) // 2
     if not n:
         return False
-    a, b = cols[n - 1].gate, cols[n].gate
-    return a in pairs and pairs[a] == b
+    a, b = cols[n - 1], cols[n]
+    if a.gate not in pairs or pairs[a.gate] != b.gate:
+        return False
+
+    def nets(c: Column) -> set[str]:
+        return {x for d in (c.n, c.p) if d is not None for x in (d.s, d.d)}
+    # cross-coupled: each column's gate is a drain of the other (a matched pair of gates that
+    # only drive outwards, such as output buffers, is not a latch)
+    return b.gate in nets(a) and a.gate in nets(b)
 
 
 def crossings(cols: list[Column]) -> int:

@@ -276,6 +276,22 @@ def _loads(m: behaviour.Model) -> list[tuple[str, dict[str, str]]]:
     raise ValueError(f"no load rule for {m.name} ({m.kind})")
 
 
+def counter_loads(m: behaviour.Model) -> list[tuple[str, dict[str, str]]]:
+    """A threshold gate's loads in the 7/3 counter (Eq. 4): every htbl_y* input named for one
+    of its outputs (Tk <- Y, Tk_N <- Y_N of htbl_thk), read from the htbl_y* CDL pins.  Unlike
+    _loads they are not alike on Y and Y_N (htbl_th7: Y_N drives y0's T7_N, Y nothing)."""
+    if m.kind != "threshold":
+        raise ValueError(f"{m.name} is not a threshold gate")
+    out = []
+    for y in sorted(n for n, mm in behaviour.MODELS.items() if mm.kind == "htbl_stage2"):
+        for pin in cdl.read_cell(cell_path(y)).pins:
+            if pin == f"T{m.threshold}":
+                out.append((y, {pin: "Y"}))
+            elif pin == f"T{m.threshold}_N":
+                out.append((y, {pin: "Y_N"}))
+    return out
+
+
 # --- running ngspice ----------------------------------------------------------------------
 
 @dataclass
@@ -437,8 +453,10 @@ def _netlist(cell: str, work: Path, netlist: Path | str | None) -> tuple[Path, s
     return path, name, pins, str(path)
 
 
-def vectors(cell: str, corner_name: str | Corner, work: Path | str, netlist: Path | str | None = None) -> VectorResult:
-    """Exhaustive vector test of `cell` at a corner: one transient, compared with behaviour."""
+def vectors(cell: str, corner_name: str | Corner, work: Path | str, netlist: Path | str | None = None,
+            in_counter: bool = False) -> VectorResult:
+    """Exhaustive vector test of `cell` at a corner: one transient, compared with behaviour.
+    in_counter: a threshold gate loaded as in the 7/3 counter (counter_loads), not alike."""
     c = corner(corner_name)
     m = behaviour.model(cell)
     work = tools.scratch_dir(work)
@@ -459,7 +477,8 @@ def vectors(cell: str, corner_name: str | Corner, work: Path | str, netlist: Pat
         order = [domain[i] for i in euler_sequence(len(domain))]
         stim = _static_stimulus(m, order)
         t_text = f"{T_SAMPLE_STATIC * 1e9:g} ns after the input edge (50 %)"
-    run = _run(work, c, f"{m.name} vectors", path, name, pins, stim, _loads(m), list(m.outputs))
+    loads = counter_loads(m) if in_counter else _loads(m)
+    run = _run(work, c, f"{m.name} vectors", path, name, pins, stim, loads, list(m.outputs))
     mism: list[Mismatch] = []
     min_high, max_low = c.vdd * 10, -c.vdd * 10
     for t, vec, exp, lab in stim.samples:

@@ -87,6 +87,39 @@ for _cell, _corner in itertools.product(TH + STAGE2 + DCVS, ("tt", "ss")):
     globals()[f"test_{_cell}_every_vector_after_extraction_{_corner}"] = _vectors(_cell, _corner)
 
 
+# --- the loads of the 7/3 counter --------------------------------------------------------------
+# The same test with each threshold gate loaded as in the 7/3 counter (sim.counter_loads: the
+# htbl_y* inputs named for its outputs), which is not alike on Y and Y_N.  The outputs are the
+# latch nodes themselves, so the difference in load is read as signal (README, "Simulation").
+UNEQUAL_LOAD = "Y and Y_N are the latch nodes and the counter loads them unequally (%s): %s"
+COUNTER_LOAD_FAULTS = {
+    ("htbl_th3", "tt"): UNEQUAL_LOAD % ("Y_N: y0.T3_N; Y: none", "182 wrong samples"),
+    ("htbl_th3", "ss"): UNEQUAL_LOAD % ("Y_N: y0.T3_N; Y: none", "70 wrong samples"),
+    ("htbl_th4", "tt"): UNEQUAL_LOAD % ("Y: y0.T4, y1.T4; Y_N: y2.T4_N", "12 wrong samples"),
+    ("htbl_th5", "tt"): UNEQUAL_LOAD % ("Y_N: y0.T5_N; Y: none", "58 wrong samples"),
+    ("htbl_th5", "ss"): UNEQUAL_LOAD % ("Y_N: y0.T5_N; Y: none", "58 wrong samples"),
+    ("htbl_th7", "tt"): UNEQUAL_LOAD % ("Y_N: y0.T7_N; Y: none", "2 wrong samples"),
+    ("htbl_th7", "ss"): UNEQUAL_LOAD % ("Y_N: y0.T7_N; Y: none", "2 wrong samples"),
+}
+
+
+def _in_counter(cell: str, corner: str):
+    reason = COUNTER_LOAD_FAULTS.get((cell, corner))
+    marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+
+    @pytest.mark.parametrize("case", [pytest.param(corner, marks=marks)])
+    def test(pex, tmp_path, case):
+        r = sim.vectors(cell, corner, tmp_path, netlist=pex(cell), in_counter=True)
+        assert not r.mismatches, r.summary()
+        assert r.min_high >= sim.HIGH_FRAC * r.vdd, r.summary()
+        assert r.max_low <= sim.LOW_FRAC * r.vdd, r.summary()
+    return test
+
+
+for _cell, _corner in itertools.product(TH, ("tt", "ss")):
+    globals()[f"test_{_cell}_every_vector_with_the_7_3_counter_loads_{_corner}"] = _in_counter(_cell, _corner)
+
+
 def _margin(cell: str):
     @pytest.mark.parametrize("case", [pytest.param("ss", marks=_known(cell, "margin"))])
     def test(pex, tmp_path, case):

@@ -180,3 +180,19 @@ def test_a_device_without_mirror_partner_is_refused():
 def test_a_bad_mirror_pair_is_refused():
     with pytest.raises(MirrorError, match="want NET:PARTNER"):
         parse_pairs("Y-Y_N")
+
+
+def test_a_matched_pair_of_gates_in_the_centre_is_a_latch_only_when_cross_coupled():
+    """latch_in_centre: the two centre columns must each drive the other's gate; a matched pair
+    of inverters facing each other (each driving outwards) is not a latch."""
+    from evlas.mirror import latch_in_centre
+    from evlas.model import Device
+    from evlas.place import Column
+    pairs = parse_pairs("X:X_N,Y:Y_N")
+
+    def col(gate, d, s):
+        return Column(gate, Device(f"M{gate}", "n", d, gate, s, "VNB", 0.54, 0.15))
+    latch = [col("X_N", "X", "NT"), col("X", "X_N", "ND")]
+    buffers = [col("X", "Y", "VGND"), col("X_N", "Y_N", "VGND")]
+    assert latch_in_centre(latch, pairs)
+    assert not latch_in_centre(buffers, pairs)

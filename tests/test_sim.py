@@ -158,3 +158,10 @@ def test_behaviour_every_cell_file_has_a_model_with_its_pins():
         ins = [p for p in cell.pins if cell.direction(p) == "input" and p != m.clock]
         outs = [p for p in cell.pins if cell.direction(p) == "output"]
         assert tuple(ins) == m.inputs and tuple(outs) == m.outputs, c
+
+
+def test_counter_loads_are_the_htbl_y_inputs_named_for_each_output():
+    from evlas import behaviour
+    assert sim.counter_loads(behaviour.model("htbl_th7")) == [("htbl_y0", {"T7_N": "Y_N"})]
+    assert sim.counter_loads(behaviour.model("htbl_th4")) == [
+        ("htbl_y0", {"T4": "Y"}), ("htbl_y1", {"T4": "Y"}), ("htbl_y2", {"T4_N": "Y_N"})]

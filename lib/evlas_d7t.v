@@ -41,6 +41,60 @@ module evlas__buf_4 (A, X
 endmodule
 `endcelldefine
 
+// evlas__dcvs_and2: logic; 6 transistors, 3.68 x 2.38 um
+`celldefine
+module evlas__dcvs_and2 (A, A_N, B, B_N, Y, Y_N
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = (A&B);
+    assign Y_N = (~B) | (~A);
+    specify
+        (A => Y) = (0.3859:0.3859:0.6091, 0.0979:0.0979:0.1287);
+        (B => Y) = (0.3902:0.3902:0.6278, 0.0984:0.0984:0.1293);
+        (A => Y_N) = (0.2894:0.2894:0.4087, 0.1326:0.1326:0.2064);
+        (B => Y_N) = (0.3057:0.3057:0.4289, 0.1308:0.1308:0.2120);
+    endspecify
+endmodule
+`endcelldefine
+
+// evlas__dcvs_xor2: logic; 8 transistors, 7.36 x 2.38 um
+`celldefine
+module evlas__dcvs_xor2 (A, A_N, B, B_N, Y, Y_N
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input A;
+    input A_N;
+    input B;
+    input B_N;
+    output Y;
+    output Y_N;
+`ifdef USE_POWER_PINS
+    inout VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = (A&~B) | (~A&B);
+    assign Y_N = (~A&~B) | (A&B);
+    specify
+        (A => Y) = (0.3315:0.3315:0.4779, 0.1196:0.1196:0.1694);
+        (B => Y) = (0.4248:0.4248:0.6513, 0.1223:0.1223:0.1960);
+        (A => Y_N) = (0.3306:0.3306:0.4807, 0.1114:0.1114:0.1557);
+        (B => Y_N) = (0.4224:0.4224:0.6532, 0.1131:0.1131:0.1799);
+    endspecify
+endmodule
+`endcelldefine
+
 // evlas__decap_3: physical only; 2 transistors, 1.38 x 2.38 um
 `celldefine
 module evlas__decap_3 (
@@ -90,6 +144,79 @@ module evlas__fill_4 (
 `ifdef USE_POWER_PINS
     inout VGND, VNB, VPB, VPWR;
 `endif
+endmodule
+`endcelldefine
+
+// evlas__htbl_y0: logic; 14 transistors, 6.44 x 2.38 um
+`celldefine
+module evlas__htbl_y0 (T1_N, T2, T3_N, T4, T5_N, T6, T7_N, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input T1_N;
+    input T2;
+    input T3_N;
+    input T4;
+    input T5_N;
+    input T6;
+    input T7_N;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = (~T7_N) | (~T5_N&~T6) | (~T3_N&~T4) | (~T1_N&~T2);
+    specify
+        (T1_N => Y) = (0.2323:0.2323:0.3054, 0.1350:0.1350:0.2386);
+        (T2 => Y) = (0.2173:0.2173:0.2822, 0.1687:0.1687:0.3518);
+        (T3_N => Y) = (0.2543:0.2543:0.3298, 0.1743:0.1743:0.3683);
+        (T4 => Y) = (0.2383:0.2383:0.3058, 0.1541:0.1541:0.3163);
+        (T5_N => Y) = (0.2726:0.2726:0.3510, 0.1588:0.1588:0.3319);
+        (T6 => Y) = (0.2537:0.2537:0.3234, 0.1398:0.1398:0.2785);
+        (T7_N => Y) = (0.1610:0.1610:0.1940, 0.1391:0.1391:0.2835);
+    endspecify
+endmodule
+`endcelldefine
+
+// evlas__htbl_y1: logic; 6 transistors, 1.84 x 2.38 um
+`celldefine
+module evlas__htbl_y1 (T2_N, T4, T6_N, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input T2_N;
+    input T4;
+    input T6_N;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = (~T6_N) | (~T2_N&~T4);
+    specify
+        (T2_N => Y) = (0.2538:0.2538:0.3478, 0.0864:0.0864:0.1415);
+        (T4 => Y) = (0.2466:0.2466:0.3336, 0.1030:0.1030:0.1934);
+        (T6_N => Y) = (0.1624:0.1624:0.2047, 0.1017:0.1017:0.1978);
+    endspecify
+endmodule
+`endcelldefine
+
+// evlas__htbl_y2: logic; 2 transistors, 1.38 x 2.38 um
+`celldefine
+module evlas__htbl_y2 (T4_N, Y
+`ifdef USE_POWER_PINS
+    , VGND, VNB, VPB, VPWR
+`endif
+);
+    input T4_N;
+    output Y;
+`ifdef USE_POWER_PINS
+    inout VGND, VNB, VPB, VPWR;
+`endif
+    assign Y = (~T4_N);
+    specify
+        (T4_N => Y) = (0.1466:0.1466:0.1852, 0.0795:0.0795:0.1306);
+    endspecify
 endmodule
 `endcelldefine
 

@@ -166,6 +166,36 @@ edge kicks ND just before the decision. Without that coupling in the extracted n
 the inputs 1 ns before CLK, s = 7 is right. A router cost that keeps matched nets off switching
 poly removed the overlap but moved the other gates' offsets the other way (htbl_th6 then failed
 at tt), so it is not in; the next step is a bank whose two nets see the same neighbours.
+What sets th7's offset, measured on its extraction as the data-side width at which s = 7
+flips (first decision after precharge, 122 ps CLK edge, ss; 0.29 units in all): equalising the
+clock's coupling to NT and ND (its pin stub runs 2.5 um along the data side, CLK-ND 0.284 fF
+against CLK-NT 0.193 fF) takes off 0.17 units, Y_N's extra 0.078 fF to VPWR (the crossing's
+upper pad) 0.11, ND's extra 0.15 fF in all 0.14; all three together leave none. In the margin
+test the inputs' edge adds a kick on ND on top; with the inputs 1 ns before CLK s = 7 is right
+(ss), with 300 ps it is not. The gates are also sensitive to which inputs are 1 (th4..th6:
+0.03 V between the lowest- and highest-numbered placements at ss): that is the p-well between
+the end taps (shorted in the extraction, the two placements give the same dV).
+
+**Known design fault, not yet fixed: the threshold gates' outputs are the latch nodes.** The
+tests load Y and Y_N alike (two htbl_y* inputs each), but in the 7/3 counter they are not:
+htbl_th7's Y_N drives htbl_y0's T7_N input and its Y drives nothing. On the extracted htbl_th7,
+2 fF more on Y_N than on Y (about one y0 input) moves the offset beyond 2 units (s = 7 is
+decided as 6 even with 1.5 extra units on the data side), and 2 fF on Y moves it the other way
+beyond 0.5 units. The cure is an output buffer per rail, so that the latch nodes see the same
+load whatever Y and Y_N drive: with two inverters a rail (the outputs still precharged high),
+pre-layout htbl_th7 decides right with the 2 fF on one side, and resolves faster (363 ps
+against 467 ps at ss). Its layout does not route yet: with the buffers beside the latch, none
+of the first 14 mirrored orderings routes on li1 and met1 (43 to 45 sites before the taps).
+Until then the threshold gates are right only with loads matched on Y and Y_N.
+
+htbl_y0 (pfets 0.75 um, 14 sites) and dcvs_xor2 (bottom nfets two fingers of 0.54 um, 16
+sites) were widened until a 1 reaches 95 % of VDD 0.8 ns after the inputs at ss after
+extraction (at 0.42 um pfets y0 reached 87 %, xor2 with 0.54 um nfets 93 %): the rising side
+charges its internal nodes and about 3 fF of wiring through one pfet (y0: a series pair) once
+the falling side has won. dcvs_maj3 passes the same way only at 29 sites (nfets 1.08 um, pfets
+0.55 um) and stays at 16 sites with its fault; dcvs_xor3's three-high tree loses the ratioed
+fight at ss (its 14-site ordering does not route with li1 and met1, so it is drawn in 23
+sites with long wires) and stays a known fault.
 
 ## Views
 
@@ -185,15 +215,21 @@ between threshold codes; a threshold gate gets CLK->Y and CLK->Y_N arcs (evaluat
 rising edge, precharge on the falling edge) and 2x2 setup and hold tables for each data
 input, each point found by bisection.
 
+The library's 15 cells take 860 s (tt) and 929 s (ss) of ngspice, the corners in parallel
+(15.5 min in all, with other work on the machine); lib/evlas_d7t.lef is 32 KB, each .lib 169 KB.
+Each delay and transition is measured from the first crossing inside its own window, so that
+a bistable DCVS output settling from the other state at the start of the run is not taken
+for an edge (dcvs_xor2 at ss, 10 ps, 0.5 fF gave a transition of -18 ns before).
+
 Run time per cell and corner on one core of this machine (one session per corner): simple
 cells 1-30 s, htbl_y2 3 s, htbl_y1 66 s, dcvs_and2 2 min, dcvs_xor2 4.5 min, htbl_y0 6.6 min,
 dcvs_maj3 6 min, dcvs_xor3 10 min, a threshold gate 14 min (3 min arcs, 11 min setup/hold).
-So `make test` regenerates and compares, cell group by cell group, only the simple cells
-and, once they are in lib/evlas_d7t.cells, htbl_y1, htbl_y2 and dcvs_and2 (tests/test_views.py
-REGEN), within the CI budget; `make lib-verify` regenerates the whole Liberty and compares it
+So `make test` regenerates and compares, cell group by cell group, only the simple cells,
+htbl_y1, htbl_y2 and dcvs_and2 (tests/test_views.py REGEN), within the CI budget; `make lib-verify` regenerates the whole Liberty and compares it
 with lib/. Every logic cell of the library has one arc re-simulated by an independent bench
-within 10 % of its table. lib/ still holds the 10 simple cells: the AND-OR and DCVS gates wait
-for their speed faults at ss (tests/test_extracted.py), the threshold gates for the margin.
+within 10 % of its table. lib/ holds the 10 simple cells, htbl_y0..y2, dcvs_and2 and dcvs_xor2;
+dcvs_xor3 and dcvs_maj3 wait for their faults at ss (tests/test_extracted.py), the threshold
+gates for th7's margin.
 
 The threshold gates are not in the library yet. Their characterisation stopped at htbl_th5,
 which decided s = T wrong with slow CLK edges; since they carry their own taps (see "The

@@ -7,21 +7,21 @@ Written by `evlas report euler`. *synth* is the order `evlas synth` draws (greed
 | buf_2 | 6 | 3 | 4 | 4 | 0 | 4 | proven, 9 nodes, 0.0 s | 1/1 |
 | buf_4 | 10 | 5 | 6 | 6 | 0 | 6 | proven, 6 nodes, 0.0 s | 1/1 |
 | dcvs_and2 | 6 | 6 | 7 | 8 | 1 | 7 | proven, 698 nodes, 0.1 s | 1/1 |
-| dcvs_maj3 | 12 | 12 | 13 | 16 | 1 | 13 | proven, 17753 nodes, 8.5 s | 1/1 |
-| dcvs_xor2 | 8 | 8 | 10 | 12 | 1 | 10 | proven, 10944 nodes, 1.5 s | 1/1 |
-| dcvs_xor3 | 12 | 12 | 14 | 23 | 1 | 13..14 | cut at 20.0 s, 60928 nodes | 1/1 |
+| dcvs_maj3 | 12 | 12 | 13 | 16 | 1 | 13 | proven, 17753 nodes, 17.2 s | 1/1 |
+| dcvs_xor2 | 10 | 10 | 11 | 16 | 2 | 11 | proven, 1575 nodes, 0.9 s | 1/1 |
+| dcvs_xor3 | 12 | 12 | 14 | 23 | 1 | 13..14 | cut at 20.0 s, 47104 nodes | 1/1 |
 | decap_3 | 2 | 2 | 3 | 3 | 0 | 3 | proven, 3 nodes, 0.0 s | 1/1 |
 | fill_1 | 0 | 0 | 1 | 1 | 0 | 1 | no devices | - |
 | fill_2 | 0 | 0 | 2 | 2 | 0 | 2 | no devices | - |
 | fill_4 | 0 | 0 | 4 | 4 | 0 | 4 | no devices | - |
-| htbl_th1 | 38 | 34 | 40 | 48 | 5 | 38 | proven by the lower bound (4608 nodes in 20.0 s) | 2/1 |
-| htbl_th2 | 38 | 34 | 40 | 42 | 5 | 38 | proven by the lower bound (5120 nodes in 20.0 s) | 2/1 |
-| htbl_th3 | 38 | 34 | 40 | 42 | 5 | 38 | proven by the lower bound (5888 nodes in 20.0 s) | 2/1 |
-| htbl_th4 | 38 | 34 | 40 | 42 | 5 | 38 | proven by the lower bound (8192 nodes in 20.0 s) | 2/1 |
-| htbl_th5 | 38 | 34 | 40 | 42 | 5 | 38 | proven by the lower bound (5888 nodes in 20.0 s) | 2/1 |
-| htbl_th6 | 38 | 34 | 40 | 42 | 5 | 38 | proven by the lower bound (7168 nodes in 20.0 s) | 2/1 |
-| htbl_th7 | 38 | 34 | 40 | 46 | 5 | 38 | proven by the lower bound (4096 nodes in 20.0 s) | 2/1 |
-| htbl_y0 | 14 | 7 | 10 | 11 | 2 | 10 | proven, 1375 nodes, 4.0 s | 1/1 |
+| htbl_th1 | 38 | 34 | 40 | 48 | 5 | 38 | proven by the lower bound (6144 nodes in 20.0 s) | 2/1 |
+| htbl_th2 | 38 | 34 | 40 | 42 | 5 | 38 | proven by the lower bound (7424 nodes in 20.0 s) | 2/1 |
+| htbl_th3 | 38 | 34 | 40 | 42 | 5 | 38 | proven by the lower bound (11776 nodes in 20.0 s) | 2/1 |
+| htbl_th4 | 38 | 34 | 40 | 42 | 5 | 38 | proven by the lower bound (18176 nodes in 20.0 s) | 2/1 |
+| htbl_th5 | 38 | 34 | 40 | 42 | 5 | 38 | proven by the lower bound (11776 nodes in 20.0 s) | 2/1 |
+| htbl_th6 | 38 | 34 | 40 | 42 | 5 | 38 | proven by the lower bound (13312 nodes in 20.0 s) | 2/1 |
+| htbl_th7 | 38 | 34 | 40 | 46 | 5 | 38 | proven by the lower bound (7936 nodes in 20.0 s) | 2/1 |
+| htbl_y0 | 14 | 7 | 10 | 14 | 2 | 10 | proven, 1375 nodes, 2.0 s | 1/1 |
 | htbl_y1 | 6 | 3 | 4 | 4 | 0 | 4 | proven, 4 nodes, 0.0 s | 1/1 |
 | htbl_y2 | 2 | 1 | 3 | 3 | 0 | 3 | proven, 2 nodes, 0.0 s | 1/1 |
 | inv_1 | 2 | 1 | 3 | 3 | 0 | 3 | proven, 2 nodes, 0.0 s | 1/1 |

@@ -605,12 +605,16 @@ def _draw_devices(pl: Placed) -> None:
     pad_h = licon + 2 * du(r.poly_licon_enc1)
     pad_w = licon + 2 * du(r.poly_licon_enc)
     band0, band1 = pad_y - pad_h // 2, pad_y + pad_h // 2
+    centre = {len(pl.columns) // 2 - 1, len(pl.columns) // 2}
     for gate, a, b, px, right in pl.pads:
+        # a latch gate's pad off the band (latch_bands): only the latch's own column, in the
+        # centre; the same net may drive other gates elsewhere (an output buffer)
+        lb = pl.bands.get(gate) if a == b and a in centre else None
         for i in range(a, b + 1):
             c = pl.columns[i]
             ys = [band0, band1]
-            if gate in pl.bands:
-                ys += [pl.bands[gate].y0, pl.bands[gate].y1]
+            if lb is not None:
+                ys += [lb.y0, lb.y1]
             if c.n is not None:
                 ys.append(rows["n"][0] - gate_ext)
             if c.p is not None:
@@ -619,8 +623,7 @@ def _draw_devices(pl: Placed) -> None:
         x0 = min(pl.xs[a] - lhs[a], px - pad_w // 2)
         x1 = max(pl.xs[b] + lhs[b], px + pad_w // 2)
         py = pad_y
-        if gate in pl.bands:  # a latch gate: a thin run to a pad off the band (latch_bands)
-            lb = pl.bands[gate]
+        if lb is not None:  # a latch gate: a thin run to a pad off the band
             py = lb.pad_y
             shapes.append(Rect("poly", x0, lb.y0, x1, lb.y1, gate))
             shapes.append(box("poly", px, py, pad_w, pad_h, gate))

@@ -196,3 +196,23 @@ def test_a_matched_pair_of_gates_in_the_centre_is_a_latch_only_when_cross_couple
     buffers = [col("X", "Y", "VGND"), col("X_N", "Y_N", "VGND")]
     assert latch_in_centre(latch, pairs)
     assert not latch_in_centre(buffers, pairs)
+
+
+def test_only_the_latch_columns_take_their_pads_off_the_pad_band():
+    """A latch gate net that also drives a gate away from the centre (an output buffer) has
+    that pad on the pad band: the latch's bands (place.latch_bands) are for its two columns."""
+    from pathlib import Path
+    from evlas.fold import fold
+    from evlas.place import place
+    from evlas.rules import Rules
+    t = rules.template("d7t")
+    c = cdl.read_cell(Path(__file__).parent / "cases" / "latch_buffered.spice")
+    f = fold(c, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
+    pl = place(f, synth.ordering(f, t, 0.3).columns, t)
+    n = len(pl.columns) // 2
+    assert [col.gate for col in pl.columns] == ["X", "X_N", "X", "X_N"] and set(pl.bands) == {"X", "X_N"}
+    for gate, a, b, px, _r in pl.pads:
+        cont = next(s for s in pl.shapes if s.layer == "polycont" and s.net == gate and s.x0 <= px <= s.x1)
+        y = (cont.y0 + cont.y1) // 2
+        want = pl.bands[gate].pad_y if a == b and a in (n - 1, n) else Rules.du(t.pad_y)
+        assert y == want, (gate, a, y, want)

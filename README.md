@@ -187,9 +187,9 @@ pre-layout htbl_th7 decides right with the 2 fF on one side, and resolves faster
 against 467 ps at ss). Its layout routes only wide so far: with the buffers beside the latch none
 of the first 14 mirrored orderings routes on li1 and met1 (43 to 45 sites before the taps); with
 the buffers at the outer ends of the halves (order `X XB [bank] CLK CLK X_N | X CLK CLK [bank]
-XB_N X_N`) one routes after spreading, at 53 + 4 sites against 42 + 4, LVS-clean but with a
-poly contact too near diffusion (Magic licon.14 / licon.9, 2 errors between taps) that the
-generator has yet to avoid. Extracted, that layout
+XB_N X_N`) one routes after spreading, at 53 + 4 sites against 42 + 4, LVS-clean and, once the
+latch's pad bands were kept to its own columns (evlas/place.py), with 0 Magic DRC errors.
+Extracted, that layout
 has an offset of 0.055 units at ss (0.29 now), none at tt, the same with 2 fF more on Y_N, and
 decides the margin test right at s = 6 and 7 (resolving in 929 ps at ss: the latch nodes run
 the length of each half). Until a narrower one routes, the threshold gates are right only with

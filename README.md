@@ -184,16 +184,16 @@ decided as 6 even with 1.5 extra units on the data side), and 2 fF on Y moves it
 beyond 0.5 units. The cure is an output buffer per rail, so that the latch nodes see the same
 load whatever Y and Y_N drive: with two inverters a rail (the outputs still precharged high),
 pre-layout htbl_th7 decides right with the 2 fF on one side, and resolves faster (363 ps
-against 467 ps at ss). Its layout routes only wide so far: with the buffers beside the latch none
-of the first 14 mirrored orderings routes on li1 and met1 (43 to 45 sites before the taps); with
-the buffers at the outer ends of the halves (order `X XB [bank] CLK CLK X_N | X CLK CLK [bank]
-XB_N X_N`) one routes after spreading, at 53 + 4 sites against 42 + 4, LVS-clean and, once the
-latch's pad bands were kept to its own columns (evlas/place.py), with 0 Magic DRC errors.
-Extracted, that layout decides
-s = 7 right at tt and ss even with half a unit moved to the threshold side (its offset is 0.29
-units toward that side now), the same with 2 fF more on Y_N, and decides the margin test
-right at s = 6 and 7 (resolving in 855 ps at ss: the latch nodes run the length of each half). Until a narrower one routes, the threshold gates are right only with
-loads matched on Y and Y_N.
+against 467 ps at ss). Its layout routes only wide so far: with the buffers beside the latch
+none of the first 14 mirrored orderings routes on li1 and met1 (43 to 45 sites before the
+taps); with the buffers at the outer ends of the halves (order `X XB [bank] CLK CLK X_N | X CLK
+CLK [bank] XB_N X_N`) one routes after spreading, at 53 + 4 sites against 42 + 4, LVS-clean
+and, once the latch's pad bands were kept to its own columns (evlas/place.py), with 0 Magic DRC
+errors. Extracted, that layout decides s = 7 right at tt and ss even with half a unit moved to
+the threshold side (its offset is 0.29 units toward that side now), the same with 2 fF more on
+Y_N, and decides the margin test right at s = 6 and 7 (resolving in 855 ps at ss: the latch
+nodes run the length of each half). Until a narrower one routes, the threshold gates are right
+only with loads matched on Y and Y_N.
 
 htbl_y0 (pfets 0.75 um, 14 sites) and dcvs_xor2 (bottom nfets two fingers of 0.54 um, 16
 sites) were widened until a 1 reaches 95 % of VDD 0.8 ns after the inputs at ss after

@@ -276,12 +276,12 @@ def test_committed_liberty_has_every_library_cell():
 
 # --- with the tools --------------------------------------------------------------------------
 
-# The cells whose Liberty groups `make test` regenerates and compares: the simple cells, two
-# AND-OR gates and one DCVS gate.  The whole library takes about 100 min a corner (README);
-# `make lib-verify` regenerates and compares all of it.
+# The cells whose Liberty groups `make test` regenerates and compares: the simple cells and two
+# AND-OR gates.  The whole library takes about 100 min a corner (README); `make lib-verify`
+# regenerates and compares all of it.  With dcvs_and2 as well, tt took 605 s on two cores.
 REGEN = [n for n in ("evlas__inv_1", "evlas__inv_2", "evlas__buf_2", "evlas__buf_4", "evlas__tie",
                      "evlas__tap_2", "evlas__fill_1", "evlas__fill_2", "evlas__fill_4", "evlas__decap_3",
-                     "evlas__htbl_y1", "evlas__htbl_y2", "evlas__dcvs_and2")
+                     "evlas__htbl_y1", "evlas__htbl_y2")
          if n in {c.name for f in library_cells() for c in cdl.read(f)}]
 REGEN_SECONDS = 600   # per corner, on one core: the CI budget of these cells
 

@@ -228,15 +228,17 @@ Each delay and transition is measured from the first crossing inside its own win
 a bistable DCVS output settling from the other state at the start of the run is not taken
 for an edge (dcvs_xor2 at ss, 10 ps, 0.5 fF gave a transition of -18 ns before).
 
-Run time per cell and corner on one core of this machine (one session per corner): simple
-cells 1-30 s, htbl_y2 3 s, htbl_y1 66 s, dcvs_and2 2 min, dcvs_xor2 4.5 min, htbl_y0 6.6 min,
-dcvs_maj3 6 min, dcvs_xor3 10 min, a threshold gate 14 min (3 min arcs, 11 min setup/hold).
-So `make test` regenerates and compares, cell group by cell group, only the simple cells,
-htbl_y1, htbl_y2 and dcvs_and2 (tests/test_views.py REGEN), within the CI budget; `make lib-verify` regenerates the whole Liberty and compares it
-with lib/. Every logic cell of the library has one arc re-simulated by an independent bench
-within 10 % of its table. lib/ holds the 10 simple cells, htbl_y0..y2, dcvs_and2 and dcvs_xor2;
-dcvs_xor3 and dcvs_maj3 wait for their faults at ss (tests/test_extracted.py), the threshold
-gates for th7's margin.
+Run time per cell and corner on one core of this machine (one session per corner): simple cells
+1-30 s, htbl_y2 3 s, htbl_y1 66 s, dcvs_and2 2 min, dcvs_xor2 4.5 min, htbl_y0 6.6 min,
+dcvs_maj3 6 min, dcvs_xor3 10 min, a threshold gate 14 min (3 min arcs, 11 min setup/hold). So
+`make test` regenerates and compares, cell group by cell group, only the simple cells, htbl_y1
+and htbl_y2 (tests/test_views.py REGEN), within the CI budget; `make lib-verify` regenerates
+the whole Liberty and compares it with lib/. Every logic cell of the library has one arc
+re-simulated by an independent bench within 10 % of its table. lib/ holds the 10 simple cells,
+htbl_y0..y2, dcvs_and2 and dcvs_xor2; dcvs_xor3 and dcvs_maj3 wait for their faults at ss
+(tests/test_extracted.py), the threshold gates for th7's margin and their output loads. On two
+cores (taskset) the whole `make test` took 50 min 51 s with dcvs_and2 in REGEN, when its tt
+session passed the 600 s budget by 5 s.
 
 The threshold gates are not in the library yet. Their characterisation stopped at htbl_th5,
 which decided s = T wrong with slow CLK edges; since they carry their own taps (see "The

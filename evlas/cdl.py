@@ -165,14 +165,13 @@ def _validate(cell: Cell, pininfo: dict[str, str], path: str, line: int) -> None
             count[n] = count.get(n, 0) + 1
         if d.b not in ("VPB", "VNB", "VPWR", "VGND"):
             raise CdlError(path, line, f"{cell.name}: device {d.name} bulk {d.b} is not a well pin")
-        # a cell with its own taps (taps=ends) ties its wells to its rails (evlas.taps)
-        if cell.attrs.get("taps") == "ends":
+        if cell.own_taps:
             want = "VGND" if d.kind == "n" else "VPWR"
         else:
             want = "VNB" if d.kind == "n" else "VPB"
         if d.b != want:
             raise CdlError(path, line, f"{cell.name}: device {d.name} bulk must be {want}")
-    if cell.attrs.get("taps") == "ends" and {"VNB", "VPB"} & set(cell.pins):
+    if cell.own_taps and {"VNB", "VPB"} & set(cell.pins):
         raise CdlError(path, line, f"{cell.name}: taps=ends ties the wells to VGND and VPWR, so VNB and VPB "
                                    "cannot be pins")
     for n, c in count.items():

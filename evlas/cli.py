@@ -57,7 +57,7 @@ def cmd_euler(args) -> int:
                     print(f"  {name} chain {k + 1}: {' '.join(ch)}")
             print(f"  gate order: {' '.join(c.gate for c in o.columns)}")
             print(f"  breaks: {o.breaks}   width: {o.sites} sites ({o.width_du / 200:.2f} um drawn)")
-            if taps.wants_end_taps(cell):
+            if cell.own_taps:
                 print(f"  own well taps (taps=ends): {taps.SITES} sites at each end, "
                       f"{o.sites + 2 * taps.SITES} sites in all")
             if args.minimum:

@@ -48,6 +48,12 @@ class Cell:
     attrs: dict[str, str] = field(default_factory=dict)  # from '*.EVLAS key=value' lines
 
     @property
+    def own_taps(self) -> bool:
+        """Does the cell carry its own well taps at both ends (*.EVLAS taps=ends, evlas.taps)?
+        Then its wells are tied to its rails: bulks VGND/VPWR, no VNB/VPB pins."""
+        return self.attrs.get("taps") == "ends"
+
+    @property
     def lef_class(self) -> str:
         return {"WELLTAP": "CORE WELLTAP", "SPACER": "CORE SPACER", "TIEHIGH": "CORE TIEHIGH",
                 "TIELOW": "CORE TIELOW", "TIE": "CORE"}.get(self.attrs.get("class", ""), "CORE")

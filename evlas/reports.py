@@ -73,7 +73,7 @@ def euler_report(files: list[Path], t: Template, budget: float | None, mag_dir: 
             m = euler.minimum(pdn, pun, t, budget)
             dt = time.perf_counter() - t0
             best = min(m.sites, o.sites)
-            tap = 2 * taps.SITES if taps.wants_end_taps(cell) else 0
+            tap = 2 * taps.SITES if cell.own_taps else 0
             if m.proven:
                 tag, msites = f"proven, {m.visited} nodes, {dt:.1f} s", f"{m.sites + tap}"
             elif m.lower >= best:

@@ -141,7 +141,7 @@ def synth_cell(cell, t: Template, out_dir: Path | None, effort: float = 0.3) -> 
     else:
         folded = fold(cell, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
         routed, o = _layout(folded, t, effort)
-        if taps.wants_end_taps(cell):
+        if cell.own_taps:
             routed = taps.with_end_taps(routed, t)
         pl = routed.placed
     mag = write_mag(routed, out_dir, cell.lef_class) if out_dir is not None else None

@@ -60,10 +60,6 @@ def tap_geometry(t: Template, x0: int, name: str, sites: int = SITES) -> tuple[l
     return shapes, implants
 
 
-def wants_end_taps(cell) -> bool:
-    return cell.attrs.get("taps") == "ends"
-
-
 def with_end_taps(routed, t: Template):
     """The routed cell between two taps of its own: everything moves right by one tap,
     a tap is drawn at each end, and the rails and implant bands run across the taps.

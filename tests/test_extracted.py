@@ -67,15 +67,17 @@ KNOWN_LAYOUT_FAULTS = {
 }
 
 
-def _known(cell: str, what: str):
-    reason = KNOWN_LAYOUT_FAULTS.get((cell, what))
+def _known(cell: str, what: str, faults: dict | None = None):
+    reason = (KNOWN_LAYOUT_FAULTS if faults is None else faults).get((cell, what))
     return [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
 
 
-def _vectors(cell: str, corner: str):
-    @pytest.mark.parametrize("case", [pytest.param(corner, marks=_known(cell, corner))])
+def _vectors(cell: str, corner: str, in_counter: bool = False, faults: dict | None = None):
+    """Every input vector of the extracted cell at a corner; in_counter: a threshold gate
+    loaded as in the 7/3 counter (sim.counter_loads) instead of alike on Y and Y_N."""
+    @pytest.mark.parametrize("case", [pytest.param(corner, marks=_known(cell, corner, faults))])
     def test(pex, tmp_path, case):
-        r = sim.vectors(cell, corner, tmp_path, netlist=pex(cell))
+        r = sim.vectors(cell, corner, tmp_path, netlist=pex(cell), in_counter=in_counter)
         assert r.vectors == len(sim.behaviour.model(cell).domain())
         assert not r.mismatches, r.summary()
         assert r.min_high >= sim.HIGH_FRAC * r.vdd, r.summary()
@@ -103,21 +105,9 @@ COUNTER_LOAD_FAULTS = {
 }
 
 
-def _in_counter(cell: str, corner: str):
-    reason = COUNTER_LOAD_FAULTS.get((cell, corner))
-    marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
-
-    @pytest.mark.parametrize("case", [pytest.param(corner, marks=marks)])
-    def test(pex, tmp_path, case):
-        r = sim.vectors(cell, corner, tmp_path, netlist=pex(cell), in_counter=True)
-        assert not r.mismatches, r.summary()
-        assert r.min_high >= sim.HIGH_FRAC * r.vdd, r.summary()
-        assert r.max_low <= sim.LOW_FRAC * r.vdd, r.summary()
-    return test
-
-
 for _cell, _corner in itertools.product(TH, ("tt", "ss")):
-    globals()[f"test_{_cell}_every_vector_with_the_7_3_counter_loads_{_corner}"] = _in_counter(_cell, _corner)
+    globals()[f"test_{_cell}_every_vector_with_the_7_3_counter_loads_{_corner}"] = _vectors(
+        _cell, _corner, in_counter=True, faults=COUNTER_LOAD_FAULTS)
 
 
 def _margin(cell: str):

@@ -4,7 +4,7 @@ JOBS    ?= $(shell nproc)
 CELLS   := $(wildcard cells/*.spice)
 STAMP   := build/.deps
 
-.PHONY: all deps mag check reports test clean char lef lib lib-verify verilog datasheet
+.PHONY: all deps mag check reports test clean char lef lib lib-verify verilog datasheet bench
 
 all: deps mag check reports lef lib verilog datasheet
 
@@ -20,8 +20,14 @@ mag: $(STAMP)
 check: mag
 	$(PY) -m evlas.cli check --all --mag build/mag --work build/check -j $(JOBS) --report reports/check.md
 
+# The brute-force minimum of reports/euler.md is cut by a count of search nodes
+# (euler.MINIMUM_NODES, the default of --nodes), so the report is the same on any machine.
 reports: mag
-	$(PY) -m evlas.cli report all --all --budget 20
+	$(PY) -m evlas.cli report all --all
+
+# Wall-clock times (synthesis, search, characterisation of the REGEN cells): printed, never judged.
+bench: $(STAMP)
+	$(PY) -m evlas.bench --char
 
 char: mag
 	$(PY) -m evlas.cli char --mag build/mag --char build/char -j $(JOBS)
@@ -45,8 +51,9 @@ verilog: char
 datasheet: char
 	$(PY) -m evlas.cli datasheet --mag build/mag --char build/char
 
-test: $(STAMP)
-	$(PY) -m pytest -q -ra tests
+# the install, the tests, then a time per stage, `N passed, N failed` and UNMET.md
+test:
+	$(PY) scripts/test.py $(PY)
 
 clean:
 	rm -rf build

@@ -386,6 +386,9 @@ def tap_gaps(def_text: str, tap: str = PFX + "tap_2") -> tuple[float, int]:
     units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", def_text).group(1))
     rows = [(int(m.group(1)), int(m.group(2)), int(m.group(3)), int(m.group(4))) for m in
             re.finditer(r"^ROW \S+ \S+ (\d+) (\d+) \S+ DO (\d+) BY 1 STEP (\d+)", def_text, re.M)]
+    if not rows or len(rows) != len(re.findall(r"^ROW ", def_text, re.M)):
+        raise ValueError(f"DEF: {len(re.findall(r'^ROW ', def_text, re.M))} ROW lines, {len(rows)} read "
+                         "(ROW name site x y orient DO n BY 1 STEP dx 0 expected)")
     taps: dict[int, list[int]] = {}
     for m in re.finditer(rf"- \S+ {re.escape(tap)} .*?\( (\d+) (\d+) \)", def_text):
         taps.setdefault(int(m.group(2)), []).append(int(m.group(1)))
@@ -515,9 +518,8 @@ def check(res_dir: Path, work: Path, jobs: int | None = None) -> int:
     """Magic DRC (full) and the kit's KLayout deck on the merged GDS of a routed block, and
     netgen LVS of Magic's extraction of that GDS against the routed netlist expanded with the
     hand CDL of each cell.  Writes <work>/report.md; returns 0 only if all three pass."""
-    import os
     from . import klayout, magic, netgen
-    from .tools import scratch_dir
+    from .tools import cores, scratch_dir
     res_dir, work = Path(res_dir).resolve(), scratch_dir(work)
     (work / "report.md").unlink(missing_ok=True)
     gds = res_dir / "6_final.gds"
@@ -528,7 +530,7 @@ def check(res_dir: Path, work: Path, jobs: int | None = None) -> int:
     mdrc = magic._parse_drc(magic._run(s, 3600), top, work / "magic" / "drc.log")
     lines.append(f"Magic DRC (full): {mdrc.count} errors {mdrc.rules or ''}")
     print(lines[-1], flush=True)
-    kdrc = klayout.drc(gds, top, work / "klayout", threads=jobs or os.cpu_count(), timeout=3600)
+    kdrc = klayout.drc(gds, top, work / "klayout", threads=jobs or cores(), timeout=3600)
     lines.append(f"KLayout sky130A_mr.drc: {kdrc.count} errors {kdrc.rules or ''}")
     print(lines[-1], flush=True)
     lvs_dir = scratch_dir(work / "lvs")

@@ -61,12 +61,13 @@ def cmd_euler(args) -> int:
                 print(f"  own well taps (taps=ends): {taps.SITES} sites at each end, "
                       f"{o.sites + 2 * taps.SITES} sites in all")
             if args.minimum:
-                m = euler.minimum(pdn, pun, t, args.budget)
+                m = euler.minimum(pdn, pun, t, args.nodes)
                 if m.proven:
-                    print(f"  brute-force minimum: {m.sites} sites (proven, {m.visited} orderings visited)")
+                    how = "the lower bound met" if m.sites == m.lower else "search finished"
+                    print(f"  brute-force minimum: {m.sites} sites (proven, {how}, {m.visited} nodes)")
                 else:
                     print(f"  brute-force minimum: between {m.lower} and {m.sites} sites (search cut at "
-                          f"{args.budget} s after {m.visited} orderings)")
+                          f"{m.visited} nodes, the budget)")
     return 0
 
 
@@ -114,7 +115,8 @@ def cmd_report(args) -> int:
     t = template(args.template)
     files = _cells_arg(args)
     if args.which in ("euler", "all"):
-        reports.write(Path(args.reports) / "euler.md", reports.euler_report(files, t, args.budget))
+        reports.write(Path(args.reports) / "euler.md",
+                      reports.euler_report(files, t, args.nodes, Path(args.mag)))
     if args.which in ("area", "all"):
         reports.write(Path(args.reports) / "area.md", reports.area_report(files, t))
     if args.which == "extracted":
@@ -139,15 +141,19 @@ def main(argv=None) -> int:
     s = sub.add_parser("synth", help="CDL -> Magic .mag")
     files(s)
     s.add_argument("-o", "--output", default="build/mag")
-    s.add_argument("--effort", type=float, default=0.3, help="seconds of ordering search per cell")
+    effort = ("effort of the ordering search per cell, counted in search steps, not seconds "
+              "(per unit: euler.ITERATIONS_PER_EFFORT local-search steps, euler.NODES_PER_EFFORT "
+              "branch-and-bound nodes); default 0.3")
+    s.add_argument("--effort", type=float, default=0.3, help=effort)
     s.add_argument("-j", "--jobs", type=int, default=None, help="parallel processes (default: cores)")
     s.set_defaults(func=cmd_synth)
 
     e = sub.add_parser("euler", help="print chains, breaks and width in sites")
     files(e)
-    e.add_argument("--effort", type=float, default=0.3)
+    e.add_argument("--effort", type=float, default=0.3, help=effort)
     e.add_argument("--minimum", action="store_true", help="also run the brute-force search")
-    e.add_argument("--budget", type=float, default=None, help="time limit of the brute force (s)")
+    nodes = f"node budget of the brute-force minimum (default {euler.MINIMUM_NODES})"
+    e.add_argument("--nodes", type=int, default=euler.MINIMUM_NODES, help=nodes)
     e.set_defaults(func=cmd_euler)
 
     c = sub.add_parser("check", help="Magic DRC, KLayout DRC and netgen LVS")
@@ -164,7 +170,7 @@ def main(argv=None) -> int:
     r.add_argument("--mag", default="build/mag")
     r.add_argument("--work", default="build/extracted")
     r.add_argument("--reports", default="reports")
-    r.add_argument("--budget", type=float, default=60.0)
+    r.add_argument("--nodes", type=int, default=euler.MINIMUM_NODES, help=nodes)
     r.set_defaults(func=cmd_report)
     from .views import add_commands
     add_commands(sub)

@@ -20,7 +20,7 @@ from .liberty import lookup, read_tables
 from .model import Cell
 from .reports import KIT_NEAREST, write
 from .rules import template
-from .tools import ToolError, pdk_file, require, run, scratch_dir
+from .tools import ToolError, cores, pdk_file, require, run, scratch_dir
 from .verilog import TYPICAL_LOAD, TYPICAL_SLEW
 
 __all__ = ["render_pngs", "datasheet_text", "write_datasheets", "kit_typical"]
@@ -249,7 +249,7 @@ def write_datasheets(cdl_files: list[Path], mag_dir: Path | str, corners: dict[s
             if c.name not in v["cells"]:
                 raise ToolError(f"{c.name} is not in the {k} characterisation: run `evlas char` first")
     progress(f"rendering {len(cells)} layouts with KLayout")
-    pngs = render_pngs(mag_dir, [c.name for c in cells], png_dir, jobs or min(8, os.cpu_count() or 2))
+    pngs = render_pngs(mag_dir, [c.name for c in cells], png_dir, jobs or min(8, cores()))
     docs = Path(docs_dir)
     paths = []
     for c in cells:

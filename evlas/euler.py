@@ -4,14 +4,14 @@ A row is a multigraph whose vertices are nets and whose edges are devices; a
 chain of shared diffusion is a trail in it, so an ordering with no break in a
 row is an Euler path.  ``euler_chains`` builds an order greedily from every
 start and improves it with a bounded branch-and-bound; ``minimum`` runs the same
-branch-and-bound without a bound on its effort, over every ordering (every
-column sequence and every device orientation), and so finds the true least
-width.  Widths come from place.Sweep, so both price an order exactly as it will
-be drawn.
+branch-and-bound over every ordering (every column sequence and every device
+orientation) for the least width in sites, until it has finished or an order
+meets the root's lower bound (proven) or its node budget runs out.  Both are
+bounded by counts, never by time, so their results are the same on any machine.
+Widths come from place.Sweep, so both price an order exactly as it will be drawn.
 """
 from __future__ import annotations
 
-import time
 from dataclasses import dataclass, field
 
 import networkx as nx
@@ -27,8 +27,8 @@ class Ordering:
     width_du: int
     sites: int
     breaks: int
-    proven: bool = False  # true when the search was exhaustive
-    visited: int = 0
+    proven: bool = False  # the least width in sites is proven: the search finished, or met `lower`
+    visited: int = 0  # search nodes
     lower: int = 0  # a lower bound on the width in sites (the search's bound at the root)
     chains: dict[str, list[list[str]]] = field(default_factory=dict)
 
@@ -157,6 +157,11 @@ def _greedy(pdn, pun, t: Template, first) -> Sweep:
 # machine: one unit of effort is about a second of search on the development machine.
 ITERATIONS_PER_EFFORT = 1500
 NODES_PER_EFFORT = 8000
+# The node budget of the brute-force minimum (evlas euler --minimum, evlas report euler,
+# make reports).  With the stop at the lower bound every cell but dcvs_xor3 is proven within
+# 1375 nodes (htbl_y0; a threshold gate 78); 30000 covers even the searches without that stop
+# (dcvs_maj3 17753 nodes) and cuts dcvs_xor3, whose exhaustive search takes 562838 nodes.
+MINIMUM_NODES = 30000
 
 
 def _trails(devs) -> int:
@@ -181,22 +186,32 @@ def _trails(devs) -> int:
     return sum(max(1, o // 2) for o in odd.values())
 
 
-def _search(pdn, pun, t: Template, incumbent: Sweep | None, budget: float | None,
-            width_only: bool = False, max_nodes: int | None = None):
-    """Branch and bound over all column sequences; returns (best sweep, exhaustive?, nodes).
+class _Cut(Exception):
+    """The node budget of a search ran out."""
+
+
+class _Done(Exception):
+    """A search found an order as narrow as its root's lower bound: nothing narrower exists."""
+
+
+def _search(pdn, pun, t: Template, incumbent: Sweep | None, max_nodes: int | None,
+            width_only: bool = False, stop_at_lower: bool = False):
+    """Branch and bound over all column sequences, cut after max_nodes search nodes (None: no
+    cut; without an incumbent, not before the first complete order); returns (best sweep,
+    proven?, nodes visited, the root's lower bound in sites).
 
     The bound: every column still to place adds at least the shared pitch, and each row
     needs at least (trails of its remaining devices - 1) more breaks (breaks of the two
-    rows may share a column boundary, so the larger count)."""
+    rows may share a column boundary, so the larger count).  With width_only and
+    stop_at_lower the search ends, proven, as soon as an order is as narrow in sites as the
+    root's bound: no order can be narrower (exact; its width in database units may then not
+    be the least of those sites)."""
     pool = _Pool(pdn, pun)
     pt = Pitch.of(t)
     key = (lambda s: (sites(s.width(), t), s.width())) if width_only else (lambda s: _key(s, t))
     best = [incumbent]
     best_key = [key(incumbent) if incumbent else None]
     nodes = [0]
-    lower = [0]
-    deadline = None if budget is None else time.monotonic() + budget
-    complete = [True]
 
     def bound_key(s: Sweep, left: int) -> tuple:
         more = 0
@@ -216,16 +231,14 @@ def _search(pdn, pun, t: Template, incumbent: Sweep | None, budget: float | None
 
     def rec(s: Sweep, left: int):
         nodes[0] += 1
-        if max_nodes is not None and nodes[0] > max_nodes:
-            complete[0] = False
-            raise TimeoutError
-        if deadline is not None and nodes[0] % 256 == 0 and time.monotonic() > deadline:
-            complete[0] = False
-            raise TimeoutError
+        if max_nodes is not None and nodes[0] > max_nodes and best[0] is not None:
+            raise _Cut
         if left == 0:
             k = key(s)
             if best_key[0] is None or k < best_key[0]:
                 best[0], best_key[0] = s, k
+                if stop_at_lower and k[0] <= lower:
+                    raise _Done
             return
         cands = []
         for col, g, n, p in list(pool.moves()):
@@ -247,12 +260,16 @@ def _search(pdn, pun, t: Template, incumbent: Sweep | None, budget: float | None
                 pool.give(g, n, p)
 
     root = Sweep(Pitch.of(t), spread=())
-    lower[0] = bound_key(root, pool.columns_left())[0]
+    lower = bound_key(root, pool.columns_left())[0]
+    if stop_at_lower and best_key[0] is not None and best_key[0][0] <= lower:
+        return best[0], True, 0, lower
     try:
         rec(root, pool.columns_left())
-    except TimeoutError:
+    except _Cut:
+        return best[0], False, nodes[0] - 1, lower
+    except _Done:
         pass
-    return best[0], complete[0], nodes[0], lower[0]
+    return best[0], True, nodes[0], lower
 
 
 def _ordering(s: Sweep, t: Template, proven: bool, nodes: int) -> Ordering:
@@ -378,7 +395,7 @@ def euler_chains(pdn: list[Device], pun: list[Device], template: Template,
         return Ordering([], 0, 0, 0, True)
     best = _best_greedy(pdn, pun, template, lambda s: _key(s, template))
     best = _improve(best, template, effort / 2)
-    s, complete, nodes, lower = _search(pdn, pun, template, best, None,
+    s, complete, nodes, lower = _search(pdn, pun, template, best,
                                         max_nodes=int(effort / 2 * NODES_PER_EFFORT))
     o = _ordering(s, template, complete, nodes)
     o.lower = lower
@@ -404,13 +421,16 @@ def alternatives(pdn: list[Device], pun: list[Device], template: Template,
 
 
 def minimum(pdn: list[Device], pun: list[Device], template: Template,
-            budget: float | None = None) -> Ordering:
-    """The least width over every ordering (exhaustive unless a time budget cuts it)."""
+            max_nodes: int | None = MINIMUM_NODES) -> Ordering:
+    """The least width in sites over every ordering: the branch-and-bound without the synthesiser's
+    seed, cut after max_nodes search nodes (None: no cut).  Proven when the search finished or
+    an order reached the root's lower bound (Ordering.lower); cut, lower..sites brackets it."""
     if not pdn and not pun:
         return Ordering([], 0, 0, 0, True)
-    s, complete, nodes, lower = _search(pdn, pun, template, None, budget, width_only=True)
-    o = _ordering(s, template, complete, nodes)
-    o.lower = o.sites if complete else lower
+    s, proven, nodes, lower = _search(pdn, pun, template, None, max_nodes, width_only=True,
+                                      stop_at_lower=True)
+    o = _ordering(s, template, proven, nodes)
+    o.lower = lower
     return o
 
 

@@ -1,12 +1,11 @@
 """KLayout DRC with the kit deck sky130A_mr.drc (FEOL, BEOL and off-grid checks on)."""
 from __future__ import annotations
 
-import os
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
-from .tools import DrcResult, ToolError, pdk_file, require, run, scratch_dir
+from .tools import DrcResult, ToolError, cores, pdk_file, require, run, scratch_dir
 
 __all__ = ["DrcResult", "KlayoutError", "drc", "count_lyrdb"]
 
@@ -40,7 +39,7 @@ def drc(gds: Path | str, top: str, workdir: Path | str, threads: int | None = No
         raise FileNotFoundError(f"GDS not found: {src}")
     report = work / f"{top}_drc.lyrdb"   # absolute: the deck resolves relative to the input
     report.unlink(missing_ok=True)
-    thr = threads or min(4, os.cpu_count() or 1)
+    thr = threads or min(4, cores())
     cmd = [klayout, "-b", "-r", deck, "-rd", f"input={src}", "-rd", f"report={report}",
            "-rd", f"top_cell={top}", "-rd", "feol=true", "-rd", "beol=true",
            "-rd", "offgrid=true", "-rd", f"thr={thr}"]

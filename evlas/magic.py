@@ -1,13 +1,12 @@
 """Drive Magic in batch mode: DRC, cell arrays, GDS output and extraction."""
 from __future__ import annotations
 
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .tools import DrcResult, ToolError, pdk_file, require, run, scratch_dir
+from .tools import DrcResult, ToolError, cores, pdk_file, require, run, scratch_dir
 
 __all__ = ["DrcResult", "MagicError", "drc", "build_array", "write_gds", "extract"]
 
@@ -109,7 +108,7 @@ def drc(mag_dir: Path | str, cells: list[str], workdir: Path | str,
     if not names:
         return {}
     work = scratch_dir(workdir)
-    n = max(1, min(jobs or min(4, os.cpu_count() or 1), len(names)))
+    n = max(1, min(jobs or min(4, cores()), len(names)))
     with ThreadPoolExecutor(max_workers=n) as pool:
         parts = pool.map(lambda a: _drc_chunk(Path(mag_dir), a[1], work, a[0], timeout),
                          enumerate(_chunks(names, n)))

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +11,7 @@ from .tools import ToolError, pdk_file, require, run, scratch_dir
 __all__ = ["LvsResult", "NetgenError", "lvs"]
 
 MATCH = "Circuits match uniquely"
+FINAL = re.compile(r"^Final result: (.*)$", re.M)   # netgen's verdict on the top cells
 MISMATCH = ("Netlists do not match", "Top level cell failed pin matching")
 PROPERTY_ERRORS = "Property errors were found"
 
@@ -55,19 +57,23 @@ def _json_problems(top: dict) -> tuple[list[str], bool, bool]:
     return problems, bool(top.get("properties")), pins_equal
 
 
-def _read_json(path: Path) -> dict:
+def _read_json(path: Path, cells: tuple[str, str]) -> dict:
+    """The JSON record of the two top cells compared (the last; it must name them)."""
     try:
         data = json.loads(path.read_text())
     except (OSError, ValueError) as exc:
         raise NetgenError(f"cannot read netgen JSON {path}: {exc}") from exc
     if not isinstance(data, list) or not data or not isinstance(data[-1], dict):
         raise NetgenError(f"unexpected netgen JSON layout in {path}")
+    if data[-1].get("name") != list(cells):
+        raise NetgenError(f"{path}: the last record compares {data[-1].get('name')}, not {list(cells)}")
     return data[-1]
 
 
 def _decide(cell: str, text: str, top: dict, report: Path) -> LvsResult:
     problems, json_props, pins_equal = _json_problems(top)
-    text_match = MATCH in text and not any(m in text for m in MISMATCH)
+    finals = FINAL.findall(text)
+    text_match = bool(finals) and MATCH in finals[-1] and not any(m in text for m in MISMATCH)
     props = PROPERTY_ERRORS in text or json_props
     match = text_match and not problems
     if match and not props and pins_equal:
@@ -101,4 +107,4 @@ def lvs(layout_spice: Path | str, layout_cell: str, schematic_spice: Path | str,
     run(cmd, work, work / f"{layout_cell}_netgen.log", timeout)
     if not report.is_file():
         raise NetgenError(f"netgen wrote no report (log: {work / layout_cell}_netgen.log)")
-    return _decide(layout_cell, report.read_text(errors="replace"), _read_json(js), report)
+    return _decide(layout_cell, report.read_text(errors="replace"), _read_json(js, (layout_cell, schematic_cell)), report)

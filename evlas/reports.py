@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import os
 import tempfile
-import time
 from pathlib import Path
 
 from . import cdl, euler, synth, taps
@@ -43,12 +42,43 @@ def _drawn_sites(mag_dir: Path, cell: str, t: Template) -> str:
     return "-"
 
 
-def euler_report(files: list[Path], t: Template, budget: float | None, mag_dir: Path = Path("build/mag")) -> str:
+def _euler_rows(f: Path, t: Template, max_nodes: int | None, mag_dir: Path) -> list[str]:
+    """The rows of reports/euler.md of one CDL file (counts only: the same on any machine)."""
+    rows = []
+    for cell in cdl.read(f):
+        if not cell.devices:
+            pl = place_bare(cell, t)
+            rows.append(f"| {cell.short} | 0 | 0 | {pl.sites} | {pl.sites} | 0 | {pl.sites} | no devices | - |")
+            continue
+        folded = fold(cell, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
+        pdn, pun = euler.split(folded.devices)
+        o = synth.ordering(folded, t, 0.3)
+        m = euler.minimum(pdn, pun, t, max_nodes)
+        best = min(m.sites, o.sites)
+        tap = 2 * taps.SITES if cell.own_taps else 0
+        if m.proven and m.sites > m.lower:
+            tag, msites = f"proven, {m.visited} nodes", f"{m.sites + tap}"
+        elif m.proven or m.lower >= best:
+            tag, msites = f"proven by the lower bound, {m.visited} nodes", f"{best + tap}"
+        else:
+            tag, msites = f"cut at {m.visited} nodes (budget)", f"{m.lower + tap}..{best + tap}"
+        rows.append(f"| {cell.short} | {len(folded.devices)} | {len(o.columns)} | {o.sites + tap} | "
+                    f"{_drawn_sites(mag_dir, cell.name, t)} | {o.breaks} | "
+                    f"{msites} | {tag} | {euler.min_trails(pdn)}/{euler.min_trails(pun)} |")
+    return rows
+
+
+def euler_report(files: list[Path], t: Template, max_nodes: int | None = euler.MINIMUM_NODES,
+                 mag_dir: Path = Path("build/mag")) -> str:
+    """reports/euler.md: counts only, so the same text on any machine."""
     rows = ["# Diffusion ordering: synthesised width against the brute-force minimum", "",
             "Written by `evlas report euler`. *synth* is the order `evlas synth` draws (greedy from "
-            "every start plus a bounded branch-and-bound); *minimum* is the exhaustive "
-            f"branch-and-bound over every column order and device orientation (time limit {budget} s; "
-            "'proven' when it finished). Widths in sites of "
+            "every start plus a bounded branch-and-bound); *minimum* is the "
+            "branch-and-bound over every column order and device orientation, cut at "
+            f"{max_nodes} search nodes (a count, not a time: the report is the same on any machine). "
+            "'proven' when it finished; 'proven by the lower bound' when an order met the search's "
+            "lower bound at the root, so that none can be narrower; when cut, *minimum* gives the lower "
+            "bound..the narrowest order found. Widths in sites of "
             f"{t.site} um; trails = networkx lower bound on diffusion chains per row (n/p). "
             "*drawn* is the width of the routed cell in build/mag: wider than the ordering where the "
             "router asked for room (evlas/synth.py), or where the ordering that keeps nets together "
@@ -61,28 +91,7 @@ def euler_report(files: list[Path], t: Template, budget: float | None, mag_dir: 
             "| cell | fets | columns | synth sites | drawn sites | breaks | minimum sites | search | trails n/p |",
             "|---|---|---|---|---|---|---|---|---|"]
     for f in files:
-        for cell in cdl.read(f):
-            if not cell.devices:
-                pl = place_bare(cell, t)
-                rows.append(f"| {cell.short} | 0 | 0 | {pl.sites} | {pl.sites} | 0 | {pl.sites} | no devices | - |")
-                continue
-            folded = fold(cell, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
-            pdn, pun = euler.split(folded.devices)
-            o = synth.ordering(folded, t, 0.3)
-            t0 = time.perf_counter()
-            m = euler.minimum(pdn, pun, t, budget)
-            dt = time.perf_counter() - t0
-            best = min(m.sites, o.sites)
-            tap = 2 * taps.SITES if cell.own_taps else 0
-            if m.proven:
-                tag, msites = f"proven, {m.visited} nodes, {dt:.1f} s", f"{m.sites + tap}"
-            elif m.lower >= best:
-                tag, msites = f"proven by the lower bound ({m.visited} nodes in {budget} s)", f"{best + tap}"
-            else:
-                tag, msites = f"cut at {budget} s, {m.visited} nodes", f"{m.lower + tap}..{best + tap}"
-            rows.append(f"| {cell.short} | {len(folded.devices)} | {len(o.columns)} | {o.sites + tap} | "
-                        f"{_drawn_sites(mag_dir, cell.name, t)} | {o.breaks} | "
-                        f"{msites} | {tag} | {euler.min_trails(pdn)}/{euler.min_trails(pun)} |")
+        rows += _euler_rows(f, t, max_nodes, mag_dir)
     return "\n".join(rows) + "\n"
 
 

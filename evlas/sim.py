@@ -22,6 +22,7 @@ start and sample ``T_SAMPLE_STATIC`` after the input edge.
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 import string
@@ -376,7 +377,11 @@ def _run(work: Path, c: Corner, title: str, dut_netlist: Path, dut_name: str, du
            and "no error" not in ln.lower()]
     if bad or not (work / out_file).is_file():
         raise tools.ToolError(f"ngspice failed on {bench} (log {work / 'ngspice.log'}):\n" + "\n".join(bad[:10]))
-    return Run(*_read_wrdata(work / out_file), seconds=secs, bench=bench)
+    run = Run(*_read_wrdata(work / out_file), seconds=secs, bench=bench)
+    if not run.times or run.times[-1] < stim.tstop * (1 - 1e-4):
+        raise tools.ToolError(f"ngspice stopped at {run.times[-1] if run.times else 0:g} s of "
+                              f"{stim.tstop:g} s on {bench} (log {work / 'ngspice.log'})")
+    return run
 
 
 def _read_wrdata(path: Path) -> tuple[list[float], dict[str, list[float]]]:
@@ -480,18 +485,18 @@ def vectors(cell: str, corner_name: str | Corner, work: Path | str, netlist: Pat
     loads = counter_loads(m) if in_counter else _loads(m)
     run = _run(work, c, f"{m.name} vectors", path, name, pins, stim, loads, list(m.outputs))
     mism: list[Mismatch] = []
-    min_high, max_low = c.vdd * 10, -c.vdd * 10
+    highs, lows = [], []
     for t, vec, exp, lab in stim.samples:
         for o, e in exp.items():
             v = run.at(o, t)
-            if e:
-                min_high = min(min_high, v)
-            else:
-                max_low = max(max_low, v)
+            if not math.isfinite(v):
+                raise tools.ToolError(f"{m.name}: {o} = {v} at {t:g} s ({run.bench})")
+            (highs if e else lows).append(v)
             if int(v > c.vdd / 2) != e:
                 mism.append(Mismatch(lab, t, dict(vec), o, e, v))
-    return VectorResult(m.name, c.name, label, c.vdd, len(domain), len(stim.samples) * len(m.outputs),
-                        mism, min_high, max_low, t_text, run.seconds, run.bench)
+    # no sampled 1 (or 0) leaves NaN, which no level check passes
+    return VectorResult(m.name, c.name, label, c.vdd, len(domain), len(highs) + len(lows), mism,
+                        min(highs, default=math.nan), max(lows, default=math.nan), t_text, run.seconds, run.bench)
 
 
 def _unique(vecs: list[dict[str, int]]) -> list[dict[str, int]]:

@@ -47,6 +47,11 @@ class DrcResult:
         return self.count == 0 and not self.rules
 
 
+def cores() -> int:
+    """The cores this process may run on (as `nproc` reports): the size of every pool."""
+    return len(os.sched_getaffinity(0))
+
+
 def require(name: str) -> Path:
     """Return the path of executable `name` or raise ToolMissing with an install hint."""
     found = shutil.which(name)

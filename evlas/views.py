@@ -2,7 +2,7 @@
 
     evlas char [--corners tt,ss]   ngspice characterisation -> build/char/<corner>.json
     evlas lib                      Liberty  -> lib/evlas_d7t__tt_025C_1v80.lib, ..._ss_100C_1v60.lib
-    evlas lef                      LEF      -> lib/evlas_d7t.lef and the tech LEF lib/evlas_d7t.tlef
+    evlas lef                      LEF      -> lib/evlas_d7t.lef and the tech LEF lib/evlas_d7t__nom.tlef
     evlas verilog                  Verilog  -> lib/evlas_d7t.v
     evlas datasheet                docs/cells/<cell>.md (pictures in build/datasheet/)
 
@@ -13,7 +13,6 @@ the library's list lib/evlas_d7t.cells (the cells the committed views cover).
 from __future__ import annotations
 
 import glob
-import os
 import time
 from pathlib import Path
 
@@ -23,6 +22,7 @@ from .char import CORNERS, CharError, characterise, lib_name, load_results
 from .datasheet import write_datasheets
 from .lef import write_lef
 from .liberty import write_liberty
+from .tools import cores
 from .verilog import write_verilog
 
 __all__ = ["add_commands", "library_cells", "MANIFEST"]
@@ -86,7 +86,7 @@ def cmd_char(args) -> int:
     p = _progress()
     p(f"characterising {len(_names(files))} cells at {', '.join(corners)} (one ngspice session per corner)")
     paths = characterise(files, Path(args.mag), Path(args.char), Path(args.work) / "char", corners,
-                         jobs=args.jobs or os.cpu_count() or 2, progress=p)
+                         jobs=args.jobs or cores(), progress=p)
     for k, path in paths.items():
         res = load_results(path)
         arcs = sum(len(c["arcs"]) for c in res["cells"].values())
@@ -115,7 +115,7 @@ def cmd_lib(args) -> int:
 def cmd_lef(args) -> int:
     names = _names(_files(args))
     lef, tlef = write_lef(Path(args.mag), names, Path(args.lib) / "evlas_d7t.lef",
-                          Path(args.lib) / "evlas_d7t.tlef", Path(args.work) / "lef")
+                          Path(args.lib) / "evlas_d7t__nom.tlef", Path(args.work) / "lef")
     for p in (lef, tlef):
         print(f"wrote {p} ({p.stat().st_size} bytes)")
     return 0

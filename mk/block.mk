@@ -8,7 +8,7 @@ BLOCK       := build/block
 BLOCK_ABS    = $(abspath $(BLOCK))
 BLOCK_LIBS   = $(abspath lib/evlas_d7t__tt_025C_1v80.lib)
 BLOCK_ENV    = EVLAS_ROOT=$(CURDIR) EVLAS_BLOCK=$(BLOCK_ABS) \
-               EVLAS_TECH_LEF=$(abspath lib/evlas_d7t.tlef) \
+               EVLAS_TECH_LEF=$(abspath lib/evlas_d7t__nom.tlef) \
                EVLAS_CELL_LEF=$(BLOCK_ABS)/evlas_d7t_cells.lef \
                EVLAS_LIBS="$(BLOCK_LIBS) $(BLOCK_ABS)/evlas_d7t_stub.lib" \
                EVLAS_CELL_GDS="$$(ls $(BLOCK_ABS)/gds/*.gds | tr '\n' ' ')"

@@ -1,35 +1,113 @@
-"""Shared pytest configuration for evlas."""
+"""Shared pytest configuration for evlas: the one list of what is not met (UNMET.md), the
+stage times and counts that CI prints, and the library fixtures."""
+from __future__ import annotations
+
+import json
+import os
+import time
+from pathlib import Path
+
+import pytest
+
+import unmet
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS_DIR = ROOT / "cells"
+# scripts/test.py sets this folder: the stage times and the counts are written there
+RESULTS_ENV = "EVLAS_TEST_RESULTS"
+STAGE_FIXTURE_SECONDS = 1.0   # a session or module fixture that takes longer is a stage of its own
 
 
 def pytest_configure(config):
-    config.addinivalue_line(
-        "markers", "tools: needs Magic, Netgen, KLayout and the sky130A PDK (deselect: -m 'not tools')"
-    )
-    config.addinivalue_line(
-        "markers", "sim: runs ngspice with the sky130A models (deselect: -m 'not sim')"
-    )
+    config.addinivalue_line("markers", "tools: needs Magic, Netgen, KLayout and the sky130A PDK")
+    config.addinivalue_line("markers", "sim: runs ngspice with the sky130A models")
+    config.pluginmanager.register(_Ci(os.environ.get(RESULTS_ENV)), "evlas_ci")
+
+
+@pytest.hookimpl(tryfirst=True)
+def pytest_collection_modifyitems(config, items):
+    """Every test that a row of UNMET.md names is a strict expected failure (of its asserts),
+    and no other."""
+    rows = unmet.by_test(unmet.read())
+    for item in items:
+        row = rows.get(item.nodeid.removeprefix("tests/"))
+        if row is not None:
+            # only a failed check: a tool that crashes or a fixture that breaks is a failure
+            item.add_marker(pytest.mark.xfail(strict=True, raises=AssertionError,
+                                              reason=f"{unmet.PREFIX} {row.id}: {row.what}"))
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    """A skip, or an expected failure that UNMET.md does not name, is a failure."""
+    outcome = yield
+    rep = outcome.get_result()
+    why = None
+    if hasattr(rep, "wasxfail"):
+        if not rep.wasxfail.startswith(unmet.PREFIX):
+            why = f"expected to fail ({rep.wasxfail}), but UNMET.md does not name it"
+    elif rep.skipped:
+        why = f"skipped ({rep.longrepr[2] if isinstance(rep.longrepr, tuple) else rep.longrepr})"
+    if why:
+        rep.outcome = "failed"
+        rep.longrepr = f"{why}: only a row of UNMET.md may hold a test back (tests/conftest.py)"
+        if hasattr(rep, "wasxfail"):
+            del rep.wasxfail
+
+
+class _Ci:
+    """Wall time per stage (each test file, and each session or module fixture that takes
+    longer than STAGE_FIXTURE_SECONDS, apart) and the outcome counts, written to `folder`."""
+
+    def __init__(self, folder: str | None):
+        self.folder = Path(folder) if folder else None
+        self.stages: dict[str, float] = {}
+        self.inner = 0.0   # fixture time inside the running test
+
+    def _add(self, stage: str, dt: float) -> None:
+        self.stages[stage] = self.stages.get(stage, 0.0) + dt
+
+    @pytest.hookimpl(hookwrapper=True)
+    def pytest_runtest_protocol(self, item, nextitem):
+        self.inner, t0 = 0.0, time.monotonic()
+        yield
+        self._add(item.nodeid.split("::")[0], time.monotonic() - t0 - self.inner)
+
+    @pytest.hookimpl(hookwrapper=True)
+    def pytest_fixture_setup(self, fixturedef, request):
+        t0 = time.monotonic()
+        yield
+        dt = time.monotonic() - t0
+        if fixturedef.scope in ("session", "module") and dt > STAGE_FIXTURE_SECONDS:
+            self._add(f"fixture {fixturedef.argname}", dt)
+            self.inner += dt
+
+    def pytest_terminal_summary(self, terminalreporter):
+        if self.folder is None:
+            return
+        stats = terminalreporter.stats
+        counts = {k: len(stats.get(k, [])) for k in ("passed", "failed", "error", "xfailed", "xpassed", "skipped",
+                                                     "deselected")}
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "stages.json").write_text(json.dumps(self.stages, indent=1))
+        (self.folder / "counts.json").write_text(json.dumps(counts, indent=1))
 
 
 # --- the library, synthesised once per test session --------------------------------------
-import os  # noqa: E402
-from pathlib import Path  # noqa: E402
-
-import pytest  # noqa: E402
-
-CELLS_DIR = Path(__file__).parent.parent / "cells"
-
 
 @pytest.fixture(scope="session")
 def library(tmp_path_factory):
     """Every cells/*.spice synthesised into one folder: {cell name: synth.Result}, and the folder."""
     from evlas import rules, synth
+    from evlas.tools import cores
     out = tmp_path_factory.mktemp("library_mag")
     files = sorted(CELLS_DIR.glob("*.spice"))
     t = rules.template("d7t")
     results = {}
-    for _, res, _ in synth.synth_many(files, t, out, jobs=os.cpu_count() or 2):
+    for _, res, _ in synth.synth_many(files, t, out, jobs=cores()):
         for r in res:
             results[r.cell] = r
+    assert len(results) == len(files) == 24   # one cell a file
     return out, results
 
 
@@ -37,8 +115,9 @@ def library(tmp_path_factory):
 def checked_library(library, tmp_path_factory):
     """Magic DRC, KLayout DRC and LVS of every cell in every placement (evlas.check)."""
     from evlas import cdl, check
+    from evlas.tools import cores
     mag, results = library
     cells = [c for f in sorted(CELLS_DIR.glob("*.spice")) for c in cdl.read(f)]
     widths = {name: r.width_um for name, r in results.items()}
     return check.check(mag, cells, widths, tmp_path_factory.mktemp("check"),
-                       jobs=os.cpu_count() or 2, progress=lambda m: None)
+                       jobs=cores(), progress=lambda m: None)

@@ -34,9 +34,13 @@ def _macro(routed) -> str:
     return "\n".join(lines + ["OBS"] + obs)
 
 
+assert len(_cells()) == 24
+
+
 @pytest.fixture(scope="module")
-def library():
-    return {c.name: synth.synth_cell(c, T, None) for c in _cells()}
+def library(library):
+    """The session's synthesised library (tests/conftest.py): {cell name: synth.Result}."""
+    return library[1]
 
 
 @pytest.mark.parametrize("name", [c.name for c in _cells()])
@@ -47,7 +51,7 @@ def test_every_signal_pin_has_access(library, name):
     assert not [p for p, v in pts.items() if not v], f"{name}: pins without access {pts}"
     # the block checker's own criterion (any 5 nm point, Euclidean spacing) agrees
     got = block.pin_access(_macro(res.routed), res.width_um)
-    assert all(got.get(p, 1) > 0 for p in pts), got
+    assert set(got) == set(pts) and all(got[p] > 0 for p in pts), got
 
 
 @pytest.mark.parametrize("name", [c.name for c in _cells()])

@@ -1,5 +1,6 @@
-"""The routed block (issue 5): the netlist generator, the views for OpenROAD, and the results
-of `make block` / `make block-smoke` when they have been built (skipped otherwise)."""
+"""The routed block: the netlist generator, the views for OpenROAD, and the results of
+`make block` / `make block-smoke` (which fail until those are built and clean: rows
+block-smoke and block-popcount48 of UNMET.md)."""
 from __future__ import annotations
 
 import random
@@ -122,10 +123,17 @@ def test_tap_gaps():
     assert n == 3 and gap == pytest.approx(27.6)
 
 
+def test_tap_gaps_refuses_a_def_whose_rows_it_cannot_read():
+    d = "UNITS DISTANCE MICRONS 1000 ;\n- t0 evlas__tap_2 + FIXED ( 0 0 ) N ;\n"
+    with pytest.raises(ValueError, match="ROW"):
+        block.tap_gaps(d)
+    with pytest.raises(ValueError, match="ROW"):
+        block.tap_gaps(d + "ROW ROW_0 d7t -460 0 N DO 100 BY 1 STEP 460 0 ;\n")
+
+
 def _results(design):
     res = BUILD / f"orfs_{design}" / "results" / "evlas_d7t" / design / "base"
-    if not (res / "6_final.gds").is_file():
-        pytest.skip(f"{design} not built (make block / make block-smoke)")
+    assert (res / "6_final.gds").is_file(), f"{design} is not built: make block / make block-smoke"
     return res
 
 
@@ -140,8 +148,8 @@ def test_built_block(design):
         used = {c for _, c in block.def_components(d)}
         assert used == set(LIBRARY)
     report = BUILD / f"check_{design}" / "report.md"
-    if not report.is_file():
-        pytest.skip(f"{design} checks not run")
+    assert report.is_file(), f"{design}: the checks of the merged GDS have not run"
+    assert report.stat().st_mtime >= (res / "6_final.gds").stat().st_mtime, f"{report} is older than the GDS"
     text = report.read_text()
     assert "Magic DRC (full): 0 errors" in text
     assert "KLayout sky130A_mr.drc: 0 errors" in text

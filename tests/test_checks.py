@@ -11,6 +11,7 @@ pytestmark = pytest.mark.tools
 T = template("d7t")
 CELLS = Path(__file__).parent.parent / "cells"
 ALL = sorted(p.stem for p in CELLS.glob("*.spice"))
+assert len(ALL) == 24
 
 
 @pytest.fixture(scope="module")

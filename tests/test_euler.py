@@ -55,3 +55,25 @@ def test_chains_list_nets_and_gates_left_to_right():
     pdn, pun = rows(HERE.parent / "cells" / "inv_2.spice")
     o = euler.euler_chains(pdn, pun, T)
     assert o.chains["n"] == [["VGND", "[A]", "Y", "[A]", "VGND"]]
+
+
+def test_minimum_cut_by_a_tiny_node_budget_is_not_proven_and_brackets_the_width():
+    """htbl_y0 needs 1375 nodes (its least width, 10 sites, is above the root's bound of 8):
+    one node of budget still gives a complete order, not proven, with lower <= sites."""
+    pdn, pun = euler.split(fold(cdl.read_cell(HERE.parent / "cells" / "htbl_y0.spice"), T.max_w,
+                                {"n": T.nfet_min_w, "p": T.rules.diff_width}).devices)
+    m = euler.minimum(pdn, pun, T, max_nodes=1)
+    assert not m.proven
+    assert m.lower <= m.sites and m.lower < 10
+    assert len(m.columns) == 7
+    full = euler.minimum(pdn, pun, T, max_nodes=None)
+    assert full.proven and full.lower <= full.sites == 10 <= m.sites and full.visited > m.visited
+
+
+def test_early_stop_at_the_lower_bound_proves_with_fewer_nodes_than_exhaustive_search():
+    pdn, pun = rows(HERE / "cases" / "oai_order.spice")
+    m = euler.minimum(pdn, pun, T, max_nodes=None)
+    assert m.proven and m.sites == m.lower
+    s, proven, nodes, lower = euler._search(pdn, pun, T, None, None, width_only=True, stop_at_lower=False)
+    assert proven and lower == m.lower and euler.sites(s.width(), T) == m.sites
+    assert m.visited < nodes

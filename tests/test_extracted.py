@@ -16,6 +16,7 @@ from pathlib import Path
 import pytest
 
 from evlas import cdl, char, magic, sim, tools
+from test_sim import check_vectors
 
 pytestmark = [pytest.mark.tools, pytest.mark.sim]
 TH = [f"htbl_th{t}" for t in range(1, 8)]
@@ -32,7 +33,11 @@ def pex(library, tmp_path_factory):
 
     def get(cell: str):
         if cell not in cache:
-            cache[cell] = magic.extract(mag, f"evlas__{cell}", work / cell, pex=True)
+            path = magic.extract(mag, f"evlas__{cell}", work / cell, pex=True)
+            lines = path.read_text().splitlines()
+            assert any(ln.startswith("R") for ln in lines) and any(ln.startswith("C") for ln in lines), \
+                f"{path}: no parasitic R or C"
+            cache[cell] = path
         return cache[cell]
     return get
 
@@ -43,45 +48,12 @@ def test_extraction_has_parasitic_resistors_and_capacitors(pex):
     assert any(ln.startswith("C") for ln in text.splitlines())
 
 
-# Known faults of the synthesised layouts, measured on the extraction (issue 3 stays open
-# until they are fixed).  strict: a case that starts to pass fails, so that its entry goes.
-# htbl_th1..7 decide every vector right at tt and ss; th1..6 pass the margin test.
-KNOWN_LAYOUT_FAULTS = {
-    ("htbl_th7", "margin"): "s = 7 decides as 6 when the seven inputs rise 150 ps before CLK (dV = -0.044 V "
-                            "at 200 ps; s = 6: -0.054 V): ND's met1 runs over the data inputs' gate pads "
-                            "(0.6 fF, extracted), NT's image over the static VPWR band; without that "
-                            "coupling in the extracted netlist, or with the inputs 1 ns before CLK, s = 7 "
-                            "is decided right",
-    ("htbl_th7", "ss"): "every vector decided right, but the slowest 1 is at 1.509 V (94 % of VDD) at the "
-                        "sample, 0.8 ns after CLK: s = 7 resolves slowly (small margin, see margin)",
-    ("dcvs_maj3", "ss"): "a 1 reaches 1.27 V (80 % of VDD) at the sample time: the rising side charges its "
-                         "internal node and wiring through one 0.42 um pfet once the falling side wins; "
-                         "all nfets 1.08 um and pfets 0.55 um pass (1.557 V) but take 29 sites for 16, "
-                         "not taken",
-    ("dcvs_xor3", "tt"): "a 1 reaches 1.51 V (84 % of VDD) at the sample time: slow through the extracted wiring",
-    ("dcvs_xor3", "ss"): "does not switch within the 0.8 ns sample after extraction at ss (9 of 130 samples "
-                         "wrong): the three-high tree loses the ratioed fight against the 0.42 um pfet.  "
-                         "On the extraction, without its C the cell switches (1.32 V), without R and C "
-                         "1.50 V, without R, C and junctions 1.585 V (= pre-layout); B/C-level nfets "
-                         "1.08 um give 0.93 V, L 0.18 / 0.2 um pfets 0.07 / 0.11 V",
-}
-
-
-def _known(cell: str, what: str, faults: dict | None = None):
-    reason = (KNOWN_LAYOUT_FAULTS if faults is None else faults).get((cell, what))
-    return [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
-
-
-def _vectors(cell: str, corner: str, in_counter: bool = False, faults: dict | None = None):
+def _vectors(cell: str, corner: str, in_counter: bool = False):
     """Every input vector of the extracted cell at a corner; in_counter: a threshold gate
-    loaded as in the 7/3 counter (sim.counter_loads) instead of alike on Y and Y_N."""
-    @pytest.mark.parametrize("case", [pytest.param(corner, marks=_known(cell, corner, faults))])
-    def test(pex, tmp_path, case):
-        r = sim.vectors(cell, corner, tmp_path, netlist=pex(cell), in_counter=in_counter)
-        assert r.vectors == len(sim.behaviour.model(cell).domain())
-        assert not r.mismatches, r.summary()
-        assert r.min_high >= sim.HIGH_FRAC * r.vdd, r.summary()
-        assert r.max_low <= sim.LOW_FRAC * r.vdd, r.summary()
+    loaded as in the 7/3 counter (sim.counter_loads) instead of alike on Y and Y_N.  The cases
+    that fail today are rows of UNMET.md."""
+    def test(pex, tmp_path):
+        check_vectors(sim.vectors(cell, corner, tmp_path, netlist=pex(cell), in_counter=in_counter))
     return test
 
 
@@ -93,30 +65,20 @@ for _cell, _corner in itertools.product(TH + STAGE2 + DCVS, ("tt", "ss")):
 # The same test with each threshold gate loaded as in the 7/3 counter (sim.counter_loads: the
 # htbl_y* inputs named for its outputs), which is not alike on Y and Y_N.  The outputs are the
 # latch nodes themselves, so the difference in load is read as signal (README, "Simulation").
-UNEQUAL_LOAD = "Y and Y_N are the latch nodes and the counter loads them unequally (%s): %s"
-COUNTER_LOAD_FAULTS = {
-    ("htbl_th3", "tt"): UNEQUAL_LOAD % ("Y_N: y0.T3_N; Y: none", "182 wrong samples"),
-    ("htbl_th3", "ss"): UNEQUAL_LOAD % ("Y_N: y0.T3_N; Y: none", "70 wrong samples"),
-    ("htbl_th4", "tt"): UNEQUAL_LOAD % ("Y: y0.T4, y1.T4; Y_N: y2.T4_N", "12 wrong samples"),
-    ("htbl_th5", "tt"): UNEQUAL_LOAD % ("Y_N: y0.T5_N; Y: none", "58 wrong samples"),
-    ("htbl_th5", "ss"): UNEQUAL_LOAD % ("Y_N: y0.T5_N; Y: none", "58 wrong samples"),
-    ("htbl_th7", "tt"): UNEQUAL_LOAD % ("Y_N: y0.T7_N; Y: none", "2 wrong samples"),
-    ("htbl_th7", "ss"): UNEQUAL_LOAD % ("Y_N: y0.T7_N; Y: none", "2 wrong samples"),
-}
-
-
 for _cell, _corner in itertools.product(TH, ("tt", "ss")):
     globals()[f"test_{_cell}_every_vector_with_the_7_3_counter_loads_{_corner}"] = _vectors(
-        _cell, _corner, in_counter=True, faults=COUNTER_LOAD_FAULTS)
+        _cell, _corner, in_counter=True)
 
 
 def _margin(cell: str):
-    @pytest.mark.parametrize("case", [pytest.param("ss", marks=_known(cell, "margin"))])
-    def test(pex, tmp_path, case):
+    def test(pex, tmp_path):
         r = sim.margin(cell, tmp_path, "ss", netlist=pex(cell))
+        t = int(cell[-1])
+        assert sorted((row.s, row.expected) for row in r.rows) == [(t - 1, 0), (t - 1, 0), (t, 1), (t, 1)]
         for row in r.rows:
             what = f"{cell} s={row.s} ({row.pattern}): dV = {row.diff:+.3f} V, t_res = {row.t_resolve}"
             assert row.t_resolve is not None, what
+            assert row.t_resolve < sim.PERIOD_CLOCKED / 2 - sim.T_SAMPLE_PRE, what
             assert row.resolved_to == row.expected, what
             assert (row.diff > 0) == bool(row.expected), what
     return test

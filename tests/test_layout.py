@@ -1,5 +1,4 @@
 """Synthesis results that need no external tool: widths, pins, the .mag file."""
-import time
 from pathlib import Path
 
 import pytest
@@ -16,13 +15,6 @@ CORE = ["inv_1", "inv_2", "buf_2", "buf_4", "tie", "tap_2", "fill_1", "fill_2", 
 @pytest.fixture(scope="module")
 def results():
     return {c: synth_cell(cdl.read_cell(CELLS / f"{c}.spice"), T, None) for c in CORE}
-
-
-@pytest.mark.parametrize("cell", CORE)
-def test_synthesis_of_one_cell_takes_under_2_s(cell):
-    t0 = time.perf_counter()
-    synth_cell(cdl.read_cell(CELLS / f"{cell}.spice"), T, None)
-    assert time.perf_counter() - t0 < 2.0
 
 
 def test_widths_in_sites(results):

@@ -10,8 +10,9 @@ T = rules.template("d7t")
 
 
 @pytest.fixture(scope="module")
-def th4():
-    return synth.synth_cell(cdl.read("cells/htbl_th4.spice")[0], T, None)
+def th4(library):
+    """htbl_th4 as the session synthesised it (tests/conftest.py)."""
+    return library[1]["evlas__htbl_th4"]
 
 
 def _box(r):
@@ -98,6 +99,8 @@ def test_gate_contacts_keep_clear_of_the_contacts_that_rise_past_them(th4):
     rising = [term for term in pl.terminals if term.kind == "diff" and term.row == "n"
               and term.net in ("NT", "ND", "Y", "Y_N")]
     pads = [term for term in pl.terminals if term.kind == "pad"]
+    assert {c.net for c in rising} == {"NT", "ND", "Y", "Y_N"}
+    assert {p.net for p in pads} >= {f"A{i}" for i in range(7)} | {"CLK", "Y", "Y_N"}
     for p in pads:
         for c in rising:
             if p.net == c.net:
@@ -142,16 +145,18 @@ def test_y_and_y_n_have_the_same_li1_met1_and_poly(th4):
         y = [r for r in shapes if r.net == "Y" and r.layer == layer]
         yn = [r for r in shapes if r.net == "Y_N" and r.layer == layer]
         assert _area(y, layer) == _area(yn, layer), layer
+        assert (_area(y, layer) > 0) == (layer != "metal1"), layer   # no met1 on the latch nodes
 
 
 def test_gates_tied_high_along_the_threshold_bank_have_their_pad_mid_band(th4):
     """One pad for the on units' shared poly band, in its middle: the farthest gate is half
     the band away from the supply, not all of it."""
     pl = th4.routed.placed
-    for g, a, b, p, _r in pl.pads:
-        if g == "VPWR" and b > a:
-            mid = (pl.xs[a] + pl.xs[b]) // 2
-            assert abs(p - mid) <= (pl.xs[b] - pl.xs[a]) // 4, (a, b, p, mid)
+    bands = [(a, b, p) for g, a, b, p, _r in pl.pads if g == "VPWR" and b > a]
+    assert len(bands) == 1, pl.pads
+    for a, b, p in bands:
+        mid = (pl.xs[a] + pl.xs[b]) // 2
+        assert abs(p - mid) <= (pl.xs[b] - pl.xs[a]) // 4, (a, b, p, mid)
 
 
 def test_bank_units_keep_their_two_fingers_together_around_the_common_source(th4):

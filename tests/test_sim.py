@@ -32,12 +32,29 @@ def _check(r: sim.VectorResult) -> None:
     assert r.max_low <= sim.LOW_FRAC * r.vdd, f"a 0 above {sim.LOW_FRAC:.0%} VDD:\n{_describe(r)}"
 
 
+def expected_samples(cell: str) -> int:
+    """Output samples the vector bench must compare, counted from the cell's kind: a threshold
+    gate samples both outputs after evaluation and in precharge for each of its 2^7 vectors; an
+    AND-OR gate both levels of each of its n codes up and down (2n - 1 steps); a DCVS gate both
+    outputs after each edge of an Euler circuit of the complete graph on its n legal vectors."""
+    m = behaviour.model(cell)
+    n, outs = len(m.domain()), len(m.outputs)
+    return {"threshold": 2 * n * outs, "htbl_stage2": 2 * (2 * n - 1) * outs}.get(m.kind, (n * n + 1) * outs)
+
+
+def check_vectors(r: sim.VectorResult) -> None:
+    """Every vector applied, every sample compared, right, and at full swing."""
+    assert r.vectors == len(behaviour.model(r.cell.removeprefix("evlas__")).domain())
+    assert r.samples == expected_samples(r.cell.removeprefix("evlas__")), r.summary()
+    _check(r)
+
+
 def _vector_test(cell: str, corner: str, expected_vectors: int):
     @pytest.mark.sim
     def test(tmp_path):
         r = sim.vectors(cell, corner, tmp_path)
         assert r.vectors == expected_vectors
-        _check(r)
+        check_vectors(r)
 
     return test
 

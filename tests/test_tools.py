@@ -47,6 +47,7 @@ def test_require_missing_tool(monkeypatch, tmp_path):
 
 
 def test_pdk_root_missing(monkeypatch, tmp_path):
+    (tmp_path / "nokit").mkdir()   # a made-up kit, not sky130A
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(tools.PdkMissing, match="sky130A"):
         tools.pdk_root()
@@ -140,11 +141,36 @@ def test_lvs_fails_on_wrong_width(inv_lvs_spice, tmp_path):
     assert res.property_errors and "property" in res.reason
 
 
+def test_lvs_takes_its_verdict_from_the_top_cells_final_result(tmp_path):
+    top = {"name": ["a", "a"], "devices": [2, 2], "nets": [4, 4], "badnets": [], "badelements": [],
+           "pins": [["A", "Y"], ["Y", "A"]]}
+    good = "Subcircuit x: Circuits match uniquely.\nFinal result: Circuits match uniquely.\n"
+    assert netgen._decide("a", good, top, tmp_path / "r").passed
+    # a subcircuit's match line is not the top cells' verdict
+    bad = "Subcircuit x: Circuits match uniquely.\nFinal result: Netlists do not match.\n"
+    assert not netgen._decide("a", bad.replace("Netlists do not match", "Top cells differ"), top, tmp_path / "r").passed
+    assert not netgen._decide("a", "Circuits match uniquely.\n", top, tmp_path / "r").passed
+    (tmp_path / "r.json").write_text('[{"pins": []}, {"name": ["b", "b"], "pins": []}]')
+    with pytest.raises(netgen.NetgenError, match="compares"):
+        netgen._read_json(tmp_path / "r.json", ("a", "a"))
+
+
 @pytest.mark.tools
 def test_klayout_drc_of_magic_gds(tapwrap, tmp_path):
     gds = magic.write_gds(tapwrap.parent, tapwrap.stem, tmp_path / "wrap.gds")
     res = klayout.drc(gds, tapwrap.stem, tmp_path)
     assert res.count == 0, res.rules
+
+
+@pytest.mark.tools
+def test_klayout_drc_catches_a_front_end_spacing_just_below_its_rule(tmp_path):
+    """poly.2 (0.21 um): two poly lines 0.20 um apart fail, the same 0.21 um apart pass."""
+    gds = magic.write_gds(CASES, "evlas_bad_poly", tmp_path / "bad.gds")
+    assert klayout.drc(gds, "evlas_bad_poly", tmp_path / "bad").rules == {"poly.2": 1}
+    (tmp_path / "evlas_ok_poly.mag").write_text(
+        (CASES / "evlas_bad_poly.mag").read_text().replace("rect 70 0 100 400", "rect 72 0 102 400"))
+    gds = magic.write_gds(tmp_path, "evlas_ok_poly", tmp_path / "ok.gds")
+    assert klayout.drc(gds, "evlas_ok_poly", tmp_path / "ok").count == 0
 
 
 @pytest.mark.tools

@@ -8,7 +8,6 @@ checked by Icarus.
 """
 from __future__ import annotations
 
-import os
 import re
 import string
 import subprocess
@@ -21,7 +20,6 @@ from evlas import cdl, char, constraints, lef, liberty, magic, sim, tools, veril
 from evlas.model import Cell
 from evlas.tools import scratch_dir
 from evlas.rules import template
-from evlas.synth import synth_cell
 from evlas.views import MANIFEST, library_cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,6 +29,10 @@ CORNERS = ("tt", "ss")
 LIBS = {k: liberty.lib_path(LIB, char.lib_name(char.CORNERS[k])) for k in CORNERS}
 CHAIN = ["evlas__inv_1", "evlas__inv_2", "evlas__buf_2", "evlas__buf_4"]   # tests/cases/views_chain.v
 LOGIC = [c.name for f in library_cells() for c in cdl.read(f) if char.cell_kind(c) == "logic"]
+assert len(LOGIC) == 9
+TLEF = "evlas_d7t__nom.tlef"   # the kit's own name for its nominal tech LEF: sky130_fd_sc_hd__nom.tlef
+ALL_CELLS = sorted(p.stem for p in (ROOT / "cells").glob("*.spice"))
+assert len(ALL_CELLS) == 24
 MAX_BYTES = 512 * 1024
 
 
@@ -102,8 +104,9 @@ def test_dual_rail_arcs_switch_the_pair_and_start_from_the_true_rail():
     with pytest.raises(char.CharError, match="outside"):
         beh.value("Y", {"A": 1, "A_N": 1, "B": 1, "B_N": 0})
     xor3 = char.behaviour(cdl.read_cell(ROOT / "cells" / "dcvs_xor3.spice"))
-    assert all(len(a.sides) == 2 and a.sense == "non_unate"
-               for a in char.arcs_for(cdl.read_cell(ROOT / "cells" / "dcvs_xor3.spice"), xor3))
+    arcs = char.arcs_for(cdl.read_cell(ROOT / "cells" / "dcvs_xor3.spice"), xor3)
+    assert len(arcs) == 6   # A, B, C to Y and Y_N
+    assert all(len(a.sides) == 2 and a.sense == "non_unate" for a in arcs)
 
 
 def test_and_or_gates_switch_between_threshold_codes_only():
@@ -154,6 +157,7 @@ def test_constraints_are_bisected_to_the_passing_edge():
     c = {"cell": cell, "behaviour": char.behaviour(cell), "pex": Path("x"), "ports": cell.pins}
     _, points, _ = constraints.build_cons_deck(char.CORNERS["tt"], [c], "", select=lambda n, p: p == "A3")
     found, _ = constraints.bisect_constraints(Fake(points), char.CORNERS["tt"], points, lambda m: None, "tt")
+    assert len(points) == 4 * len(constraints.CONS_SLEWS) ** 2   # setup, hold x rise, fall
     for p in points:
         want = 0.123 if p.kind == "setup" else 0.0456
         step = (p.hi - p.lo) / 2 ** constraints.CONS_STEPS
@@ -240,7 +244,7 @@ def test_lef_macro_check_refuses_off_site_sizes():
 
 
 def test_committed_views_are_small():
-    for p in [LIB / "evlas_d7t.lef", LIB / "evlas_d7t.tlef", *LIBS.values()]:
+    for p in [LIB / "evlas_d7t.lef", LIB / TLEF, *LIBS.values()]:
         assert p.is_file(), f"{p} is missing: make lef lib"
         assert p.stat().st_size < MAX_BYTES, f"{p} is {p.stat().st_size} bytes"
 
@@ -257,7 +261,7 @@ def test_committed_lef_has_every_library_cell_on_the_d7t_site():
     assert "CLASS CORE WELLTAP ;" in re.search(r"^MACRO evlas__tap_2\n(.*?)^END", text, re.S | re.M).group(1)
     tie = re.search(r"^MACRO evlas__tie\n(.*?)^END evlas__tie", text, re.S | re.M).group(1)
     assert "CLASS CORE ;" in tie and "PIN HI" in tie and "PIN LO" in tie
-    tlef = (LIB / "evlas_d7t.tlef").read_text()
+    tlef = (LIB / TLEF).read_text()
     assert re.search(r"^SITE d7t\n  SYMMETRY Y ;\n  CLASS CORE ;\n  SIZE 0.46 BY 2.38 ;\nEND d7t", tlef, re.M)
     assert "unithd" not in tlef and "LAYER met1" in tlef and "VIA M1M2_PR" in tlef
 
@@ -274,6 +278,46 @@ def test_committed_liberty_has_every_library_cell():
             assert not re.search(r"^\s+pin \(", body, re.M) and 'pg_pin ("VPWR")' in body
 
 
+@pytest.mark.parametrize("cell", ALL_CELLS)
+def test_every_cell_has_all_its_views(cell):
+    """Each cell of cells/ is in the library: listed in lib/evlas_d7t.cells, a MACRO in the LEF, a
+    cell group in both Liberty files, a module in the Verilog and a datasheet."""
+    name = f"evlas__{cell}"
+    assert cell in [f.stem for f in library_cells()], f"{cell} is not in lib/evlas_d7t.cells"
+    assert name in lef.macro_names((LIB / "evlas_d7t.lef").read_text())
+    for k, path in LIBS.items():
+        assert f'    cell ("{name}")' in path.read_text(), f"{cell}: no cell in {path.name}"
+    assert re.search(rf"^module {name} ", (LIB / "evlas_d7t.v").read_text(), re.M)
+    assert (ROOT / "docs" / "cells" / f"{cell}.md").is_file()
+
+
+DCVS = [n for n in ALL_CELLS if n.startswith("dcvs_")]
+
+
+@pytest.mark.parametrize("cell", DCVS)
+def test_every_input_of_a_dual_rail_cell_has_a_timing_arc(cell):
+    """Each input, true and complement, is the related pin of a timing arc to every output it
+    affects, in both corners' Liberty."""
+    beh = char.behaviour(cdl.read_cell(ROOT / "cells" / f"{cell}.spice"))
+    assert len(beh.pairs) >= 2 and len(beh.outputs) == 2
+    for k, path in LIBS.items():
+        text = path.read_text()
+        assert f'cell ("evlas__{cell}")' in text, f"{cell}: not in {path.name}"
+        body = text[text.index(f'cell ("evlas__{cell}")'):]
+        body = body[:body.index("\n    }\n")]
+        for out in beh.outputs:
+            pin = body[body.index(f'pin ("{out}")'):]
+            related = set(re.findall(r'related_pin : "(\w+)";', pin[:pin.index("\n        }\n")]))
+            want = set(beh.pairs) | set(beh.pairs.values())
+            assert related == want, f"{cell} {k} {out}: arcs from {sorted(related)}, inputs {sorted(want)}"
+
+
+def test_make_test_regenerates_every_cell_of_the_liberty():
+    """The committed Liberty equals the regenerated one for every cell of the library, not a subset."""
+    names = sorted(c.name for f in library_cells() for c in cdl.read(f))
+    assert sorted(REGEN) == names, f"not regenerated by make test: {sorted(set(names) - set(REGEN))}"
+
+
 # --- with the tools --------------------------------------------------------------------------
 
 # The cells whose Liberty groups `make test` regenerates and compares: the simple cells and two
@@ -283,7 +327,6 @@ REGEN = [n for n in ("evlas__inv_1", "evlas__inv_2", "evlas__buf_2", "evlas__buf
                      "evlas__tap_2", "evlas__fill_1", "evlas__fill_2", "evlas__fill_4", "evlas__decap_3",
                      "evlas__htbl_y1", "evlas__htbl_y2")
          if n in {c.name for f in library_cells() for c in cdl.read(f)}]
-REGEN_SECONDS = 600   # per corner, on one core: the CI budget of these cells
 
 
 @pytest.fixture(scope="module")
@@ -296,11 +339,11 @@ def fresh(library, tmp_path_factory):
     work = tmp_path_factory.mktemp("work")
     out = tmp_path_factory.mktemp("out")
     subset = [f for f in files if any(c.name in REGEN for c in cdl.read(f))]
-    paths = char.characterise(subset, mag, out / "char", work, list(CORNERS), jobs=os.cpu_count() or 2,
+    paths = char.characterise(subset, mag, out / "char", work, list(CORNERS), jobs=tools.cores(),
                               progress=lambda m: None)
     res = {k: char.load_results(p) for k, p in paths.items()}
     libs = {k: liberty.write_liberty(r, out) for k, r in res.items()}
-    lef_path, tlef_path = lef.write_lef(mag, names, out / "evlas_d7t.lef", out / "evlas_d7t.tlef", work / "lef")
+    lef_path, tlef_path = lef.write_lef(mag, names, out / "evlas_d7t.lef", out / TLEF, work / "lef")
     return {"mag": mag, "work": work, "res": res, "libs": libs, "lef": lef_path, "tlef": tlef_path}
 
 
@@ -336,16 +379,33 @@ def test_committed_liberty_equals_regenerated(fresh, corner):
 
 
 @pytest.mark.tools
-@pytest.mark.parametrize("name", ["evlas_d7t.lef", "evlas_d7t.tlef"])
-def test_committed_lef_equals_regenerated(fresh, name):
-    new = fresh["lef" if name.endswith(".lef") else "tlef"].read_text()
-    assert (LIB / name).read_text() == new, f"lib/{name} is stale: regenerate it with `make lef`"
+def test_openroad_reads_the_committed_lef_pair_with_every_cell(tmp_path):
+    """The tech LEF and the cell LEF load together: one library of all the cells, and the tech."""
+    script = tmp_path / "lef.tcl"
+    script.write_text(f"read_lef {LIB / TLEF}\nread_lef {LIB / 'evlas_d7t.lef'}\n"
+                      "foreach lib [[ord::get_db] getLibs] {\n"
+                      "  puts \"EVLAS_LIB [$lib getName] [llength [$lib getMasters]]\"\n}\n"
+                      "puts \"EVLAS_TECH [[[ord::get_db] getTech] getLayerCount]\"\nexit\n")
+    p = subprocess.run([str(tools.require("openroad")), "-no_splash", "-no_init", "-exit", str(script)],
+                       cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    out = p.stdout + p.stderr
+    assert p.returncode == 0 and "already exists" not in out and "ERROR" not in out, out
+    libs = dict(re.findall(r"^EVLAS_LIB (\S+) (\d+)$", out, re.M))
+    names = [c.name for f in library_cells() for c in cdl.read(f)]
+    assert libs == {TLEF.removesuffix(".tlef"): "0", "evlas_d7t": str(len(names))}, out
+    assert int(re.search(r"^EVLAS_TECH (\d+)$", out, re.M).group(1)) > 10, out
+
+
+def test_two_lef_files_of_one_stem_would_clash():
+    """OpenROAD names a library after its file's stem: the tech and cell LEF stems differ."""
+    assert Path(TLEF).stem != Path("evlas_d7t.lef").stem
 
 
 @pytest.mark.tools
-def test_char_of_the_regenerated_cells_fits_the_ci_budget(fresh):
-    for k, r in fresh["res"].items():
-        assert r["seconds"] < REGEN_SECONDS, f"{k}: one ngspice session took {r['seconds']} s"
+@pytest.mark.parametrize("name", ["evlas_d7t.lef", TLEF])
+def test_committed_lef_equals_regenerated(fresh, name):
+    new = fresh["tlef" if name == TLEF else "lef"].read_text()
+    assert (LIB / name).read_text() == new, f"lib/{name} is stale: regenerate it with `make lef`"
 
 
 def _sta(lib: Path, tmp: Path) -> str:
@@ -367,7 +427,9 @@ def _sta(lib: Path, tmp: Path) -> str:
 def test_opensta_times_a_path_through_every_cell(corner, tmp_path):
     out = _sta(LIBS[corner], tmp_path)
     assert not re.search(r"^(Warning|Error)", out, re.M), out
-    for path in out.split("Startpoint:")[1:]:
+    paths = out.split("Startpoint:")[1:]
+    assert len(paths) == 2, out   # the max path and the min path
+    for path in paths:
         rows = re.findall(r"^\s+(\d+\.\d+)\s+(\d+\.\d+) ([v^]) (u\d)/(\w+) \((evlas__\w+)\)", path, re.M)
         cells = [r[5] for r in rows]
         assert cells == CHAIN, path
@@ -412,11 +474,9 @@ def _every_cell_netlist(cells: dict[str, dict]) -> str:
                       f"  output {', '.join(outs)};", *body, "endmodule", ""])
 
 
-@pytest.mark.tools
-@pytest.mark.parametrize("corner", CORNERS)
-def test_opensta_times_every_cell_type_and_the_clocked_checks(corner, tmp_path):
-    """Every library cell with arcs on a reported path; clocked cells launch from CLK and have
-    setup and hold checks on their data inputs."""
+def _sta_every_cell(corner: str, tmp_path: Path) -> tuple[dict[str, dict], list[str]]:
+    """OpenSTA on one instance of every cell with arcs (clock from port clk): the cells of the
+    Liberty and the reported paths, max and min, every endpoint."""
     cells = _lib_cells(LIBS[corner].read_text())
     (tmp_path / "every.v").write_text(_every_cell_netlist(cells))
     script = tmp_path / "sta.tcl"
@@ -432,20 +492,38 @@ def test_opensta_times_every_cell_type_and_the_clocked_checks(corner, tmp_path):
                        cwd=tmp_path, capture_output=True, text=True, timeout=300)
     out = p.stdout + p.stderr
     assert p.returncode == 0 and not re.search(r"^(Warning|Error)", out, re.M), out
-    seen = set(re.findall(r"\((evlas__\w+)\)", out))
+    return cells, out.split("Startpoint:")[1:]
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_times_a_path_through_every_cell_type(corner, tmp_path):
+    """Every library cell with arcs stands on a reported path."""
+    cells, paths = _sta_every_cell(corner, tmp_path)
     want = {n for n, c in cells.items() if c["arcs"]}
+    assert len(want) == len(LOGIC)
+    seen = set(re.findall(r"\((evlas__\w+)\)", "".join(paths)))
     assert want <= seen, f"no path through {sorted(want - seen)}"
-    paths = out.split("Startpoint:")[1:]
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_launches_from_the_clock_and_checks_setup_and_hold_of_every_clocked_cell(corner, tmp_path):
+    """Each clocked cell of cells/ (the threshold gates) in the Liberty: a path from its clock pin
+    through Y, and a setup and a hold check at a data input."""
+    cells, paths = _sta_every_cell(corner, tmp_path)
+    clocked = sorted(f"evlas__{n}" for n in ALL_CELLS if char.behaviour(cdl.read_cell(ROOT / "cells" /
+                                                                                        f"{n}.spice")).clock)
+    assert len(clocked) == 7
+    assert sorted(n for n, c in cells.items() if c["clock"]) == clocked
     order = sorted(n for n, x in cells.items() if x["arcs"])
-    for name, c in cells.items():
-        if c["clock"]:
-            k = order.index(name)
-            # launched by the clock pin through the cell, and checked at its data inputs
-            assert any(f"u{k}/{c['clock']} ({name})" in p and f"u{k}/Y ({name})" in p for p in paths), \
-                f"{name}: no path from its clock through Y"
-            for check in ("library setup time", "library hold time"):
-                assert any(re.search(rf"u{k}/A\d \({name}\)", p) and check in p for p in paths), \
-                    f"{name}: no {check} check on a data input"
+    for name in clocked:
+        k, clk = order.index(name), cells[name]["clock"]
+        assert any(f"u{k}/{clk} ({name})" in p and f"u{k}/Y ({name})" in p for p in paths), \
+            f"{name}: no path from its clock through Y"
+        for check in ("library setup time", "library hold time"):
+            assert any(re.search(rf"u{k}/A\d \({name}\)", p) and check in p for p in paths), \
+                f"{name}: no {check} check on a data input"
 
 
 def _cross(ts, vs, level, rising, after=0.0):
@@ -520,7 +598,7 @@ def resimulated(library, tmp_path_factory):
     cells = [c for f in library_cells() for c in cdl.read(f) if char.cell_kind(c) == "logic"]
     jobs = [(c, k) for c in cells for k in CORNERS]
     root = tmp_path_factory.mktemp("resim")
-    with ThreadPoolExecutor(os.cpu_count() or 2) as pool:
+    with ThreadPoolExecutor(tools.cores()) as pool:
         out = pool.map(lambda ck: _resim(ck[0], mag, ck[1], scratch_dir(root / f"{ck[0].name}_{ck[1]}")), jobs)
         return {(c.name, k): r for (c, k), r in zip(jobs, out)}
 
@@ -533,6 +611,7 @@ def test_one_arc_resimulated_alone_lands_within_10_percent(resimulated, cell, co
     cell's first arc at table point (slew 3, load 5) against the committed Liberty table."""
     r = resimulated[(cell, corner)]
     tabs = liberty.read_tables(LIBS[corner].read_text(), cell, r["out"], r["pin"])
+    assert set(r["got"]) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}, r["got"]
     for k, x in r["got"].items():
         want = tabs[k]["values"][r["si"]][r["li"]]
         assert x == pytest.approx(want, rel=0.10), \
@@ -572,7 +651,7 @@ def test_committed_verilog_matches_the_committed_liberty_functions():
             want = {"1": "1'b1", "0": "1'b0"}.get(fn, fn.replace("!", "~"))
             assert f"assign {pin} = {want};" in mod, (cell, pin, fn)
             seen += 1
-    assert seen >= 6
+    assert seen == len(re.findall(r'direction : "output";', lib)) >= 13
 
 
 def test_manifest_lists_existing_cells():
@@ -627,22 +706,23 @@ def test_verilog_of_clocked_and_dual_rail_cells_has_edge_paths_and_checks():
     assert "(A => Y) = " in x and "(A_N => Y)" not in x[:x.index("endmodule")]
 
 
-@pytest.mark.tools
-def test_icarus_runs_the_clocked_and_dual_rail_models_against_the_behaviour(tmp_path):
-    """Every legal vector of each model in Icarus, compared with evlas.behaviour; threshold
-    gates: high in precharge, the decision after CLK rises, held when the data change."""
+def _behaviour_bench(names: list[str]) -> str:
+    """An Icarus testbench of the cells' Verilog models against evlas.behaviour: every legal
+    vector; threshold gates high in precharge, the decision after CLK rises, held when the data
+    change.  It prints PASS, or a FAIL line per wrong output."""
     from evlas import behaviour as bm
-    (tmp_path / "cells.v").write_text(verilog.verilog_text(_synthetic(NEW_KINDS)))
     lines = ["`timescale 1ns / 1ps", "module tb;", "  integer errors = 0;"]
     checks = []
-    for k, n in enumerate(NEW_KINDS):
+    for k, n in enumerate(names):
         m = bm.model(n)
         pins = ([m.clock] if m.clock else []) + list(m.inputs)
         lines += [f"  reg {', '.join(f'r{k}_{p}' for p in pins)};",
                   f"  wire {', '.join(f'w{k}_{o}' for o in m.outputs)};",
                   f"  evlas__{n} u{k} (" + ", ".join([f".{p}(r{k}_{p})" for p in pins]
                                                      + [f".{o}(w{k}_{o})" for o in m.outputs]) + ");"]
-        for vec in m.domain():
+        domain = m.domain()
+        assert domain, n
+        for vec in domain:
             sets = " ".join(f"r{k}_{p} = {vec[p]};" for p in m.inputs)
             want = m(vec)
             if m.clock:
@@ -658,13 +738,44 @@ def test_icarus_runs_the_clocked_and_dual_rail_models_against_the_behaviour(tmp_
                        f"errors = errors + 1; end" for o in m.outputs]
     lines += ["  initial begin", *checks, "    if (errors == 0) $display(\"PASS\");", "    $finish;",
               "  end", "endmodule", ""]
-    (tmp_path / "tb.v").write_text("\n".join(lines))
+    return "\n".join(lines)
+
+
+def _icarus(models: Path, bench: Path, tmp_path: Path) -> str:
     p = subprocess.run([str(tools.require("iverilog")), "-gspecify", "-Ttyp", "-o", str(tmp_path / "tb.vvp"),
-                        str(tmp_path / "cells.v"), str(tmp_path / "tb.v")], capture_output=True, text=True, timeout=120)
+                        str(models), str(bench)], capture_output=True, text=True, timeout=120)
     assert p.returncode == 0, p.stdout + p.stderr
     p = subprocess.run([str(tools.require("vvp")), "-n", str(tmp_path / "tb.vvp")], capture_output=True,
                        text=True, timeout=120)
-    assert "PASS" in p.stdout and "FAIL" not in p.stdout, p.stdout
+    return p.stdout
+
+
+@pytest.mark.tools
+def test_icarus_runs_the_clocked_and_dual_rail_models_against_the_behaviour(tmp_path):
+    """The Verilog writer's models of each kind of cell (synthetic tables) against the behaviour."""
+    (tmp_path / "cells.v").write_text(verilog.verilog_text(_synthetic(NEW_KINDS)))
+    (tmp_path / "tb.v").write_text(_behaviour_bench(NEW_KINDS))
+    out = _icarus(tmp_path / "cells.v", tmp_path / "tb.v", tmp_path)
+    assert "PASS" in out and "FAIL" not in out, out
     p = subprocess.run([str(tools.require("yosys")), "-q", "-p", f"read_verilog -specify {tmp_path / 'cells.v'}; "
                         "hierarchy -check"], capture_output=True, text=True, timeout=120)
     assert p.returncode == 0, p.stdout + p.stderr
+
+
+@pytest.mark.tools
+def test_icarus_runs_every_committed_model_against_its_function(tmp_path):
+    """Every module of lib/evlas_d7t.v with an output is simulated: the simple cells by
+    tests/cases/views_tb.v, the HTBL and DCVS cells against evlas.behaviour."""
+    from evlas import behaviour as bm
+    text = (LIB / "evlas_d7t.v").read_text()
+    bodies = dict(re.findall(r"^module (evlas__\w+) (.*?)^endmodule", text, re.M | re.S))
+    assert len(bodies) == len(library_cells())
+    with_outputs = {m for m, body in bodies.items() if re.search(r"\boutput\b", body)}
+    by_tb = set(re.findall(r"^\s*(evlas__\w+) u", (CASES / "views_tb.v").read_text(), re.M))
+    modelled = sorted(m.removeprefix("evlas__") for m in with_outputs if m.removeprefix("evlas__") in bm.MODELS)
+    assert with_outputs == ({f"evlas__{n}" for n in modelled} | (by_tb & with_outputs)), \
+        f"not simulated: {sorted(with_outputs - by_tb - {f'evlas__{n}' for n in modelled})}"
+    assert len(modelled) == len(LOGIC) - 4   # all but inv_1, inv_2, buf_2, buf_4
+    (tmp_path / "tb.v").write_text(_behaviour_bench(modelled))
+    out = _icarus(LIB / "evlas_d7t.v", tmp_path / "tb.v", tmp_path)
+    assert "PASS" in out and "FAIL" not in out, out

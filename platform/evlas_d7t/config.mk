@@ -2,7 +2,7 @@
 # $FLOW_HOME.  Use with PLATFORM = evlas_d7t and PLATFORM_DIR = <this folder>.
 # The cell views are set by the caller (mk/block.mk), so that cells not yet in lib/ can come
 # from build/:
-#   EVLAS_TECH_LEF  the tech LEF with SITE d7t (lib/evlas_d7t.tlef: the kit's layers and vias)
+#   EVLAS_TECH_LEF  the tech LEF with SITE d7t (lib/evlas_d7t__nom.tlef: the kit's layers and vias)
 #   EVLAS_CELL_LEF  the cell LEF (Magic `lef write` of build/mag)
 #   EVLAS_LIBS      Liberty files covering every cell
 #   EVLAS_CELL_GDS  the cells' GDS, written by Magic from the .mag files

@@ -1,0 +1,96 @@
+"""UNMET.md, the one list of what is not met: its rows, and the tests each row names.
+
+tests/conftest.py runs every test a row names as a strict expected failure; nothing else in
+the tests may skip or expect a failure.  `python3 tests/unmet.py` prints the list as CI shows
+it at the end of a run: the row count, then one line a row.
+"""
+from __future__ import annotations
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+PATH = Path(__file__).resolve().parent.parent / "UNMET.md"
+COLUMNS = ["id", "issue", "what is not met", "measured", "test"]
+NONE = "none yet"
+PREFIX = "UNMET.md"   # the start of the reason of every expected failure
+
+
+class UnmetError(ValueError):
+    """UNMET.md is not a well-formed list."""
+
+
+@dataclass(frozen=True)
+class Row:
+    id: str
+    issue: str
+    what: str
+    measured: str
+    tests: tuple[str, ...]   # pytest node ids relative to tests/
+
+
+def _cells(line: str) -> list[str]:
+    return [c.strip() for c in line.strip().strip("|").split("|")]
+
+
+def parse(text: str, where: str = "UNMET.md") -> list[Row]:
+    """The rows of the list's one table; refuses a malformed table, a duplicate id, an empty
+    field, or a test that is not a node id of a file under tests/."""
+    lines = text.splitlines()
+    heads = [k for k, ln in enumerate(lines) if ln.startswith("|")]
+    if not heads:
+        raise UnmetError(f"{where}: no table")
+    k0 = heads[0]
+    if _cells(lines[k0]) != COLUMNS:
+        raise UnmetError(f"{where}:{k0 + 1}: the columns must be {' | '.join(COLUMNS)}")
+    rows, seen = [], set()
+    for k in range(k0 + 2, len(lines)):
+        ln = lines[k]
+        if not ln.startswith("|"):
+            if ln.strip():
+                raise UnmetError(f"{where}:{k + 1}: text after the table")
+            continue
+        cells = _cells(ln)
+        if len(cells) != len(COLUMNS) or not all(cells):
+            raise UnmetError(f"{where}:{k + 1}: a row needs {len(COLUMNS)} non-empty fields")
+        rid, issue, what, measured, test = cells
+        if not re.fullmatch(r"[a-z0-9][a-z0-9_.-]*", rid) or rid in seen:
+            raise UnmetError(f"{where}:{k + 1}: id {rid!r} is not a new lower-case id")
+        seen.add(rid)
+        tests: tuple[str, ...] = ()
+        if not test.startswith(NONE):
+            tests = tuple(t.strip() for t in test.split(","))
+            for t in tests:
+                if not re.fullmatch(r"test_\w+\.py::test_\w+(\[[\w.-]+\])?", t):
+                    raise UnmetError(f"{where}:{k + 1}: {t!r} is not a test node id (file.py::test_name[param])")
+        rows.append(Row(rid, issue, what, measured, tests))
+    return rows
+
+
+def read(path: Path = PATH) -> list[Row]:
+    return parse(path.read_text(), path.name)
+
+
+def by_test(rows: list[Row]) -> dict[str, Row]:
+    """node id (relative to tests/) -> its row; a test named by two rows is refused."""
+    out: dict[str, Row] = {}
+    for r in rows:
+        for t in r.tests:
+            if t in out:
+                raise UnmetError(f"UNMET.md: {t} is named by rows {out[t].id} and {r.id}")
+            out[t] = r
+    return out
+
+
+def listing(rows: list[Row]) -> str:
+    """The list as CI prints it: the count, then each row on one line."""
+    out = [f"UNMET.md: {len(rows)} rows not met"]
+    for r in rows:
+        bound = f" [{len(r.tests)} test{'s' if len(r.tests) > 1 else ''}]" if r.tests else ""
+        out.append(f"  {r.id} (issue {r.issue}): {r.what} -- {r.measured}{bound}")
+    return "\n".join(out)
+
+
+if __name__ == "__main__":
+    print(listing(read(Path(sys.argv[1]) if len(sys.argv) > 1 else PATH)))

@@ -11,20 +11,39 @@ and checks them with Magic, the kit's KLayout deck and netgen.
     make test   # installs what it needs, runs the tests
 
 Both install the Python package (`pip install -e '.[test]'`: networkx, pytest) and, where
-missing, Magic, netgen, KLayout and ngspice from Debian's packages (`scripts/deps.sh`).
-The SKY130 kit must be at `$PDK_ROOT/sky130A` (default `/opt/pdk`). `.ci/run` runs `make test`.
+missing, the tools they call from Debian's packages (`scripts/deps.sh`): netgen-lvs, klayout,
+ngspice, iverilog and yosys. Debian 13 serves no `magic` package and nothing near it: where Magic
+is missing, deps.sh stops and says how to build Magic 8.3 from its source. OpenROAD and OpenSTA
+have no Debian package either: they are checked, and when missing named with how to get them
+(an error for `make test`, which uses both; a warning for `make`). The SKY130 kit must be at
+`$PDK_ROOT/sky130A` (default `/opt/pdk`). Nothing is read from `$HOME`.
+
+`.ci/run` runs `make test` (`scripts/test.py`), which ends with a time per stage (the install,
+each long fixture, each test file), the line `N passed, N failed`, and the list of what is not
+met, UNMET.md.
+
+## What is not met: UNMET.md
+
+UNMET.md, at the root, is the one list of every figure, cell, view, row or fault of the brief and
+of the open issues that is not built or not met yet, each with its id, the issue that answers it,
+the figure measured and the tests that show it. A test named there runs as a strict expected
+failure of its checks (tests/conftest.py reads the list): when it starts to pass, CI fails until
+the row goes; when it crashes instead, CI fails too. No test is skipped, deselected or expected
+to fail any other way: a skip, or an expected failure that the list does not name, is a failure
+(tests/test_unmet.py shows each case). No release is cut while the list holds a row.
 
 ## Use
 
     evlas synth cells/inv_1.spice --template d7t -o build/mag/
     evlas synth --all                 # every cells/*.spice
     evlas euler cells/buf_4.spice     # chains, diffusion breaks, width in sites
-    evlas euler cells/buf_4.spice --minimum   # ... and the brute-force minimum
+    evlas euler cells/buf_4.spice --minimum   # ... and the brute-force minimum (--nodes N)
     evlas check --all                 # Magic DRC (full), KLayout kit deck, extraction, netgen LVS
     evlas report all --all            # reports/euler.md, reports/area.md
     evlas report extracted            # reports/extracted.md: the cells after extraction
     evlas char --corners tt,ss        # one ngspice session per corner -> build/char
-    make lef lib verilog datasheet    # lib/evlas_d7t.lef, .tlef, .lib (tt, ss), .v; docs/cells/*.md
+    make lef lib verilog datasheet    # lib/evlas_d7t.lef, evlas_d7t__nom.tlef, .lib (tt, ss), .v; docs/cells/*.md
+    make bench                        # times and search counts of synthesis and characterisation
 
 The Python API has the same names: `fold(cell, max_w)` (evlas.fold), `euler_chains(pdn, pun,
 template)` (evlas.euler), `place(cell, columns, template)` (evlas.place),
@@ -155,8 +174,8 @@ on a cell's netlist: every input vector in one transient, compared with the beha
 model in `evlas/behaviour.py`, with the outputs loaded by the next stage's inputs; and the
 threshold gates' margin at s = T-1 and s = T. `tests/test_sim.py` runs it on the netlists
 written from the hand CDL, `tests/test_extracted.py` on Magic's extraction with parasitics of
-the synthesised layouts. The known layout faults are listed, with the reason, in
-`tests/test_extracted.py` (`KNOWN_LAYOUT_FAULTS`, strict expected failures). After
+the synthesised layouts. The known layout faults are rows of UNMET.md, each naming the tests
+that show it (th7-margin-ss, th7-swing-ss, xor3-tt, xor3-ss, maj3-ss, the *-counter-loads rows). After
 extraction, htbl_th1..th7 pass all 128 vectors at tt and ss, and th1..th6 the margin test
 (reports/extracted.md). htbl_th7 decides every vector right at tt and ss, but at ss its
 slowest 1 is at 1.509 V at the sample (94 % of VDD, 0.8 ns after CLK), and in the margin test
@@ -212,7 +231,11 @@ Magic's `lef write` and a technology LEF with the d7t SITE (`evlas/lef.py`), NLD
 at tt_025C_1v80 and ss_100C_1v60 from one ngspice session per corner on the extracted
 netlists (`evlas/char.py`, `evlas/liberty.py`), Verilog models with specify blocks
 (`evlas/verilog.py`) and a datasheet per cell in docs/cells/ (`evlas/datasheet.py`; the
-layout pictures are built into build/, not committed).
+layout pictures are built into build/, not committed). The tech LEF is named as the kit names
+its own (`sky130_fd_sc_hd__nom.tlef`): OpenROAD names a library after its file's stem, and two
+files of one stem (`evlas_d7t.tlef`, `evlas_d7t.lef`) made it refuse the second ("library
+(evlas_d7t) already exists") and load no cell; tests/test_views.py reads the committed pair
+with OpenROAD and counts the masters.
 
 `evlas char` runs one ngspice session per corner, corners in parallel; in it each cell's
 arc deck (and a clocked cell's constraint deck) is loaded, run and freed in turn (all cells
@@ -232,13 +255,12 @@ Run time per cell and corner on one core of this machine (one session per corner
 1-30 s, htbl_y2 3 s, htbl_y1 66 s, dcvs_and2 2 min, dcvs_xor2 4.5 min, htbl_y0 6.6 min,
 dcvs_maj3 6 min, dcvs_xor3 10 min, a threshold gate 14 min (3 min arcs, 11 min setup/hold). So
 `make test` regenerates and compares, cell group by cell group, only the simple cells, htbl_y1
-and htbl_y2 (tests/test_views.py REGEN), within the CI budget; `make lib-verify` regenerates
-the whole Liberty and compares it with lib/. Every logic cell of the library has one arc
-re-simulated by an independent bench within 10 % of its table. lib/ holds the 10 simple cells,
-htbl_y0..y2, dcvs_and2 and dcvs_xor2; dcvs_xor3 and dcvs_maj3 wait for their faults at ss
-(tests/test_extracted.py), the threshold gates for th7's margin and their output loads. On two
-cores (taskset) the whole `make test` took 50 min 51 s with dcvs_and2 in REGEN, when its tt
-session passed the 600 s budget by 5 s.
+and htbl_y2 (tests/test_views.py REGEN; UNMET.md row liberty-regen-all); `make lib-verify`
+regenerates the whole Liberty and compares it with lib/. Every logic cell of the library has one
+arc re-simulated by an independent bench within 10 % of its table. lib/ holds the 10 simple cells,
+htbl_y0..y2, dcvs_and2 and dcvs_xor2; dcvs_xor3 and dcvs_maj3 wait for their faults at ss,
+the threshold gates for th7's margin and their output loads (UNMET.md). `make bench` prints the
+characterisation time of the REGEN cells per corner; no test asserts a time.
 
 The threshold gates are not in the library yet. Their characterisation stopped at htbl_th5,
 which decided s = T wrong with slow CLK edges; since they carry their own taps (see "The
@@ -271,7 +293,7 @@ Every first-level counter is loaded by the second-level counters. The flow adds 
 decap_3 (insert_decap, before routing), fill_1/2/4 (after routing) and a clock tree of
 buf_2/buf_4, so the block uses all 24 cells and nothing of sky130_fd_sc_hd.
 
-The platform: SITE d7t from lib/evlas_d7t.tlef (the kit's layers and vias); tracks on the
+The platform: SITE d7t from lib/evlas_d7t__nom.tlef (the kit's layers and vias); tracks on the
 0.34 um pitch (met1 y = 0.17 + k 0.34, seven per 2.38 um row; li1/met2 on the site grid);
 met1 follow-pin rails 0.48 um wide, pitch 4.76 um, met4/met5 straps; routing met1..met5.
 The cell LEF is written by Magic `lef write` and the cell GDS by Magic from build/mag into

@@ -25,7 +25,7 @@ check: mag
 reports: mag
 	$(PY) -m evlas.cli report all --all
 
-# Wall-clock times (synthesis, search, characterisation of the REGEN cells): printed, never judged.
+# Wall-clock times (synthesis, search, characterisation of the library): printed, never judged.
 bench: $(STAMP)
 	$(PY) -m evlas.bench --char
 
@@ -38,8 +38,8 @@ lef: mag
 lib: char
 	$(PY) -m evlas.cli lib --char build/char
 
-# The whole library's Liberty regenerated and compared with lib/ (make test regenerates a
-# subset only: the whole characterisation takes longer than the CI budget, see README).
+# The whole library's Liberty regenerated into build/ and compared with lib/ (make test does the
+# same in its own folders).
 lib-verify: char
 	$(PY) -m evlas.cli lib --char build/char --lib build/lib-verify
 	for f in build/lib-verify/*.lib; do diff -I '^    date :' $$f lib/$$(basename $$f) || exit 1; done

@@ -37,19 +37,10 @@ def _count_search() -> dict:
     return count
 
 
-def _regen() -> list[str]:
-    """The cells whose Liberty `make test` regenerates: REGEN of tests/test_views.py."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("_test_views", ROOT / "tests" / "test_views.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod.REGEN
-
-
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="python3 -m evlas.bench", description=__doc__.splitlines()[0])
     p.add_argument("--char", action="store_true",
-                   help="also characterise the REGEN cells of tests/test_views.py with ngspice (minutes)")
+                   help="also characterise the library's cells with ngspice (minutes)")
     p.add_argument("--nodes", type=int, default=euler.MINIMUM_NODES, help="node budget of the minimum")
     args = p.parse_args(argv)
     t = template("d7t")
@@ -92,12 +83,11 @@ def main(argv=None) -> int:
         if args.char:
             from . import char
             from .views import library_cells
-            regen = _regen()
-            subset = [f for f in library_cells() if any(c.name in regen for c in cdl.read(f))]
-            print(f"\nngspice characterisation of {len(regen)} cells (tests/test_views.py REGEN), "
-                  f"{cores} jobs", flush=True)
+            files = library_cells()
+            print(f"\nngspice characterisation of the library's {len(files)} cells (lib/evlas_d7t.cells, "
+                  f"as make test regenerates them), {cores} jobs", flush=True)
             t0 = time.perf_counter()
-            paths = char.characterise(subset, mag, Path(tmp) / "char", Path(tmp) / "work",
+            paths = char.characterise(files, mag, Path(tmp) / "char", Path(tmp) / "work",
                                       ["tt", "ss"], jobs=cores, progress=lambda m: None)
             for k, path in paths.items():
                 print(f"  {k}: {char.load_results(path)['seconds']:.1f} s (one ngspice session)")

@@ -12,7 +12,7 @@ from .fold import FoldError, fold
 from .route import RouteError
 from .rules import template
 from .synth import synth_many
-from .tools import PdkMissing, ToolError, ToolMissing
+from .tools import PdkMissing, ToolError, ToolMissing, cores
 
 
 def _cells_arg(args) -> list[Path]:
@@ -120,10 +120,9 @@ def cmd_report(args) -> int:
     if args.which in ("area", "all"):
         reports.write(Path(args.reports) / "area.md", reports.area_report(files, t))
     if args.which == "extracted":
-        import os
         reports.write(Path(args.reports) / "extracted.md",
                       reports.extracted_report(Path(args.mag).resolve(), Path(args.work).resolve(),
-                                               os.cpu_count() or 2))
+                                               cores()))
     return 0
 
 
@@ -177,8 +176,7 @@ def main(argv=None) -> int:
 
     args = p.parse_args(argv)
     if getattr(args, "jobs", 1) is None:
-        import os
-        args.jobs = os.cpu_count() or 2
+        args.jobs = cores()
     try:
         return args.func(args)
     except cdl.CdlError as err:

@@ -31,6 +31,7 @@ def test_cell_width_is_whole_sites_and_height_is_seven_tracks(results):
 
 def test_only_li1_and_met1_are_routed(results):
     for r in results.values():
+        assert "locali" in {w.layer for w in r.routed.wires}   # every cell routes its rails' li1 at least
         assert {w.layer for w in r.routed.wires} <= {"locali", "metal1", "viali"}
 
 

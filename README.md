@@ -49,8 +49,17 @@ The Python API has the same names: `fold(cell, max_w)` (evlas.fold), `euler_chai
 template)` (evlas.euler), `place(cell, columns, template)` (evlas.place),
 `route(placed, tracks)` (evlas.route), `write_mag(routed, out_dir)` (evlas.magwrite).
 Synthesis is deterministic: the ordering search is bounded by a count of steps
-(`--effort`), not by time, so a cell comes out the same on any machine. A simple cell takes
-well under a second; a threshold gate about 10 s. Bad input stops with the file and line (`evlas: cells/x.spice:4: device MN0: missing W`)
+(`--effort`), not by time, so a cell comes out the same on any machine. The brute-force minimum
+(`evlas euler --minimum`, reports/euler.md) is bounded the same way, by a count of search nodes
+(`--nodes`, default `euler.MINIMUM_NODES` = 30000); it is proven when the search finishes or an
+order meets the search's lower bound, and tests/test_reports.py regenerates reports/euler.md
+and compares it. Times depend on the machine: `make bench` prints them (synthesis per cell in
+one process and on all cores, the minimum's nodes and time, the characterisation of the cells
+`make test` regenerates), and no test asserts one. On this machine (`make bench`, one
+process; cores otherwise busy): the simple cells take at most 0.2 s each, htbl_th2..th6 about 2 s,
+htbl_th7 28 s, htbl_th1 38 s, htbl_y0 21 s, dcvs_xor3
+22 s; all 24 cells in 132 s in one process, 39 s in six.
+Bad input stops with the file and line (`evlas: cells/x.spice:4: device MN0: missing W`)
 and writes nothing; a missing tool is named with how to install it.
 
 ## The d7t template
@@ -245,22 +254,26 @@ between threshold codes; a threshold gate gets CLK->Y and CLK->Y_N arcs (evaluat
 rising edge, precharge on the falling edge) and 2x2 setup and hold tables for each data
 input, each point found by bisection.
 
-The library's 15 cells take 860 s (tt) and 929 s (ss) of ngspice, the corners in parallel
-(15.5 min in all, with other work on the machine); lib/evlas_d7t.lef is 32 KB, each .lib 169 KB.
-Each delay and transition is measured from the first crossing inside its own window, so that
-a bistable DCVS output settling from the other state at the start of the run is not taken
+The library's 15 cells take 622 s (tt) and 686 s (ss) of ngspice on two cores (taskset), the
+corners in parallel, 11 min 29 s with the extraction; lib/evlas_d7t.lef is 32 KB, each .lib
+169 KB. Each delay and transition is measured from the first crossing inside its own window, so
+that a bistable DCVS output settling from the other state at the start of the run is not taken
 for an edge (dcvs_xor2 at ss, 10 ps, 0.5 fF gave a transition of -18 ns before).
 
-Run time per cell and corner on one core of this machine (one session per corner): simple cells
-1-30 s, htbl_y2 3 s, htbl_y1 66 s, dcvs_and2 2 min, dcvs_xor2 4.5 min, htbl_y0 6.6 min,
-dcvs_maj3 6 min, dcvs_xor3 10 min, a threshold gate 14 min (3 min arcs, 11 min setup/hold). So
-`make test` regenerates and compares, cell group by cell group, only the simple cells, htbl_y1
-and htbl_y2 (tests/test_views.py REGEN; UNMET.md row liberty-regen-all); `make lib-verify`
-regenerates the whole Liberty and compares it with lib/. Every logic cell of the library has one
-arc re-simulated by an independent bench within 10 % of its table. lib/ holds the 10 simple cells,
-htbl_y0..y2, dcvs_and2 and dcvs_xor2; dcvs_xor3 and dcvs_maj3 wait for their faults at ss,
+Every ngspice run has one thread (`set num_threads=1` in the .spiceinit of its run folder), and
+the runs are parallel by process, as many as the cores the process may use
+(`os.sched_getaffinity`, as `nproc` reports). ngspice's default of two OpenMP threads a run was
+what made the characterisation slow: the cells `make test` regenerated then (the ten simple ones,
+htbl_y1 and htbl_y2) took 363 s (tt) and 366 s (ss) on two cores with it, 72 s and 76 s with one
+thread, and the same Liberty to the last digit. Per cell and corner, on two cores, the corners in
+parallel: the simple cells 0.2 to 12 s, htbl_y0 270 to 300 s, htbl_y1 28 s, htbl_y2 2.5 s,
+dcvs_and2 62 to 73 s, dcvs_xor2 229 to 255 s. So `make test` now regenerates and compares the
+Liberty of every cell of the library (tests/test_views.py, the `fresh` fixture): the committed
+files equal the regenerated ones but for the date line. Every logic cell of the library has one
+arc re-simulated by an independent bench within 10 % of its table. lib/ holds the 10 simple
+cells, htbl_y0..y2, dcvs_and2 and dcvs_xor2; dcvs_xor3 and dcvs_maj3 wait for their faults at ss,
 the threshold gates for th7's margin and their output loads (UNMET.md). `make bench` prints the
-characterisation time of the REGEN cells per corner; no test asserts a time.
+characterisation time per corner; no test asserts a time.
 
 The threshold gates are not in the library yet. Their characterisation stopped at htbl_th5,
 which decided s = T wrong with slow CLK edges; since they carry their own taps (see "The
@@ -332,6 +345,9 @@ changes the layouts of these cells.
     evlas/sim.py, behaviour.py   vector and margin benches, behavioural models
     evlas/char.py, liberty.py, lef.py, verilog.py, datasheet.py, views.py   the views
     evlas/block.py    the routed block: netlist, placeholder Liberty, checks
+    evlas/bench.py    wall-clock times and search counts, printed (make bench)
+    scripts/deps.sh   the install; scripts/test.py `make test`: stage times, the count, UNMET.md
+    UNMET.md          what is not met (tests/unmet.py reads it)
     platform/         the ORFS platform evlas_d7t and the block's design config; mk/block.mk
     reports/          euler.md, area.md, check.md, margin.md, extracted.md (short, generated)
     tests/            tests; tests/cases/ inputs written for them

@@ -30,7 +30,7 @@ under tests/.
 | views-htbl-th | 16 | Liberty (tt, ss), LEF, Verilog and datasheet of htbl_th1..th7 | none of the four views; not in lib/evlas_d7t.cells | test_views.py::test_every_cell_has_all_its_views[htbl_th1], test_views.py::test_every_cell_has_all_its_views[htbl_th2], test_views.py::test_every_cell_has_all_its_views[htbl_th3], test_views.py::test_every_cell_has_all_its_views[htbl_th4], test_views.py::test_every_cell_has_all_its_views[htbl_th5], test_views.py::test_every_cell_has_all_its_views[htbl_th6], test_views.py::test_every_cell_has_all_its_views[htbl_th7] |
 | views-xor3-maj3 | 16, 17 | Liberty, LEF, Verilog and datasheet of dcvs_xor3 and dcvs_maj3 | none (waiting for their faults at ss) | test_views.py::test_every_cell_has_all_its_views[dcvs_xor3], test_views.py::test_every_cell_has_all_its_views[dcvs_maj3] |
 | setup-hold | 16 | every clocked cell in lib/*.lib with CLK as its clock, setup and hold tables (data slew x clock slew) on every data input, and OpenSTA timing a path from CLK and a setup and a hold check through it | none: no clocked cell is in the library | test_views.py::test_opensta_launches_from_the_clock_and_checks_setup_and_hold_of_every_clocked_cell[tt], test_views.py::test_opensta_launches_from_the_clock_and_checks_setup_and_hold_of_every_clocked_cell[ss] |
-| liberty-regen-all | 16 | `make test` regenerates the whole Liberty (24 cells, tt and ss) and compares it with lib/ | only 12 cells are regenerated (tests/test_views.py REGEN); the 15 cells of lib/ took 860 s (tt) and 929 s (ss) of ngspice; target both corners of the whole library in under 15 min on 2 cores | test_views.py::test_make_test_regenerates_every_cell_of_the_liberty |
+| char-time | 16 | the whole library (24 cells, both corners) characterised, regenerated and compared in `make test` in under 15 min on 2 cores | the 15 cells of lib/ take 622 s (tt) and 686 s (ss) of ngspice on 2 cores, corners in parallel (11 min 29 s with the extraction); the threshold gates (14 min a gate and corner before the one-thread fix, mostly setup/hold bisection), dcvs_xor3 and dcvs_maj3 are not characterised | none yet: a time, printed by `make bench` (issue 16) |
 | char-independent | 16, 20 | each Liberty entry type (delay, transition, energy, pin capacitance, leakage, setup, hold, max_transition, max_capacitance) compared with a simulation that shares no code with the characteriser, tight enough to catch a factor of 2, swapped rise/fall, swapped sense, min for max | only delay and transition, one arc a cell at one table point; energy, capacitance, leakage, setup/hold and limits are not re-simulated | none yet (issues 16, 20) |
 | block-pin-access | 18 | every signal pin of every cell reachable by OpenROAD's detailed-route pin access (R0, MX, MY), checked by a test | `make block` stops at DRT-0073: no access point on htbl_th1 A6, htbl_th7 A6, dcvs_xor3 A, htbl_y0 T4; evlas's own check (evlas/access.py) passes them | none yet (issue 18) |
 | block-smoke | 18, 21 | `make block-smoke` routes and its merged GDS is DRC- and LVS-clean, as the README says | on a clean clone it stops at detailed route: DRT-0073 on A6 of htbl_th1 and htbl_th7 | test_block.py::test_built_block[evlas_smoke] |
@@ -63,11 +63,10 @@ under tests/.
 | delay-energy-vs-hd | 16, 19 | every logic cell faster and lower in energy than its nearest sky130_fd_sc_hd cell at a typical slew and load (the brief) | not compared cell by cell; at 122.5 ps / 5 fF, tt: htbl_y1 T2_N->Y rise 253.8 ps against a21oi_1 179.9 ps; htbl_y0 fall 135.0 ps against a221oi_1 110.2 ps | none yet (issues 16, 19) |
 | readme-make-block-smoke | 21 | the README's statement that `make block-smoke` routes and is clean | false on a clean clone (see block-smoke) | none yet (issue 21) |
 | readme-report-extracted | 21 | `evlas report extracted` works as the README types it | exits 1: `evlas: name CDL files or give --all` | none yet (issue 21) |
-| progress | 21 | progress at least every 30 s on every long step | `evlas report all --all` silent for 20 min, `evlas char` for up to 13 min (htbl_y0), `make test` shows its first progress after 10 min | none yet (issue 21) |
+| progress | 21 | progress at least every 30 s on every long step | `evlas report all --all` silent for 20 min, `evlas char` for up to 13 min (htbl_y0), (measured before the one-thread ngspice fix) `make test` showed its first progress after 10 min | none yet (issue 21) |
 | bad-output-path | 21 | a bad output path gives a one-line error, exit 2, nothing written | `evlas synth ... -o FILE` with FILE existing (or a path under a file) ends in a 45-line traceback | none yet (issue 21) |
 | file-modes | 21 | files written with the user's umask | lib/*.lef, *.lib, *.v, docs/cells/*.md, reports/*.md left 0600 | none yet (issue 21) |
 | make-targets | 21 | make targets are file targets: `make lef lib verilog` after `make` does nothing already done | phony targets: re-synthesis and re-characterisation, 34 min to rewrite unchanged files | none yet (issue 21) |
-| readme-synth-time | 21 | the README's synthesis times come from `make bench`, with the core count | README says a threshold gate takes about 10 s; in `make` (parallel) htbl_th7 took 30.5 s, dcvs_xor3 30.2 s | none yet (issue 21) |
 | next-15-4 | next release | a 15/4 counter of the library's cells | not designed | none yet |
 | next-31-5 | next release | a 31/5 counter | not designed | none yet |
 | next-shared-diffusion | next release | shared-diffusion folding of the differential pair | not built | none yet |

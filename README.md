@@ -20,7 +20,10 @@ have no Debian package either: they are checked, and when missing named with how
 
 `.ci/run` runs `make test` (`scripts/test.py`), which ends with a time per stage (the install,
 each long fixture, each test file), the line `N passed, N failed`, and the list of what is not
-met, UNMET.md.
+met, UNMET.md. On a clean clone pinned to two cores (taskset) with an empty HOME it took 22 min
+3 s: 417 passed, 0 failed, 48 tests failing as UNMET.md expects; the slowest stages are the
+characterisation of the whole library (735 s), the extracted-netlist benches (290 s) and the
+checks in every placement (107 s).
 
 ## What is not met: UNMET.md
 

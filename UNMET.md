@@ -51,7 +51,7 @@ under tests/.
 | width-htbl_y0 | 17 | htbl_y0 drawn at its minimum | drawn 14 sites, minimum 10 (pfets widened to 0.75 um for the ss swing) | test_figures.py::test_every_cell_is_drawn_at_its_brute_force_minimum[htbl_y0] |
 | width-dcvs_and2 | 17 | dcvs_and2 drawn at its minimum | drawn 8 sites, minimum 7 | test_figures.py::test_every_cell_is_drawn_at_its_brute_force_minimum[dcvs_and2] |
 | width-dcvs_xor2 | 17 | dcvs_xor2 drawn at its minimum | drawn 16 sites, minimum 11 | test_figures.py::test_every_cell_is_drawn_at_its_brute_force_minimum[dcvs_xor2] |
-| width-dcvs_xor3 | 17 | dcvs_xor3 drawn at its minimum | drawn 23 sites, minimum 13..14 (search cut) | test_figures.py::test_every_cell_is_drawn_at_its_brute_force_minimum[dcvs_xor3] |
+| width-dcvs_xor3 | 17 | dcvs_xor3 drawn at its minimum | drawn 23 sites, minimum 13..14 in reports/euler.md (cut at 30000 nodes); the exhaustive search (562838 nodes, about 90 s) proves 14 | test_figures.py::test_every_cell_is_drawn_at_its_brute_force_minimum[dcvs_xor3] |
 | width-dcvs_maj3 | 17 | dcvs_maj3 drawn at its minimum | drawn 16 sites, minimum 13 | test_figures.py::test_every_cell_is_drawn_at_its_brute_force_minimum[dcvs_maj3] |
 | area-counter | 14, 15 | the 7/3 counter in less area than four sky130_fd_sc_hd__fa_1 (the brief) | cell area 355.8 um^2, 288 transistors, against 80.1 um^2, 112 transistors: ratio 4.44 (reports/area.md) | test_figures.py::test_the_7_3_counter_takes_less_area_than_four_fa_1 |
 | area-dcvs_and2 | 17 | dcvs_and2 in less area than its nearest sky130_fd_sc_hd cell | 8.758 um^2 against and2_1 6.256 um^2 (1.40) | test_figures.py::test_cell_area_is_below_its_nearest_hd_cell[dcvs_and2] |

@@ -6,7 +6,6 @@ asserted by a test."""
 from __future__ import annotations
 
 import argparse
-import os
 import tempfile
 import time
 from pathlib import Path
@@ -14,27 +13,9 @@ from pathlib import Path
 from . import cdl, euler, synth
 from .fold import fold
 from .rules import template
+from .tools import cores as usable_cores
 
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def _count_search() -> dict:
-    """Count the ordering search's work in this process: local-search steps, branch-and-bound nodes."""
-    count = {"steps": 0, "nodes": 0}
-    improve, search = euler._improve, euler._search
-
-    def counted_improve(s, t, effort, *a, **k):
-        if len(s.cols) >= 3:  # _improve leaves shorter orders as they are
-            count["steps"] += int(effort * euler.ITERATIONS_PER_EFFORT)
-        return improve(s, t, effort, *a, **k)
-
-    def counted_search(*a, **k):
-        r = search(*a, **k)
-        count["nodes"] += r[2]
-        return r
-
-    euler._improve, euler._search = counted_improve, counted_search
-    return count
 
 
 def main(argv=None) -> int:
@@ -45,20 +26,18 @@ def main(argv=None) -> int:
     args = p.parse_args(argv)
     t = template("d7t")
     files = sorted((ROOT / "cells").glob("*.spice"))
-    cores = len(os.sched_getaffinity(0))
+    cores = usable_cores()
     print(f"cores used: {cores} (os.sched_getaffinity)")
     with tempfile.TemporaryDirectory(prefix="evlas_bench_") as tmp:
         mag = Path(tmp) / "mag"
-        count = _count_search()
-        print("\nsynthesis, one process: wall time, local-search steps, branch-and-bound nodes")
+        print("\nsynthesis, one process: wall time; branch-and-bound nodes of the search that gave the drawn "
+              "ordering (0: a compact, fallback or mirrored ordering, which has none)")
         t0 = time.perf_counter()
         for f in files:
-            before = dict(count)
             _, res, dt = next(synth.synth_many([f], t, mag, jobs=1))
-            names = ",".join(r.cell for r in res)
-            print(f"  {names:22s} {dt:7.2f} s {count['steps'] - before['steps']:8d} steps "
-                  f"{count['nodes'] - before['nodes']:8d} nodes", flush=True)
-        print(f"  total {time.perf_counter() - t0:.2f} s, {count['steps']} steps, {count['nodes']} nodes")
+            nodes = sum(r.ordering.visited for r in res if r.ordering)
+            print(f"  {','.join(r.cell for r in res):22s} {dt:7.2f} s {nodes:8d} nodes", flush=True)
+        print(f"  total {time.perf_counter() - t0:.2f} s")
 
         print(f"\nsynthesis, {cores} processes")
         t0 = time.perf_counter()
@@ -72,7 +51,7 @@ def main(argv=None) -> int:
             for cell in cdl.read(f):
                 if not cell.devices:
                     continue
-                folded = fold(cell, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
+                folded = fold(cell, t.max_w, t.min_w)
                 t1 = time.perf_counter()
                 m = euler.minimum(*euler.split(folded.devices), t, args.nodes)
                 state = "proven" if m.proven else "cut"

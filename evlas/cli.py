@@ -47,7 +47,7 @@ def cmd_euler(args) -> int:
     t = template(args.template)
     for f in _cells_arg(args):
         for cell in cdl.read(f):
-            folded = fold(cell, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
+            folded = fold(cell, t.max_w, t.min_w)
             pdn, pun = euler.split(folded.devices)
             o = synth.ordering(folded, t, args.effort)
             how = " (mirror-symmetric halves)" if "mirror" in folded.attrs else ""

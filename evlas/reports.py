@@ -50,7 +50,7 @@ def _euler_rows(f: Path, t: Template, max_nodes: int | None, mag_dir: Path) -> l
             pl = place_bare(cell, t)
             rows.append(f"| {cell.short} | 0 | 0 | {pl.sites} | {pl.sites} | 0 | {pl.sites} | no devices | - |")
             continue
-        folded = fold(cell, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
+        folded = fold(cell, t.max_w, t.min_w)
         pdn, pun = euler.split(folded.devices)
         o = synth.ordering(folded, t, 0.3)
         m = euler.minimum(pdn, pun, t, max_nodes)

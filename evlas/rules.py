@@ -133,6 +133,11 @@ class Template:
         p0, p1 = self.prow
         return {"n": round(n1 - n0, 3), "p": round(p1 - p0, 3)}
 
+    @property
+    def min_w(self) -> dict[str, float]:
+        """The narrowest finger folding may make: the nfet minimum, the diffusion width (difftap.1)."""
+        return {"n": self.nfet_min_w, "p": self.rules.diff_width}
+
 
 def _grid(um: float, up: bool) -> float:
     """Round to the 5 nm grid, up or down."""

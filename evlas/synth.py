@@ -139,7 +139,7 @@ def synth_cell(cell, t: Template, out_dir: Path | None, effort: float = 0.3) -> 
         o = None
         routed = access.route_with_access(pl, t, route)
     else:
-        folded = fold(cell, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
+        folded = fold(cell, t.max_w, t.min_w)
         routed, o = _layout(folded, t, effort)
         if cell.own_taps:
             routed = taps.with_end_taps(routed, t)

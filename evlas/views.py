@@ -20,7 +20,7 @@ from . import cdl
 from .constraints import CONS_SLEWS
 from .char import CORNERS, CharError, characterise, lib_name, load_results
 from .datasheet import write_datasheets
-from .lef import write_lef
+from .lef import CELL_LEF, TECH_LEF, write_lef
 from .liberty import write_liberty
 from .tools import cores
 from .verilog import write_verilog
@@ -114,8 +114,8 @@ def cmd_lib(args) -> int:
 
 def cmd_lef(args) -> int:
     names = _names(_files(args))
-    lef, tlef = write_lef(Path(args.mag), names, Path(args.lib) / "evlas_d7t.lef",
-                          Path(args.lib) / "evlas_d7t__nom.tlef", Path(args.work) / "lef")
+    lef, tlef = write_lef(Path(args.mag), names, Path(args.lib) / CELL_LEF,
+                          Path(args.lib) / TECH_LEF, Path(args.work) / "lef")
     for p in (lef, tlef):
         print(f"wrote {p} ({p.stat().st_size} bytes)")
     return 0

@@ -1,5 +1,6 @@
-"""Shared pytest configuration for evlas: the one list of what is not met (UNMET.md), the
-stage times and counts that CI prints, and the library fixtures."""
+"""Shared pytest configuration for evlas: the one list of what is not met (tests/unmet.py reads
+UNMET.md and holds back the tests it names), the stage times and counts that CI prints, and the
+library fixtures."""
 from __future__ import annotations
 
 import json
@@ -21,38 +22,8 @@ STAGE_FIXTURE_SECONDS = 1.0   # a session or module fixture that takes longer is
 def pytest_configure(config):
     config.addinivalue_line("markers", "tools: needs Magic, Netgen, KLayout and the sky130A PDK")
     config.addinivalue_line("markers", "sim: runs ngspice with the sky130A models")
+    config.pluginmanager.register(unmet.plugin(), "evlas_unmet")
     config.pluginmanager.register(_Ci(os.environ.get(RESULTS_ENV)), "evlas_ci")
-
-
-@pytest.hookimpl(tryfirst=True)
-def pytest_collection_modifyitems(config, items):
-    """Every test that a row of UNMET.md names is a strict expected failure (of its asserts),
-    and no other."""
-    rows = unmet.by_test(unmet.read())
-    for item in items:
-        row = rows.get(item.nodeid.removeprefix("tests/"))
-        if row is not None:
-            # only a failed check: a tool that crashes or a fixture that breaks is a failure
-            item.add_marker(pytest.mark.xfail(strict=True, raises=AssertionError,
-                                              reason=f"{unmet.PREFIX} {row.id}: {row.what}"))
-
-
-@pytest.hookimpl(hookwrapper=True)
-def pytest_runtest_makereport(item, call):
-    """A skip, or an expected failure that UNMET.md does not name, is a failure."""
-    outcome = yield
-    rep = outcome.get_result()
-    why = None
-    if hasattr(rep, "wasxfail"):
-        if not rep.wasxfail.startswith(unmet.PREFIX):
-            why = f"expected to fail ({rep.wasxfail}), but UNMET.md does not name it"
-    elif rep.skipped:
-        why = f"skipped ({rep.longrepr[2] if isinstance(rep.longrepr, tuple) else rep.longrepr})"
-    if why:
-        rep.outcome = "failed"
-        rep.longrepr = f"{why}: only a row of UNMET.md may hold a test back (tests/conftest.py)"
-        if hasattr(rep, "wasxfail"):
-            del rep.wasxfail
 
 
 class _Ci:

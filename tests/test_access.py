@@ -78,7 +78,7 @@ def test_routing_without_reservations_covers_the_inverter_input():
     inv = next(c for c in _cells() if c.short == "inv_1")
     from evlas.fold import fold
     from evlas.place import place
-    folded = fold(inv, T.max_w, {"n": T.nfet_min_w, "p": T.rules.diff_width})
+    folded = fold(inv, T.max_w, T.min_w)
     o = synth.ordering(folded, T, 0.3)
     free = route.route(place(folded, o.columns, T), T)
     assert not access.access_points(free, T)["A"]

@@ -61,7 +61,7 @@ def test_minimum_cut_by_a_tiny_node_budget_is_not_proven_and_brackets_the_width(
     """htbl_y0 needs 1375 nodes (its least width, 10 sites, is above the root's bound of 8):
     one node of budget still gives a complete order, not proven, with lower <= sites."""
     pdn, pun = euler.split(fold(cdl.read_cell(HERE.parent / "cells" / "htbl_y0.spice"), T.max_w,
-                                {"n": T.nfet_min_w, "p": T.rules.diff_width}).devices)
+                                T.min_w).devices)
     m = euler.minimum(pdn, pun, T, max_nodes=1)
     assert not m.proven
     assert m.lower <= m.sites and m.lower < 10

@@ -6,7 +6,7 @@ from evlas.fold import FoldError, fingers, fold
 from evlas.rules import template
 
 T = template("d7t")
-MIN = {"n": T.nfet_min_w, "p": 0.15}
+MIN = T.min_w
 
 
 def test_row_limits_of_d7t():

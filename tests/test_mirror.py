@@ -212,7 +212,7 @@ def test_only_the_latch_columns_take_their_pads_off_the_pad_band():
     from evlas.rules import Rules
     t = rules.template("d7t")
     c = cdl.read_cell(Path(__file__).parent / "cases" / "latch_buffered.spice")
-    f = fold(c, t.max_w, {"n": t.nfet_min_w, "p": t.rules.diff_width})
+    f = fold(c, t.max_w, t.min_w)
     pl = place(f, synth.ordering(f, t, 0.3).columns, t)
     n = len(pl.columns) // 2
     assert [col.gate for col in pl.columns] == ["X", "X_N", "X", "X_N"] and set(pl.bands) == {"X", "X_N"}

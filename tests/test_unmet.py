@@ -49,7 +49,7 @@ _HOLDS = re.compile(r"\b(pytest\.(skip|xfail|importorskip)\s*\(|mark\.(skip|skip
 def test_no_test_is_skipped_or_expected_to_fail_but_through_the_list():
     files = sorted(HERE.glob("*.py"))
     assert len(files) > 10
-    found = [f"{f.name}:{k}: {ln.strip()}" for f in files if f.name not in ("conftest.py", "test_unmet.py")
+    found = [f"{f.name}:{k}: {ln.strip()}" for f in files if f.name not in ("unmet.py", "test_unmet.py")
              for k, ln in enumerate(f.read_text().splitlines(), 1) if _HOLDS.search(ln)]
     assert not found, found
     pyproject = (HERE.parent / "pyproject.toml").read_text()

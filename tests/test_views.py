@@ -30,7 +30,7 @@ LIBS = {k: liberty.lib_path(LIB, char.lib_name(char.CORNERS[k])) for k in CORNER
 CHAIN = ["evlas__inv_1", "evlas__inv_2", "evlas__buf_2", "evlas__buf_4"]   # tests/cases/views_chain.v
 LOGIC = [c.name for f in library_cells() for c in cdl.read(f) if char.cell_kind(c) == "logic"]
 assert len(LOGIC) == 9
-TLEF = "evlas_d7t__nom.tlef"   # the kit's own name for its nominal tech LEF: sky130_fd_sc_hd__nom.tlef
+TLEF, CLEF = lef.TECH_LEF, lef.CELL_LEF
 ALL_CELLS = sorted(p.stem for p in (ROOT / "cells").glob("*.spice"))
 assert len(ALL_CELLS) == 24
 MAX_BYTES = 512 * 1024
@@ -244,13 +244,13 @@ def test_lef_macro_check_refuses_off_site_sizes():
 
 
 def test_committed_views_are_small():
-    for p in [LIB / "evlas_d7t.lef", LIB / TLEF, *LIBS.values()]:
+    for p in [LIB / CLEF, LIB / TLEF, *LIBS.values()]:
         assert p.is_file(), f"{p} is missing: make lef lib"
         assert p.stat().st_size < MAX_BYTES, f"{p} is {p.stat().st_size} bytes"
 
 
 def test_committed_lef_has_every_library_cell_on_the_d7t_site():
-    text = (LIB / "evlas_d7t.lef").read_text()
+    text = (LIB / CLEF).read_text()
     names = [c.name for f in library_cells() for c in cdl.read(f)]
     assert sorted(lef.macro_names(text)) == sorted(names)
     t = template("d7t")
@@ -284,7 +284,7 @@ def test_every_cell_has_all_its_views(cell):
     cell group in both Liberty files, a module in the Verilog and a datasheet."""
     name = f"evlas__{cell}"
     assert cell in [f.stem for f in library_cells()], f"{cell} is not in lib/evlas_d7t.cells"
-    assert name in lef.macro_names((LIB / "evlas_d7t.lef").read_text())
+    assert name in lef.macro_names((LIB / CLEF).read_text())
     for k, path in LIBS.items():
         assert f'    cell ("{name}")' in path.read_text(), f"{cell}: no cell in {path.name}"
     assert re.search(rf"^module {name} ", (LIB / "evlas_d7t.v").read_text(), re.M)
@@ -327,7 +327,7 @@ def fresh(library, tmp_path_factory):
                               progress=lambda m: None)
     res = {k: char.load_results(p) for k, p in paths.items()}
     libs = {k: liberty.write_liberty(r, out) for k, r in res.items()}
-    lef_path, tlef_path = lef.write_lef(mag, names, out / "evlas_d7t.lef", out / TLEF, work / "lef")
+    lef_path, tlef_path = lef.write_lef(mag, names, out / CLEF, out / TLEF, work / "lef")
     return {"mag": mag, "work": work, "res": res, "libs": libs, "lef": lef_path, "tlef": tlef_path}
 
 
@@ -349,7 +349,7 @@ def test_committed_liberty_equals_regenerated(fresh, corner):
 def test_openroad_reads_the_committed_lef_pair_with_every_cell(tmp_path):
     """The tech LEF and the cell LEF load together: one library of all the cells, and the tech."""
     script = tmp_path / "lef.tcl"
-    script.write_text(f"read_lef {LIB / TLEF}\nread_lef {LIB / 'evlas_d7t.lef'}\n"
+    script.write_text(f"read_lef {LIB / TLEF}\nread_lef {LIB / CLEF}\n"
                       "foreach lib [[ord::get_db] getLibs] {\n"
                       "  puts \"EVLAS_LIB [$lib getName] [llength [$lib getMasters]]\"\n}\n"
                       "puts \"EVLAS_TECH [[[ord::get_db] getTech] getLayerCount]\"\nexit\n")
@@ -359,17 +359,12 @@ def test_openroad_reads_the_committed_lef_pair_with_every_cell(tmp_path):
     assert p.returncode == 0 and "already exists" not in out and "ERROR" not in out, out
     libs = dict(re.findall(r"^EVLAS_LIB (\S+) (\d+)$", out, re.M))
     names = [c.name for f in library_cells() for c in cdl.read(f)]
-    assert libs == {TLEF.removesuffix(".tlef"): "0", "evlas_d7t": str(len(names))}, out
+    assert libs == {Path(TLEF).stem: "0", Path(CLEF).stem: str(len(names))}, out
     assert int(re.search(r"^EVLAS_TECH (\d+)$", out, re.M).group(1)) > 10, out
 
 
-def test_two_lef_files_of_one_stem_would_clash():
-    """OpenROAD names a library after its file's stem: the tech and cell LEF stems differ."""
-    assert Path(TLEF).stem != Path("evlas_d7t.lef").stem
-
-
 @pytest.mark.tools
-@pytest.mark.parametrize("name", ["evlas_d7t.lef", TLEF])
+@pytest.mark.parametrize("name", [CLEF, TLEF])
 def test_committed_lef_equals_regenerated(fresh, name):
     new = fresh["tlef" if name == TLEF else "lef"].read_text()
     assert (LIB / name).read_text() == new, f"lib/{name} is stale: regenerate it with `make lef`"

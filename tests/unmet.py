@@ -1,7 +1,6 @@
-"""UNMET.md, the one list of what is not met: its rows, and the tests each row names.
-
-tests/conftest.py runs every test a row names as a strict expected failure; nothing else in
-the tests may skip or expect a failure.  `python3 tests/unmet.py` prints the list as CI shows
+"""UNMET.md, the one list of what is not met: its rows, the tests each row names, and the pytest
+plugin (registered by tests/conftest.py) that runs every test a row names as a strict expected
+failure and fails every other skip or expected failure.  `python3 tests/unmet.py` prints the list as CI shows
 it at the end of a run: the row count, then one line a row.
 """
 from __future__ import annotations
@@ -90,6 +89,42 @@ def listing(rows: list[Row]) -> str:
         bound = f" [{len(r.tests)} test{'s' if len(r.tests) > 1 else ''}]" if r.tests else ""
         out.append(f"  {r.id} (issue {r.issue}): {r.what} -- {r.measured}{bound}")
     return "\n".join(out)
+
+
+def plugin():
+    """The pytest plugin of the list (pytest is imported here: the reader above needs only the
+    standard library, for scripts/test.py before the install)."""
+    import pytest
+
+    class Plugin:
+        @pytest.hookimpl(tryfirst=True)
+        def pytest_collection_modifyitems(self, config, items):
+            """Every test a row names is a strict expected failure of its asserts, and no other: a
+            tool that crashes or a fixture that breaks is a failure."""
+            rows = by_test(read())
+            for item in items:
+                row = rows.get(item.nodeid.removeprefix("tests/"))
+                if row is not None:
+                    item.add_marker(pytest.mark.xfail(strict=True, raises=AssertionError,
+                                                      reason=f"{PREFIX} {row.id}: {row.what}"))
+
+        @pytest.hookimpl(hookwrapper=True)
+        def pytest_runtest_makereport(self, item, call):
+            """A skip, or an expected failure that the list does not name, is a failure."""
+            rep = (yield).get_result()
+            why = None
+            if hasattr(rep, "wasxfail"):
+                if not rep.wasxfail.startswith(PREFIX):
+                    why = f"expected to fail ({rep.wasxfail}), but UNMET.md does not name it"
+            elif rep.skipped:
+                why = f"skipped ({rep.longrepr[2] if isinstance(rep.longrepr, tuple) else rep.longrepr})"
+            if why:
+                rep.outcome = "failed"
+                rep.longrepr = f"{why}: only a row of UNMET.md may hold a test back (tests/unmet.py)"
+                if hasattr(rep, "wasxfail"):
+                    del rep.wasxfail
+
+    return Plugin()
 
 
 if __name__ == "__main__":

@@ -30,7 +30,7 @@ checks in every placement (107 s).
 UNMET.md, at the root, is the one list of every figure, cell, view, row or fault of the brief and
 of the open issues that is not built or not met yet, each with its id, the issue that answers it,
 the figure measured and the tests that show it. A test named there runs as a strict expected
-failure of its checks (tests/conftest.py reads the list): when it starts to pass, CI fails until
+failure of its checks (tests/unmet.py reads the list): when it starts to pass, CI fails until
 the row goes; when it crashes instead, CI fails too. No test is skipped, deselected or expected
 to fail any other way: a skip, or an expected failure that the list does not name, is a failure
 (tests/test_unmet.py shows each case). No release is cut while the list holds a row.

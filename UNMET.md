@@ -2,7 +2,7 @@
 
 Every figure, cell, view, row or fault of the brief and of the open issues that is not built
 or not met yet, one row each. `.ci/run` prints this list at the end of every run. A test named
-in the *test* column is run as a strict expected failure (tests/conftest.py reads this file;
+in the *test* column is run as a strict expected failure (tests/unmet.py reads this file;
 no test is skipped or expected to fail any other way): when it starts to pass, CI fails until
 its row is removed. A row whose test is "none yet" names the issue that brings its test. The
 list is empty only when everything is built; no release is cut while it holds a row.
@@ -22,6 +22,7 @@ under tests/.
 | th-layout-offset | 15 | the systematic offset the layout adds (extracted, no mismatch) at most 1/10 unit for every threshold gate | htbl_th7 0.26 to 0.37 units toward the threshold side (tt, ss; 122 and 650 ps CLK edges) | none yet (issue 15) |
 | th7-margin-ss | 15 | htbl_th7 after extraction decides s = 6 and s = 7 right in the margin test at ss (inputs 150 ps before CLK) | s = 7 decided as 6: dV = -0.044 V at 200 ps (s = 6: -0.054 V); ND's met1 over the data inputs' gate pads (0.6 fF) | test_extracted.py::test_htbl_th7_resolves_s_eq_6_and_7_after_extraction_ss |
 | th7-swing-ss | 15 | htbl_th7 after extraction: every output 1 at >= 95 % of VDD at the sample (0.8 ns after CLK), ss | every vector right, slowest 1 at 1.509 V (94 % of 1.60 V) | test_extracted.py::test_htbl_th7_every_vector_after_extraction_ss |
+| th-margin-setup | 15 | each threshold gate's margin test after extraction with the inputs arriving as late as the setup time its Liberty states, both placements of the ones | the margin test runs with the inputs 150 ps before CLK; no Liberty states a setup time | none yet (issue 15) |
 | xor3-tt | 17 | dcvs_xor3 after extraction: every vector right with outputs within 95 % / 5 % of VDD at the sample, tt | a 1 reaches 1.509 V (84 %) | test_extracted.py::test_dcvs_xor3_every_vector_after_extraction_tt |
 | xor3-ss | 17 | dcvs_xor3 after extraction, every vector right at ss | 9 of 130 samples wrong (lowest 1 0.006 V, highest 0 0.645 V): the three-high tree loses the ratioed fight | test_extracted.py::test_dcvs_xor3_every_vector_after_extraction_ss |
 | maj3-ss | 17 | dcvs_maj3 after extraction: outputs within 95 % of VDD at the sample, ss | a 1 reaches 1.274 V (80 %) | test_extracted.py::test_dcvs_maj3_every_vector_after_extraction_ss |
@@ -30,17 +31,21 @@ under tests/.
 | views-htbl-th | 16 | Liberty (tt, ss), LEF, Verilog and datasheet of htbl_th1..th7 | none of the four views; not in lib/evlas_d7t.cells | test_views.py::test_every_cell_has_all_its_views[htbl_th1], test_views.py::test_every_cell_has_all_its_views[htbl_th2], test_views.py::test_every_cell_has_all_its_views[htbl_th3], test_views.py::test_every_cell_has_all_its_views[htbl_th4], test_views.py::test_every_cell_has_all_its_views[htbl_th5], test_views.py::test_every_cell_has_all_its_views[htbl_th6], test_views.py::test_every_cell_has_all_its_views[htbl_th7] |
 | views-xor3-maj3 | 16, 17 | Liberty, LEF, Verilog and datasheet of dcvs_xor3 and dcvs_maj3 | none (waiting for their faults at ss) | test_views.py::test_every_cell_has_all_its_views[dcvs_xor3], test_views.py::test_every_cell_has_all_its_views[dcvs_maj3] |
 | setup-hold | 16 | every clocked cell in lib/*.lib with CLK as its clock, setup and hold tables (data slew x clock slew) on every data input, and OpenSTA timing a path from CLK and a setup and a hold check through it | none: no clocked cell is in the library | test_views.py::test_opensta_launches_from_the_clock_and_checks_setup_and_hold_of_every_clocked_cell[tt], test_views.py::test_opensta_launches_from_the_clock_and_checks_setup_and_hold_of_every_clocked_cell[ss] |
+| counter-verilog | 16 | Icarus runs the Verilog of a 7/3 counter (htbl_th1..th7, htbl_y0..y2 from lib/evlas_d7t.v) against popcount; the threshold gates' Verilog with $setup/$hold | not possible: the threshold gates have no Verilog in lib/ | none yet (issue 16) |
 | char-time | 16 | the whole library (24 cells, both corners) characterised, regenerated and compared in `make test` in under 15 min on 2 cores | the 15 cells of lib/ take 622 s (tt) and 686 s (ss) of ngspice on 2 cores, corners in parallel (11 min 29 s with the extraction); the threshold gates (14 min a gate and corner before the one-thread fix, mostly setup/hold bisection), dcvs_xor3 and dcvs_maj3 are not characterised | none yet: a time, printed by `make bench` (issue 16) |
 | char-independent | 16, 20 | each Liberty entry type (delay, transition, energy, pin capacitance, leakage, setup, hold, max_transition, max_capacitance) compared with a simulation that shares no code with the characteriser, tight enough to catch a factor of 2, swapped rise/fall, swapped sense, min for max | only delay and transition, one arc a cell at one table point; energy, capacitance, leakage, setup/hold and limits are not re-simulated | none yet (issues 16, 20) |
+| reports-independent | 20 | each figure in reports/ (margin.md, extracted.md, area.md, euler.md) compared with a measurement that does not share the code that wrote it | euler.md is regenerated by the same code and compared; margin.md, extracted.md and area.md are not re-measured by any test | none yet (issue 20) |
 | block-pin-access | 18 | every signal pin of every cell reachable by OpenROAD's detailed-route pin access (R0, MX, MY), checked by a test | `make block` stops at DRT-0073: no access point on htbl_th1 A6, htbl_th7 A6, dcvs_xor3 A, htbl_y0 T4; evlas's own check (evlas/access.py) passes them | none yet (issue 18) |
 | block-smoke | 18, 21 | `make block-smoke` routes and its merged GDS is DRC- and LVS-clean, as the README says | on a clean clone it stops at detailed route: DRT-0073 on A6 of htbl_th1 and htbl_th7 | test_block.py::test_built_block[evlas_smoke] |
 | block-popcount48 | 18 | `make block` routes popcount48; merged GDS 0 Magic drc(full), 0 KLayout sky130A_mr.drc, netgen LVS unique match; taps in every row; every library cell used | stops at pin access (DRT-0073) after floorplan, placement and CTS on a 97.82 x 97.82 um die | test_block.py::test_built_block[popcount48] |
+| block-in-ci | 18 | `make test` runs the block flow and its checks on 2 cores within the CI budget | not run by `make test`: test_built_block reads build/block, which only `make block` writes | none yet (issue 18) |
+| block-lvs-reference | 18 | the block's LVS compares the layout with the intended netlist (block.popcount(), each cell's hand CDL) | evlas/block.py check writes the LVS reference from the router's own 6_final.v, so a match shows only that the layout equals what the router wired | none yet (issue 18) |
 | block-constraints | 18 | a test comparing the block's SDC, derates, limits and corner-RC pairs with the values of issue 18 (each with a just-failing case); setup and hold met at tt and ss after routing | not written; no routed block to time | none yet (issue 18) |
 | block-proof | 19 | one 7/3 counter of the routed popcount48, extracted with its drivers and loads, right on 128/128 vectors at tt and ss against the Verilog model in Icarus | not built | none yet (issue 19) |
 | compare-fa | 19 | reports/compare_fa.md: the routed hybrid counter against a counter of four sky130_fd_sc_hd__fa_1 (latency, energy per operation, area, transistors) at tt and ss, re-measured by `make test` | not written | none yet (issue 19) |
 | ci-damage | 20 | CI makes the eight damage classes of issue 20 in a scratch copy and shows each caught | none of the eight is run | none yet (issue 20) |
 | kit-xor | 20 | a KLayout XOR of diff, poly, li1, met1 of every evlas cell against every sky130_fd_sc_hd cell of its width finds no copy (with a renamed kit cell that must be found) | not written | none yet (issue 20) |
-| just-failing | 20 | a case just past every pass/fail limit of the tests, on each side and of each kind (DRC 0, LVS match, swing 95 % / 5 %, re-simulation 10 %, tap spacing, margin sign, mismatch sigma, committed = regenerated, pin access, constraint values) | only some have one (tap spacing at 27.6 / 34 um, LVS and DRC on made-up faults, the euler report, the Liberty level check); the rest are not written | none yet (issue 20) |
+| just-failing | 20 | a case just past every pass/fail limit of the tests, on each side and of each kind (DRC 0, LVS match, swing 95 % / 5 %, re-simulation 10 %, tap spacing, margin sign, mismatch sigma, committed = regenerated, pin access, constraint values) | some have one: KLayout poly.2 at 0.20 um (fails) and 0.21 um (passes), m1.2; LVS on a wrong width; the euler report with one figure changed; the Liberty level check; UNMET.md's own cases. Not just past: tap spacing (27.6 um passes, 34 um fails; the LU limit lies between), swing, the 10 % re-simulation, margin sign, committed = regenerated Liberty and LEF, pin access | none yet (issue 20) |
 | width-htbl_th1 | 15 | htbl_th1 drawn at its brute-force minimum width (reports/euler.md) | drawn 48 sites, minimum 38 | test_figures.py::test_every_cell_is_drawn_at_its_brute_force_minimum[htbl_th1] |
 | width-htbl_th2 | 15 | htbl_th2 drawn at its minimum | drawn 42 sites, minimum 38 | test_figures.py::test_every_cell_is_drawn_at_its_brute_force_minimum[htbl_th2] |
 | width-htbl_th3 | 15 | htbl_th3 drawn at its minimum | drawn 42 sites, minimum 38 | test_figures.py::test_every_cell_is_drawn_at_its_brute_force_minimum[htbl_th3] |
@@ -59,14 +64,15 @@ under tests/.
 | area-dcvs_xor3 | 17 | dcvs_xor3 in less area than xor3_1 | 25.180 um^2 against 23.773 um^2 (1.06) | test_figures.py::test_cell_area_is_below_its_nearest_hd_cell[dcvs_xor3] |
 | area-dcvs_maj3 | 17 | dcvs_maj3 in less area than maj3_1 | 17.517 um^2 against 10.010 um^2 (1.75) | test_figures.py::test_cell_area_is_below_its_nearest_hd_cell[dcvs_maj3] |
 | area-htbl_y0 | 17 | htbl_y0 in less area than a221oi_1 | 15.327 um^2 against 8.758 um^2 (1.75) | test_figures.py::test_cell_area_is_below_its_nearest_hd_cell[htbl_y0] |
-| area-tap_2 | - | the tap cell in less area than tapvpwrvgnd_1 | 2.190 um^2 (2 sites: implant islands need 0.41 um of tap width, README) against 1.251 um^2 (1.75) | test_figures.py::test_cell_area_is_below_its_nearest_hd_cell[tap_2] |
+| area-tap_2 | brief | the tap cell in less area than tapvpwrvgnd_1 | 2.190 um^2 (2 sites: implant islands need 0.41 um of tap width, README) against 1.251 um^2 (1.75) | test_figures.py::test_cell_area_is_below_its_nearest_hd_cell[tap_2] |
 | delay-energy-vs-hd | 16, 19 | every logic cell faster and lower in energy than its nearest sky130_fd_sc_hd cell at a typical slew and load (the brief) | not compared cell by cell; at 122.5 ps / 5 fF, tt: htbl_y1 T2_N->Y rise 253.8 ps against a21oi_1 179.9 ps; htbl_y0 fall 135.0 ps against a221oi_1 110.2 ps | none yet (issues 16, 19) |
 | readme-make-block-smoke | 21 | the README's statement that `make block-smoke` routes and is clean | false on a clean clone (see block-smoke) | none yet (issue 21) |
 | readme-report-extracted | 21 | `evlas report extracted` works as the README types it | exits 1: `evlas: name CDL files or give --all` | none yet (issue 21) |
-| progress | 21 | progress at least every 30 s on every long step | `evlas report all --all` silent for 20 min, `evlas char` for up to 13 min (htbl_y0), (measured before the one-thread ngspice fix) `make test` showed its first progress after 10 min | none yet (issue 21) |
+| readme-use-tested | 21 | a test runs each command of the README's "Use" section and checks it exits 0 | no such test | none yet (issue 21) |
+| progress | 21 | progress at least every 30 s on every long step | on 2 cores: `make test` prints nothing for 735 s while it characterises the library (fixture fresh), 107 s for the checks, 62 s for the synthesis; `evlas char` nothing for 260 s while htbl_y0 runs; `make reports` (`evlas report all --all`) nothing for about 3.5 min | none yet (issue 21) |
 | bad-output-path | 21 | a bad output path gives a one-line error, exit 2, nothing written | `evlas synth ... -o FILE` with FILE existing (or a path under a file) ends in a 45-line traceback | none yet (issue 21) |
 | file-modes | 21 | files written with the user's umask | lib/*.lef, *.lib, *.v, docs/cells/*.md, reports/*.md left 0600 | none yet (issue 21) |
-| make-targets | 21 | make targets are file targets: `make lef lib verilog` after `make` does nothing already done | phony targets: re-synthesis and re-characterisation, 34 min to rewrite unchanged files | none yet (issue 21) |
+| make-targets | 21 | make targets are file targets: `make lef lib verilog` after `make` does nothing already done | phony targets: `make lef lib verilog` after `make` synthesises the library again (44 s on 8 cores) and characterises it again (11 min 29 s on 2 cores) to rewrite unchanged files | none yet (issue 21) |
 | next-15-4 | next release | a 15/4 counter of the library's cells | not designed | none yet |
 | next-31-5 | next release | a 31/5 counter | not designed | none yet |
 | next-shared-diffusion | next release | shared-diffusion folding of the differential pair | not built | none yet |

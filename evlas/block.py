@@ -36,6 +36,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cdl
+from .progress import Progress
 from .spice import subckt
 
 TOP = "popcount48"
@@ -514,7 +515,7 @@ def pin_access_report(lef_text: str) -> list[tuple[str, str, int]]:
     return rows
 
 
-def check(res_dir: Path, work: Path, jobs: int | None = None) -> int:
+def check(res_dir: Path, work: Path, jobs: int | None = None, progress=lambda m: None) -> int:
     """Magic DRC (full) and the kit's KLayout deck on the merged GDS of a routed block, and
     netgen LVS of Magic's extraction of that GDS against the routed netlist expanded with the
     hand CDL of each cell.  Writes <work>/report.md; returns 0 only if all three pass."""
@@ -525,15 +526,18 @@ def check(res_dir: Path, work: Path, jobs: int | None = None) -> int:
     gds = res_dir / "6_final.gds"
     top, _, _ = read_verilog((res_dir / "6_final.v").read_text())
     lines = [f"# {top}: checks of {gds}", ""]
+    progress(f"{top}: Magic DRC (full) of the merged GDS")
     s = magic.Session(work / "magic", "drc", ["block_gds.tcl"],
                       [(top, f"evlas_block_drc {magic._word(str(gds))} {top}")])
     mdrc = magic._parse_drc(magic._run(s, 3600), top, work / "magic" / "drc.log")
     lines.append(f"Magic DRC (full): {mdrc.count} errors {mdrc.rules or ''}")
     print(lines[-1], flush=True)
+    progress(f"{top}: KLayout sky130A_mr.drc of the merged GDS")
     kdrc = klayout.drc(gds, top, work / "klayout", threads=jobs or cores(), timeout=3600)
     lines.append(f"KLayout sky130A_mr.drc: {kdrc.count} errors {kdrc.rules or ''}")
     print(lines[-1], flush=True)
     lvs_dir = scratch_dir(work / "lvs")
+    progress(f"{top}: Magic extraction and netgen LVS")
     s = magic.Session(lvs_dir, "extract", ["block_gds.tcl"],
                       [(top, f"evlas_block_extract {magic._word(str(gds))} {top}")])
     magic._run(s, 3600)
@@ -551,8 +555,11 @@ def check(res_dir: Path, work: Path, jobs: int | None = None) -> int:
 def main(argv: list[str]) -> int:
     cmd = argv[0] if argv else ""
     if cmd == "views":
-        lef_out = write_cell_lef(argv[1], Path(argv[2]) / "evlas_d7t_cells.lef")
-        gds = write_cell_gds(argv[1], Path(argv[2]) / "gds")
+        with Progress() as progress:
+            progress(f"cell LEF (Magic lef write) of {argv[1]}")
+            lef_out = write_cell_lef(argv[1], Path(argv[2]) / "evlas_d7t_cells.lef")
+            progress(f"cell GDS (Magic) of {argv[1]}")
+            gds = write_cell_gds(argv[1], Path(argv[2]) / "gds")
         print(f"{lef_out}; {len(gds)} GDS files in {Path(argv[2]) / 'gds'}")
         return 0
     if cmd == "netlist":
@@ -574,7 +581,8 @@ def main(argv: list[str]) -> int:
         print(f"{n.top}: {len(n.insts)} instances, {len(cells)} cell types")
         return 0
     if cmd == "check":
-        return check(Path(argv[1]), Path(argv[2]))
+        with Progress() as progress:
+            return check(Path(argv[1]), Path(argv[2]), progress=progress)
     if cmd == "tapcheck":
         gap, count = tap_gaps(Path(argv[1]).read_text())
         print(f"taps: {count}, largest left-edge gap {gap:.2f} um (limit 27.60)")

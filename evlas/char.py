@@ -44,7 +44,7 @@ from pathlib import Path
 from . import behaviour as behaviour_models
 from . import cdl, magic, sim
 from .model import Cell
-from .reports import write
+from .files import write_text as write
 from .tools import ToolError, require, scratch_dir
 
 __all__ = ["Corner", "CORNERS", "lib_name", "SLEWS", "CharError", "Behaviour", "behaviour", "loads_for",
@@ -947,7 +947,7 @@ def run_corner(corner: Corner, cells: list[dict], work: Path, progress) -> tuple
             path.write_text(deck)
             session.load(path)
             progress(f"{tag}: {len(points)} arc points, {len(leaks)} leakage states ({_n(tend)} ns)")
-            part = collect(corner, [c], points, leaks, parse_measures(session.run(tend, None, tag)))
+            part = collect(corner, [c], points, leaks, parse_measures(session.run(tend, progress, tag)))
             cdeck, cpoints, _ = constraints.build_cons_deck(corner, [c], models)
             if cpoints:
                 cpath = cw / f"cons_{name}.spice"

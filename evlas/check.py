@@ -11,6 +11,7 @@ start and end with a tap, every other row mirrored.
 from __future__ import annotations
 
 import shutil
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -129,6 +130,18 @@ def placements(cells: list[str]) -> dict[str, list[list[str]]]:
     return out
 
 
+class _Counter:
+    """Progress of parallel jobs: 'what (k/n)' as each one ends."""
+
+    def __init__(self, progress):
+        self.progress, self.done, self.lock = progress, 0, threading.Lock()
+
+    def __call__(self, what: str, total: int) -> None:
+        with self.lock:
+            self.done += 1
+            self.progress(f"{what} done ({self.done}/{total})")
+
+
 def check(mag_dir: Path, cells: list[Cell], widths: dict[str, float], workdir: Path,
           jobs: int = 4, max_row_um: float = 40.0, progress=print) -> dict[str, CellCheck]:
     """Run every check on the cells whose .mag files are in mag_dir."""
@@ -151,13 +164,16 @@ def check(mag_dir: Path, cells: list[Cell], widths: dict[str, float], workdir: P
     with ThreadPoolExecutor(jobs) as pool:
         list(pool.map(lambda kv: magic.build_array(work, kv[0], kv[1], work), {**places, **arrays}.items()))
     tops = list(places) + list(arrays)
-    progress(f"Magic DRC (full) on {len(tops)} layouts")
+    progress(f"Magic DRC (full) on {len(tops)} layouts in {min(jobs, len(tops))} Magic runs")
     drc = magic.drc(work, tops, work, jobs=jobs)
     progress(f"GDS and KLayout DRC ({len(tops)} layouts)")
+    count = _Counter(progress)
 
     def kl(top: str):
         gds = magic.write_gds(work, top, work / "gds" / f"{top}.gds", workdir=work / "gds" / top)
-        return top, klayout.drc(gds, top, work / "klayout" / top, threads=1)
+        out = top, klayout.drc(gds, top, work / "klayout" / top, threads=1)
+        count(f"KLayout DRC {top}", len(tops))
+        return out
 
     with ThreadPoolExecutor(jobs) as pool:
         kres = dict(pool.map(kl, tops))
@@ -172,15 +188,19 @@ def check(mag_dir: Path, cells: list[Cell], widths: dict[str, float], workdir: P
             if rules:
                 results[o].rules[place] = rules
     progress(f"extraction and netgen LVS of {len(cells)} cells")
+    count = _Counter(progress)
 
     def lvs(cell: Cell):
         d = work / "lvs" / cell.name
         sp = magic.extract(work, cell.name, d)
         if not cell.devices:
-            return cell.name, _pins_only(cell, sp)
-        ref = d / f"{cell.name}_ref.spice"
-        ref.write_text(subckt(cell))
-        return cell.name, netgen.lvs(sp, cell.name, ref, cell.name, d)
+            out = cell.name, _pins_only(cell, sp)
+        else:
+            ref = d / f"{cell.name}_ref.spice"
+            ref.write_text(subckt(cell))
+            out = cell.name, netgen.lvs(sp, cell.name, ref, cell.name, d)
+        count(f"LVS {cell.name}", len(cells))
+        return out
 
     with ThreadPoolExecutor(jobs) as pool:
         for name, res in pool.map(lvs, cells):

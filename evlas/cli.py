@@ -8,17 +8,23 @@ import time
 from pathlib import Path
 
 from . import cdl, euler, reports, synth, taps
+from .files import OutputPathError, output_dir, output_file, write_text
 from .fold import FoldError, fold
+from .progress import Progress
 from .route import RouteError
 from .rules import template
 from .synth import synth_many
 from .tools import PdkMissing, ToolError, ToolMissing, cores
 
 
-def _cells_arg(args) -> list[Path]:
+def _all_cells(args) -> list[Path]:
+    return sorted(Path(p) for p in glob.glob(str(Path(args.cells) / "*.spice")))
+
+
+def _cells_arg(args, default_all: bool = False) -> list[Path]:
     files = [Path(f) for f in args.cdl]
-    if args.all:
-        files += sorted(Path(p) for p in glob.glob(str(Path(args.cells) / "*.spice")))
+    if args.all or (default_all and not files):
+        files += _all_cells(args)
     if not files:
         raise SystemExit("evlas: name CDL files or give --all")
     for f in files:
@@ -34,7 +40,13 @@ def cmd_synth(args) -> int:
     for f in files:
         cdl.read(f)  # every file is read before anything is written
     t0 = time.perf_counter()
+    progress = args.progress
+    waiting = [f.stem for f in files]
+    progress(f"synth: {len(files)} files on {min(args.jobs, len(files))} processes: {', '.join(waiting)}")
     for i, (f, results, dt) in enumerate(synth_many(files, t, out, args.effort, args.jobs), 1):
+        waiting.remove(f.stem)
+        progress(f"synth: {f.stem} done ({i}/{len(files)})"
+                 + (f"; still running or queued: {', '.join(waiting)}" if waiting else ""))
         for r in results:
             print(f"[{i}/{len(files)}] {r.cell:22s} {r.sites:3d} sites {r.width_um:6.2f} um "
                   f"{r.area_um2:7.3f} um^2  {r.devices:3d} fets  {r.breaks} breaks  {dt:5.2f} s  -> {r.mag}",
@@ -47,6 +59,7 @@ def cmd_euler(args) -> int:
     t = template(args.template)
     for f in _cells_arg(args):
         for cell in cdl.read(f):
+            args.progress(f"euler: ordering {cell.short}")
             folded = fold(cell, t.max_w, t.min_w)
             pdn, pun = euler.split(folded.devices)
             o = synth.ordering(folded, t, args.effort)
@@ -61,6 +74,7 @@ def cmd_euler(args) -> int:
                 print(f"  own well taps (taps=ends): {taps.SITES} sites at each end, "
                       f"{o.sites + 2 * taps.SITES} sites in all")
             if args.minimum:
+                args.progress(f"euler: brute-force minimum of {cell.short} ({args.nodes} nodes at most)")
                 m = euler.minimum(pdn, pun, t, args.nodes)
                 if m.proven:
                     how = "the lower bound met" if m.sites == m.lower else "search finished"
@@ -88,13 +102,11 @@ def cmd_check(args) -> int:
         tap = Path(args.cells) / "tap_2.spice"
         cells += cdl.read(tap)
         widths[cells[-1].name] = _mag_width(mag / f"{cells[-1].name}.mag")
-    t0 = time.perf_counter()
-    res = check(mag, cells, widths, Path(args.work), jobs=args.jobs,
-                progress=lambda m: print(f"[{time.perf_counter() - t0:6.1f} s] {m}", flush=True))
+    res = check(mag, cells, widths, Path(args.work), jobs=args.jobs, progress=args.progress)
     text = reports.check_table(res)
     print(text)
     if args.report:
-        reports.write(Path(args.report), "# Checks\n\nMagic DRC (full), KLayout sky130A_mr.drc (feol, beol, "
+        write_text(Path(args.report), "# Checks\n\nMagic DRC (full), KLayout sky130A_mr.drc (feol, beol, "
                       "offgrid) and netgen LVS, written by `evlas check`.\n\n" + text)
     bad = [n for n, r in res.items() if not r.clean]
     if bad:
@@ -112,23 +124,48 @@ def _mag_width(path: Path) -> float:
 
 
 def cmd_report(args) -> int:
+    """The reports cover the cells named, or with none named every cells/*.spice (as --all);
+    extracted.md those of them with a vector bench."""
     t = template(args.template)
-    files = _cells_arg(args)
+    files = _cells_arg(args, default_all=True)
+    written = []
     if args.which in ("euler", "all"):
-        reports.write(Path(args.reports) / "euler.md",
-                      reports.euler_report(files, t, args.nodes, Path(args.mag)))
+        written.append(write_text(Path(args.reports) / "euler.md",
+                                  reports.euler_report(files, t, args.nodes, Path(args.mag), args.progress)))
     if args.which in ("area", "all"):
-        reports.write(Path(args.reports) / "area.md", reports.area_report(files, t))
+        written.append(write_text(Path(args.reports) / "area.md", reports.area_report(files, t, args.progress)))
     if args.which == "extracted":
-        reports.write(Path(args.reports) / "extracted.md",
-                      reports.extracted_report(Path(args.mag).resolve(), Path(args.work).resolve(),
-                                               cores()))
+        names = reports.simulated([c.short for f in files for c in cdl.read(f)])
+        if not names:
+            raise SystemExit(f"evlas: none of {', '.join(str(f) for f in files)} has a vector bench "
+                             f"(those are {', '.join(reports.SIMULATED)})")
+        for n in names:
+            if not (Path(args.mag) / f"evlas__{n}.mag").is_file():
+                raise SystemExit(f"evlas: {Path(args.mag) / ('evlas__' + n + '.mag')} is missing: "
+                                 "run evlas synth first")
+        args.progress(f"extracted.md: {len(names)} cells: {', '.join(names)}")
+        written.append(write_text(Path(args.reports) / "extracted.md",
+                                  reports.extracted_report(Path(args.mag).resolve(), Path(args.work).resolve(),
+                                                           args.jobs, names, args.progress)))
+    for w in written:
+        print(f"wrote {w}")
     return 0
+
+
+def _check_outputs(args) -> None:
+    """Every output path of the command, before it does anything (evlas/files.py)."""
+    for dest, kind, flag in getattr(args, "outputs", ()):
+        value = getattr(args, dest, None)
+        if value is None:
+            continue
+        (output_dir if kind == "dir" else output_file)(value, flag)
 
 
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(prog="evlas", description="standard-cell layout synthesis for SKY130")
     p.add_argument("--template", default="d7t", help="cell template (default d7t)")
+    quiet = "no progress lines (they go to stderr, at least every 30 s on long steps)"
+    p.add_argument("-q", "--quiet", action="store_true", help=quiet)
     sub = p.add_subparsers(dest="cmd", required=True)
 
     def files(sp):
@@ -136,6 +173,7 @@ def main(argv=None) -> int:
         sp.add_argument("--all", action="store_true", help="every cells/*.spice")
         sp.add_argument("--cells", default="cells", help="folder of the cell CDL (default cells)")
         sp.add_argument("--template", default=argparse.SUPPRESS)
+        sp.add_argument("-q", "--quiet", action="store_true", default=argparse.SUPPRESS, help=quiet)
 
     s = sub.add_parser("synth", help="CDL -> Magic .mag")
     files(s)
@@ -145,7 +183,7 @@ def main(argv=None) -> int:
               "branch-and-bound nodes); default 0.3")
     s.add_argument("--effort", type=float, default=0.3, help=effort)
     s.add_argument("-j", "--jobs", type=int, default=None, help="parallel processes (default: cores)")
-    s.set_defaults(func=cmd_synth)
+    s.set_defaults(func=cmd_synth, outputs=[("output", "dir", "-o")])
 
     e = sub.add_parser("euler", help="print chains, breaks and width in sites")
     files(e)
@@ -161,24 +199,31 @@ def main(argv=None) -> int:
     c.add_argument("--work", default="build/check")
     c.add_argument("--report", default=None, help="write the table to this markdown file")
     c.add_argument("-j", "--jobs", type=int, default=None)
-    c.set_defaults(func=cmd_check)
+    c.set_defaults(func=cmd_check, outputs=[("work", "dir", "--work"), ("report", "file", "--report")])
 
-    r = sub.add_parser("report", help="write reports/euler.md and reports/area.md")
-    files(r)
+    r = sub.add_parser("report", help="write reports/euler.md and reports/area.md, or reports/extracted.md "
+                                      "(the cells named, default every cells/*.spice)")
     r.add_argument("which", choices=["euler", "area", "all", "extracted"])
+    files(r)
     r.add_argument("--mag", default="build/mag")
     r.add_argument("--work", default="build/extracted")
     r.add_argument("--reports", default="reports")
     r.add_argument("--nodes", type=int, default=euler.MINIMUM_NODES, help=nodes)
-    r.set_defaults(func=cmd_report)
+    r.add_argument("-j", "--jobs", type=int, default=None)
+    r.set_defaults(func=cmd_report, outputs=[("reports", "dir", "--reports"), ("work", "dir", "--work")])
     from .views import add_commands
-    add_commands(sub)
+    add_commands(sub, quiet)
 
     args = p.parse_args(argv)
     if getattr(args, "jobs", 1) is None:
         args.jobs = cores()
     try:
-        return args.func(args)
+        _check_outputs(args)
+        with Progress(quiet=args.quiet) as args.progress:
+            return args.func(args)
+    except OutputPathError as err:
+        print(f"evlas: {err}", file=sys.stderr)
+        return 2
     except cdl.CdlError as err:
         print(f"evlas: {err}", file=sys.stderr)
         return 2

@@ -18,7 +18,8 @@ from .char import mag_area
 from .constraints import CONS_SLEWS, CONS_TYPICAL
 from .liberty import lookup, read_tables
 from .model import Cell
-from .reports import KIT_NEAREST, write
+from .files import write_text as write
+from .reports import KIT_NEAREST
 from .rules import template
 from .tools import ToolError, cores, pdk_file, require, run, scratch_dir
 from .verilog import TYPICAL_LOAD, TYPICAL_SLEW

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from . import magic
 from .magic import MagicError, Session
-from .reports import write
+from .files import write_text as write
 from .rules import template
 from .tools import pdk_file, scratch_dir
 

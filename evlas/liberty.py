@@ -23,7 +23,7 @@ import datetime as _dt
 import re
 from pathlib import Path
 
-from .reports import write
+from .files import write_text as write
 
 __all__ = ["LIBRARY", "lib_path", "liberty_text", "write_liberty", "lookup", "read_tables"]
 

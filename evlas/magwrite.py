@@ -1,11 +1,10 @@
 """The .mag writer: a routed cell to a Magic layout (magscale 1 2, database units)."""
 from __future__ import annotations
 
-import os
-import tempfile
 from collections import defaultdict
 from pathlib import Path
 
+from .files import write_text
 from .geometry import Rect
 from .route import Routed
 from .rules import Rules
@@ -110,12 +109,4 @@ def mag_text(routed: Routed, lef_class: str = "CORE") -> str:
 
 def write_mag(routed: Routed, out_dir: str | Path, lef_class: str = "CORE") -> Path:
     """Write <cell>.mag atomically into out_dir (nothing half-written is left behind)."""
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    text = mag_text(routed, lef_class)
-    path = out_dir / f"{routed.placed.cell.name}.mag"
-    fd, tmp = tempfile.mkstemp(dir=out_dir, prefix=".tmp_", suffix=".mag")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.replace(tmp, path)
-    return path
+    return write_text(Path(out_dir) / f"{routed.placed.cell.name}.mag", mag_text(routed, lef_class))

@@ -1,11 +1,9 @@
 """Short markdown reports: euler.md (width against the brute-force minimum), area.md, checks."""
 from __future__ import annotations
 
-import os
-import tempfile
 from pathlib import Path
 
-from . import cdl, euler, synth, taps
+from . import behaviour, cdl, euler, synth, taps
 from .fold import fold
 from .place import place_bare
 from .rules import Template
@@ -21,15 +19,6 @@ KIT_NEAREST = {
     "dcvs_and2": "and2_1", "dcvs_xor2": "xor2_1", "dcvs_xor3": "xor3_1", "dcvs_maj3": "maj3_1",
     "htbl_y2": "inv_1", "htbl_y1": "a21oi_1", "htbl_y0": "a221oi_1",
 }
-
-
-def write(path: Path, text: str) -> None:
-    """Write atomically: a report is either the old one or the whole new one."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=".tmp_")
-    with os.fdopen(fd, "w") as f:
-        f.write(text)
-    os.replace(tmp, path)
 
 
 def _drawn_sites(mag_dir: Path, cell: str, t: Template) -> str:
@@ -69,7 +58,7 @@ def _euler_rows(f: Path, t: Template, max_nodes: int | None, mag_dir: Path) -> l
 
 
 def euler_report(files: list[Path], t: Template, max_nodes: int | None = euler.MINIMUM_NODES,
-                 mag_dir: Path = Path("build/mag")) -> str:
+                 mag_dir: Path = Path("build/mag"), progress=lambda m: None) -> str:
     """reports/euler.md: counts only, so the same text on any machine."""
     rows = ["# Diffusion ordering: synthesised width against the brute-force minimum", "",
             "Written by `evlas report euler`. *synth* is the order `evlas synth` draws (greedy from "
@@ -90,7 +79,8 @@ def euler_report(files: list[Path], t: Template, max_nodes: int | None = euler.M
             "(evlas/taps.py).", "",
             "| cell | fets | columns | synth sites | drawn sites | breaks | minimum sites | search | trails n/p |",
             "|---|---|---|---|---|---|---|---|---|"]
-    for f in files:
+    for k, f in enumerate(files, 1):
+        progress(f"euler.md: ordering and brute-force minimum of {f.stem} ({k}/{len(files)})")
         rows += _euler_rows(f, t, max_nodes, mag_dir)
     return "\n".join(rows) + "\n"
 
@@ -104,14 +94,15 @@ def _kit_bbox(name: str) -> tuple[float, float]:
     raise ValueError(f"{mag} has no FIXED_BBOX")
 
 
-def area_report(files: list[Path], t: Template) -> str:
+def area_report(files: list[Path], t: Template, progress=lambda m: None) -> str:
     from .synth import synth_cell
     rows = ["# Area against sky130_fd_sc_hd", "",
             f"Written by `evlas report area`. evlas d7t: {t.height} um rows, {t.site} um sites; "
             "sky130_fd_sc_hd: 2.72 um rows, 0.46 um sites (sizes from the kit's .mag FIXED_BBOX).", "",
             "| evlas cell | sites | area um^2 | fingers | hd cell | hd sites | hd area um^2 | ratio |",
             "|---|---|---|---|---|---|---|---|"]
-    for f in files:
+    for k, f in enumerate(files, 1):
+        progress(f"area.md: synthesising {f.stem} ({k}/{len(files)})")
         for cell in cdl.read(f):
             r = synth_cell(cell, t, None)
             kit = KIT_NEAREST.get(cell.short)
@@ -152,19 +143,34 @@ def _counter_area(files: list[Path], t: Template) -> str:
             f"{4 * fa_fets} transistors; ratio {area / (4 * kw * kh):.2f}.")
 
 
-SIMULATED = [f"htbl_th{t}" for t in range(1, 8)] + ["htbl_y0", "htbl_y1", "htbl_y2", "dcvs_and2",
-                                                     "dcvs_xor2", "dcvs_xor3", "dcvs_maj3"]
+SIMULATED = list(behaviour.MODELS)   # the cells with a vector bench (evlas/sim.py)
 
 
-def extracted_report(mag_dir: Path, work: Path, jobs: int = 4) -> str:
+def simulated(names: list[str]) -> list[str]:
+    """The cells among `names` (short names) that have a vector bench, in the report's order."""
+    return [c for c in SIMULATED if c in names]
+
+
+def extracted_report(mag_dir: Path, work: Path, jobs: int = 4, cells: list[str] = SIMULATED,
+                     progress=lambda m: None) -> str:
     """Every vector at tt and ss, and the ss margins, on the extraction with parasitics."""
     from concurrent.futures import ThreadPoolExecutor
     from . import magic, sim
+    done = []
 
     def one(cell: str):
+        progress(f"extracted.md: {cell}: extraction")
         pex = magic.extract(mag_dir, f"evlas__{cell}", work / cell, pex=True)
-        vec = {k: sim.vectors(cell, k, work / cell / f"v_{k}", netlist=pex) for k in ("tt", "ss")}
-        mar = sim.margin(cell, work / cell / "m", "ss", netlist=pex) if cell.startswith("htbl_th") else None
+        vec = {}
+        for k in ("tt", "ss"):
+            progress(f"extracted.md: {cell}: every vector at {k}")
+            vec[k] = sim.vectors(cell, k, work / cell / f"v_{k}", netlist=pex)
+        mar = None
+        if cell.startswith("htbl_th"):
+            progress(f"extracted.md: {cell}: margin at ss")
+            mar = sim.margin(cell, work / cell / "m", "ss", netlist=pex)
+        done.append(cell)
+        progress(f"extracted.md: {cell} done ({len(done)}/{len(cells)})")
         return cell, vec, mar
 
     rows = ["# After extraction", "",
@@ -177,7 +183,7 @@ def extracted_report(mag_dir: Path, work: Path, jobs: int = 4) -> str:
                "of two placements of the ones):", "",
                "| cell | s = T-1: dV (V), decided | s = T: dV (V), decided |", "|---|---|---|"]
     with ThreadPoolExecutor(jobs) as pool:
-        for cell, vec, mar in pool.map(one, SIMULATED):
+        for cell, vec, mar in pool.map(one, cells):
             tt, ss = vec["tt"], vec["ss"]
             rows.append(f"| {cell} | {len(tt.mismatches)}/{tt.samples} | {tt.min_high:.3f} / {tt.max_low:.3f} | "
                         f"{len(ss.mismatches)}/{ss.samples} | {ss.min_high:.3f} / {ss.max_low:.3f} |")
@@ -189,7 +195,7 @@ def extracted_report(mag_dir: Path, work: Path, jobs: int = 4) -> str:
                     ok = "right" if w.resolved_to == w.expected else "WRONG"
                     cols.append(f"{w.diff:+.3f}, {ok}")
                 margins.append(f"| {cell} | " + " | ".join(cols) + " |")
-    return "\n".join(rows + margins) + "\n"
+    return "\n".join(rows + (margins if len(margins) > 5 else [])) + "\n"
 
 
 def check_table(res: dict) -> str:

@@ -31,6 +31,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import behaviour, cdl, spice, tools
+from .files import write_text
+from .progress import Progress
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -609,10 +611,13 @@ def threshold_cells() -> list[str]:
     return sorted(n for n, mm in behaviour.MODELS.items() if mm.kind == "threshold")
 
 
-def margin_table(work: Path | str, corner_name: str | Corner = "ss") -> list[MarginResult]:
+def margin_table(work: Path | str, corner_name: str | Corner = "ss", progress=lambda m: None) -> list[MarginResult]:
     """The margin test of every threshold gate."""
-    work = Path(work)
-    return [margin(cellname, work / cellname, corner_name) for cellname in threshold_cells()]
+    work, cells, out = Path(work), threshold_cells(), []
+    for k, cellname in enumerate(cells, 1):
+        progress(f"margin of {cellname} ({k}/{len(cells)})")
+        out.append(margin(cellname, work / cellname, corner_name))
+    return out
 
 
 def margin_markdown(results: list[MarginResult]) -> str:
@@ -647,10 +652,10 @@ def margin_markdown(results: list[MarginResult]) -> str:
 
 
 def margin_report(path: Path | str = ROOT / "reports" / "margin.md", work: Path | str = ROOT / "build" / "sim" / "margin",
-                  corner_name: str = "ss") -> list[MarginResult]:
-    results = margin_table(work, corner_name)
+                  corner_name: str = "ss", progress=lambda m: None) -> list[MarginResult]:
+    results = margin_table(work, corner_name, progress)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(margin_markdown(results))
+    write_text(Path(path), margin_markdown(results))
     return results
 
 
@@ -667,16 +672,22 @@ def main(argv: list[str] | None = None) -> int:
     mg.add_argument("--out", default=str(ROOT / "reports" / "margin.md"))
     mg.add_argument("--work", default=str(ROOT / "build" / "sim" / "margin"))
     a = ap.parse_args(argv)
+    with Progress() as progress:
+        return _main(a, progress)
+
+
+def _main(a, progress) -> int:
     if a.cmd == "vectors":
         bad = 0
         for cname in a.cells:
+            progress(f"every vector of {cname} at {a.corner}")
             r = vectors(cname, a.corner, Path(a.work) / f"{cname}_{a.corner}", a.netlist)
             print(r.summary(), "OK" if r.ok else "FAIL")
             for mm in r.mismatches[:10]:
                 print("   ", mm)
             bad += not r.ok
         return 1 if bad else 0
-    res = margin_report(a.out, a.work)
+    res = margin_report(a.out, a.work, progress=progress)
     print(Path(a.out).read_text())
     return 0 if all(r.ok for r in res) else 1
 

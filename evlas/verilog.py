@@ -17,7 +17,7 @@ from pathlib import Path
 
 from .constraints import CONS_TYPICAL
 from .liberty import lookup
-from .reports import write
+from .files import write_text as write
 
 __all__ = ["verilog_text", "write_verilog", "TYPICAL_SLEW", "TYPICAL_LOAD", "typical"]
 

@@ -12,8 +12,8 @@ the library's list lib/evlas_d7t.cells (the cells the committed views cover).
 """
 from __future__ import annotations
 
+import argparse
 import glob
-import time
 from pathlib import Path
 
 from . import cdl
@@ -29,6 +29,7 @@ __all__ = ["add_commands", "library_cells", "MANIFEST"]
 
 ROOT = Path(__file__).resolve().parent.parent
 MANIFEST = ROOT / "lib" / "evlas_d7t.cells"
+MANIFEST_ARG = "lib/evlas_d7t.cells"   # the command line's default: relative, as cells/ and build/ are
 
 
 def library_cells(manifest: Path = MANIFEST, cells_dir: Path = ROOT / "cells") -> list[Path]:
@@ -71,11 +72,6 @@ def _corners(args) -> list[str]:
     return ks
 
 
-def _progress():
-    t0 = time.perf_counter()
-    return lambda m: print(f"[{time.perf_counter() - t0:6.1f} s] {m}", flush=True)
-
-
 def _results(args, corners: list[str]) -> dict[str, dict]:
     return {k: load_results(Path(args.char) / f"{k}.json") for k in corners}
 
@@ -83,7 +79,7 @@ def _results(args, corners: list[str]) -> dict[str, dict]:
 def cmd_char(args) -> int:
     files = _files(args)
     corners = _corners(args)
-    p = _progress()
+    p = args.progress
     p(f"characterising {len(_names(files))} cells at {', '.join(corners)} (one ngspice session per corner)")
     paths = characterise(files, Path(args.mag), Path(args.char), Path(args.work) / "char", corners,
                          jobs=args.jobs or cores(), progress=p)
@@ -91,8 +87,9 @@ def cmd_char(args) -> int:
         res = load_results(path)
         arcs = sum(len(c["arcs"]) for c in res["cells"].values())
         cons = sum(len(c.get("constraints", [])) for c in res["cells"].values())
-        p(f"{k} ({lib_name(CORNERS[k])}): {len(res['cells'])} cells, {arcs} arcs x 49 points, "
-          f"{cons} setup/hold groups x 2 x {len(CONS_SLEWS) ** 2} points, ngspice {res['seconds']:.1f} s -> {path}")
+        print(f"{k} ({lib_name(CORNERS[k])}): {len(res['cells'])} cells, {arcs} arcs x 49 points, "
+              f"{cons} setup/hold groups x 2 x {len(CONS_SLEWS) ** 2} points, ngspice {res['seconds']:.1f} s "
+              f"-> {path}")
     return 0
 
 
@@ -114,6 +111,7 @@ def cmd_lib(args) -> int:
 
 def cmd_lef(args) -> int:
     names = _names(_files(args))
+    args.progress(f"lef: Magic lef write of {len(names)} cells")
     lef, tlef = write_lef(Path(args.mag), names, Path(args.lib) / CELL_LEF,
                           Path(args.lib) / TECH_LEF, Path(args.work) / "lef")
     for p in (lef, tlef):
@@ -129,17 +127,19 @@ def cmd_verilog(args) -> int:
 
 def cmd_datasheet(args) -> int:
     write_datasheets(_files(args), Path(args.mag), _results(args, _corners(args)), Path(args.docs),
-                     Path(args.work) / "datasheet", args.jobs, progress=_progress())
+                     Path(args.work) / "datasheet", args.jobs, progress=args.progress)
     return 0
 
 
-def add_commands(sub) -> None:
+def add_commands(sub, quiet: str = "no progress lines") -> None:
     """Add char, lef, lib, verilog and datasheet to the `evlas` argument subparsers."""
     def common(sp, corners=True):
         sp.add_argument("cdl", nargs="*", help="hand-written CDL files (default: lib/evlas_d7t.cells)")
         sp.add_argument("--all", action="store_true", help="every cells/*.spice")
         sp.add_argument("--cells", default="cells", help="folder of the cell CDL (default cells)")
-        sp.add_argument("--manifest", default=str(MANIFEST), help="the library's cell list")
+        sp.add_argument("--manifest", default=MANIFEST_ARG,
+                        help=f"the library's cell list (default {MANIFEST_ARG})")
+        sp.add_argument("-q", "--quiet", action="store_true", default=argparse.SUPPRESS, help=quiet)
         sp.add_argument("--mag", default="build/mag", help=".mag files of `evlas synth`")
         sp.add_argument("--char", default="build/char", help="results of `evlas char` (JSON)")
         sp.add_argument("--lib", default="lib", help="output folder of the views (default lib)")
@@ -150,17 +150,17 @@ def add_commands(sub) -> None:
 
     s = sub.add_parser("char", help="ngspice characterisation of the extracted layouts (NLDM, power, leakage)")
     common(s)
-    s.set_defaults(func=cmd_char)
+    s.set_defaults(func=cmd_char, outputs=[("char", "dir", "--char"), ("work", "dir", "--work")])
     s = sub.add_parser("lib", help="Liberty files from the characterisation")
     common(s)
-    s.set_defaults(func=cmd_lib)
+    s.set_defaults(func=cmd_lib, outputs=[("lib", "dir", "--lib")])
     s = sub.add_parser("lef", help="cell LEF (Magic lef write) and tech LEF")
     common(s, corners=False)
-    s.set_defaults(func=cmd_lef)
+    s.set_defaults(func=cmd_lef, outputs=[("lib", "dir", "--lib"), ("work", "dir", "--work")])
     s = sub.add_parser("verilog", help="behavioural Verilog with specify path delays")
     common(s)
-    s.set_defaults(func=cmd_verilog)
+    s.set_defaults(func=cmd_verilog, outputs=[("lib", "dir", "--lib")])
     s = sub.add_parser("datasheet", help="docs/cells/<cell>.md with a layout picture")
     common(s)
     s.add_argument("--docs", default="docs/cells")
-    s.set_defaults(func=cmd_datasheet)
+    s.set_defaults(func=cmd_datasheet, outputs=[("docs", "dir", "--docs"), ("work", "dir", "--work")])

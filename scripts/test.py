@@ -6,6 +6,11 @@
 Stages: the install (scripts/deps.sh), then each test file and each long session or module
 fixture (tests/conftest.py writes their times to build/test/).  Exit status: pytest's, or
 deps.sh's when the install fails; a run with a skipped or deselected test fails.
+
+Progress: the tests send the running test and the steps of long fixtures (which cell, which
+arc) on a pipe (EVLAS_PROGRESS_FD); one of them is printed to stderr at most every 20 s, and
+the last again when 20 s pass without one (evlas/progress.py), so the run is never silent for
+30 s.  pytest's own output passes through, a progress line starting on a line of its own.
 """
 from __future__ import annotations
 
@@ -13,11 +18,52 @@ import json
 import os
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "build" / "test"
+sys.path.insert(0, str(ROOT))
+from evlas.progress import EVERY, Progress  # noqa: E402  (standard library only)
+
+
+def run_pytest(cmd: list[str], env: dict, out=sys.stdout, err=sys.stderr) -> int:
+    """pytest with its output passed through and the tests' progress lines printed (see above)."""
+    r, w = os.pipe()
+    proc = subprocess.Popen(cmd, cwd=ROOT, env=dict(env, EVLAS_PROGRESS_FD=str(w)), pass_fds=(w,),
+                            stdout=subprocess.PIPE)
+    os.close(w)
+    lock = threading.Lock()
+    midline = [False]
+
+    def newline() -> None:   # a progress line starts on a line of its own
+        with lock:
+            if midline[0]:
+                out.write("\n")
+                out.flush()
+                midline[0] = False
+
+    progress = Progress(stream=err, throttle=EVERY, before=newline)
+
+    def listen() -> None:
+        with os.fdopen(r, "r", errors="replace") as f:
+            for line in f:
+                progress(line.rstrip("\n"))
+
+    listener = threading.Thread(target=listen, daemon=True)
+    listener.start()
+    with progress:
+        assert proc.stdout is not None
+        while chunk := os.read(proc.stdout.fileno(), 4096):
+            text = chunk.decode(errors="replace")
+            with lock:
+                out.write(text)
+                out.flush()
+                midline[0] = not text.endswith("\n")
+        status = proc.wait()
+    listener.join(timeout=5)
+    return status
 
 
 def main() -> int:
@@ -32,8 +78,7 @@ def main() -> int:
             (RESULTS / f).unlink(missing_ok=True)
         env = dict(os.environ, EVLAS_TEST_RESULTS=str(RESULTS))
         t1 = time.monotonic()
-        status = subprocess.run([py, "-m", "pytest", "-q", "-ra", "-p", "no:cacheprovider", "tests"],
-                                cwd=ROOT, env=env).returncode
+        status = run_pytest([py, "-m", "pytest", "-q", "-ra", "-p", "no:cacheprovider", "tests"], env)
         wall = time.monotonic() - t1
         if (RESULTS / "stages.json").is_file():
             stages += list(json.loads((RESULTS / "stages.json").read_text()).items())

@@ -315,7 +315,7 @@ def test_every_input_of_a_dual_rail_cell_has_a_timing_arc(cell):
 # --- with the tools --------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def fresh(library, tmp_path_factory):
+def fresh(library, tmp_path_factory, progress):
     """Every cell of the library (synthesised once per session) extracted and characterised
     afresh, its Liberty and LEF regenerated."""
     mag, _ = library
@@ -324,7 +324,7 @@ def fresh(library, tmp_path_factory):
     work = tmp_path_factory.mktemp("work")
     out = tmp_path_factory.mktemp("out")
     paths = char.characterise(files, mag, out / "char", work, list(CORNERS), jobs=tools.cores(),
-                              progress=lambda m: None)
+                              progress=progress)
     res = {k: char.load_results(p) for k, p in paths.items()}
     libs = {k: liberty.write_liberty(r, out) for k, r in res.items()}
     lef_path, tlef_path = lef.write_lef(mag, names, out / CLEF, out / TLEF, work / "lef")

@@ -7,7 +7,7 @@ and checks them with Magic, the kit's KLayout deck and netgen.
 
 ## Set-up on a fresh machine: two commands
 
-    make        # installs what it needs, builds every cell, checks them, writes the reports
+    make        # installs what it needs, builds every cell, checks them, writes the views
     make test   # installs what it needs, runs the tests
 
 Both install the Python package (`pip install -e '.[test]'`: networkx, pytest) and, where
@@ -17,6 +17,14 @@ is missing, deps.sh stops and says how to build Magic 8.3 from its source. OpenR
 have no Debian package either: they are checked, and when missing named with how to get them
 (an error for `make test`, which uses both; a warning for `make`). The SKY130 kit must be at
 `$PDK_ROOT/sky130A` (default `/opt/pdk`). Nothing is read from `$HOME`.
+
+`make` synthesises every cells/*.spice into build/mag, checks them (reports/check.md), writes
+reports/euler.md and reports/area.md, characterises the library's cells (build/char) and writes
+their views (lib/, docs/cells/). Its targets are files with their dependencies (the CDL,
+evlas's sources, the step before; a stamp stands for a step of many files): what is up to date
+is not made again, so `make lef lib verilog` right after `make` does nothing, and after a cell's
+CDL changes it synthesises and characterises again. reports/margin.md and reports/extracted.md
+are not part of `make`: they come from `python3 -m evlas.sim margin` and `evlas report extracted`.
 
 `.ci/run` runs `make test` (`scripts/test.py`), which ends with a time per stage (the install,
 each long fixture, each test file), the line `N passed, N failed`, and the list of what is not
@@ -29,7 +37,7 @@ checks in every placement (107 s).
 
 UNMET.md, at the root, is the one list of every figure, cell, view, row or fault of the brief and
 of the open issues that is not built or not met yet, each with its id, the issue that answers it,
-the figure measured and the tests that show it. A test named there runs as a strict expected
+the figure measured and the tests that show it, where there are any yet. A test named there runs as a strict expected
 failure of its checks (tests/unmet.py reads the list): when it starts to pass, CI fails until
 the row goes; when it crashes instead, CI fails too. No test is skipped, deselected or expected
 to fail any other way: a skip, or an expected failure that the list does not name, is a failure
@@ -43,12 +51,22 @@ to fail any other way: a skip, or an expected failure that the list does not nam
     evlas euler cells/buf_4.spice --minimum   # ... and the brute-force minimum (--nodes N)
     evlas check --all                 # Magic DRC (full), KLayout kit deck, extraction, netgen LVS
     evlas report all --all            # reports/euler.md, reports/area.md
-    evlas report extracted            # reports/extracted.md: the cells after extraction
+    evlas report extracted            # reports/extracted.md: the cells after extraction (those with a bench)
     evlas char --corners tt,ss        # one ngspice session per corner -> build/char
     make lef lib verilog datasheet    # lib/evlas_d7t.lef, evlas_d7t__nom.tlef, .lib (tt, ss), .v; docs/cells/*.md
     make bench                        # times and search counts of synthesis and characterisation
 
-The Python API has the same names: `fold(cell, max_w)` (evlas.fold), `euler_chains(pdn, pun,
+Every command above is run as typed by tests/test_readme.py, in a small project folder whose
+cells/ holds inv_1, buf_4, htbl_y2, tap_2 and the fills, and exits 0 there. Long steps print
+progress to stderr, at least every 30 s (which cell, which arc, how far: a step that runs silent
+is named again with "still" every 20 s); `-q` (`evlas -q ...` or `evlas synth -q ...`) turns it
+off. Results (the tables, "wrote ...") go to stdout. An output path that cannot be written (a
+file where a folder is wanted, a path under a file, a folder where a file is wanted) stops the
+command before it does anything, with one line naming the path and exit status 2
+(`evlas: -o build/x: exists and is not a folder`). Files are written whole (a reader sees the old
+file or the new one) with the mode your umask gives (0644 under umask 022).
+
+The Python API has the same names: `fold(cell, template.max_w, template.min_w)` (evlas.fold), `euler_chains(pdn, pun,
 template)` (evlas.euler), `place(cell, columns, template)` (evlas.place),
 `route(placed, tracks)` (evlas.route), `write_mag(routed, out_dir)` (evlas.magwrite).
 Synthesis is deterministic: the ordering search is bounded by a count of steps
@@ -58,10 +76,11 @@ Synthesis is deterministic: the ordering search is bounded by a count of steps
 order meets the search's lower bound, and tests/test_reports.py regenerates reports/euler.md
 and compares it. Times depend on the machine: `make bench` prints them (synthesis per cell in
 one process and on all cores, the minimum's nodes and time, the characterisation of the cells
-`make test` regenerates), and no test asserts one. On this machine (`make bench`, one
-process; cores otherwise busy): the simple cells take at most 0.2 s each, htbl_th2..th6 about 2 s,
-htbl_th7 28 s, htbl_th1 38 s, htbl_y0 21 s, dcvs_xor3
-22 s; all 24 cells in 132 s in one process, 39 s in six.
+`make test` regenerates), and no test asserts one. `make bench` pinned to two cores
+(`taskset -c 0,1`; a 2.0 GHz Xeon, its six other cores busy with a test run), one process: the
+simple cells at most 0.15 s each, dcvs_and2 1.3 s, htbl_th2..th6 4 to 6 s, dcvs_maj3 16 s,
+dcvs_xor2 21 s, htbl_y0 42 s, dcvs_xor3 61 s, htbl_th7 68 s, htbl_th1 87 s; all 24 cells in
+320 s in one process, 146 s in two; the brute-force minimum of every cell 10.5 s.
 Bad input stops with the file and line (`evlas: cells/x.spice:4: device MN0: missing W`)
 and writes nothing; a missing tool is named with how to install it.
 
@@ -91,7 +110,8 @@ VGND rail and p+ along VPWR, so that cells of mirrored rows meet implant-to-same
 across a shared rail however the taps of the two rows are staggered. The tap keeps those
 bands and puts its taps in implant islands kept the implant spacing (nsd.2/psd.2, 0.38 um)
 away from its neighbours' bands. The islands leave a tap 0.18 um tall, and the minimum
-tap area (nsd.10b/psd.10b, 0.0701 um^2) then needs 0.41 um of width, more than one site allows.
+tap area (nsd.10b/psd.10b, 0.0701 um^2) then needs 0.39 um of width, and the contact with its
+enclosure (licon.7) 0.41 um, more than one site leaves.
 
 The threshold gates carry taps of their own as well (`*.EVLAS taps=ends`, evlas/taps.py): the
 same two-site tap drawn at each end of the cell, so that their wells are tied to the rails
@@ -113,7 +133,7 @@ rows of inverters with taps 27.6 um apart have no LU errors, and the same rows w
 | tie | tie-high (HI) and tie-low (LO); no gate on a rail |
 | tap_2, fill_1/2/4, decap_3 | well tap, fillers, decoupling |
 | htbl_th1 .. htbl_th7 | the clocked differential latch-based threshold gate of the paper (../shared/reference, Section II, Fig. 1): 7 data inputs A0..A6, clock CLK, outputs Y, Y_N; Y = 1 when at least T inputs are 1 |
-| htbl_y0, htbl_y1, htbl_y2 | the AND-OR gates of the 7/3 counter's Boolean stage (Section IV, Eq. 4), built as Fig. 2b; inputs named for the threshold outputs they take (T2, T4_N, T6 ...) |
+| htbl_y0, htbl_y1, htbl_y2 | the AND-OR gates of the 7/3 counter's Boolean stage (Section IV, Eq. 4), built as Fig. 2b (htbl_y2, Y2 = T4, is an inverter of T4_N); inputs named for the threshold outputs they take (T2, T4_N, T6 ...) |
 | dcvs_and2, dcvs_xor2, dcvs_xor3, dcvs_maj3 | static DCVS gates, dual-rail in and out |
 
 Each cell's CDL starts with a comment that gives its function and sizing. The threshold
@@ -170,8 +190,8 @@ edges, and every gate decides right with CLK edges from 53 ps to 1.5 ns.
 Each cell is checked in three placements: between two tap cells; twice, the upper row
 mirrored so that the two share a rail; and in one abutment array of the whole library in
 which every cell stands beside itself and beside every other cell in both orders (an Euler
-circuit of the complete directed graph), cut into rows of at most 20 um that start and end
-with a tap, every other row mirrored. On each: Magic `drc(full)` and the kit's KLayout deck
+circuit of the complete directed graph), cut into rows of at most 40 um of cells that start
+and end with a tap, each with a mirrored row of fill and taps beneath it that shares its rail. On each: Magic `drc(full)` and the kit's KLayout deck
 `sky130A_mr.drc` (feol, beol, offgrid) on the GDS that Magic writes, zero errors. netgen
 LVS compares Magic's extraction of the cell with a netlist written from the hand CDL (never
 from the layout) and passes only on a unique match with no property errors and equal pins
@@ -228,7 +248,7 @@ only with loads matched on Y and Y_N.
 
 htbl_y0 (pfets 0.75 um, 14 sites) and dcvs_xor2 (bottom nfets two fingers of 0.54 um, 16
 sites) were widened until a 1 reaches 95 % of VDD 0.8 ns after the inputs at ss after
-extraction (at 0.42 um pfets y0 reached 87 %, xor2 with 0.54 um nfets 93 %): the rising side
+extraction (at 0.42 um pfets y0 reached 88 %, xor2 with 0.54 um nfets 93 %): the rising side
 charges its internal nodes and about 3 fF of wiring through one pfet (y0: a series pair) once
 the falling side has won. dcvs_maj3 passes the same way only at 29 sites (nfets 1.08 um, pfets
 0.55 um) and stays at 16 sites with its fault; dcvs_xor3's three-high tree loses the ratioed
@@ -257,9 +277,9 @@ between threshold codes; a threshold gate gets CLK->Y and CLK->Y_N arcs (evaluat
 rising edge, precharge on the falling edge) and 2x2 setup and hold tables for each data
 input, each point found by bisection.
 
-The library's 15 cells take 622 s (tt) and 686 s (ss) of ngspice on two cores (taskset), the
-corners in parallel, 11 min 29 s with the extraction; lib/evlas_d7t.lef is 32 KB, each .lib
-169 KB. Each delay and transition is measured from the first crossing inside its own window, so
+The library's 15 cells take 1252 s (tt) and 1351 s (ss) of ngspice in `make bench` on two cores
+(taskset, the six others busy), the corners in parallel, 1357 s in all; lib/evlas_d7t.lef is 32 KB, each .lib
+168 to 169 KB. Each delay and transition is measured from the first crossing inside its own window, so
 that a bistable DCVS output settling from the other state at the start of the run is not taken
 for an edge (dcvs_xor2 at ss, 10 ps, 0.5 fF gave a transition of -18 ns before).
 
@@ -268,9 +288,11 @@ the runs are parallel by process, as many as the cores the process may use
 (`os.sched_getaffinity`, as `nproc` reports). ngspice's default of two OpenMP threads a run was
 what made the characterisation slow: the cells `make test` regenerated then (the ten simple ones,
 htbl_y1 and htbl_y2) took 363 s (tt) and 366 s (ss) on two cores with it, 72 s and 76 s with one
-thread, and the same Liberty to the last digit. Per cell and corner, on two cores, the corners in
-parallel: the simple cells 0.2 to 12 s, htbl_y0 270 to 300 s, htbl_y1 28 s, htbl_y2 2.5 s,
-dcvs_and2 62 to 73 s, dcvs_xor2 229 to 255 s. So `make test` now regenerates and compares the
+thread, and the same Liberty to the last digit (on the faster machine of that session). Per cell
+and corner in the `make bench` run above (its progress lines): the simple cells 0.4 to 43 s
+(buf_4 the slowest), htbl_y0 522 to 570 s, htbl_y1 88 to 102 s, htbl_y2 5 to 7 s, dcvs_and2
+140 to 144 s, dcvs_xor2 410 to 438 s; htbl_y1 alone on an idle machine takes 70 s a corner. So
+`make test` now regenerates and compares the
 Liberty of every cell of the library (tests/test_views.py, the `fresh` fixture): the committed
 files equal the regenerated ones but for the date line. Every logic cell of the library has one
 arc re-simulated by an independent bench within 10 % of its table. lib/ holds the 10 simple
@@ -316,13 +338,14 @@ The cell LEF is written by Magic `lef write` and the cell GDS by Magic from buil
 build/block. Cells not yet characterised get a placeholder Liberty (pin functions, fixed
 delays) for the flow only: it is not a characterisation.
 
-Status: `make block-smoke` (2 htbl_th1, 2 htbl_th7 and a tie on an 82.8 x 66.64 um die)
-routes, and its merged GDS has 0 Magic and 0 KLayout DRC errors and passes LVS.
-Synthesis now keeps one access point per signal pin clear of in-cell met1
-(evlas/access.py: an mcon with the kit's L1M1_PR met1 pad, on a site-grid track, reserved
-before routing); `make block-pinaccess` finds access on all 122 signal pins. `make block`
+Status: neither design routes yet (UNMET.md: block-smoke, block-pin-access; issue 18).
+`make block-smoke` (2 htbl_th1, 2 htbl_th7 and a tie on an 82.8 x 66.64 um die) stops at
+detailed route: DRT-0073, no access point on A6 of htbl_th1 and htbl_th7. `make block`
 (popcount48, 97.82 x 97.82 um) gets through floorplan, placement and CTS, then stops at
-pin access (DRT-0073): no access point on htbl_th1 A6, htbl_th7 A6 and dcvs_xor3 A. OpenROAD
+pin access (DRT-0073): no access point on htbl_th1 A6, htbl_th7 A6, dcvs_xor3 A and htbl_y0 T4.
+Synthesis keeps one access point per signal pin clear of in-cell met1 (evlas/access.py: an
+mcon with the kit's L1M1_PR met1 pad, on a site-grid track, reserved before routing), and
+`make block-pinaccess`, evlas's own check, finds access on all 122 signal pins. OpenROAD
 finds access per unique instance (master and orientation) and names only the first instance
 of each, which is why it lists c0_th1 and c1_th1 but not c2_th1; moving or swapping those
 instances changes nothing. Each of these pins is a 0.17 x 0.33 um li1 stub inside a ring
@@ -335,22 +358,29 @@ changes the layouts of these cells.
 
 ## Layout of the repository
 
-    cells/            hand-written CDL, one cell a file (*.PININFO directions, *.EVLAS class/sites/mirror/rise)
+    cells/            hand-written CDL, one cell a file (*.PININFO directions, *.EVLAS class/sites/mirror/rise/taps)
+    evlas/cli.py      the evlas command         evlas/synth.py   CDL to .mag, one cell: fold, order, place, route
     evlas/rules.py    the rule table and the d7t template
     evlas/cdl.py      the netlist reader          evlas/model.py   devices and cells
+    evlas/geometry.py rectangles (database units)
     evlas/fold.py     folding                     evlas/euler.py   gate order, brute force
     evlas/place.py    x positions, device shapes  evlas/route.py   the maze router
     evlas/magwrite.py the .mag writer             evlas/check.py   the placements and checks
-    evlas/magic.py, netgen.py, klayout.py, tools.py   tool drivers; decks/*.tcl their scripts
-    evlas/spice.py    netlists from the CDL       evlas/reports.py reports/*.md
+    evlas/taps.py     a cell's own end taps       evlas/files.py   output paths checked, files written whole
+    evlas/magic.py, netgen.py, klayout.py, tools.py   tool drivers; decks/ their scripts (Tcl, render_png.py)
+    evlas/spice.py    netlists from the CDL       evlas/reports.py reports/euler.md, area.md, extracted.md
     evlas/mirror.py   mirror-image halves         evlas/access.py  pin access points
     evlas/crossing.py a latch's cross-coupled pair, drawn by construction
-    evlas/sim.py, behaviour.py   vector and margin benches, behavioural models
-    evlas/char.py, liberty.py, lef.py, verilog.py, datasheet.py, views.py   the views
+    evlas/sim.py, behaviour.py   vector and margin benches (reports/margin.md), behavioural models
+    evlas/char.py, constraints.py, liberty.py, lef.py, verilog.py, datasheet.py, views.py   the views
+    evlas/benches/    ngspice deck templates and the .spiceinit of every run
     evlas/block.py    the routed block: netlist, placeholder Liberty, checks
-    evlas/bench.py    wall-clock times and search counts, printed (make bench)
+    evlas/progress.py progress lines on stderr    evlas/bench.py   wall-clock times and search counts (make bench)
+    Makefile, pyproject.toml, .ci/run   the build, the package, CI (`make test`)
     scripts/deps.sh   the install; scripts/test.py `make test`: stage times, the count, UNMET.md
     UNMET.md          what is not met (tests/unmet.py reads it)
+    lib/              the library's views (LEF, Liberty, Verilog) and its cell list evlas_d7t.cells
+    docs/cells/       a datasheet per library cell
     platform/         the ORFS platform evlas_d7t and the block's design config; mk/block.mk
     reports/          euler.md, area.md, check.md, margin.md, extracted.md (short, generated)
     tests/            tests; tests/cases/ inputs written for them

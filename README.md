@@ -28,10 +28,13 @@ are not part of `make`: they come from `python3 -m evlas.sim margin` and `evlas 
 
 `.ci/run` runs `make test` (`scripts/test.py`), which ends with a time per stage (the install,
 each long fixture, each test file), the line `N passed, N failed`, and the list of what is not
-met, UNMET.md. On a clean clone pinned to two cores (taskset) with an empty HOME it took 22 min
-3 s: 417 passed, 0 failed, 48 tests failing as UNMET.md expects; the slowest stages are the
-characterisation of the whole library (735 s), the extracted-netlist benches (290 s) and the
-checks in every placement (107 s).
+met, UNMET.md. While it runs it prints, on stderr, the running test or the step of a long
+fixture (which cell, which arc) at least every 20 s. On a clean clone pinned to two cores
+(taskset) with an empty HOME, on this session's 2.0 GHz machine with its other six cores busy
+with other runs, it took 47 min 46 s: 479 passed, 0 failed, 48 tests failing as UNMET.md
+expects; the slowest stages are the characterisation of the whole library (1365 s), the
+extracted-netlist benches (610 s), the checks in every placement (245 s) and the synthesis of
+the library (189 s). (The previous session's machine ran the same stages about twice as fast.)
 
 ## What is not met: UNMET.md
 
@@ -339,10 +342,11 @@ build/block. Cells not yet characterised get a placeholder Liberty (pin function
 delays) for the flow only: it is not a characterisation.
 
 Status: neither design routes yet (UNMET.md: block-smoke, block-pin-access; issue 18).
-`make block-smoke` (2 htbl_th1, 2 htbl_th7 and a tie on an 82.8 x 66.64 um die) stops at
-detailed route: DRT-0073, no access point on A6 of htbl_th1 and htbl_th7. `make block`
-(popcount48, 97.82 x 97.82 um) gets through floorplan, placement and CTS, then stops at
-pin access (DRT-0073): no access point on htbl_th1 A6, htbl_th7 A6, dcvs_xor3 A and htbl_y0 T4.
+`make block-smoke` (2 htbl_th1, 2 htbl_th7 and a tie on an 82.8 x 66.64 um die) stops in
+global route (ORFS 5_1_grt), at the detailed router's pin access: DRT-0073, no access point on
+A6 of htbl_th1 and htbl_th7; it exits 2. `make block` (popcount48, 97.82 x 97.82 um) gets
+through floorplan, placement and CTS, then stops the same way: no access point on htbl_th1 A6,
+htbl_th7 A6, dcvs_xor3 A and htbl_y0 T4.
 Synthesis keeps one access point per signal pin clear of in-cell met1 (evlas/access.py: an
 mcon with the kit's L1M1_PR met1 pad, on a site-grid track, reserved before routing), and
 `make block-pinaccess`, evlas's own check, finds access on all 122 signal pins. OpenROAD

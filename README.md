@@ -31,10 +31,11 @@ each long fixture, each test file), the line `N passed, N failed`, and the list 
 met, UNMET.md. While it runs it prints, on stderr, the running test or the step of a long
 fixture (which cell, which arc) at least every 20 s. On a clean clone pinned to two cores
 (taskset) with an empty HOME, on this session's 2.0 GHz machine with its other six cores busy
-with other runs, it took 47 min 46 s: 479 passed, 0 failed, 48 tests failing as UNMET.md
-expects; the slowest stages are the characterisation of the whole library (1365 s), the
-extracted-netlist benches (610 s), the checks in every placement (245 s) and the synthesis of
-the library (189 s). (The previous session's machine ran the same stages about twice as fast.)
+with other runs, it took 42 min 21 s: 479 passed, 0 failed, 48 tests failing as UNMET.md
+expects; the slowest stages are the characterisation of the whole library (1304 s), the
+extracted-netlist benches (386 s; they run ahead on every core, each test checking its own),
+the checks in every placement (243 s) and the synthesis of the library (165 s). The longest
+time between two progress lines was 20.2 s. (The previous session's machine ran the same stages about twice as fast.)
 
 ## What is not met: UNMET.md
 

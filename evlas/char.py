@@ -44,6 +44,7 @@ from pathlib import Path
 from . import behaviour as behaviour_models
 from . import cdl, magic, sim
 from .model import Cell
+from .progress import counted
 from .files import write_text as write
 from .tools import ToolError, require, scratch_dir
 
@@ -902,14 +903,11 @@ def prepare(cdl_files: list[Path], mag_dir: Path, work: Path, jobs: int, progres
             raise CharError(f"{Path(mag_dir) / (c.name + '.mag')} is missing: run `evlas synth` first")
     kinds = {c.name: cell_kind(c) for c in cells}
     behs = {c.name: behaviour(c) if kinds[c.name] != "physical" else None for c in cells}  # refuses early
-    done = [0]
-    lock = threading.Lock()
+    count = counted(progress, len(cells))
 
     def ext(c: Cell) -> Path:
         p = canonical_pex(magic.extract(mag_dir, c.name, work / "pex" / c.name, pex=True))
-        with lock:
-            done[0] += 1
-            progress(f"extracted {c.name} ({done[0]}/{len(cells)})")
+        count(f"extraction of {c.name}")
         return p
 
     with ThreadPoolExecutor(max(1, jobs)) as pool:

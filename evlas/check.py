@@ -11,7 +11,6 @@ start and end with a tap, every other row mirrored.
 from __future__ import annotations
 
 import shutil
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -20,6 +19,7 @@ import networkx as nx
 
 from . import klayout, magic, netgen
 from .model import Cell
+from .progress import counted
 from .spice import subckt
 
 TAP = "evlas__tap_2"
@@ -130,18 +130,6 @@ def placements(cells: list[str]) -> dict[str, list[list[str]]]:
     return out
 
 
-class _Counter:
-    """Progress of parallel jobs: 'what (k/n)' as each one ends."""
-
-    def __init__(self, progress):
-        self.progress, self.done, self.lock = progress, 0, threading.Lock()
-
-    def __call__(self, what: str, total: int) -> None:
-        with self.lock:
-            self.done += 1
-            self.progress(f"{what} done ({self.done}/{total})")
-
-
 def check(mag_dir: Path, cells: list[Cell], widths: dict[str, float], workdir: Path,
           jobs: int = 4, max_row_um: float = 40.0, progress=print) -> dict[str, CellCheck]:
     """Run every check on the cells whose .mag files are in mag_dir."""
@@ -167,12 +155,12 @@ def check(mag_dir: Path, cells: list[Cell], widths: dict[str, float], workdir: P
     progress(f"Magic DRC (full) on {len(tops)} layouts in {min(jobs, len(tops))} Magic runs")
     drc = magic.drc(work, tops, work, jobs=jobs)
     progress(f"GDS and KLayout DRC ({len(tops)} layouts)")
-    count = _Counter(progress)
+    count = counted(progress, len(tops))
 
     def kl(top: str):
         gds = magic.write_gds(work, top, work / "gds" / f"{top}.gds", workdir=work / "gds" / top)
         out = top, klayout.drc(gds, top, work / "klayout" / top, threads=1)
-        count(f"KLayout DRC {top}", len(tops))
+        count(f"KLayout DRC {top}")
         return out
 
     with ThreadPoolExecutor(jobs) as pool:
@@ -188,7 +176,7 @@ def check(mag_dir: Path, cells: list[Cell], widths: dict[str, float], workdir: P
             if rules:
                 results[o].rules[place] = rules
     progress(f"extraction and netgen LVS of {len(cells)} cells")
-    count = _Counter(progress)
+    count = counted(progress, len(cells))
 
     def lvs(cell: Cell):
         d = work / "lvs" / cell.name
@@ -199,7 +187,7 @@ def check(mag_dir: Path, cells: list[Cell], widths: dict[str, float], workdir: P
             ref = d / f"{cell.name}_ref.spice"
             ref.write_text(subckt(cell))
             out = cell.name, netgen.lvs(sp, cell.name, ref, cell.name, d)
-        count(f"LVS {cell.name}", len(cells))
+        count(f"LVS {cell.name}")
         return out
 
     with ThreadPoolExecutor(jobs) as pool:

@@ -93,8 +93,7 @@ def cmd_check(args) -> int:
     cells, widths = [], {}
     for f in files:
         for c in cdl.read(f):
-            if not (mag / f"{c.name}.mag").is_file():
-                raise SystemExit(f"evlas: {mag / (c.name + '.mag')} is missing: run evlas synth first")
+            _need_mag(mag, c.name)
             cells.append(c)
     for c in cells:
         widths[c.name] = _mag_width(mag / f"{c.name}.mag")
@@ -114,6 +113,13 @@ def cmd_check(args) -> int:
         return 1
     print(f"all {len(res)} cells clean")
     return 0
+
+
+def _need_mag(mag_dir: Path, cell: str) -> Path:
+    path = mag_dir / f"{cell}.mag"
+    if not path.is_file():
+        raise SystemExit(f"evlas: {path} is missing: run evlas synth first")
+    return path
 
 
 def _mag_width(path: Path) -> float:
@@ -140,9 +146,7 @@ def cmd_report(args) -> int:
             raise SystemExit(f"evlas: none of {', '.join(str(f) for f in files)} has a vector bench "
                              f"(those are {', '.join(reports.SIMULATED)})")
         for n in names:
-            if not (Path(args.mag) / f"evlas__{n}.mag").is_file():
-                raise SystemExit(f"evlas: {Path(args.mag) / ('evlas__' + n + '.mag')} is missing: "
-                                 "run evlas synth first")
+            _need_mag(Path(args.mag), f"evlas__{n}")
         args.progress(f"extracted.md: {len(names)} cells: {', '.join(names)}")
         written.append(write_text(Path(args.reports) / "extracted.md",
                                   reports.extracted_report(Path(args.mag).resolve(), Path(args.work).resolve(),

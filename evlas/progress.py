@@ -17,7 +17,7 @@ import time
 from dataclasses import dataclass, field
 from typing import Callable, TextIO
 
-__all__ = ["EVERY", "Progress"]
+__all__ = ["EVERY", "Progress", "counted"]
 
 EVERY = 20.0   # seconds of silence after which the last message is repeated
 
@@ -83,3 +83,15 @@ class Progress:
         self._stop.set()
         if self._thread:
             self._thread.join()
+
+
+def counted(progress: Callable[[str], None], total: int) -> Callable[[str], None]:
+    """For jobs that end in any order (a pool): each call says '<what> done (k/total)', k
+    counting the calls so far; safe to call from the pool's threads."""
+    lock, done = threading.Lock(), [0]
+
+    def say(what: str) -> None:
+        with lock:
+            done[0] += 1
+            progress(f"{what} done ({done[0]}/{total})")
+    return say

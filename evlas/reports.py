@@ -6,6 +6,7 @@ from pathlib import Path
 from . import behaviour, cdl, euler, synth, taps
 from .fold import fold
 from .place import place_bare
+from .progress import counted
 from .rules import Template
 from .tools import pdk_file
 
@@ -156,7 +157,7 @@ def extracted_report(mag_dir: Path, work: Path, jobs: int = 4, cells: list[str] 
     """Every vector at tt and ss, and the ss margins, on the extraction with parasitics."""
     from concurrent.futures import ThreadPoolExecutor
     from . import magic, sim
-    done = []
+    count = counted(progress, len(cells))
 
     def one(cell: str):
         progress(f"extracted.md: {cell}: extraction")
@@ -169,8 +170,7 @@ def extracted_report(mag_dir: Path, work: Path, jobs: int = 4, cells: list[str] 
         if cell.startswith("htbl_th"):
             progress(f"extracted.md: {cell}: margin at ss")
             mar = sim.margin(cell, work / cell / "m", "ss", netlist=pex)
-        done.append(cell)
-        progress(f"extracted.md: {cell} done ({len(done)}/{len(cells)})")
+        count(f"extracted.md: {cell}")
         return cell, vec, mar
 
     rows = ["# After extraction", "",
@@ -182,6 +182,7 @@ def extracted_report(mag_dir: Path, work: Path, jobs: int = 4, cells: list[str] 
     margins = ["", "Threshold-gate margins at ss after extraction (dV 200 ps after CLK rises; the worse "
                "of two placements of the ones):", "",
                "| cell | s = T-1: dV (V), decided | s = T: dV (V), decided |", "|---|---|---|"]
+    margin_head = len(margins)
     with ThreadPoolExecutor(jobs) as pool:
         for cell, vec, mar in pool.map(one, cells):
             tt, ss = vec["tt"], vec["ss"]
@@ -195,7 +196,8 @@ def extracted_report(mag_dir: Path, work: Path, jobs: int = 4, cells: list[str] 
                     ok = "right" if w.resolved_to == w.expected else "WRONG"
                     cols.append(f"{w.diff:+.3f}, {ok}")
                 margins.append(f"| {cell} | " + " | ".join(cols) + " |")
-    return "\n".join(rows + (margins if len(margins) > 5 else [])) + "\n"
+    # the margin table only when some cell has a margin test (the threshold gates)
+    return "\n".join(rows + (margins if len(margins) > margin_head else [])) + "\n"
 
 
 def check_table(res: dict) -> str:

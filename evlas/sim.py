@@ -654,7 +654,6 @@ def margin_markdown(results: list[MarginResult]) -> str:
 def margin_report(path: Path | str = ROOT / "reports" / "margin.md", work: Path | str = ROOT / "build" / "sim" / "margin",
                   corner_name: str = "ss", progress=lambda m: None) -> list[MarginResult]:
     results = margin_table(work, corner_name, progress)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
     write_text(Path(path), margin_markdown(results))
     return results
 

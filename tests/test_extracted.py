@@ -18,6 +18,7 @@ from pathlib import Path
 import pytest
 
 from evlas import cdl, char, magic, sim, tools
+from evlas.progress import counted
 from test_sim import check_vectors
 
 pytestmark = [pytest.mark.tools, pytest.mark.sim]
@@ -56,15 +57,14 @@ BENCHES: dict[str, object] = {}
 def ahead(request, pex, tmp_path_factory, progress):
     names = [i.name for i in request.session.items if i.module is request.module and i.name in BENCHES]
     work = tmp_path_factory.mktemp("benches")
-    done = []
+    count = counted(progress, len(names))
 
     def run(name: str):
         try:
             (work / name).mkdir()
             return BENCHES[name](pex, work / name)
         finally:
-            done.append(name)
-            progress(f"{name} run ({len(done)}/{len(names)})")
+            count(f"bench of {name}")
 
     with ThreadPoolExecutor(tools.cores()) as pool:
         futures = {n: pool.submit(run, n) for n in names}

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from evlas.progress import EVERY, Progress
+from evlas.progress import EVERY, Progress, counted
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -98,3 +98,11 @@ def test_make_test_prints_the_running_test_from_the_tests_own_channel():
     assert status == 0, out.getvalue()
     assert "running tests/test_cdl.py::test_reads_pins_in_cdl_order_and_devices" in err.getvalue()
     assert "1 passed" in out.getvalue()
+
+
+def test_jobs_of_a_pool_say_how_many_are_done():
+    lines = []
+    say = counted(lines.append, 3)
+    for cell in ("inv_1", "buf_4", "htbl_y2"):
+        say(f"LVS {cell}")
+    assert lines == ["LVS inv_1 done (1/3)", "LVS buf_4 done (2/3)", "LVS htbl_y2 done (3/3)"]

@@ -36,6 +36,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cdl
+from .files import OutputPathError, output_dir
 from .progress import Progress
 from .spice import subckt
 
@@ -554,6 +555,12 @@ def check(res_dir: Path, work: Path, jobs: int | None = None, progress=lambda m:
 
 def main(argv: list[str]) -> int:
     cmd = argv[0] if argv else ""
+    if cmd in ("views", "netlist", "check") and len(argv) > 2:
+        try:   # the output folder before any work (evlas/files.py)
+            output_dir(argv[2])
+        except OutputPathError as err:
+            print(f"evlas.block: {err}", file=sys.stderr)
+            return 2
     if cmd == "views":
         with Progress() as progress:
             progress(f"cell LEF (Magic lef write) of {argv[1]}")

@@ -26,12 +26,13 @@ import math
 import os
 import re
 import string
+import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import behaviour, cdl, spice, tools
-from .files import write_text
+from .files import OutputPathError, output_dir, output_file, write_text
 from .progress import Progress
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -671,6 +672,13 @@ def main(argv: list[str] | None = None) -> int:
     mg.add_argument("--out", default=str(ROOT / "reports" / "margin.md"))
     mg.add_argument("--work", default=str(ROOT / "build" / "sim" / "margin"))
     a = ap.parse_args(argv)
+    try:   # every output path before any work (evlas/files.py)
+        output_dir(a.work, "--work")
+        if a.cmd == "margin":
+            output_file(a.out, "--out")
+    except OutputPathError as err:
+        print(f"evlas.sim: {err}", file=sys.stderr)
+        return 2
     with Progress() as progress:
         return _main(a, progress)
 

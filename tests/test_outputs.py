@@ -79,3 +79,32 @@ def test_good_output_paths_pass_the_check_and_create_nothing(tmp_path):
     files.output_file(tmp_path / "afile")
     files.output_file(tmp_path / "new" / "report.md")
     assert sorted(p.name for p in tmp_path.iterdir()) == ["afile", "afolder"]
+
+
+# The other commands that write: `python3 -m evlas.sim` (the README's margin report) and
+# `python3 -m evlas.block` (make block's steps), each prefixed with its own name.
+MODULE_OUTPUTS = [
+    ("sim", ["margin", "--out"], "file"),
+    ("sim", ["margin", "--work"], "dir"),
+    ("sim", ["vectors", "htbl_y2", "--work"], "dir"),
+    ("block", ["views", "build/mag"], "dir"),
+    ("block", ["netlist", "evlas_smoke"], "dir"),
+    ("block", ["check", "build/block/results"], "dir"),
+]
+MODULE_PARAMS = [(mod, head, case) for mod, head, kind in MODULE_OUTPUTS for case in CASES[kind]]
+
+
+@pytest.mark.parametrize("mod,head,case", MODULE_PARAMS,
+                         ids=[f"{m} {' '.join(h)} {c}" for m, h, c in MODULE_PARAMS])
+def test_bad_output_path_of_a_module_command_is_one_line_exit_2_nothing_written(
+        monkeypatch, capsys, tmp_path, mod, head, case):
+    from evlas import block, sim
+    path = _case_path(tmp_path, case)
+    monkeypatch.chdir(tmp_path)
+    before = sorted(tmp_path.rglob("*"))
+    rc = {"sim": sim.main, "block": block.main}[mod](head + [path])
+    out, err = capsys.readouterr()
+    label = f"{head[-1]} {path}" if head[-1].startswith("--") else path
+    assert rc == 2, f"exit {rc}, stderr {err!r}"
+    assert err.count("\n") == 1 and err.startswith(f"evlas.{mod}: {label}: "), err
+    assert out == "" and sorted(tmp_path.rglob("*")) == before

@@ -45,7 +45,10 @@ the figure measured and the tests that show it, where there are any yet. A test 
 failure of its checks (tests/unmet.py reads the list): when it starts to pass, CI fails until
 the row goes; when it crashes instead, CI fails too. No test is skipped, deselected or expected
 to fail any other way: a skip, or an expected failure that the list does not name, is a failure
-(tests/test_unmet.py shows each case). No release is cut while the list holds a row.
+(tests/test_unmet.py shows each case). No release is cut while the list holds a row. The README's
+figures from earlier sessions' experiments (the threshold gates' offsets and couplings, the
+buffered-output layout, the times before the one-thread fix) were measured then and are not
+re-run by a test: UNMET.md lists them (readme-earlier-figures).
 
 ## Use
 

@@ -1,5 +1,9 @@
 """The routed block of issue 5: a 48-input population counter made of 7/3 counters.
 
+    python3 -m evlas.block flow evlas_smoke build/mag build/block/evlas_smoke
+                            # the whole flow in one folder (run_flow): views, netlist, ORFS to
+                            # the merged GDS, tapcheck, cells, check; exit 0 only when every
+                            # stage ran and the checks are clean, 1 with the stage that stopped it
     python3 -m evlas.block views build/mag build/block      # cell LEF + cell GDS (Magic)
     python3 -m evlas.block netlist popcount48 build/block build/block/evlas_d7t_cells.lef lib/*tt*.lib
                                                             # .v, .sdc, stub Liberty
@@ -7,7 +11,7 @@
     python3 -m evlas.block tapcheck <6_final.def>
     python3 -m evlas.block cells <6_final.def>
     python3 -m evlas.block check <ORFS results dir> <work dir>   # Magic DRC, KLayout, LVS
-    (mk/block.mk runs them: make block, make block-smoke)
+    (mk/block.mk: make block and make block-smoke run `flow`, as tests/test_block.py does)
 
 A 7/3 counter is htbl_th1..7 (one shared clock, the same 7 data inputs, dual-rail outputs
 T1..T7 / T1_N..T7_N) and htbl_y0/y1/y2 (the Boolean stage, Y0 weight 1, Y1 weight 2, Y2
@@ -31,12 +35,14 @@ from __future__ import annotations
 
 import itertools
 import re
+import shutil
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cdl
 from .files import OutputPathError, output_dir
+from .lef import LefError, Macro, read_macros
 from .progress import Progress
 from .spice import subckt
 
@@ -67,7 +73,8 @@ class Netlist:
 
 def counter(n: Netlist, tag: str, ins: list[str], clk: str) -> list[str]:
     """A 7/3 counter: returns its outputs [Y0, Y1, Y2] (weights 1, 2, 4)."""
-    assert len(ins) == 7
+    if len(ins) != 7:
+        raise ValueError(f"counter {tag}: a 7/3 counter takes 7 inputs, not {len(ins)}")
     t = {}
     for k in range(1, 8):
         t[k], t[-k] = f"{tag}_t{k}", f"{tag}_t{k}_n"
@@ -217,8 +224,10 @@ def sdc(period: float = 10.0, clock: bool = True) -> str:
 
 def _pins(cellname: str) -> list[tuple[str, str]]:
     """(pin, direction) of a cell from the PININFO of its hand CDL."""
-    text = (CELLS_DIR / f"{cellname[len(PFX):]}.spice").read_text()
-    m = re.search(r"^\*\.PININFO (.*)$", text, re.M)
+    path = CELLS_DIR / f"{cellname[len(PFX):]}.spice"
+    m = re.search(r"^\*\.PININFO (.*)$", path.read_text(), re.M)
+    if not m or not all(re.fullmatch(r"\w+:[IOBPG]", p) for p in m.group(1).split()):
+        raise ValueError(f"{path}: no '*.PININFO pin:I|O|B|P|G ...' line to read the pin directions from")
     return [tuple(p.split(":")) for p in m.group(1).split()]
 
 
@@ -311,9 +320,9 @@ def stub_liberty(cells: list[str], widths: dict[str, float], height: float = 2.3
     return "\n".join(L) + "\n"
 
 
-def lef_widths(lef_text: str) -> dict[str, float]:
-    return {m.group(1): float(m.group(2)) for m in
-            re.finditer(r"^MACRO (\S+)\n(?:.*\n)*?\s*SIZE ([0-9.]+) BY", lef_text, re.M)}
+def lef_widths(lef_text: str, where: str = "LEF") -> dict[str, float]:
+    """The width of every macro of a cell LEF (read strictly: lef.read_macros)."""
+    return {m.name: m.width for m in read_macros(lef_text, where)}
 
 
 def liberty_cells(lib_text: str) -> set[str]:
@@ -322,19 +331,33 @@ def liberty_cells(lib_text: str) -> set[str]:
 
 # ---- from the routed netlist to SPICE for LVS ---------------------------------------------
 
-def read_verilog(text: str) -> tuple[str, list[str], list[tuple[str, str, dict[str, str]]]]:
-    """A flat structural Verilog netlist (as OpenROAD writes it): top, ports, instances."""
+def read_verilog(text: str, where: str = "Verilog") -> tuple[str, list[str], list[tuple[str, str, dict[str, str]]]]:
+    """A flat structural Verilog netlist (as OpenROAD writes it): top, ports, instances.
+    Every statement is read: declarations (input, output, inout, wire, supply0/1) and
+    instances `cell name (.pin(net), ...)`; anything else (an assign, a garbled or cut
+    statement, a second module) is a ValueError naming the statement."""
     text = re.sub(r"//.*", "", text)
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
-    m = re.search(r"\bmodule\s+(\S+)\s*\((.*?)\);(.*?)\bendmodule", text, re.S)
+    m = re.search(r"\bmodule\s+(\S+)\s*\((.*?)\);(.*?)\bendmodule\b", text, re.S)
+    if not m:
+        raise ValueError(f"{where}: no 'module NAME (ports); ... endmodule' (an empty or cut netlist)")
+    rest = (text[:m.start()] + text[m.end():]).strip()
+    if rest:
+        raise ValueError(f"{where}: text outside the module: {rest[:80]!r}")
     top, ports, body = m.group(1), [p.strip() for p in m.group(2).split(",")], m.group(3)
     insts = []
     for s in body.split(";"):
         s = " ".join(s.split())
-        mi = re.match(r"^(\\?\S+) (\\?\S+) \((.*)\)$", s)
-        if not mi or mi.group(1) in ("input", "output", "wire", "inout", "assign"):
+        if not s or re.match(r"(input|output|inout|wire|supply0|supply1)\b", s):
             continue
-        pins = {p: net.strip() for p, net in re.findall(r"\.(\w+)\s*\(([^()]*)\)", mi.group(3))}
+        mi = re.fullmatch(r"(\\?\S+) (\\?\S+) \((.*)\)", s)
+        if not mi or mi.group(1) in ("assign", "module", "endmodule"):
+            raise ValueError(f"{where}: {top}: cannot read the statement {s[:120]!r}")
+        conns = re.findall(r"\.(\w+)\s*\(([^()]*)\)", mi.group(3))
+        left = re.sub(r"\.(\w+)\s*\(([^()]*)\)", "", mi.group(3)).replace(",", "").strip()
+        if left:
+            raise ValueError(f"{where}: {top}: cannot read the connections of {mi.group(2)}: {left[:80]!r}")
+        pins = {p: net.strip() for p, net in conns}
         insts.append((mi.group(1), mi.group(2).lstrip("\\"), pins))
     return top, ports, insts
 
@@ -344,11 +367,17 @@ def _net(s: str) -> str:
     return re.sub(r"[\[\]]", "_", s)
 
 
-def def_components(def_text: str) -> list[tuple[str, str]]:
-    """(instance, cell) of every component of a DEF file."""
-    body = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", def_text, re.S | re.M).group(1)
-    return [(m.group(1).replace("\\", ""), m.group(2))
-            for m in re.finditer(r"^\s*- (\S+) (\S+)", body, re.M)]
+def def_components(def_text: str, where: str = "DEF") -> list[tuple[str, str]]:
+    """(instance, cell) of every component of a DEF file; a DEF without its COMPONENTS
+    section, or with another number of components than it declares, is a ValueError."""
+    sec = re.search(r"^COMPONENTS (\d+) ;(.*?)^END COMPONENTS", def_text, re.S | re.M)
+    if not sec:
+        raise ValueError(f"{where}: no 'COMPONENTS n ; ... END COMPONENTS' section")
+    comps = [(m.group(1).replace("\\", ""), m.group(2))
+             for m in re.finditer(r"^\s*- (\S+) (\S+)", sec.group(2), re.M)]
+    if len(comps) != int(sec.group(1)):
+        raise ValueError(f"{where}: COMPONENTS {sec.group(1)} declared, {len(comps)} read")
+    return comps
 
 
 def spice_netlist(v_text: str, def_text: str = "", cells_dir: Path = CELLS_DIR) -> str:
@@ -448,24 +477,6 @@ M1_SPACE = 0.14        # m1.2
 GRID = 0.005
 
 
-def _lef_shapes(macro: str) -> list[tuple[str, str, tuple[float, float, float, float]]]:
-    """(owner, layer, rect) of a LEF macro: owner is the pin name or 'OBS'."""
-    out, owner, layer = [], None, None
-    for line in macro.splitlines():
-        w = line.split()
-        if not w:
-            continue
-        if w[0] == "PIN":
-            owner = w[1]
-        elif w[0] == "OBS":
-            owner = "OBS"
-        elif w[0] == "LAYER":
-            layer = w[1]
-        elif w[0] == "RECT" and owner:
-            out.append((owner, layer, tuple(float(v) for v in w[1:5])))
-    return out
-
-
 def _gap(a, b) -> float:
     """Distance between two rectangles (0 if they touch or overlap)."""
     dx = max(a[0] - b[2], b[0] - a[2], 0.0)
@@ -473,19 +484,23 @@ def _gap(a, b) -> float:
     return (dx * dx + dy * dy) ** 0.5
 
 
-def pin_access(macro: str, width: float, height: float = 2.38) -> dict[str, int]:
-    """For each signal pin with li1 shapes, the number of points where an mcon fits inside the
-    pin's li1 and the via's met1 (either orientation) keeps m1.2 spacing from every met1 shape
-    of another net in the cell (pins, OBS, the rails) and stays inside the cell's width.
-    OpenROAD's detailed router reaches a standard cell's pin on its lowest routing layer only
-    through such a via (no planar access there), so a pin with 0 is unroutable."""
-    shapes = _lef_shapes(macro)
+def pin_access(macro: Macro) -> dict[str, int]:
+    """For each signal pin of a macro (lef.read_macros), the number of points where an mcon
+    fits inside the pin's li1 and the via's met1 (either orientation) keeps m1.2 spacing from
+    every met1 shape of another net in the cell (pins, OBS, the rails) and stays inside the
+    cell's width.  OpenROAD's detailed router reaches a standard cell's pin on its lowest
+    routing layer only through such a via (no planar access there), so a pin with 0 is
+    unroutable.  A signal pin with no li1 shape (met1 only, say) is refused: the check reads
+    li1, and leaving the pin out would pass it unchecked."""
+    shapes = macro.shapes
     result = {}
-    pins = {o for o, l, _ in shapes if o != "OBS" and o not in POWER}
+    pins = [p for p in macro.uses if p not in POWER]
     for pin in sorted(pins):
         li = [r for o, l, r in shapes if o == pin and l == "li1"]
         if not li:
-            continue
+            layers = sorted({l for o, l, _ in shapes if o == pin})
+            raise LefError(f"{macro.source}: {macro.name}: signal pin {pin} has no li1 shape "
+                           f"(only {', '.join(layers)}): pin access is checked on li1")
         others = [r for o, l, r in shapes if l == "met1" and o != pin]
         ok = set()
         for r in li:
@@ -497,7 +512,7 @@ def pin_access(macro: str, width: float, height: float = 2.38) -> dict[str, int]
                     cy = round(r[1] + MCON / 2 + j * GRID, 3)
                     for px, py in (M1_PAD, M1_PAD[::-1]):
                         pad = (cx - px / 2, cy - py / 2, cx + px / 2, cy + py / 2)
-                        if pad[0] < 0 or pad[2] > width:
+                        if pad[0] < 0 or pad[2] > macro.width:
                             continue
                         if all(_gap(pad, o) >= M1_SPACE - 1e-9 for o in others):
                             ok.add((cx, cy))
@@ -506,37 +521,53 @@ def pin_access(macro: str, width: float, height: float = 2.38) -> dict[str, int]
     return result
 
 
-def pin_access_report(lef_text: str) -> list[tuple[str, str, int]]:
-    """(cell, pin, access points) for every signal pin of every macro of a LEF file."""
-    widths = lef_widths(lef_text)
+def pin_access_report(lef_text: str, where: str = "LEF") -> list[tuple[str, str, int]]:
+    """(cell, pin, access points) for every signal pin of every macro of a LEF file.  The
+    file is read strictly (lef.read_macros: LefError naming the file, line and cell); a
+    file whose macros have no signal pin at all is refused too."""
     rows = []
-    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1\n", lef_text, re.S | re.M):
-        for pin, n in pin_access(m.group(2), widths[m.group(1)]).items():
-            rows.append((m.group(1), pin, n))
+    for m in read_macros(lef_text, where):
+        for pin, n in pin_access(m).items():
+            rows.append((m.name, pin, n))
+    if not rows:
+        raise LefError(f"{where}: no signal pin in any of its macros")
     return rows
 
 
-def check(res_dir: Path, work: Path, jobs: int | None = None, progress=lambda m: None) -> int:
+@dataclass
+class BlockCheck:
+    """The checks of a routed block's merged GDS: one line each (Magic DRC, KLayout DRC,
+    netgen LVS), whether all three passed, and <work>/report.md that holds the lines."""
+
+    lines: list[str]
+    clean: bool
+    report: Path
+
+
+def check_block(res_dir: Path, work: Path, jobs: int | None = None, progress=lambda m: None) -> BlockCheck:
     """Magic DRC (full) and the kit's KLayout deck on the merged GDS of a routed block, and
     netgen LVS of Magic's extraction of that GDS against the routed netlist expanded with the
-    hand CDL of each cell.  Writes <work>/report.md; returns 0 only if all three pass."""
+    hand CDL of each cell.  Writes <work>/report.md."""
     from . import klayout, magic, netgen
     from .tools import cores, scratch_dir
     res_dir, work = Path(res_dir).resolve(), scratch_dir(work)
     (work / "report.md").unlink(missing_ok=True)
     gds = res_dir / "6_final.gds"
-    top, _, _ = read_verilog((res_dir / "6_final.v").read_text())
+    for f in (gds, res_dir / "6_final.v", res_dir / "6_final.def"):
+        if not f.is_file():
+            raise FileNotFoundError(f"{f} is missing: the routed block's results are not complete")
+    top, _, _ = read_verilog((res_dir / "6_final.v").read_text(), str(res_dir / "6_final.v"))
     lines = [f"# {top}: checks of {gds}", ""]
     progress(f"{top}: Magic DRC (full) of the merged GDS")
     s = magic.Session(work / "magic", "drc", ["block_gds.tcl"],
                       [(top, f"evlas_block_drc {magic._word(str(gds))} {top}")])
     mdrc = magic._parse_drc(magic._run(s, 3600), top, work / "magic" / "drc.log")
     lines.append(f"Magic DRC (full): {mdrc.count} errors {mdrc.rules or ''}")
-    print(lines[-1], flush=True)
+    progress(lines[-1])
     progress(f"{top}: KLayout sky130A_mr.drc of the merged GDS")
     kdrc = klayout.drc(gds, top, work / "klayout", threads=jobs or cores(), timeout=3600)
     lines.append(f"KLayout sky130A_mr.drc: {kdrc.count} errors {kdrc.rules or ''}")
-    print(lines[-1], flush=True)
+    progress(lines[-1])
     lvs_dir = scratch_dir(work / "lvs")
     progress(f"{top}: Magic extraction and netgen LVS")
     s = magic.Session(lvs_dir, "extract", ["block_gds.tcl"],
@@ -548,16 +579,155 @@ def check(res_dir: Path, work: Path, jobs: int | None = None, progress=lambda m:
     lvs = netgen.lvs(lvs_dir / f"{top}_lvs.spice", top, ref, top, lvs_dir, timeout=3600)
     lines.append(f"netgen LVS: {'match' if lvs.passed else 'FAIL: ' + str(lvs.reason)} "
                  f"({lvs.report})")
-    print(lines[-1], flush=True)
+    progress(lines[-1])
     (work / "report.md").write_text("\n".join(lines) + "\n")
-    return 0 if mdrc.count == 0 and kdrc.count == 0 and lvs.passed else 1
+    return BlockCheck(lines[2:], mdrc.count == 0 and kdrc.count == 0 and lvs.passed, work / "report.md")
+
+
+def check(res_dir: Path, work: Path, jobs: int | None = None, progress=lambda m: None) -> int:
+    """check_block, its lines printed; 0 only if all three checks pass."""
+    c = check_block(res_dir, work, jobs, progress)
+    print("\n".join(c.lines), flush=True)
+    return 0 if c.clean else 1
+
+
+# ---- the flow: views, netlist, ORFS to the merged GDS, taps, cells, checks -------------------
+
+ROOT = CELLS_DIR.parent
+TECH_LEF = ROOT / "lib" / "evlas_d7t__nom.tlef"
+LIBERTY = ROOT / "lib" / "evlas_d7t__tt_025C_1v80.lib"   # the characterised cells; a stub for the rest
+DESIGN_CONFIG = ROOT / "platform" / "designs" / "block.mk"
+TAP_LIMIT = 27.6      # um: the largest left-edge distance between taps in a row (latch-up, LU.2/3)
+FLOW_STAGES = ("views", "netlist", "orfs", "tapcheck", "cells", "check")
+FLOW_TOOLS = ("make", "yosys", "openroad", "klayout", "magic", "netgen")
+
+
+@dataclass
+class Flow:
+    """What the block flow of one design reached: the stages run to their end, and the stage
+    that stopped it with the reason ('' for both when it ran to the end).  `used`: instances
+    per cell of the routed DEF; `taps`: (count, largest gap in um); `checks`: the lines of
+    the merged GDS's checks."""
+
+    design: str
+    work: Path
+    reached: list[str] = field(default_factory=list)
+    stopped: str = ""
+    reason: str = ""
+    used: dict[str, int] = field(default_factory=dict)
+    taps: tuple[int, float] | None = None
+    checks: list[str] = field(default_factory=list)
+
+    @property
+    def done(self) -> bool:
+        return not self.stopped and list(self.reached) == list(FLOW_STAGES)
+
+    def summary(self) -> str:
+        if self.done:
+            return f"{self.design}: every stage ran ({', '.join(self.reached)}); the checks are clean"
+        return (f"{self.design}: stopped at {self.stopped} after {', '.join(self.reached) or 'no stage'}: "
+                f"{self.reason}")
+
+
+def write_netlist(n: Netlist, out: Path, lef_text: str = "", libs: list[str] = (),
+                  lef_where: str = "LEF") -> list[str]:
+    """<top>.v and <top>.sdc of a design into out, and with a cell LEF evlas_d7t_stub.lib for
+    the LEF's cells that none of the Liberty texts holds; returns those cells."""
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{n.top}.v").write_text(verilog(n))
+    (out / f"{n.top}.sdc").write_text(sdc(clock=n.top != "evlas_smoke"))
+    if not lef_text:
+        return []
+    widths = lef_widths(lef_text, lef_where)
+    have = set().union(*(liberty_cells(t) for t in libs)) if libs else set()
+    need = sorted(c for c in widths if c not in have)
+    (out / "evlas_d7t_stub.lib").write_text(stub_liberty(need, widths))
+    return need
+
+
+def run_flow(design: str, mag_dir: Path | str, work: Path | str, jobs: int | None = None,
+             progress=lambda m: None, timeout: float = 7200.0) -> Flow:
+    """The block flow of `make block` / `make block-smoke` in one folder: the cells' LEF and
+    GDS from the .mag files of mag_dir (Magic), the structural netlist with its SDC and stub
+    Liberty, ORFS from the netlist to the merged GDS on the platform platform/evlas_d7t
+    (NUM_CORES = jobs, default the cores this process may use), the tap distances, the cells
+    the routed DEF uses (evlas cells only), and the checks of the merged GDS (check_block).
+    A stage that finds the block wrong (ORFS stopping at a step, a tap gap, a foreign cell,
+    a failed check) stops the flow: the result says where and why.  A missing tool or
+    $FLOW_HOME, a missing .mag, an unreadable output or a time-out raises."""
+    from collections import Counter
+
+    from . import orfs
+    from .tools import cores, require, scratch_dir
+    if design not in DESIGNS:
+        raise ValueError(f"no design {design!r} (designs: {', '.join(DESIGNS)})")
+    orfs.flow_home()
+    for tool in FLOW_TOOLS:
+        require(tool)
+    library_cells(mag_dir)
+    work = scratch_dir(work)
+    jobs = jobs or cores()
+    flow = Flow(design, work)
+
+    progress(f"{design}: cell LEF and GDS (Magic) of {mag_dir}")
+    lef_path = write_cell_lef(mag_dir, work / "evlas_d7t_cells.lef")
+    gds = write_cell_gds(mag_dir, work / "gds")
+    flow.reached.append("views")
+
+    n = DESIGNS[design]()
+    write_netlist(n, work, lef_path.read_text(), [LIBERTY.read_text()], str(lef_path))
+    flow.reached.append("netlist")
+
+    progress(f"{design}: ORFS to the merged GDS (NUM_CORES={jobs}; log {work / 'orfs' / 'make.log'})")
+    home = work / "orfs"
+    if home.exists():   # ORFS goes again from the netlist, as `rm -rf` before make did
+        shutil.rmtree(home)
+    env = {"EVLAS_ROOT": str(ROOT), "EVLAS_BLOCK": str(work), "EVLAS_DESIGN": n.top,
+           "EVLAS_TECH_LEF": str(TECH_LEF), "EVLAS_CELL_LEF": str(lef_path),
+           "EVLAS_LIBS": f"{LIBERTY} {work / 'evlas_d7t_stub.lib'}",
+           "EVLAS_CELL_GDS": " ".join(str(g) for g in gds), "NUM_CORES": str(jobs)}
+    stop = orfs.run(DESIGN_CONFIG, home, n.top, env, "finish", timeout)
+    if stop is not None:
+        flow.stopped, flow.reason = f"orfs {stop.what}", f"{stop.reason} (log: {stop.log})"
+        return flow
+    res = orfs.results_dir(home, n.top)
+    for f in ("6_final.gds", "6_final.def", "6_final.v"):
+        if not (res / f).is_file():
+            raise orfs.OrfsLogError(f"ORFS reached finish, but {res / f} is missing")
+    flow.reached.append("orfs")
+
+    def_path = res / "6_final.def"
+    d = def_path.read_text()
+    gap, count = tap_gaps(d)
+    flow.taps = (count, gap)
+    if count == 0 or gap > TAP_LIMIT + 1e-9:
+        flow.stopped = "tapcheck"
+        flow.reason = f"{count} taps, largest left-edge gap {gap:.2f} um (limit {TAP_LIMIT:.2f} um) in {def_path}"
+        return flow
+    flow.reached.append("tapcheck")
+
+    flow.used = dict(sorted(Counter(c for _, c in def_components(d, str(def_path))).items()))
+    library = {PFX + p.stem for p in CELLS_DIR.glob("*.spice")}
+    foreign = sorted(set(flow.used) - library)
+    if foreign:
+        flow.stopped, flow.reason = "cells", f"{def_path} places cells that are not evlas cells: {', '.join(foreign)}"
+        return flow
+    flow.reached.append("cells")
+
+    c = check_block(res, work / "check", jobs, progress)
+    flow.checks = c.lines
+    if not c.clean:
+        flow.stopped, flow.reason = "check", "; ".join(c.lines) + f" ({c.report})"
+        return flow
+    flow.reached.append("check")
+    return flow
 
 
 def main(argv: list[str]) -> int:
     cmd = argv[0] if argv else ""
-    if cmd in ("views", "netlist", "check") and len(argv) > 2:
+    if cmd in ("views", "netlist", "check", "flow") and len(argv) > 2:
         try:   # the output folder before any work (evlas/files.py)
-            output_dir(argv[2])
+            output_dir(argv[3] if cmd == "flow" and len(argv) > 3 else argv[2])
         except OutputPathError as err:
             print(f"evlas.block: {err}", file=sys.stderr)
             return 2
@@ -572,30 +742,46 @@ def main(argv: list[str]) -> int:
     if cmd == "netlist":
         # netlist DESIGN OUT_DIR [CELL_LEF [LIBERTY ...]]
         n = DESIGNS[argv[1]]()
-        out = Path(argv[2])
-        out.mkdir(parents=True, exist_ok=True)
-        (out / f"{n.top}.v").write_text(verilog(n))
-        (out / f"{n.top}.sdc").write_text(sdc(clock=n.top != "evlas_smoke"))
         lef = Path(argv[3]).read_text() if len(argv) > 3 else ""
-        libs = [Path(p).read_text() for p in argv[4:]]
+        need = write_netlist(n, Path(argv[2]), lef, [Path(p).read_text() for p in argv[4:]],
+                             argv[3] if len(argv) > 3 else "LEF")
         if lef:
-            widths = lef_widths(lef)
-            have = set().union(*(liberty_cells(t) for t in libs)) if libs else set()
-            need = sorted(c for c in widths if c not in have)
-            (out / "evlas_d7t_stub.lib").write_text(stub_liberty(need, widths))
             print(f"stub Liberty: {len(need)} cells")
         cells = sorted({i.cell for i in n.insts})
         print(f"{n.top}: {len(n.insts)} instances, {len(cells)} cell types")
         return 0
+    if cmd == "flow":
+        # flow DESIGN MAG_DIR WORK_DIR
+        if len(argv) != 4 or argv[1] not in DESIGNS:
+            print(__doc__)
+            return 2
+        from .tools import PdkMissing, ToolError, ToolMissing
+        try:
+            with Progress() as progress:
+                flow = run_flow(argv[1], argv[2], argv[3], progress=progress)
+        except (ToolMissing, PdkMissing, ToolError, FileNotFoundError) as err:
+            print(f"evlas.block flow: {err}", file=sys.stderr)
+            return 2
+        for line in flow.checks:
+            print(line)
+        print(flow.summary())
+        return 0 if flow.done else 1
     if cmd == "check":
         with Progress() as progress:
             return check(Path(argv[1]), Path(argv[2]), progress=progress)
     if cmd == "tapcheck":
         gap, count = tap_gaps(Path(argv[1]).read_text())
-        print(f"taps: {count}, largest left-edge gap {gap:.2f} um (limit 27.60)")
-        return 0 if gap <= 27.6 + 1e-9 else 1
+        print(f"taps: {count}, largest left-edge gap {gap:.2f} um (limit {TAP_LIMIT:.2f})")
+        return 0 if count and gap <= TAP_LIMIT + 1e-9 else 1
     if cmd == "pinaccess":
-        rows = pin_access_report(Path(argv[1]).read_text())
+        if len(argv) != 2:
+            print(__doc__)
+            return 2
+        try:
+            rows = pin_access_report(Path(argv[1]).read_text(), argv[1])
+        except (OSError, LefError) as err:
+            print(f"evlas.block pinaccess: {err}", file=sys.stderr)
+            return 2
         bad = [r for r in rows if r[2] == 0]
         for c, p, k in rows:
             print(f"{c:22s} {p:6s} {k:5d}{'   NO ACCESS' if k == 0 else ''}")
@@ -604,7 +790,7 @@ def main(argv: list[str]) -> int:
     if cmd == "cells":
         # cells DEF: instances per cell, and the library cells the block does not use
         from collections import Counter
-        count = Counter(c for _, c in def_components(Path(argv[1]).read_text()))
+        count = Counter(c for _, c in def_components(Path(argv[1]).read_text(), argv[1]))
         for c, k in sorted(count.items()):
             print(f"{k:5d} {c}")
         unused = [PFX + p.stem for p in sorted(CELLS_DIR.glob("*.spice")) if PFX + p.stem not in count]

@@ -42,11 +42,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import behaviour as behaviour_models
-from . import cdl, magic, sim
+from . import cdl, magfile, magic, sim
 from .model import Cell
 from .progress import counted
 from .files import write_text as write
-from .tools import ToolError, require, scratch_dir
+from .tools import ToolError, pdk_file, require, scratch_dir
 
 __all__ = ["Corner", "CORNERS", "lib_name", "SLEWS", "CharError", "Behaviour", "behaviour", "loads_for",
            "arcs_for", "characterise", "load_results", "save_results", "cell_kind", "mag_area"]
@@ -351,14 +351,12 @@ def cell_kind(cell: Cell) -> str:
 
 
 def mag_area(mag: Path) -> tuple[float, float, float]:
-    """(width um, height um, area um^2) of a .mag's FIXED_BBOX."""
-    scale = 0.005 if "magscale 1 2" in mag.read_text() else 0.01
-    for line in mag.read_text().splitlines():
-        if line.startswith("string FIXED_BBOX"):
-            x0, y0, x1, y1 = (int(v) for v in line.split()[2:6])
-            w, h = round((x1 - x0) * scale, 4), round((y1 - y0) * scale, 4)
-            return w, h, round(w * h, 6)
-    raise CharError(f"{mag} has no FIXED_BBOX")
+    """(width um, height um, area um^2) of a .mag's FIXED_BBOX, read strictly (evlas/magfile.py)."""
+    try:
+        w, h = magfile.size_um(mag, magfile.tech_layers(pdk_file("libs.tech", "magic", "sky130A.tech")))
+    except magfile.MagFileError as err:
+        raise CharError(str(err)) from None
+    return w, h, round(w * h, 6)
 
 
 def output_pfet_width(cell: Cell, out: str) -> float:
@@ -603,12 +601,13 @@ def build_deck(corner: Corner, cells: list[dict], models: str) -> tuple[str, lis
 # --------------------------------------------------------------------------------------------
 
 _MEAS = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+_MEAS_LINE = re.compile(r"^\s*[a-z][a-z0-9_]*\s*=")   # a measure line, read or not
 _REF = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
 
 
 def models_block(work: Path, corner: Corner) -> str:
-    """Model include lines of the corner (evlas.sim's FET-only recipe, in `work`) and the
-    .spiceinit beside the deck."""
+    """Model lines of the corner (the FET-only library of evlas.models, written into `work`)
+    and the .spiceinit beside the deck."""
     (work / ".spiceinit").write_text((BENCHES / "spiceinit").read_text())
     return sim.models_block(work, corner)
 
@@ -623,6 +622,10 @@ class Session:
         self.proc = subprocess.Popen([str(require("ngspice")), "-p"], cwd=cwd, stdin=subprocess.PIPE,
                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                      errors="replace", bufsize=1)
+        if self.proc.stdin is None or self.proc.stdout is None:
+            self.proc.kill()
+            raise CharError(f"ngspice -p in {cwd}: no pipes to its input and output (log: {log})")
+        self.stdin, self.stdout = self.proc.stdin, self.proc.stdout
         self.lines: queue.Queue = queue.Queue()
         self.log = log.open("w")
         self.timeout = timeout
@@ -631,29 +634,33 @@ class Session:
         threading.Thread(target=self._read, daemon=True).start()
 
     def _read(self) -> None:
-        assert self.proc.stdout is not None
-        for ln in self.proc.stdout:
+        for ln in self.stdout:
             self.lines.put(ln.rstrip("\n"))
         self.lines.put(None)
 
     def send(self, commands: list[str], on_ref=None) -> str:
+        """Send a batch of commands; return ngspice's answer up to the batch's marker.  Raises
+        CharError naming the log when ngspice exits, gives no answer within `timeout` seconds
+        (the process is then killed), or answers with an error line."""
         self.count += 1
         mark = f"EVLAS_DONE_{self.count}"
-        assert self.proc.stdin is not None
         try:
-            self.proc.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
-            self.proc.stdin.flush()
+            self.stdin.write("\n".join(commands + [f"echo {mark}"]) + "\n")
+            self.stdin.flush()
         except BrokenPipeError:
             raise CharError(f"ngspice exited (log: {self.log.name})") from None
         out = []
         deadline = time.monotonic() + self.timeout
         while True:
             try:
-                ln = self.lines.get(timeout=max(1.0, deadline - time.monotonic()))
+                ln = self.lines.get(timeout=max(0.0, deadline - time.monotonic()))
             except queue.Empty:
-                self.close()
-                raise CharError(f"ngspice: no answer in {self.timeout} s (log: {self.log.name})") from None
+                self.log.write(f"(evlas: no answer to {commands} in {self.timeout:g} s; ngspice killed)\n")
+                self.kill()
+                raise CharError(f"ngspice: no answer in {self.timeout:g} s to {' / '.join(commands)} "
+                                f"(log: {self.log.name})") from None
             if ln is None:
+                self.log.flush()
                 raise CharError(f"ngspice exited (log: {self.log.name}):\n" + "\n".join(out[-15:]))
             self.log.write(ln + "\n")
             if ln.strip() == mark:
@@ -667,7 +674,8 @@ class Session:
         self.log.flush()
         text = "\n".join(out)
         bad = [ln for ln in out if re.search(r"^\s*error|timestep too small|simulation interrupted|"
-                                              r"singular matrix|unknown subckt|could not find", ln, re.I)]
+                                              r"singular matrix|unknown subckt|could not find|"
+                                              r"^\s*command '[^']*' failed", ln, re.I)]
         if bad:
             raise CharError(f"ngspice failed (log: {self.log.name}):\n" + "\n".join(bad[:10]))
         return text
@@ -694,23 +702,42 @@ class Session:
     def alter(self, params: dict[str, float]) -> None:
         self.send([f"alterparam {k}={_n(x)}" for k, x in params.items()] + ["reset"])
 
+    def kill(self) -> None:
+        """Stop the process at once (it does not answer)."""
+        if self.proc.poll() is None:
+            self.proc.kill()
+            self.proc.wait()
+
     def close(self) -> None:
         try:
-            if self.proc.poll() is None and self.proc.stdin:
-                self.proc.stdin.write("quit\n")
-                self.proc.stdin.flush()
+            if self.proc.poll() is None:
+                self.stdin.write("quit\n")
+                self.stdin.flush()
                 self.proc.wait(timeout=30)
         except (BrokenPipeError, subprocess.TimeoutExpired, OSError):
-            self.proc.kill()
-        self.log.close()
+            self.kill()
+        if not self.log.closed:
+            self.log.close()
 
 
-def parse_measures(out: str) -> dict[str, float]:
-    vals = {}
+def parse_measures(out: str, where: str = "ngspice's answer") -> dict[str, float]:
+    """The .measure results in ngspice's answer to `run`: lines `name = number [...]`, names in
+    lower case.  A line `name = ...` whose value is not a finite number, or a name given twice,
+    raises CharError naming the line and `where` (the session log).  A measure that ngspice
+    does not print at all is missing from the result: _get names it."""
+    vals: dict[str, float] = {}
     for ln in out.splitlines():
         m = _MEAS.match(ln)
-        if m:
-            vals[m.group(1)] = float(m.group(2))
+        if not m:
+            if _MEAS_LINE.match(ln):
+                raise CharError(f"{where}: measure line {ln.strip()!r} has no number")
+            continue
+        name, x = m.group(1), float(m.group(2))
+        if not math.isfinite(x):
+            raise CharError(f"{where}: measure line {ln.strip()!r} has no finite number")
+        if name in vals:
+            raise CharError(f"{where}: measure {name} given twice ({vals[name]:g} and {x:g})")
+        vals[name] = x
     return vals
 
 
@@ -931,11 +958,13 @@ def run_corner(corner: Corner, cells: list[dict], work: Path, progress) -> tuple
     cell (and one constraint deck per clocked cell), loaded and run in turn, so that memory and
     the transient's time grid stay those of one cell."""
     from . import constraints  # it builds on this module's bench helpers
+    if not cells:
+        raise CharError(f"corner {corner.name}: no cells to characterise")
     cw = scratch_dir(work / corner.name)
     models = models_block(cw, corner)
     t0 = time.perf_counter()
     session = Session(cw, cw / f"session_{corner.name}.log")
-    res: dict | None = None
+    parts: list[dict] = []
     try:
         for n, c in enumerate(cells, 1):
             name = c["cell"].name
@@ -945,7 +974,8 @@ def run_corner(corner: Corner, cells: list[dict], work: Path, progress) -> tuple
             path.write_text(deck)
             session.load(path)
             progress(f"{tag}: {len(points)} arc points, {len(leaks)} leakage states ({_n(tend)} ns)")
-            part = collect(corner, [c], points, leaks, parse_measures(session.run(tend, progress, tag)))
+            part = collect(corner, [c], points, leaks,
+                           parse_measures(session.run(tend, progress, tag), session.log.name))
             cdeck, cpoints, _ = constraints.build_cons_deck(corner, [c], models)
             if cpoints:
                 cpath = cw / f"cons_{name}.spice"
@@ -953,15 +983,14 @@ def run_corner(corner: Corner, cells: list[dict], work: Path, progress) -> tuple
                 session.load(cpath)
                 found, first = constraints.bisect_constraints(session, corner, cpoints, progress, tag)
                 constraints.collect_constraints(corner, part, cpoints, found, first)
-            if res is None:
-                res = part
-            else:
-                res["cells"].update(part["cells"])
+            parts.append(part)
             progress(f"{tag}: done at {time.perf_counter() - t0:.1f} s")
     finally:
         session.close()
     dt = time.perf_counter() - t0
-    assert res is not None
+    res = parts[0]
+    for part in parts[1:]:
+        res["cells"].update(part["cells"])
     res["seconds"] = round(dt, 2)
     progress(f"{corner.name}: done in {dt:.1f} s")
     return res, dt

@@ -1,4 +1,5 @@
-"""The checks: Magic DRC (full) and the kit's KLayout deck on the placements, netgen LVS.
+"""The checks: Magic DRC (full) and the kit's KLayout deck on the placements; LVS of each cell
+(netgen, the ports in the CDL's order, the devices one by one: Lvs).
 
 Placements of each cell (the tap cell is the library's own):
   tapwrap  tap | cell | tap
@@ -17,7 +18,7 @@ from pathlib import Path
 
 import networkx as nx
 
-from . import klayout, magic, netgen
+from . import devices, klayout, magic, netgen
 from .model import Cell
 from .progress import counted
 from .spice import subckt
@@ -31,18 +32,103 @@ MAX_TAP_PITCH_SITES = 60
 MAX_TAP_PITCH_UM = 27.6
 
 
+PLACEMENTS = ("tapwrap", "tworow", "array")   # every cell is checked in each (module text)
+LVS_TERMS = ("netgen", "ports", "devices")     # the terms of a cell's LVS verdict (Lvs)
+
+
+class CheckError(ValueError):
+    """A check result is missing or unknown: names the cell and what."""
+
+
+@dataclass
+class Lvs:
+    """The LVS verdict of one cell: netgen's (a unique match, no property errors, the same
+    pins; not run for a cell without devices: there is nothing to compare), the ports in the
+    CDL's order, and the devices one by one (evlas.devices).  `terms` maps each term to '' when
+    it holds, else to what is wrong; `extracted` is the extraction of the layout and `reference`
+    the netlist written from the CDL."""
+
+    cell: str
+    extracted: Path
+    reference: Path
+    terms: dict[str, str]
+    netgen_result: netgen.LvsResult | None = None
+
+    @property
+    def failed(self) -> list[str]:
+        """The terms that do not hold."""
+        return [t for t, why in self.terms.items() if why]
+
+    @property
+    def passed(self) -> bool:
+        need = set(LVS_TERMS) - ({"netgen"} if self.netgen_result is None else set())
+        missing = need - set(self.terms)
+        if missing:
+            raise CheckError(f"{self.cell}: the LVS verdict has no {', '.join(sorted(missing))} term")
+        return not self.failed
+
+    @property
+    def reason(self) -> str:
+        if not self.failed:
+            return ("circuits match uniquely" if self.netgen_result else "no devices") + \
+                ", ports in order, each device matched"
+        return "; ".join(f"{t}: {self.terms[t]}" for t in self.failed)
+
+    @property
+    def report(self) -> Path | None:
+        return self.netgen_result.report if self.netgen_result else None
+
+
+def lvs_verdict(extracted: Path, reference: Path, cell: str, workdir: Path) -> Lvs:
+    """The LVS verdict of `cell`: its extraction against its reference netlist; netgen runs in
+    workdir (only when the reference has devices)."""
+    ext, ref = devices.read(extracted, cell), devices.read(reference, cell)
+    terms: dict[str, str] = {}
+    ng = None
+    if ref.devices:
+        ng = netgen.lvs(extracted, cell, reference, cell, workdir)
+        terms["netgen"] = "" if ng.passed else ng.reason
+    terms["ports"] = devices.port_order(ext, ref)
+    tol = netgen.tolerances()
+
+    def tolerance(model: str) -> dict[str, float]:
+        if model not in tol or not {"w", "l"} <= set(tol[model]):
+            raise netgen.NetgenError(f"$PDK_ROOT/sky130A/{'/'.join(netgen.SETUP)} gives no W and L "
+                                    f"tolerance for {model}")
+        return tol[model]
+
+    terms["devices"] = devices.compare(ext, ref, tolerance)
+    return Lvs(cell, Path(extracted), Path(reference), terms, ng)
+
+
 @dataclass
 class CellCheck:
+    """A cell's checks: the Magic and KLayout DRC counts of each placement (PLACEMENTS), the
+    rules that fired, and the LVS verdict.  Clean needs all of them, each zero or passed."""
+
     cell: str
     magic: dict[str, int] = field(default_factory=dict)  # placement -> Magic DRC count
     klayout: dict[str, int] = field(default_factory=dict)  # placement -> KLayout marker count
     rules: dict[str, dict[str, int]] = field(default_factory=dict)  # placement -> rule -> count
-    lvs: netgen.LvsResult | None = None
+    lvs: Lvs | None = None
+
+    def missing(self) -> list[str]:
+        """The results this check lacks (or holds for no known placement)."""
+        out = []
+        for tool, counts in (("Magic DRC", self.magic), ("KLayout DRC", self.klayout)):
+            out += [f"{tool} of {p}" for p in PLACEMENTS if p not in counts]
+            out += [f"{tool} of an unknown placement {p!r}" for p in counts if p not in PLACEMENTS]
+        if self.lvs is None:
+            out.append("LVS")
+        return out
 
     @property
     def clean(self) -> bool:
-        return (all(v == 0 for v in self.magic.values()) and all(v == 0 for v in self.klayout.values())
-                and self.lvs is not None and self.lvs.passed)
+        gone = self.missing()
+        if gone:
+            raise CheckError(f"{self.cell}: no result of {', '.join(gone)}")
+        return (all(self.magic[p] == 0 for p in PLACEMENTS) and all(self.klayout[p] == 0 for p in PLACEMENTS)
+                and self.lvs.passed)
 
 
 def pair_sequence(cells: list[str]) -> list[str]:
@@ -95,19 +181,6 @@ def support_row(sites: int) -> list[str]:
                 gap -= f
                 left -= f
     return row
-
-
-def _pins_only(cell: Cell, extracted: Path) -> netgen.LvsResult:
-    """A cell without devices (tap, fill): netgen has nothing to compare, so compare the
-    extracted .subckt's pins (and that it has no devices) with the CDL's."""
-    lines = [ln.split() for ln in extracted.read_text().splitlines() if ln.strip() and ln[0] not in "*"]
-    head = next((ln for ln in lines if ln[0].lower() == ".subckt"), None)
-    pins = head[2:] if head else []
-    devices = [ln for ln in lines if ln[0][0] in "XxMm"]
-    ok = sorted(pins) == sorted(cell.pins) and not devices
-    why = (f"no devices; extracted pins {' '.join(pins)}"
-           + ("" if ok else f" vs CDL {' '.join(cell.pins)}; {len(devices)} devices"))
-    return netgen.LvsResult(cell.name, ok, False, extracted, why, sorted(pins) == sorted(cell.pins))
 
 
 def tap_spacing_rows(cell: str, cell_um: float, pitch_um: float, t) -> list[list[str]]:
@@ -181,16 +254,16 @@ def check(mag_dir: Path, cells: list[Cell], widths: dict[str, float], workdir: P
     def lvs(cell: Cell):
         d = work / "lvs" / cell.name
         sp = magic.extract(work, cell.name, d)
-        if not cell.devices:
-            out = cell.name, _pins_only(cell, sp)
-        else:
-            ref = d / f"{cell.name}_ref.spice"
-            ref.write_text(subckt(cell))
-            out = cell.name, netgen.lvs(sp, cell.name, ref, cell.name, d)
+        ref = d / f"{cell.name}_ref.spice"
+        ref.write_text(subckt(cell))
+        out = cell.name, lvs_verdict(sp, ref, cell.name, d)
         count(f"LVS {cell.name}")
         return out
 
     with ThreadPoolExecutor(jobs) as pool:
         for name, res in pool.map(lvs, cells):
             results[name].lvs = res
+    for r in results.values():
+        if r.missing():
+            raise CheckError(f"{r.cell}: no result of {', '.join(r.missing())} (checks in {work})")
     return results

@@ -7,14 +7,14 @@ import sys
 import time
 from pathlib import Path
 
-from . import cdl, euler, reports, synth, taps
+from . import cdl, euler, magfile, reports, synth, taps
 from .files import OutputPathError, output_dir, output_file, write_text
 from .fold import FoldError, fold
 from .progress import Progress
 from .route import RouteError
 from .rules import template
 from .synth import synth_many
-from .tools import PdkMissing, ToolError, ToolMissing, cores
+from .tools import PdkMissing, ToolError, ToolMissing, cores, pdk_file
 
 
 def _all_cells(args) -> list[Path]:
@@ -123,10 +123,11 @@ def _need_mag(mag_dir: Path, cell: str) -> Path:
 
 
 def _mag_width(path: Path) -> float:
-    for line in path.read_text().splitlines():
-        if line.startswith("string FIXED_BBOX"):
-            return int(line.split()[4]) / 200
-    raise SystemExit(f"evlas: {path} has no FIXED_BBOX")
+    """The cell's width from its .mag, read strictly (evlas/magfile.py)."""
+    try:
+        return magfile.size_um(path, magfile.tech_layers(pdk_file("libs.tech", "magic", "sky130A.tech")))[0]
+    except magfile.MagFileError as err:
+        raise SystemExit(f"evlas: {err}") from None
 
 
 def cmd_report(args) -> int:

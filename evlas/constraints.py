@@ -128,7 +128,7 @@ def bisect_constraints(session: "Session", corner: Corner, points: list[ConsPoin
 
     def run(label: str) -> dict[str, float]:
         progress(f"{tag}: setup/hold {label}")
-        return parse_measures(session.run())
+        return parse_measures(session.run(), session.log.name)
 
     def setall(ts: dict[str, float]) -> None:
         session.alter({f"{pid}t": t for pid, t in ts.items()})

@@ -98,8 +98,14 @@ def _fj(x: float) -> str:
     return f"{x * 1000:.2f}"
 
 
-def datasheet_text(cell: Cell, corners: dict[str, dict], png_rel: str | None) -> str:
-    """Markdown datasheet of one cell from its CDL and the `evlas char` results."""
+class ReportError(ToolError):
+    """A report a datasheet quotes is missing, or has no row for the cell."""
+
+
+def datasheet_text(cell: Cell, corners: dict[str, dict], png_rel: str | None,
+                   reports: Path = REPORTS) -> str:
+    """Markdown datasheet of one cell from its CDL and the `evlas char` results; a threshold
+    gate's margins are quoted from the reports in `reports` (margin.md, extracted.md)."""
     t = template("d7t")
     name = cell.name
     r = {k: v["cells"][name] for k, v in corners.items()}
@@ -208,14 +214,15 @@ def datasheet_text(cell: Cell, corners: dict[str, dict], png_rel: str | None) ->
                 out.append(f"| {pin} | {k} | {mid(su, 'rise_constraint')} | {mid(su, 'fall_constraint')} | "
                            f"{mid(ho, 'rise_constraint')} | {mid(ho, 'fall_constraint')} |")
     if c0.get("clock"):
-        out += _margins(cell.short)
+        out += _margins(cell.short, Path(reports))
     return "\n".join(out).rstrip("\n") + "\n"
 
 
 def _report_rows(report: Path, short: str) -> list[tuple[str, str]]:
-    """(header line, the row of `short`) of every table in a report that has that row."""
+    """(header line, the row of `short`) of every table in a report that has that row; a
+    missing report, or one with no row for the cell, is refused (ReportError)."""
     if not report.is_file():
-        return []
+        raise ReportError(f"{report} is missing: the datasheet of {short} quotes its margins from it")
     lines = report.read_text().splitlines()
     out = []
     for k, ln in enumerate(lines):
@@ -224,10 +231,13 @@ def _report_rows(report: Path, short: str) -> list[tuple[str, str]]:
             while h > 0 and lines[h - 1].startswith("|"):
                 h -= 1
             out.append((lines[h], ln))
+    if not out:
+        raise ReportError(f"{report} has no row for {short} (a line starting '| {short} |'): "
+                          "the datasheet quotes its margins from it")
     return out
 
 
-def _margins(short: str) -> list[str]:
+def _margins(short: str, reports: Path = REPORTS) -> list[str]:
     """The margin figures of a threshold gate, quoted from reports/margin.md (hand CDL) and
     reports/extracted.md (extracted layout), both at the ss corner."""
     out = ["", "## Margin (ss corner)", "",
@@ -235,20 +245,24 @@ def _margins(short: str) -> list[str]:
            "the worst input patterns, from reports/margin.md (hand CDL, with the resolution "
            "times) and reports/extracted.md (extracted layout with parasitics):", ""]
     for name, what in (("margin.md", "hand CDL"), ("extracted.md", "extracted layout")):
-        for head, row in _report_rows(REPORTS / name, short):
+        for head, row in _report_rows(reports / name, short):
             out += [f"{what} (reports/{name}):", "", head, "|" + "---|" * (head.count("|") - 1), row, ""]
     return out
 
 
 def write_datasheets(cdl_files: list[Path], mag_dir: Path | str, corners: dict[str, dict],
                      docs_dir: Path | str, png_dir: Path | str, jobs: int | None = None,
-                     progress=print) -> list[Path]:
-    """Render the pictures and write docs/cells/<short>.md for every cell."""
+                     progress=print, reports: Path | str = REPORTS) -> list[Path]:
+    """Render the pictures and write docs/cells/<short>.md for every cell (threshold gates
+    quote their margins from `reports`).  The reports are read before any picture is rendered
+    or file written, so a missing report or row stops the run with nothing written."""
     cells = [c for f in cdl_files for c in cdl.read(f)]
     for c in cells:
         for k, v in corners.items():
             if c.name not in v["cells"]:
                 raise ToolError(f"{c.name} is not in the {k} characterisation: run `evlas char` first")
+        if any(v["cells"][c.name].get("clock") for v in corners.values()):
+            _margins(c.short, Path(reports))
     progress(f"rendering {len(cells)} layouts with KLayout")
     pngs = render_pngs(mag_dir, [c.name for c in cells], png_dir, jobs or min(8, cores()))
     docs = Path(docs_dir)
@@ -256,7 +270,7 @@ def write_datasheets(cdl_files: list[Path], mag_dir: Path | str, corners: dict[s
     for c in cells:
         path = docs / f"{c.short}.md"
         rel = os.path.relpath(pngs[c.name].resolve(), docs.resolve())
-        write(path, datasheet_text(c, corners, rel))
+        write(path, datasheet_text(c, corners, rel, Path(reports)))
         paths.append(path)
         progress(f"wrote {path}")
     return paths

@@ -12,6 +12,7 @@ lib/evlas_d7t__nom.tlef  the kit's sky130_fd_sc_hd tech LEF (layers, vias, units
 from __future__ import annotations
 
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import magic
@@ -20,7 +21,8 @@ from .files import write_text as write
 from .rules import template
 from .tools import pdk_file, scratch_dir
 
-__all__ = ["CELL_LEF", "KIT_TLEF", "TECH_LEF", "LefError", "cell_macros", "library_lef", "tech_lef", "write_lef", "macro_names"]
+__all__ = ["CELL_LEF", "KIT_TLEF", "TECH_LEF", "LefError", "Macro", "cell_macros", "library_lef", "tech_lef",
+           "write_lef", "macro_names", "read_macros"]
 
 KIT_TLEF = ("libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
 # lib/ file names.  OpenROAD names a library after its file's stem, so the two stems differ; the
@@ -101,6 +103,133 @@ def library_lef(macros: dict[str, str]) -> str:
 
 def macro_names(lef_text: str) -> list[str]:
     return re.findall(r"^MACRO (\S+)", lef_text, re.M)
+
+
+# ---- reading a cell LEF back (the statements `lef write` and library_lef write) ----------
+
+Rect = tuple[float, float, float, float]
+
+
+@dataclass(frozen=True)
+class Macro:
+    """One MACRO of a cell LEF: its size, its pins' USE and every shape, as (owner, layer,
+    rect) with owner a pin name or 'OBS'.  source: 'file:line' of its MACRO statement."""
+
+    name: str
+    width: float
+    height: float
+    uses: dict[str, str]
+    shapes: tuple[tuple[str, str, Rect], ...]
+    source: str
+
+
+# statement -> the number of words after it, before the ';' (None: any, at least one)
+_HEAD = {"VERSION": 1, "NOWIREEXTENSIONATPIN": 1, "DIVIDERCHAR": 1, "BUSBITCHARS": 1}
+_MACRO = {"CLASS": None, "FOREIGN": None, "ORIGIN": 2, "SYMMETRY": None, "SITE": 1}
+_PIN = {"DIRECTION": 1, "USE": 1, "SHAPE": 1, "ANTENNAGATEAREA": 1, "ANTENNADIFFAREA": 1}
+
+
+def _number(word: str, where: str) -> float:
+    try:
+        return float(word)
+    except ValueError:
+        raise LefError(f"{where}: {word!r} is not a number") from None
+
+
+def read_macros(text: str, where: str = "LEF") -> list[Macro]:
+    """Every MACRO of a cell LEF, read statement by statement.  Refuses (LefError naming the
+    file, line and cell) an empty file, a file with no MACRO, any statement that is not one
+    of those Magic's `lef write` and library_lef write (or not where they belong), a RECT
+    without four numbers, a shape before its LAYER, a macro without SIZE or END, and a pin
+    without a shape."""
+    macros: list[Macro] = []
+    ctx = "top"          # top, macro, pin, port, obs
+    name = pin = layer = None
+    size = uses = shapes = start = None
+    ended = False
+    for no, line in enumerate(text.splitlines(), 1):
+        w = line.split("#", 1)[0].split()
+        if not w:
+            continue
+        here = f"{where}:{no}" + (f": {name}" if ctx != "top" else "")
+        bad = LefError(f"{here}: cannot read {line.strip()!r}"
+                       + (f" inside pin {pin}" if ctx in ("pin", "port") else ""))
+
+        def args(n: int | None) -> list[str]:
+            if w[-1] != ";" or len(w) < 3 or (n is not None and len(w) != n + 2):
+                raise bad
+            return w[1:-1]
+
+        if ended:
+            raise LefError(f"{where}:{no}: {line.strip()!r} after END LIBRARY")
+        if ctx == "top":
+            if w[0] in _HEAD:
+                args(_HEAD[w[0]])
+            elif w == ["END", "LIBRARY"]:
+                ended = True
+            elif w[0] == "MACRO" and len(w) == 2:
+                if any(m.name == w[1] for m in macros):
+                    raise LefError(f"{where}:{no}: MACRO {w[1]} is defined twice")
+                ctx, name, size, uses, shapes, start = "macro", w[1], None, {}, [], f"{where}:{no}"
+            else:
+                raise bad
+        elif ctx == "macro":
+            if w[0] in _MACRO:
+                args(_MACRO[w[0]])
+            elif w[0] == "SIZE":
+                a = args(3)
+                if a[1] != "BY":
+                    raise bad
+                size = (_number(a[0], here), _number(a[2], here))
+            elif w[0] == "PIN" and len(w) == 2:
+                ctx, pin = "pin", w[1]
+                if pin in uses:
+                    raise LefError(f"{here}: pin {pin} is defined twice")
+                uses[pin] = ""
+            elif w == ["OBS"]:
+                ctx, layer = "obs", None
+            elif w == ["END", name]:
+                if size is None:
+                    raise LefError(f"{start}: {name}: the macro has no SIZE")
+                for p in uses:
+                    if not any(o == p for o, _, _ in shapes):
+                        raise LefError(f"{start}: {name}: pin {p} has no shape")
+                macros.append(Macro(name, size[0], size[1], uses, tuple(shapes), start))
+                ctx, name = "top", None
+            else:
+                raise bad
+        elif ctx == "pin":
+            if w[0] in _PIN:
+                a = args(_PIN[w[0]])
+                if w[0] == "USE":
+                    uses[pin] = a[0]
+            elif w == ["PORT"]:
+                ctx, layer = "port", None
+            elif w == ["END", pin]:
+                ctx, pin = "macro", None
+            else:
+                raise bad
+        else:   # port, obs: LAYER and RECT statements, then END
+            if w[0] == "LAYER":
+                layer = args(1)[0]
+            elif w[0] == "RECT":
+                if layer is None:
+                    raise LefError(f"{here}: RECT before any LAYER")
+                a = args(4)
+                rect = tuple(_number(x, here) for x in a)
+                if rect[2] < rect[0] or rect[3] < rect[1]:
+                    raise LefError(f"{here}: RECT {' '.join(a)} has its corners the wrong way round")
+                shapes.append((pin if ctx == "port" else "OBS", layer, rect))
+            elif w == ["END"]:
+                ctx = "pin" if ctx == "port" else "macro"
+            else:
+                raise bad
+    if ctx != "top":
+        raise LefError(f"{start}: MACRO {name} has no END {name} (the file ends at line "
+                       f"{len(text.splitlines())})")
+    if not macros:
+        raise LefError(f"{where}: no MACRO" + (" (the file is empty)" if not text.strip() else ""))
+    return macros
 
 
 def tech_lef(kit_tlef: Path | str | None = None) -> str:

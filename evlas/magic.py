@@ -1,12 +1,21 @@
-"""Drive Magic in batch mode: DRC, cell arrays, GDS output and extraction."""
+"""Drive Magic in batch mode: DRC, cell arrays, GDS output and extraction.
+
+Before Magic runs, every .mag file the session will read is read strictly (evlas/magfile.py);
+the decks check again what Magic made of it (evlas_load, decks/common.tcl).  Each Magic run
+has a run folder of its own, <workdir>/run/<session>/, and its outputs are moved from there to
+where the caller expects them.
+"""
 from __future__ import annotations
 
+import os
 import re
+import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .tools import DrcResult, ToolError, cores, pdk_file, require, run, scratch_dir
+from . import magfile
+from .tools import DrcResult, ToolError, cores, pdk_file, pdk_root, require, run, scratch_dir
 
 __all__ = ["DrcResult", "MagicError", "drc", "build_array", "write_gds", "extract"]
 
@@ -28,6 +37,8 @@ class Session:
     decks: list[str]
     steps: list[tuple[str, str]]
     mag_dir: Path | None = None
+    # the cells the steps load from the .mag search path; None: one per step, named by its tag
+    loads: list[str] | None = None
 
 
 def _word(text: str) -> str:
@@ -53,11 +64,37 @@ def _script(s: Session) -> str:
     return "\n".join(lines)
 
 
+def _check_inputs(s: Session, work: Path) -> None:
+    """Read strictly every .mag file the session will load (with a .mag folder), in Magic's
+    search order: the run folder ("."), the .mag folder, the kit's cell folders."""
+    if s.mag_dir is None:
+        return
+    cells = s.loads if s.loads is not None else [tag for tag, _ in s.steps]
+    root = pdk_root()
+    search = [work, Path(s.mag_dir).resolve()] + magfile.kit_dirs(root)
+    try:
+        layers = magfile.tech_layers(pdk_file("libs.tech", "magic", "sky130A.tech"))
+        magfile.check_cells(cells, search, layers, root)
+    except magfile.MagFileError as exc:
+        raise MagicError(f"{s.name}: {exc}") from exc
+
+
+def _run_dir(work: Path, name: str) -> Path:
+    """A fresh run folder for one Magic run: <work>/run/<name>."""
+    d = Path(work) / "run" / name
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
+
+
 def _run(s: Session, timeout: float) -> str:
-    """Run a session in its workdir; raise MagicError on any EVLAS_ERROR or missing end."""
+    """Run a session in its workdir; raise MagicError on a .mag that does not read strictly,
+    on any EVLAS_ERROR or on a missing end."""
     magic = require("magic")
     rc = pdk_file("libs.tech", "magic", "sky130A.magicrc")
     work = scratch_dir(s.workdir)
+    _check_inputs(s, work)
     script = work / f"{s.name}.tcl"
     script.write_text(_script(s))
     log = work / f"{s.name}.log"
@@ -76,14 +113,26 @@ def _lines(out: str, key: str, cell: str) -> list[str]:
     return [ln[len(prefix):] for ln in out.splitlines() if ln.startswith(prefix)]
 
 
+_COUNT = re.compile(r"^\d+$")
+_RULE = re.compile(r"^(\d+) (\S.*)$")
+
+
 def _parse_drc(out: str, cell: str, log: Path) -> DrcResult:
+    """The DRC result of `cell` in a session's output: one count line, its rule lines and its
+    end line; anything missing or garbled raises MagicError naming the log."""
     counts = _lines(out, "EVLAS_DRC_COUNT", cell)
-    if len(counts) != 1 or f"EVLAS_DRC_END {cell}" not in out.splitlines():
-        raise MagicError(f"no DRC result for {cell} in {log}")
+    if not counts:
+        raise MagicError(f"no DRC count line (EVLAS_DRC_COUNT {cell}) in {log}")
+    if len(counts) != 1 or not _COUNT.match(counts[0]):
+        raise MagicError(f"garbled DRC count of {cell} in {log}: {counts!r}")
+    if f"EVLAS_DRC_END {cell}" not in out.splitlines():
+        raise MagicError(f"no DRC end line (EVLAS_DRC_END {cell}) in {log}")
     rules: dict[str, int] = {}
     for payload in _lines(out, "EVLAS_DRC_RULE", cell):
-        n, _, why = payload.partition(" ")
-        rules[why] = rules.get(why, 0) + int(n)
+        m = _RULE.match(payload)
+        if m is None:
+            raise MagicError(f"garbled DRC rule line of {cell} in {log}: {payload!r}")
+        rules[m.group(2)] = rules.get(m.group(2), 0) + int(m.group(1))
     return DrcResult(cell=cell, count=int(counts[0]), rules=rules)
 
 
@@ -93,14 +142,17 @@ def _chunks(items: list[str], n: int) -> list[list[str]]:
 
 def _drc_chunk(mag_dir: Path, cells: list[str], work: Path, idx: int,
                timeout: float) -> dict[str, DrcResult]:
-    s = Session(work, f"drc_{idx}", ["drc.tcl"], [(c, f"evlas_drc {c}") for c in cells], mag_dir)
+    name = f"drc_{idx}"
+    s = Session(_run_dir(work, name), name, ["drc.tcl"], [(c, f"evlas_drc {c}") for c in cells],
+                mag_dir)
     out = _run(s, timeout)
-    return {c: _parse_drc(out, c, work / f"{s.name}.log") for c in cells}
+    return {c: _parse_drc(out, c, s.workdir / f"{name}.log") for c in cells}
 
 
 def drc(mag_dir: Path | str, cells: list[str], workdir: Path | str,
         jobs: int | None = None, timeout: float = DEFAULT_TIMEOUT) -> dict[str, DrcResult]:
-    """Full DRC (drc(full)) of `cells` from `mag_dir`, in up to `jobs` parallel Magic runs.
+    """Full DRC (drc(full)) of `cells` from `mag_dir`, in up to `jobs` parallel Magic runs,
+    each in its run folder <workdir>/run/drc_<i>.
 
     `count` is Magic's error-tile total; `rules` maps each rule text to its box count.
     """
@@ -124,15 +176,22 @@ def _tcl_rows(rows: list[list[str]]) -> str:
 
 def build_array(mag_dir: Path | str, name: str, rows: list[list[str]],
                 workdir: Path | str, timeout: float = DEFAULT_TIMEOUT) -> Path:
-    """Abut `rows` of cells into new cell `name`; odd rows are flipped. Returns workdir/name.mag."""
+    """Abut `rows` of cells into new cell `name`; odd rows are flipped. Returns workdir/name.mag.
+
+    Magic runs in <workdir>/run/array_<name>; the saved .mag is then moved into workdir.
+    """
     work = scratch_dir(workdir)
     target = work / f"{_cell(name)}.mag"
     target.unlink(missing_ok=True)
-    s = Session(work, f"array_{name}", ["array.tcl"],
-                [(name, f"evlas_array {name} {{{_tcl_rows(rows)}}}")], Path(mag_dir))
+    tag = f"array_{name}"
+    cells = list(dict.fromkeys(c for row in rows for c in row))
+    s = Session(_run_dir(work, tag), tag, ["array.tcl"],
+                [(name, f"evlas_array {name} {{{_tcl_rows(rows)}}}")], Path(mag_dir), loads=cells)
     out = _run(s, timeout)
-    if not _lines(out, "EVLAS_ARRAY", name) or not target.is_file():
-        raise MagicError(f"array {name} was not written (log: {work / s.name}.log)")
+    made = s.workdir / target.name
+    if not _lines(out, "EVLAS_ARRAY", name) or not made.is_file():
+        raise MagicError(f"array {name} was not written (log: {s.workdir / tag}.log)")
+    os.replace(made, target)
     return target
 
 
@@ -141,32 +200,43 @@ def write_gds(mag_dir: Path | str, cell: str, out: Path | str, regenerate: bool 
     """Write the GDS of `cell` (with hierarchy) to `out`.
 
     regenerate=True builds the GDS from the .mag geometry instead of copying kit GDS bytes.
-    Magic runs in `workdir` (default: the folder of `out`).
+    Magic runs in <workdir>/run/gds_<cell> (workdir default: the folder of `out`).
     """
     gds = Path(out).resolve()
     work = scratch_dir(workdir if workdir is not None else gds.parent)
     gds.unlink(missing_ok=True)
     call = f"evlas_gds {_cell(cell)} {_word(str(gds))} {int(regenerate)}"
-    s = Session(work, f"gds_{cell}", ["gds.tcl"], [(cell, call)], Path(mag_dir))
+    tag = f"gds_{cell}"
+    s = Session(_run_dir(work, tag), tag, ["gds.tcl"], [(cell, call)], Path(mag_dir))
     text = _run(s, timeout)
     if not _lines(text, "EVLAS_GDS", cell) or not gds.is_file():
-        raise MagicError(f"GDS of {cell} was not written (log: {work / s.name}.log)")
+        raise MagicError(f"GDS of {cell} was not written (log: {s.workdir / tag}.log)")
     return gds
 
 
 def extract(mag_dir: Path | str, cell: str, workdir: Path | str, pex: bool = False,
             timeout: float = DEFAULT_TIMEOUT) -> Path:
-    """Extract `cell` in `workdir`; return <cell>_lvs.spice, or <cell>_pex.spice if `pex`."""
+    """Extract `cell`; return workdir/<cell>_lvs.spice, or workdir/<cell>_pex.spice if `pex`.
+
+    Magic runs in <workdir>/run/extract_<cell> (the .ext files stay there); the netlists are
+    moved into workdir.
+    """
     work = scratch_dir(workdir)
-    kind = "pex" if pex else "lvs"
-    spice = work / f"{_cell(cell)}_{kind}.spice"
-    for stale in (spice, work / f"{cell}.ext"):
+    kinds = ["lvs", "pex"] if pex else ["lvs"]
+    spices = {k: work / f"{_cell(cell)}_{k}.spice" for k in kinds}
+    for stale in spices.values():
         stale.unlink(missing_ok=True)
-    s = Session(work, f"extract_{cell}", ["extract.tcl"],
+    tag = f"extract_{cell}"
+    s = Session(_run_dir(work, tag), tag, ["extract.tcl"],
                 [(cell, f"evlas_extract {cell} {int(pex)}")], Path(mag_dir))
     out = _run(s, timeout)
-    if not (work / f"{cell}.ext").is_file():
-        raise MagicError(f"{cell}.ext was not written in {work} (log: {work / s.name}.log)")
-    if not _lines(out, "EVLAS_SPICE", cell) or not spice.is_file():
-        raise MagicError(f"{spice.name} was not written (log: {work / s.name}.log)")
-    return spice
+    log = s.workdir / f"{tag}.log"
+    if not (s.workdir / f"{cell}.ext").is_file():
+        raise MagicError(f"{cell}.ext was not written in {s.workdir} (log: {log})")
+    for kind, spice in spices.items():
+        made = s.workdir / spice.name
+        if not any(p.startswith(f"{kind} ") for p in _lines(out, "EVLAS_SPICE", cell)) \
+                or not made.is_file():
+            raise MagicError(f"{spice.name} was not written (log: {log})")
+        os.replace(made, spice)
+    return spices["pex" if pex else "lvs"]

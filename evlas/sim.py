@@ -23,7 +23,6 @@ start and sample ``T_SAMPLE_STATIC`` after the input edge.
 from __future__ import annotations
 
 import math
-import os
 import re
 import string
 import sys
@@ -31,14 +30,13 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import behaviour, cdl, spice, tools
+from . import behaviour, cdl, models, spice, tools
 from .files import OutputPathError, output_dir, output_file, write_text
 from .progress import Progress
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 BENCHES = Path(__file__).resolve().parent / "benches"
-FET_ONLY = "sky130_fet_only.lib.spice"
 
 EDGE = 100e-12  # input and clock ramps, 0-100 % (80 ps 10-90 %)
 PERIOD_CLOCKED = 2e-9
@@ -90,31 +88,15 @@ def corner(name: str | Corner) -> Corner:
 
 # --- models and netlists ----------------------------------------------------------------
 
-def _fet_only_recipe() -> Path | None:
-    """The shared FET-only model recipe (with @PDK_ROOT@ placeholders), if present."""
-    cands = []
-    if os.environ.get("EVLAS_SHARED_TOOLS"):
-        cands.append(Path(os.environ["EVLAS_SHARED_TOOLS"]) / FET_ONLY)
-    cands += [ROOT.parent / "shared" / "tools" / FET_ONLY, Path("/work/shared/tools") / FET_ONLY]
-    for c in cands:
-        if c.is_file():
-            return c
-    return None
-
-
 def models_block(work: Path, c: Corner) -> str:
-    """Model include lines for corner c, writing the FET-only library into `work`."""
-    pdk = tools.pdk_root()
-    recipe = _fet_only_recipe()
-    if recipe is not None:
-        lib = work / FET_ONLY
-        text = recipe.read_text().replace("@PDK_ROOT@", str(pdk))
-        if not lib.exists() or lib.read_text() != text:
-            lib.write_text(text)
-        tpl = (BENCHES / "models_fet_only.spice").read_text()
-        return string.Template(tpl).substitute(section=c.section, fet_lib=lib, pdk=pdk)
-    tpl = (BENCHES / "models_combined.spice").read_text()
-    return string.Template(tpl).substitute(section=c.section, pdk=pdk)
+    """Model lines of corner c: the FET-only library (evlas.models, from the kit's files under
+    $PDK_ROOT) written into `work`, its section c.section."""
+    if c.section not in models.SECTIONS:
+        raise ValueError(f"corner {c.name}: no model section {c.section!r} in the FET-only library "
+                         f"(sections {', '.join(models.SECTIONS)})")
+    lib = models.write_library(work)
+    tpl = (BENCHES / "models_fet_only.spice").read_text()
+    return string.Template(tpl).substitute(section=c.section, fet_lib=lib)
 
 
 def cell_path(name: str) -> Path:
@@ -380,23 +362,49 @@ def _run(work: Path, c: Corner, title: str, dut_netlist: Path, dut_name: str, du
            and "no error" not in ln.lower()]
     if bad or not (work / out_file).is_file():
         raise tools.ToolError(f"ngspice failed on {bench} (log {work / 'ngspice.log'}):\n" + "\n".join(bad[:10]))
-    run = Run(*_read_wrdata(work / out_file), seconds=secs, bench=bench)
-    if not run.times or run.times[-1] < stim.tstop * (1 - 1e-4):
-        raise tools.ToolError(f"ngspice stopped at {run.times[-1] if run.times else 0:g} s of "
-                              f"{stim.tstop:g} s on {bench} (log {work / 'ngspice.log'})")
-    return run
+    return Run(*read_wrdata(work / out_file, stim.tstop), seconds=secs, bench=bench)
 
 
-def _read_wrdata(path: Path) -> tuple[list[float], dict[str, list[float]]]:
-    lines = path.read_text().split("\n")
-    head = lines[0].split()
+_NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+
+
+def read_wrdata(path: Path, tstop: float | None = None) -> tuple[list[float], dict[str, list[float]]]:
+    """The columns of an ngspice wrdata file (wr_singlescale, wr_vecnames): a header line
+    `time v(A) ...`, then one row of numbers per time point, each line ended.  Returns the
+    times and {vector name without v(): values}.
+
+    Raises tools.ToolError naming the file, the line and what is wrong: a row with another
+    column count than the header, a token that is not a finite number, a time earlier than the
+    row before, a last line cut short (no line end), no rows, or (with `tstop`) rows that end
+    before the transient's stop time."""
+    text = Path(path).read_text()
+    lines = text.split("\n")
+    if not text.endswith("\n"):
+        raise tools.ToolError(f"{path}: line {len(lines)}: cut short (the file ends inside the line)")
+    lines.pop()
+    head = lines[0].split() if lines else []
+    if len(head) < 2 or head[0] != "time":
+        raise tools.ToolError(f"{path}: line 1: {lines[0] if lines else ''!r} is not a header "
+                              f"'time <vectors>' (ngspice wrdata with wr_vecnames)")
     cols: list[list[float]] = [[] for _ in head]
-    for ln in lines[1:]:
+    for n, ln in enumerate(lines[1:], 2):
         parts = ln.split()
         if len(parts) != len(head):
-            continue
-        for col, x in zip(cols, parts):
+            raise tools.ToolError(f"{path}: line {n}: {len(parts)} columns, the header has {len(head)}")
+        for col, x, name in zip(cols, parts, head):
+            if not _NUMBER.match(x):
+                raise tools.ToolError(f"{path}: line {n}: {name} {x!r} is not a number")
             col.append(float(x))
+            if not math.isfinite(col[-1]):
+                raise tools.ToolError(f"{path}: line {n}: {name} {x!r} is not a finite number")
+        if len(cols[0]) > 1 and cols[0][-1] < cols[0][-2]:
+            raise tools.ToolError(f"{path}: line {n}: time {cols[0][-1]:g} s is before the row "
+                                  f"above's {cols[0][-2]:g} s")
+    if not cols[0]:
+        raise tools.ToolError(f"{path}: no rows after the header")
+    if tstop is not None and cols[0][-1] < tstop * (1 - 1e-4):
+        raise tools.ToolError(f"{path}: line {len(lines)}: the rows end at {cols[0][-1]:g} s, the "
+                              f"transient runs to {tstop:g} s (cut short)")
     names = [re.sub(r"^v\((.*)\)$", r"\1", h).upper() for h in head]
     return cols[0], {n: c for n, c in zip(names[1:], cols[1:])}
 

@@ -54,7 +54,8 @@ def run_pytest(cmd: list[str], env: dict, out=sys.stdout, err=sys.stderr) -> int
     listener = threading.Thread(target=listen, daemon=True)
     listener.start()
     with progress:
-        assert proc.stdout is not None
+        if proc.stdout is None:
+            raise RuntimeError("pytest started without its output pipe")
         while chunk := os.read(proc.stdout.fileno(), 4096):
             text = chunk.decode(errors="replace")
             with lock:

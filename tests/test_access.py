@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from evlas import access, block, cdl, route, rules, synth
+from evlas import access, block, cdl, lef, route, rules, synth
 
 CELLS = sorted((Path(__file__).parent.parent / "cells").glob("*.spice"))
 T = rules.template("d7t")
@@ -17,21 +17,25 @@ def _cells():
     return [c for f in CELLS for c in cdl.read(f)]
 
 
-def _macro(routed) -> str:
-    """The routed cell as LEF-like text for block.pin_access: each signal pin's li1 and met1,
+def _macro(routed, width: float) -> str:
+    """The routed cell as a LEF macro for block.pin_access: each signal pin's li1 and met1,
     everything else OBS (as Magic's lef write makes it)."""
     pins = set(access.signal_pins(routed.placed))
-    lines, obs = [], []
-    for r in routed.shapes:
-        if r.layer not in ("locali", "metal1"):
-            continue
-        lay = "li1" if r.layer == "locali" else "met1"
-        rect = f"RECT {r.x0 / 200} {r.y0 / 200} {r.x1 / 200} {r.y1 / 200}"
-        if r.net in pins:
-            lines += [f"PIN {r.net}", f"LAYER {lay}", rect]
-        else:
-            obs += [f"LAYER {lay}", rect]
-    return "\n".join(lines + ["OBS"] + obs)
+    own: dict[str, list[str]] = {p: [] for p in sorted(pins)}
+    obs: list[str] = []
+    for lay in ("locali", "metal1"):
+        name = "li1" if lay == "locali" else "met1"
+        for r in (q for q in routed.shapes if q.layer == lay):
+            rect = f"        RECT {r.x0 / 200:.3f} {r.y0 / 200:.3f} {r.x1 / 200:.3f} {r.y1 / 200:.3f} ;"
+            into = own[r.net] if r.net in pins else obs
+            if f"      LAYER {name} ;" not in into:
+                into.append(f"      LAYER {name} ;")
+            into.append(rect)
+    lines = [f"MACRO {routed.placed.cell.name}", f"  SIZE {width:.3f} BY 2.380 ;"]
+    for p, body in own.items():
+        lines += [f"  PIN {p}", "    USE SIGNAL ;", "    PORT", *body, "    END", f"  END {p}"]
+    lines += ["  OBS", *obs, "  END", f"END {routed.placed.cell.name}", ""]
+    return "\n".join(lines)
 
 
 assert len(_cells()) == 24
@@ -50,7 +54,7 @@ def test_every_signal_pin_has_access(library, name):
     assert set(pts) == set(access.signal_pins(res.routed.placed))
     assert not [p for p, v in pts.items() if not v], f"{name}: pins without access {pts}"
     # the block checker's own criterion (any 5 nm point, Euclidean spacing) agrees
-    got = block.pin_access(_macro(res.routed), res.width_um)
+    got = block.pin_access(lef.read_macros(_macro(res.routed, res.width_um), name)[0])
     assert set(got) == set(pts) and all(got[p] > 0 for p in pts), got
 
 

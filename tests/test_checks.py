@@ -3,12 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from evlas import cdl, check, magic
-from evlas.rules import template
-from evlas.synth import synth_cell
+from evlas import check, netgen
 
 pytestmark = pytest.mark.tools
-T = template("d7t")
 CELLS = Path(__file__).parent.parent / "cells"
 ALL = sorted(p.stem for p in CELLS.glob("*.spice"))
 assert len(ALL) == 24
@@ -34,7 +31,7 @@ def test_klayout_kit_deck_is_clean_in_every_placement(checked, cell):
 @pytest.mark.parametrize("cell", ALL)
 def test_lvs_matches_the_hand_cdl(checked, cell):
     r = checked[f"evlas__{cell}"]
-    assert r.lvs is not None and r.lvs.passed, r.lvs
+    assert r.lvs is not None and r.lvs.passed, r.lvs and r.lvs.reason
 
 
 def test_array_puts_every_cell_beside_every_cell():
@@ -63,14 +60,63 @@ def test_array_support_rows_keep_the_tap_pitch():
         assert sites - taps[-1] <= check.MAX_TAP_PITCH_SITES
 
 
-def test_lvs_catches_a_wrong_width(tmp_path):
-    """The LVS step fails when the layout and the CDL differ (a W changed in the CDL)."""
-    from evlas import netgen
-    from evlas.spice import subckt
-    c = cdl.read_cell(CELLS / "inv_1.spice")
-    synth_cell(c, T, tmp_path)
-    sp = magic.extract(tmp_path, c.name, tmp_path / "x")
-    wrong = subckt(c).replace("w=0.77", "w=0.7")
-    (tmp_path / "ref.spice").write_text(wrong)
-    res = netgen.lvs(sp, c.name, tmp_path / "ref.spice", c.name, tmp_path / "x")
-    assert not res.passed and res.property_errors
+def _complete(lvs_passed: bool = True) -> check.CellCheck:
+    """A CellCheck with every result, all clean (LVS as given)."""
+    terms = {"netgen": "", "ports": "", "devices": "" if lvs_passed else "a device 2 % wide"}
+    lvs = check.Lvs("evlas__x", Path("x_lvs.spice"), Path("x_ref.spice"), terms,
+                    netgen.LvsResult("evlas__x", True, False, Path("x.out"), "circuits match uniquely"))
+    return check.CellCheck("evlas__x", dict.fromkeys(check.PLACEMENTS, 0), dict.fromkeys(check.PLACEMENTS, 0),
+                           lvs=lvs)
+
+
+def test_cell_check_with_every_result_clean_is_clean():
+    assert _complete().clean
+
+
+@pytest.mark.parametrize("tool", ["magic", "klayout"])
+@pytest.mark.parametrize("place", check.PLACEMENTS)
+def test_cell_check_is_not_clean_with_one_drc_error_in_one_placement(tool, place):
+    r = _complete()
+    getattr(r, tool)[place] = 1
+    assert not r.clean
+
+
+def test_cell_check_is_not_clean_when_lvs_failed():
+    assert not _complete(lvs_passed=False).clean
+
+
+@pytest.mark.parametrize("tool", ["magic", "klayout"])
+@pytest.mark.parametrize("place", check.PLACEMENTS)
+def test_cell_check_without_one_placement_result_is_an_error_naming_it(tool, place):
+    r = _complete()
+    del getattr(r, tool)[place]
+    with pytest.raises(check.CheckError, match=f"evlas__x: no result of .*DRC of {place}"):
+        r.clean
+
+
+def test_cell_check_without_any_drc_result_is_an_error_naming_each():
+    r = check.CellCheck("evlas__x", lvs=_complete().lvs)
+    with pytest.raises(check.CheckError) as err:
+        r.clean
+    assert all(f"{tool} DRC of {p}" in str(err.value) for tool in ("Magic", "KLayout") for p in check.PLACEMENTS)
+
+
+def test_cell_check_without_lvs_result_is_an_error_naming_it():
+    r = _complete()
+    r.lvs = None
+    with pytest.raises(check.CheckError, match="no result of LVS"):
+        r.clean
+
+
+def test_cell_check_with_a_placement_it_does_not_know_is_an_error():
+    r = _complete()
+    r.magic["elsewhere"] = 0
+    with pytest.raises(check.CheckError, match="unknown placement 'elsewhere'"):
+        r.clean
+
+
+def test_lvs_verdict_without_one_of_its_terms_is_an_error_naming_it():
+    r = _complete()
+    del r.lvs.terms["ports"]
+    with pytest.raises(check.CheckError, match="no ports term"):
+        r.clean

@@ -1,6 +1,8 @@
 """Tests of the external-tool drivers against the kit's own sky130_fd_sc_hd cells."""
 from __future__ import annotations
 
+import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -94,6 +96,35 @@ def test_magic_drc_catches_spacing(tmp_path):
 def test_magic_missing_cell_is_an_error(kit_mag, tmp_path):
     with pytest.raises(magic.MagicError, match="no_such_cell"):
         magic.drc(kit_mag, ["no_such_cell"], tmp_path)
+
+
+@pytest.mark.tools
+def test_parallel_magic_drc_runs_each_worker_in_its_own_folder(tmp_path):
+    cells = ["evlas_bad_m1", "evlas_inv_1"]
+    res = magic.drc(CASES, cells, tmp_path, jobs=2)
+    assert list(res) == cells
+    runs = sorted((tmp_path / "run").iterdir())
+    assert [r.name for r in runs] == ["drc_0", "drc_1"]
+    for run, cell in zip(runs, cells):     # one cell each: chunk i holds cells[i::2]
+        assert sorted(f.name for f in run.iterdir()) == [f"{run.name}.log", f"{run.name}.tcl"]
+        script = (run / f"{run.name}.tcl").read_text()
+        assert [c for c in cells if f"evlas_drc {c}" in script] == [cell]
+    assert sorted(f.name for f in tmp_path.iterdir()) == ["run"]   # nothing in the shared folder
+
+
+@pytest.mark.tools
+def test_parallel_array_builds_run_in_their_own_folders_and_leave_the_mag_in_workdir(tmp_path):
+    """As evlas/check.py does: the cells and the arrays in one folder, built from a pool."""
+    shutil.copy(CASES / "evlas_inv_1.mag", tmp_path)
+    rows = {"one_row": [["evlas_inv_1", "evlas_inv_1"]], "two_rows": [["evlas_inv_1"], ["evlas_inv_1"]]}
+    with ThreadPoolExecutor(2) as pool:
+        made = list(pool.map(lambda kv: magic.build_array(tmp_path, kv[0], kv[1], tmp_path), rows.items()))
+    assert made == [tmp_path / "one_row.mag", tmp_path / "two_rows.mag"]
+    for name in rows:
+        run = tmp_path / "run" / f"array_{name}"
+        assert sorted(f.name for f in run.iterdir()) == [f"array_{name}.log", f"array_{name}.tcl"]
+    res = magic.drc(tmp_path, list(rows), tmp_path / "drc", jobs=2)   # the moved .mag files read back
+    assert set(res) == set(rows)
 
 
 @pytest.mark.tools

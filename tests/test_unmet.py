@@ -91,11 +91,29 @@ def test_the_listing_gives_the_row_count_and_each_row():
 SUITE = '''
 import pytest
 
+import product
+from test_shared import shared_check
+
+
+@pytest.fixture
+def broken_input():
+    assert False, "the fixture's own check"
+
+
 def test_passes():
     assert True
 
 def test_fails():
     assert False
+
+def _helper_that_checks():
+    assert 1 == 2
+
+def test_fails_in_a_helper_of_its_file():
+    _helper_that_checks()
+
+def test_fails_in_a_check_of_another_test_file():
+    shared_check()
 
 def test_skips():
     pytest.{skip}("not today")
@@ -105,30 +123,78 @@ def test_expects_its_own_failure():
 
 def test_crashes():
     raise OSError("the tool is missing")
+
+def test_with_a_fixture_that_asserts(broken_input):
+    assert False
+
+def test_product_code_asserts():
+    product.check()
+    assert False
+
+def test_misses_an_input():
+    open("no such file").read()
+    assert False
+'''
+
+# product code that (wrongly) uses assert: its AssertionError is not the test's own
+PRODUCT = '''
+def check():
+    assert 1 == 2, "product code"
 '''
 
 
 def _run_suite(tmp_path: Path, rows: list[str]) -> str:
     """A small suite under tests/conftest.py and tests/unmet.py, with its own UNMET.md."""
-    (tmp_path / "tests").mkdir()
+    (tmp_path / "tests").mkdir(parents=True)
     for f in ("conftest.py", "unmet.py"):
         shutil.copy(HERE / f, tmp_path / "tests" / f)
     (tmp_path / "tests" / "test_small.py").write_text(SUITE.format(skip="skip", xfail="xfail"))
+    (tmp_path / "product.py").write_text(PRODUCT)
+    (tmp_path / "tests" / "test_shared.py").write_text("def shared_check():\n    assert 1 == 2\n")
     (tmp_path / "UNMET.md").write_text(_table(*rows))
     p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-rA", "tests"],
-                       capture_output=True, text=True, cwd=tmp_path, timeout=300, env=ENV)
+                       capture_output=True, text=True, cwd=tmp_path, timeout=300,
+                       env=dict(ENV, PYTHONPATH=str(tmp_path)))
     return p.stdout + p.stderr
 
 
 def _outcomes(out: str) -> dict[str, str]:
-    return {m.group(2): m.group(1) for m in re.finditer(r"^(PASSED|FAILED|XFAIL|XPASS|SKIPPED)\S* "
+    return {m.group(2): m.group(1) for m in re.finditer(r"^(PASSED|FAILED|ERROR|XFAIL|XPASS|SKIPPED)\S* "
                                                           r"tests/test_small.py::(\w+)", out, re.M)}
 
 
 def test_a_named_failing_test_is_an_expected_failure_and_a_skip_is_a_failure(tmp_path):
     out = _run_suite(tmp_path, [ROW.format(id="a", test="test_small.py::test_fails")])
     assert _outcomes(out) == {"test_passes": "PASSED", "test_fails": "XFAIL", "test_skips": "FAILED",
-                              "test_expects_its_own_failure": "FAILED", "test_crashes": "FAILED"}, out
+                              "test_fails_in_a_helper_of_its_file": "FAILED",
+                              "test_fails_in_a_check_of_another_test_file": "FAILED",
+                              "test_expects_its_own_failure": "FAILED", "test_crashes": "FAILED",
+                              "test_with_a_fixture_that_asserts": "ERROR",
+                              "test_product_code_asserts": "FAILED", "test_misses_an_input": "FAILED"}, out
+
+
+def test_a_named_test_whose_check_in_a_test_file_asserts_is_an_expected_failure(tmp_path):
+    out = _run_suite(tmp_path, [ROW.format(id="a", test="test_small.py::test_fails_in_a_helper_of_its_file")])
+    assert _outcomes(out)["test_fails_in_a_helper_of_its_file"] == "XFAIL", out
+    out = _run_suite(tmp_path / "2", [ROW.format(id="a", test="test_small.py::test_fails_in_a_check_of_another_test_file")])
+    assert _outcomes(out)["test_fails_in_a_check_of_another_test_file"] == "XFAIL", out
+
+
+def test_a_named_test_whose_fixture_asserts_fails(tmp_path):
+    out = _run_suite(tmp_path, [ROW.format(id="a", test="test_small.py::test_with_a_fixture_that_asserts")])
+    assert _outcomes(out)["test_with_a_fixture_that_asserts"] == "ERROR", out
+    assert "1 error" in out and "xfailed" not in out, out
+
+
+def test_a_named_test_failing_on_an_assert_of_product_code_fails(tmp_path):
+    out = _run_suite(tmp_path, [ROW.format(id="a", test="test_small.py::test_product_code_asserts")])
+    assert _outcomes(out)["test_product_code_asserts"] == "FAILED", out
+    assert "outside an assertion of its own body" in out, out
+
+
+def test_a_named_test_with_a_missing_input_fails(tmp_path):
+    out = _run_suite(tmp_path, [ROW.format(id="a", test="test_small.py::test_misses_an_input")])
+    assert _outcomes(out)["test_misses_an_input"] == "FAILED", out
 
 
 def test_a_named_test_that_passes_fails_the_run(tmp_path):
@@ -145,3 +211,14 @@ def test_a_named_test_that_crashes_instead_of_failing_its_check_fails(tmp_path):
 def test_a_failing_test_the_list_does_not_name_fails(tmp_path):
     out = _run_suite(tmp_path, [ROW.format(id="a", test="none yet")])
     assert _outcomes(out)["test_fails"] == "FAILED", out
+
+
+def test_product_code_raises_its_own_errors_and_never_asserts():
+    """An AssertionError of evlas/ would pass for a listed test's own failed check; product code
+    raises its own errors instead (python -O would also drop an assert)."""
+    import ast
+    files = sorted((HERE.parent / "evlas").glob("*.py")) + sorted((HERE.parent / "scripts").glob("*.py"))
+    assert len(files) > 20
+    found = [f"{f.name}:{n.lineno}" for f in files for n in ast.walk(ast.parse(f.read_text()))
+             if isinstance(n, ast.Assert)]
+    assert not found, found

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from evlas import cdl, char, constraints, lef, liberty, magic, sim, tools, verilog
+from evlas import cdl, char, constraints, lef, liberty, magic, sim, sta, tools, verilog
 from evlas.model import Cell
 from evlas.tools import scratch_dir
 from evlas.rules import template
@@ -140,6 +140,8 @@ def test_constraint_deck_has_every_data_input_setup_and_hold():
 def test_constraints_are_bisected_to_the_passing_edge():
     class Fake:
         """A session whose instances pass when t >= 0.123 ns (setup) / 0.0456 ns (hold)."""
+        log = Path("fake_session.log")   # the log a real session names in its errors
+
         def __init__(self, points):
             self.t = {p.id: p.hi for p in points}
             self.points = points
@@ -356,11 +358,14 @@ def test_openroad_reads_the_committed_lef_pair_with_every_cell(tmp_path):
     p = subprocess.run([str(tools.require("openroad")), "-no_splash", "-no_init", "-exit", str(script)],
                        cwd=tmp_path, capture_output=True, text=True, timeout=120)
     out = p.stdout + p.stderr
-    assert p.returncode == 0 and "already exists" not in out and "ERROR" not in out, out
-    libs = dict(re.findall(r"^EVLAS_LIB (\S+) (\d+)$", out, re.M))
+    assert p.returncode == 0, out
+    where = f"OpenROAD log of {script}"
+    sta.lef_loaded(out, [str(LIB / TLEF), str(LIB / CLEF)], where)
+    libs = dict(sta.read_markers(out, "LIB", r"(\S+) (\d+)", where, last="TECH"))
     names = [c.name for f in library_cells() for c in cdl.read(f)]
     assert libs == {Path(TLEF).stem: "0", Path(CLEF).stem: str(len(names))}, out
-    assert int(re.search(r"^EVLAS_TECH (\d+)$", out, re.M).group(1)) > 10, out
+    (layers,), = sta.read_markers(out, "TECH", r"(\d+)", where)
+    assert int(layers) > 10, out
 
 
 @pytest.mark.tools
@@ -370,7 +375,9 @@ def test_committed_lef_equals_regenerated(fresh, name):
     assert (LIB / name).read_text() == new, f"lib/{name} is stale: regenerate it with `make lef`"
 
 
-def _sta(lib: Path, tmp: Path) -> str:
+def _sta(lib: Path, tmp: Path) -> list[sta.TimingPath]:
+    """OpenSTA on tests/cases/views_chain.v: the max and the min path (sta.read_paths: every
+    line of the log read, a Warning or Error line refused)."""
     script = tmp / "sta.tcl"
     script.write_text("\n".join([
         f"read_liberty {lib}", f"read_verilog {CASES / 'views_chain.v'}", "link_design views_chain",
@@ -381,25 +388,21 @@ def _sta(lib: Path, tmp: Path) -> str:
     p = subprocess.run([str(tools.require("sta")), "-no_splash", "-no_init", "-exit", str(script)],
                        cwd=tmp, capture_output=True, text=True, timeout=120)
     assert p.returncode == 0, p.stdout + p.stderr
-    return p.stdout + p.stderr
+    return sta.read_paths(p.stdout + p.stderr, f"OpenSTA log of {script}")
 
 
 @pytest.mark.tools
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_times_a_path_through_every_cell(corner, tmp_path):
-    out = _sta(LIBS[corner], tmp_path)
-    assert not re.search(r"^(Warning|Error)", out, re.M), out
-    paths = out.split("Startpoint:")[1:]
-    assert len(paths) == 2, out   # the max path and the min path
+    paths = _sta(LIBS[corner], tmp_path)
+    assert [p.kind for p in paths] == ["max", "min"]
     for path in paths:
-        rows = re.findall(r"^\s+(\d+\.\d+)\s+(\d+\.\d+) ([v^]) (u\d)/(\w+) \((evlas__\w+)\)", path, re.M)
-        cells = [r[5] for r in rows]
-        assert cells == CHAIN, path
-        delays = [float(r[0]) for r in rows]
-        assert all(0.005 < d < 1.0 for d in delays), path
-        assert "slack (MET)" in path
+        rows = [r for r in path.rows if r.pin]
+        assert path.cells() == CHAIN, path.text
+        assert all(0.005 < r.delay < 1.0 for r in rows), path.text
+        assert path.met
         # the polarity alternates through the two inverters and holds through the buffers
-        edges = [r[2] for r in rows]
+        edges = [r.edge for r in rows]
         assert edges[0] != edges[1] == edges[2] == edges[3]
 
 
@@ -436,7 +439,7 @@ def _every_cell_netlist(cells: dict[str, dict]) -> str:
                       f"  output {', '.join(outs)};", *body, "endmodule", ""])
 
 
-def _sta_every_cell(corner: str, tmp_path: Path) -> tuple[dict[str, dict], list[str]]:
+def _sta_every_cell(corner: str, tmp_path: Path) -> tuple[dict[str, dict], list[sta.TimingPath]]:
     """OpenSTA on one instance of every cell with arcs (clock from port clk): the cells of the
     Liberty and the reported paths, max and min, every endpoint."""
     cells = _lib_cells(LIBS[corner].read_text())
@@ -453,8 +456,8 @@ def _sta_every_cell(corner: str, tmp_path: Path) -> tuple[dict[str, dict], list[
     p = subprocess.run([str(tools.require("sta")), "-no_splash", "-no_init", "-exit", str(script)],
                        cwd=tmp_path, capture_output=True, text=True, timeout=300)
     out = p.stdout + p.stderr
-    assert p.returncode == 0 and not re.search(r"^(Warning|Error)", out, re.M), out
-    return cells, out.split("Startpoint:")[1:]
+    assert p.returncode == 0, out
+    return cells, sta.read_paths(out, f"OpenSTA log of {script}")
 
 
 @pytest.mark.tools
@@ -464,7 +467,7 @@ def test_opensta_times_a_path_through_every_cell_type(corner, tmp_path):
     cells, paths = _sta_every_cell(corner, tmp_path)
     want = {n for n, c in cells.items() if c["arcs"]}
     assert len(want) == len(LOGIC)
-    seen = set(re.findall(r"\((evlas__\w+)\)", "".join(paths)))
+    seen = {c for p in paths for c in p.cells()}
     assert want <= seen, f"no path through {sorted(want - seen)}"
 
 
@@ -481,10 +484,12 @@ def test_opensta_launches_from_the_clock_and_checks_setup_and_hold_of_every_cloc
     order = sorted(n for n, x in cells.items() if x["arcs"])
     for name in clocked:
         k, clk = order.index(name), cells[name]["clock"]
-        assert any(f"u{k}/{clk} ({name})" in p and f"u{k}/Y ({name})" in p for p in paths), \
+        through = [{r.pin for r in p.rows if r.pin} for p in paths]
+        assert any((f"u{k}/{clk}", name) in t and (f"u{k}/Y", name) in t for t in through), \
             f"{name}: no path from its clock through Y"
         for check in ("library setup time", "library hold time"):
-            assert any(re.search(rf"u{k}/A\d \({name}\)", p) and check in p for p in paths), \
+            assert any(any(re.fullmatch(rf"u{k}/A\d", pin) and cell == name for pin, cell in t)
+                       and any(r.what == check for r in p.rows) for p, t in zip(paths, through)), \
                 f"{name}: no {check} check on a data input"
 
 
@@ -496,6 +501,36 @@ def _cross(ts, vs, level, rising, after=0.0):
         if (rising and a < level <= b) or (not rising and a > level >= b):
             return ts[k - 1] + (level - a) / (b - a) * (ts[k] - ts[k - 1])
     raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} V")
+
+
+def _wave_rows(path: Path, columns: int, tstop_ns: float) -> list[list[float]]:
+    """The rows of the re-simulation's wrdata file (its own reader, no code of the
+    characteriser's): every line `columns` numbers, up to the end of the transient."""
+    lines = path.read_text().split("\n")
+    if lines[-1]:
+        raise ValueError(f"{path}: the last line is cut (no line end)")
+    rows = []
+    for k, ln in enumerate(lines[1:-1], 2):
+        parts = ln.split()
+        if len(parts) != columns:
+            raise ValueError(f"{path}:{k}: {len(parts)} columns, not {columns}: {ln!r}")
+        rows.append([float(x) for x in parts])
+    if not rows or rows[-1][0] * 1e9 < tstop_ns * (1 - 1e-4):
+        raise ValueError(f"{path}: the rows end before the transient's {tstop_ns} ns")
+    return rows
+
+
+def test_the_resimulation_refuses_a_cut_or_garbled_waveform(tmp_path):
+    good = "time v(in) v(o0y)\n0 0 1.8\n1e-9 1.8 0\n"
+    f = tmp_path / "wave.txt"
+    f.write_text(good)
+    assert _wave_rows(f, 3, 1.0) == [[0, 0, 1.8], [1e-9, 1.8, 0]]
+    for bad, why in ((good[:-1], "cut"), (good.replace("1.8 0\n", "1.8\n"), "columns"),
+                     (good.replace("1.8 0\n", "1.8 x\n"), "could not convert"),
+                     (good.replace("1e-9", "5e-10"), "end before")):
+        f.write_text(bad)
+        with pytest.raises(ValueError, match=why):
+            _wave_rows(f, 3, 1.0)
 
 
 def _resim(cell: Cell, mag: Path, corner: str, work: Path) -> dict:
@@ -533,7 +568,7 @@ def _resim(cell: Cell, mag: Path, corner: str, work: Path) -> dict:
     p = subprocess.run([str(tools.require("ngspice")), "-b", "bench.spice"], cwd=work,
                        capture_output=True, text=True, timeout=900)
     assert p.returncode == 0, p.stdout[-2000:]
-    rows = [[float(x) for x in ln.split()] for ln in (work / "wave.txt").read_text().splitlines()[1:] if ln.strip()]
+    rows = _wave_rows(work / "wave.txt", 2 + len(arc.sides), t3 + half)
     ts = [x[0] * 1e9 for x in rows]
     vin = [x[1] for x in rows]
     v = c.vdd

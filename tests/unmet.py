@@ -1,6 +1,6 @@
 """UNMET.md, the one list of what is not met: its rows, the tests each row names, and the pytest
-plugin (registered by tests/conftest.py) that runs every test a row names as a strict expected
-failure and fails every other skip or expected failure.  `python3 tests/unmet.py` prints the list as CI shows
+plugin (registered by tests/conftest.py) that counts a test a row names as an expected failure
+only when an assertion of its own body fails, and fails every other skip or expected failure.  `python3 tests/unmet.py` prints the list as CI shows
 it at the end of a run: the row count, then one line a row.
 """
 from __future__ import annotations
@@ -91,31 +91,55 @@ def listing(rows: list[Row]) -> str:
     return "\n".join(out)
 
 
+def own_assertion(excinfo, tests_dir: Path) -> bool:
+    """Did an assertion of the test code fail: an AssertionError whose innermost frame is in a
+    test file (tests/test_*.py: the test's body, or a check of those files that the body
+    called)?  One raised by product code, by conftest.py or by this file is not."""
+    if excinfo is None or not excinfo.errisinstance(AssertionError) or not excinfo.traceback:
+        return False
+    where = Path(str(excinfo.traceback[-1].path))
+    return where.parent == tests_dir and where.name.startswith("test_")
+
+
 def plugin():
     """The pytest plugin of the list (pytest is imported here: the reader above needs only the
     standard library, for scripts/test.py before the install)."""
     import pytest
 
     class Plugin:
-        @pytest.hookimpl(tryfirst=True)
+        def __init__(self):
+            self.rows: dict[str, Row] = {}
+
         def pytest_collection_modifyitems(self, config, items):
-            """Every test a row names is a strict expected failure of its asserts, and no other: a
-            tool that crashes or a fixture that breaks is a failure."""
-            rows = by_test(read())
-            for item in items:
-                row = rows.get(item.nodeid.removeprefix("tests/"))
-                if row is not None:
-                    item.add_marker(pytest.mark.xfail(strict=True, raises=AssertionError,
-                                                      reason=f"{PREFIX} {row.id}: {row.what}"))
+            self.rows = by_test(read())
 
         @pytest.hookimpl(hookwrapper=True)
         def pytest_runtest_makereport(self, item, call):
-            """A skip, or an expected failure that the list does not name, is a failure."""
+            """A test a row names is an expected failure only when an assertion of its own
+            body fails (own_assertion); in setup or teardown, or with any other exception (a
+            crash, a missing input, a time-out, an AssertionError of product code), it fails,
+            and when it passes it fails too (the row must go).  A skip, or an expected failure
+            that the list does not name, is a failure."""
             rep = (yield).get_result()
+            row = self.rows.get(item.nodeid.removeprefix("tests/"))
+            if row is not None and rep.when == "call":
+                why = f"{PREFIX} {row.id}: {row.what}"
+                if rep.passed:
+                    rep.outcome = "failed"
+                    rep.longrepr = f"[XPASS(strict)] {why}: the test passes now; remove its row"
+                    return
+                if rep.failed and own_assertion(call.excinfo, Path(str(item.path)).parent):
+                    rep.outcome = "skipped"
+                    rep.wasxfail = why
+                    return
+                if rep.failed:
+                    rep.sections.append(("UNMET.md", f"{why}: named by the list, but it failed "
+                                         f"outside an assertion of its own body: a failure"))
+                    return
             why = None
             if hasattr(rep, "wasxfail"):
-                if not rep.wasxfail.startswith(PREFIX):
-                    why = f"expected to fail ({rep.wasxfail}), but UNMET.md does not name it"
+                if not rep.wasxfail.startswith(PREFIX) or row is None:
+                    why = f"expected to fail ({rep.wasxfail}), but UNMET.md does not hold it back"
             elif rep.skipped:
                 why = f"skipped ({rep.longrepr[2] if isinstance(rep.longrepr, tuple) else rep.longrepr})"
             if why:

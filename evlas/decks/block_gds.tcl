@@ -8,6 +8,7 @@ proc evlas_block_read {gds top} {
     load $top
     if {[cellname list window] ne $top} { error "cell $top is not in $gds" }
     select top cell
+    if {[box values] eq {0 0 1 1}} { error "cell $top of $gds has no geometry" }
 }
 
 # Full DRC.  Prints EVLAS_DRC_COUNT <top> <n>, EVLAS_DRC_RULE lines and EVLAS_DRC_END <top>.

@@ -1,16 +1,7 @@
 # evlas: write the GDS of a cell and its hierarchy.
 # With regen=1 the GDS is generated from the .mag geometry: the kit's GDS_FILE/START/END
-# pointers (which make Magic copy the original bytes) are cleared in the whole hierarchy.
-proc evlas_hierarchy {cell} {
-    set cells [list $cell]
-    foreach child [cellname list children $cell] {
-        foreach c [evlas_hierarchy $child] {
-            if {[lsearch -exact $cells $c] < 0} { lappend cells $c }
-        }
-    }
-    return $cells
-}
-
+# pointers (which make Magic copy the original bytes) are cleared in the whole hierarchy
+# (evlas_hierarchy: common.tcl).
 proc evlas_gds {cell out regen} {
     evlas_load $cell
     if {$regen} {

@@ -1,6 +1,7 @@
 # ORFS design config of the evlas block (issue 5), for the structural netlists written by
-# evlas/block.py.  Set by mk/block.mk: EVLAS_ROOT (the repo), EVLAS_BLOCK (the build folder,
-# absolute), EVLAS_DESIGN (popcount48, or evlas_smoke) and the EVLAS_* views of
+# evlas/block.py.  Set by evlas/block.py run_flow (`make block`, `make block-smoke` and
+# tests/test_block.py run it): EVLAS_ROOT (the repo), EVLAS_BLOCK (the design's folder,
+# absolute), EVLAS_DESIGN (popcount48, or evlas_smoke), NUM_CORES and the EVLAS_* views of
 # platform/evlas_d7t/config.mk.
 export DESIGN_NAME = $(EVLAS_DESIGN)
 export DESIGN_NICKNAME = $(EVLAS_DESIGN)

@@ -1,7 +1,7 @@
 # evlas_d7t: an OpenROAD-flow-scripts platform for the evlas d7t cells (SKY130), kept outside
 # $FLOW_HOME.  Use with PLATFORM = evlas_d7t and PLATFORM_DIR = <this folder>.
-# The cell views are set by the caller (mk/block.mk), so that cells not yet in lib/ can come
-# from build/:
+# The cell views are set by the caller (evlas/block.py run_flow), so that cells not yet in lib/
+# can come from the flow's own folder:
 #   EVLAS_TECH_LEF  the tech LEF with SITE d7t (lib/evlas_d7t__nom.tlef: the kit's layers and vias)
 #   EVLAS_CELL_LEF  the cell LEF (Magic `lef write` of build/mag)
 #   EVLAS_LIBS      Liberty files covering every cell

@@ -41,9 +41,11 @@ time between two progress lines was 20.2 s. (The previous session's machine ran 
 
 UNMET.md, at the root, is the one list of every figure, cell, view, row or fault of the brief and
 of the open issues that is not built or not met yet, each with its id, the issue that answers it,
-the figure measured and the tests that show it, where there are any yet. A test named there runs as a strict expected
-failure of its checks (tests/unmet.py reads the list): when it starts to pass, CI fails until
-the row goes; when it crashes instead, CI fails too. No test is skipped, deselected or expected
+the figure measured and the tests that show it, where there are any yet. A test named there counts as an expected
+failure only when an assertion of its own body fails (tests/unmet.py reads the list): when it
+starts to pass, CI fails until the row goes; when it fails any other way (in a fixture or in
+setup, a crash, a missing input, a time-out, an assertion of product code, which raises its own
+errors and never uses `assert`), CI fails too. No test is skipped, deselected or expected
 to fail any other way: a skip, or an expected failure that the list does not name, is a failure
 (tests/test_unmet.py shows each case). No release is cut while the list holds a row. The README's
 figures from earlier sessions' experiments (the threshold gates' offsets and couplings, the
@@ -203,10 +205,73 @@ and end with a tap, each with a mirrored row of fill and taps beneath it that sh
 LVS compares Magic's extraction of the cell with a netlist written from the hand CDL (never
 from the layout) and passes only on a unique match with no property errors and equal pins
 (its exit status is 0 either way, so the report is parsed). Cells without transistors (tap,
-fill) have nothing for netgen to compare: their extracted pins must equal the CDL's and
-they must extract no device.
+fill) have nothing for netgen to compare: their extracted pins must equal the CDL's, in
+order, and they must extract no device.
+
+No check passes on what it could not read. Before Magic runs, every .mag file the session
+will read (the cells and, through their `use` lines, every subcell) is read line by line
+(evlas/magfile.py): an empty file, a technology other than sky130A, a line of a kind it does
+not know, a rect of three numbers, a file cut before `<< end >>`, a cell without geometry or a
+missing subcell stops the check with the file, the line and the fault; the Magic decks then
+refuse a cell whose technology, bounding box or read messages are wrong (evlas/decks/common.tcl).
+The KLayout driver reads the GDS's records and the report database strictly (a missing top
+cell, a cut file, an undeclared category), the netgen driver needs every key of the report's
+JSON and its `Final result` line, and a cell's check needs a Magic and a KLayout result in each
+of its three placements and an LVS verdict. Each parallel Magic run has a run folder of its
+own (`<work>/run/<session>/`); its outputs are moved to where the next step reads them.
+tests/test_tool_inputs.py and tests/test_lvs.py give each broken input its case.
+
+### What LVS compares
+
+A cell's LVS verdict (evlas/check.py, `Lvs`) has three terms, and each must hold:
+
+- **netgen**, with the kit's setup: a unique match, no property errors, the same pins. netgen
+  compares W and L as 2 |a - b| / (a + b) against the setup's tolerance of 0.01. A device
+  more than 1.00503 % wider or 0.99502 % narrower than its CDL device fails: for inv_1's MN0,
+  1.0055 % wider fails and 1.0045 % wider passes. Before it compares W, netgen adds up the W
+  of parallel devices (`parallel {w add}`), so one of n equal parallel devices can be off by
+  nearly n % and still pass. In htbl_th4, the half-weight
+  device MNH (0.36 um) is parallel to the six on fingers of the threshold bank (NT VPWR VS
+  VGND). Written 6.9 % wide (0.38484 um) in the reference netlist, it passes netgen: the
+  summed W are 2.52 and 2.54484 um, 0.98 % apart. At 7.1 % wide, netgen fails it.
+- **ports**: the extracted .subckt lists the ports in the CDL's order. netgen matches pins by
+  name ("Cell pin lists are equivalent"), so it passes any swap on the .subckt line (A and Y
+  of inv_1, VGND and VPWR). A bench that instantiates the cell by position would then cross
+  two pins.
+- **devices** (evlas/devices.py): each CDL device is compared with its own fingers in the
+  extraction, before anything is merged. Devices are grouped by model, gate, drain/source and
+  bulk; port nets keep their names, and every other net counts only as internal. Within a
+  group, each CDL device must own fingers of one W and L whose summed W, and whose L, are
+  within the setup's tolerance, and every finger must belong to exactly one device. MNH at
+  6.9 % wide fails this term, and only this term.
+
+tests/test_lvs.py checks this on every cell of cells/ in every run. It damages copies of the
+reference netlist and compares them with the one extraction of the layout, rerunning only
+netgen. The damaged device is the first one in the netlist with no parallel twin. Its W, and
+separately its L, is set 1.001 times the tolerance away in netgen's measure (for example
+0.54 -> 0.54543259 um), which must fail, and 0.999 times (0.545421681 um), which must pass.
+The first and last ports are also swapped, which must fail. Measured with `python3 -m pytest
+tests/test_lvs.py tests/test_checks.py` at 89047e5 with uncommitted changes, on 2 cores:
+
+- For all 20 cells with devices, W or L past the tolerance is caught by netgen and devices,
+  and W or L inside it passes.
+- For all 24 cells, the port swap is caught by ports alone.
+- The 104 damaged cases take 3.7 s in all, on top of the checks (262 s).
 
 ## Simulation
+
+The transistor models are the project's own reading of the kit: evlas/models.py writes, in
+each run folder, a FET-only library from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`
+with the kit's section names (tt, ss, ff and the mismatch sections tt_mm, ss_mm): each section's
+`.param` lines and its includes of the FET parameters and models, and from the corner file the
+models of the standard cells' narrow nfets (special_nfet_01v8); the bipolar, diode, resistor,
+capacitor and legacy models are left out, which makes an ngspice run load in a fraction of
+the time. Nothing is read from beside the clone, and there is no fall-back: a missing kit file
+stops the run naming it. tests/test_models.py shows the library gives the combined library's
+drain currents at tt, ss and ff and, for a fixed seed, the same mismatch draws per instance
+at tt_mm and ss_mm. A waveform file with a garbled or cut row stops a bench with the file and
+line (evlas/sim.py read_wrdata); an error line or no answer from the characteriser's ngspice
+session stops it naming its log.
 
 `evlas/sim.py` runs ngspice (the kit's FET models, corners tt = 1.80 V 25 C, ss = 1.60 V 100 C)
 on a cell's netlist: every input vector in one transient, compared with the behavioural
@@ -345,12 +410,16 @@ The cell LEF is written by Magic `lef write` and the cell GDS by Magic from buil
 build/block. Cells not yet characterised get a placeholder Liberty (pin functions, fixed
 delays) for the flow only: it is not a characterisation.
 
-Status: neither design routes yet (UNMET.md: block-smoke, block-pin-access; issue 18).
+Status: neither design routes yet (UNMET.md: block-smoke, block-popcount48, block-pin-access;
+issue 18). `make block-smoke` and `make block` run `python3 -m evlas.block flow DESIGN build/mag
+build/block/DESIGN` (evlas/block.py run_flow: the cell views, the netlist, ORFS to the merged GDS,
+the tap check, the cells used, the checks), and `make test` runs the same flow in
+tests/test_block.py::test_built_block, which fails on the stage where the flow stops and why.
 `make block-smoke` (2 htbl_th1, 2 htbl_th7 and a tie on an 82.8 x 66.64 um die) stops in
 global route (ORFS 5_1_grt), at the detailed router's pin access: DRT-0073, no access point on
-A6 of htbl_th1 and htbl_th7; it exits 2. `make block` (popcount48, 97.82 x 97.82 um) gets
-through floorplan, placement and CTS, then stops the same way: no access point on htbl_th1 A6,
-htbl_th7 A6, dcvs_xor3 A and htbl_y0 T4.
+A6 of htbl_th1 and htbl_th7; the command exits 1 naming that stage. `make block` (popcount48,
+97.82 x 97.82 um) gets through floorplan, placement and CTS, then stops the same way: no access
+point on htbl_th1 A6, htbl_th7 A6, dcvs_xor3 A and htbl_y0 T4.
 Synthesis keeps one access point per signal pin clear of in-cell met1 (evlas/access.py: an
 mcon with the kit's L1M1_PR met1 pad, on a site-grid track, reserved before routing), and
 `make block-pinaccess`, evlas's own check, finds access on all 122 signal pins. OpenROAD
@@ -376,13 +445,16 @@ changes the layouts of these cells.
     evlas/magwrite.py the .mag writer             evlas/check.py   the placements and checks
     evlas/taps.py     a cell's own end taps       evlas/files.py   output paths checked, files written whole
     evlas/magic.py, netgen.py, klayout.py, tools.py   tool drivers; decks/ their scripts (Tcl, render_png.py)
+    evlas/magfile.py  strict reading of .mag files  evlas/devices.py LVS terms beyond netgen: each device, port order
+    evlas/models.py   the FET-only model library written from the kit at run time
     evlas/spice.py    netlists from the CDL       evlas/reports.py reports/euler.md, area.md, extracted.md
     evlas/mirror.py   mirror-image halves         evlas/access.py  pin access points
     evlas/crossing.py a latch's cross-coupled pair, drawn by construction
     evlas/sim.py, behaviour.py   vector and margin benches (reports/margin.md), behavioural models
     evlas/char.py, constraints.py, liberty.py, lef.py, verilog.py, datasheet.py, views.py   the views
     evlas/benches/    ngspice deck templates and the .spiceinit of every run
-    evlas/block.py    the routed block: netlist, placeholder Liberty, checks
+    evlas/block.py    the routed block: netlist, placeholder Liberty, the flow, checks
+    evlas/orfs.py     OpenROAD-flow-scripts runs and why they stopped   evlas/sta.py  OpenSTA and OpenROAD logs read strictly
     evlas/progress.py progress lines on stderr    evlas/bench.py   wall-clock times and search counts (make bench)
     Makefile, pyproject.toml, .ci/run   the build, the package, CI (`make test`)
     scripts/deps.sh   the install; scripts/test.py `make test`: stage times, the count, UNMET.md

@@ -380,13 +380,13 @@ def def_components(def_text: str, where: str = "DEF") -> list[tuple[str, str]]:
     return comps
 
 
-def spice_netlist(v_text: str, def_text: str = "", cells_dir: Path = CELLS_DIR) -> str:
+def spice_netlist(v_text: str, def_text: str, cells_dir: Path = CELLS_DIR, where: tuple[str, str] = ("Verilog", "DEF")) -> str:
     """The block as SPICE: its routed instances (power pins on VPWR/VGND) and every cell's
     subcircuit written from its hand CDL.  The physical-only instances that the Verilog leaves
     out (taps, fill, decap) come from the DEF, with only their power pins."""
-    top, ports, insts = read_verilog(v_text)
+    top, ports, insts = read_verilog(v_text, where[0])
     named = {name for _, name, _ in insts}
-    insts += [(c, name, {}) for name, c in def_components(def_text) if name not in named]
+    insts += [(c, name, {}) for name, c in def_components(def_text, where[1]) if name not in named]
     used = sorted({c for c, _, _ in insts})
     out = [f"* {top}: the routed netlist with the cells' hand CDL (evlas/block.py)"]
     order = {}
@@ -411,14 +411,18 @@ def spice_netlist(v_text: str, def_text: str = "", cells_dir: Path = CELLS_DIR) 
     return "\n".join(out) + "\n"
 
 
-def tap_gaps(def_text: str, tap: str = PFX + "tap_2") -> tuple[float, int]:
+def tap_gaps(def_text: str, tap: str = PFX + "tap_2", where: str = "DEF") -> tuple[float, int]:
     """Largest distance (um) between the left edges of consecutive taps in a row, or from a
-    row's start to its first tap / from its last tap to the row's end, and the tap count."""
-    units = int(re.search(r"UNITS DISTANCE MICRONS (\d+)", def_text).group(1))
+    row's start to its first tap / from its last tap to the row's end, and the tap count.
+    A DEF without its UNITS or with a ROW line it cannot read is a ValueError naming `where`."""
+    m = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", def_text, re.M)
+    if m is None:
+        raise ValueError(f"{where}: no UNITS DISTANCE MICRONS line")
+    units = int(m.group(1))
     rows = [(int(m.group(1)), int(m.group(2)), int(m.group(3)), int(m.group(4))) for m in
             re.finditer(r"^ROW \S+ \S+ (\d+) (\d+) \S+ DO (\d+) BY 1 STEP (\d+)", def_text, re.M)]
     if not rows or len(rows) != len(re.findall(r"^ROW ", def_text, re.M)):
-        raise ValueError(f"DEF: {len(re.findall(r'^ROW ', def_text, re.M))} ROW lines, {len(rows)} read "
+        raise ValueError(f"{where}: {len(re.findall(r'^ROW ', def_text, re.M))} ROW lines, {len(rows)} read "
                          "(ROW name site x y orient DO n BY 1 STEP dx 0 expected)")
     taps: dict[int, list[int]] = {}
     for m in re.finditer(rf"- \S+ {re.escape(tap)} .*?\( (\d+) (\d+) \)", def_text):
@@ -574,8 +578,8 @@ def check_block(res_dir: Path, work: Path, jobs: int | None = None, progress=lam
                       [(top, f"evlas_block_extract {magic._word(str(gds))} {top}")])
     magic._run(s, 3600)
     ref = lvs_dir / f"{top}_ref.spice"
-    ref.write_text(spice_netlist((res_dir / "6_final.v").read_text(),
-                                 (res_dir / "6_final.def").read_text()))
+    ref.write_text(spice_netlist((res_dir / "6_final.v").read_text(), (res_dir / "6_final.def").read_text(),
+                                 where=(str(res_dir / "6_final.v"), str(res_dir / "6_final.def"))))
     lvs = netgen.lvs(lvs_dir / f"{top}_lvs.spice", top, ref, top, lvs_dir, timeout=3600)
     lines.append(f"netgen LVS: {'match' if lvs.passed else 'FAIL: ' + str(lvs.reason)} "
                  f"({lvs.report})")
@@ -698,7 +702,7 @@ def run_flow(design: str, mag_dir: Path | str, work: Path | str, jobs: int | Non
 
     def_path = res / "6_final.def"
     d = def_path.read_text()
-    gap, count = tap_gaps(d)
+    gap, count = tap_gaps(d, where=str(def_path))
     flow.taps = (count, gap)
     if count == 0 or gap > TAP_LIMIT + 1e-9:
         flow.stopped = "tapcheck"
@@ -770,7 +774,7 @@ def main(argv: list[str]) -> int:
         with Progress() as progress:
             return check(Path(argv[1]), Path(argv[2]), progress=progress)
     if cmd == "tapcheck":
-        gap, count = tap_gaps(Path(argv[1]).read_text())
+        gap, count = tap_gaps(Path(argv[1]).read_text(), where=argv[1])
         print(f"taps: {count}, largest left-edge gap {gap:.2f} um (limit {TAP_LIMIT:.2f})")
         return 0 if count and gap <= TAP_LIMIT + 1e-9 else 1
     if cmd == "pinaccess":

@@ -53,6 +53,7 @@ class Lvs:
     reference: Path
     terms: dict[str, str]
     netgen_result: netgen.LvsResult | None = None
+    has_devices: bool = True   # the reference has devices: then netgen's term is needed
 
     @property
     def failed(self) -> list[str]:
@@ -61,7 +62,7 @@ class Lvs:
 
     @property
     def passed(self) -> bool:
-        need = set(LVS_TERMS) - ({"netgen"} if self.netgen_result is None else set())
+        need = set(LVS_TERMS) - (set() if self.has_devices else {"netgen"})
         missing = need - set(self.terms)
         if missing:
             raise CheckError(f"{self.cell}: the LVS verdict has no {', '.join(sorted(missing))} term")
@@ -98,7 +99,7 @@ def lvs_verdict(extracted: Path, reference: Path, cell: str, workdir: Path) -> L
         return tol[model]
 
     terms["devices"] = devices.compare(ext, ref, tolerance)
-    return Lvs(cell, Path(extracted), Path(reference), terms, ng)
+    return Lvs(cell, Path(extracted), Path(reference), terms, ng, bool(ref.devices))
 
 
 @dataclass

@@ -1,9 +1,10 @@
 """Drive Magic in batch mode: DRC, cell arrays, GDS output and extraction.
 
 Before Magic runs, every .mag file the session will read is read strictly (evlas/magfile.py);
-the decks check again what Magic made of it (evlas_load, decks/common.tcl).  Each Magic run
-has a run folder of its own, <workdir>/run/<session>/, and its outputs are moved from there to
-where the caller expects them.
+the decks check again what Magic made of it (evlas_load, decks/common.tcl).  Each run of
+drc (one per parallel chunk), build_array, write_gds and extract has a run folder of its own,
+<workdir>/run/<session>/, and its outputs are moved from there to where the caller expects
+them; a Session run directly (_run) runs in the workdir it is given.
 """
 from __future__ import annotations
 

@@ -363,3 +363,9 @@ def test_built_block(design, library, progress, tmp_path):
     assert flow.checks[0].startswith("Magic DRC (full): 0 errors")
     assert flow.checks[1].startswith("KLayout sky130A_mr.drc: 0 errors")
     assert flow.checks[2].startswith("netgen LVS: match")
+
+
+def test_tap_gaps_refuses_a_def_without_its_units_naming_it():
+    d = "ROW ROW_0 d7t 0 0 N DO 100 BY 1 STEP 460 0 ;\n- t0 evlas__tap_2 + FIXED ( 0 0 ) N ;\n"
+    with pytest.raises(ValueError, match=r"6_final\.def: no UNITS"):
+        block.tap_gaps(d, where="6_final.def")

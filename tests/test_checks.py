@@ -120,3 +120,11 @@ def test_lvs_verdict_without_one_of_its_terms_is_an_error_naming_it():
     del r.lvs.terms["ports"]
     with pytest.raises(check.CheckError, match="no ports term"):
         r.clean
+
+
+def test_lvs_verdict_of_a_cell_with_devices_needs_netgen_even_without_its_result():
+    r = _complete()
+    del r.lvs.terms["netgen"]
+    r.lvs.netgen_result = None
+    with pytest.raises(check.CheckError, match="no netgen term"):
+        r.clean

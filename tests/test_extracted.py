@@ -40,8 +40,9 @@ def pex(library, tmp_path_factory):
             if cell not in cache:
                 path = magic.extract(mag, f"evlas__{cell}", work / cell, pex=True)
                 lines = path.read_text().splitlines()
-                assert any(ln.startswith("R") for ln in lines) and any(ln.startswith("C") for ln in lines), \
-                    f"{path}: no parasitic R or C"
+                if not (any(ln.startswith("R") for ln in lines) and any(ln.startswith("C") for ln in lines)):
+                    # an error of the input, not an assertion of a test's check (tests/unmet.py)
+                    raise tools.ToolError(f"{path}: no parasitic R or C")
                 cache[cell] = path
         return cache[cell]
     return get

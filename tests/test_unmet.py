@@ -14,7 +14,11 @@ import pytest
 import unmet
 
 HERE = Path(__file__).resolve().parent
-ROW = "| {id} | 13 | a thing | 1 of 2 | {test} |"
+def _row(id: str, test: str, fails: str | None = None) -> str:
+    """A row of a small UNMET.md; "fails with" by default "-" (no test) or "assert"."""
+    if fails is None:
+        fails = unmet.NO_PATTERN if test.startswith(unmet.NONE) else "assert"
+    return f"| {id} | 13 | a thing | 1 of 2 | {test} | {fails} |"
 # an inner pytest must not write the outer run's stage times and counts
 ENV = {k: v for k, v in os.environ.items() if k != "EVLAS_TEST_RESULTS"}
 
@@ -57,11 +61,13 @@ def test_no_test_is_skipped_or_expected_to_fail_but_through_the_list():
 
 
 @pytest.mark.parametrize("bad, why", [
-    (ROW.format(id="a", test="none yet").replace(" 1 of 2 |", " |"), "non-empty fields"),
-    (ROW.format(id="a", test="none yet").replace("| 13 |", "|  |"), "non-empty fields"),
-    (ROW.format(id="Bad id", test="none yet"), "lower-case id"),
-    (ROW.format(id="a", test="test_x.py::nottest"), "node id"),
-    (ROW.format(id="a", test="tests/test_x.py::test_y"), "node id"),
+    (_row(id="a", test="none yet").replace(" 1 of 2 |", " |"), "non-empty fields"),
+    (_row(id="a", test="none yet").replace("| 13 |", "|  |"), "non-empty fields"),
+    (_row(id="Bad id", test="none yet"), "lower-case id"),
+    (_row(id="a", test="test_x.py::nottest"), "node id"),
+    (_row(id="a", test="tests/test_x.py::test_y"), "node id"),
+    (_row(id="a", test="test_x.py::test_y", fails="(unclosed"), "not a regular expression"),
+    (_row(id="a", test="none yet", fails="assert"), "names no test"),
 ])
 def test_a_malformed_row_is_refused(bad, why):
     with pytest.raises(unmet.UnmetError, match=why):
@@ -70,19 +76,24 @@ def test_a_malformed_row_is_refused(bad, why):
 
 def test_a_duplicate_id_and_a_test_named_twice_are_refused():
     with pytest.raises(unmet.UnmetError, match="lower-case id"):
-        unmet.parse(_table(ROW.format(id="a", test="none yet"), ROW.format(id="a", test="none yet")))
-    rows = unmet.parse(_table(ROW.format(id="a", test="test_x.py::test_y"), ROW.format(id="b", test="test_x.py::test_y")))
+        unmet.parse(_table(_row(id="a", test="none yet"), _row(id="a", test="none yet")))
+    rows = unmet.parse(_table(_row(id="a", test="test_x.py::test_y"), _row(id="b", test="test_x.py::test_y")))
     with pytest.raises(unmet.UnmetError, match="named by rows a and b"):
         unmet.by_test(rows)
 
 
+def test_a_bar_in_fails_with_is_written_escaped():
+    rows = unmet.parse(_table(_row(id="a", test="test_x.py::test_y", fails=r"one\|two")))
+    assert rows[0].fails_with.pattern == "one|two" and rows[0].fails_with.search("two")
+
+
 def test_wrong_columns_are_refused():
     with pytest.raises(unmet.UnmetError, match="columns"):
-        unmet.parse(_table(ROW.format(id="a", test="none yet")).replace("| measured |", "| figure |"))
+        unmet.parse(_table(_row(id="a", test="none yet")).replace("| measured |", "| figure |"))
 
 
 def test_the_listing_gives_the_row_count_and_each_row():
-    rows = unmet.parse(_table(ROW.format(id="a", test="none yet"), ROW.format(id="b", test="test_x.py::test_y[1]")))
+    rows = unmet.parse(_table(_row(id="a", test="none yet"), _row(id="b", test="test_x.py::test_y[1]")))
     text = unmet.listing(rows)
     assert text.splitlines()[0] == "UNMET.md: 2 rows not met"
     assert len(text.splitlines()) == 3 and "b (issue 13)" in text and "[1 test]" in text
@@ -164,7 +175,7 @@ def _outcomes(out: str) -> dict[str, str]:
 
 
 def test_a_named_failing_test_is_an_expected_failure_and_a_skip_is_a_failure(tmp_path):
-    out = _run_suite(tmp_path, [ROW.format(id="a", test="test_small.py::test_fails")])
+    out = _run_suite(tmp_path, [_row(id="a", test="test_small.py::test_fails")])
     assert _outcomes(out) == {"test_passes": "PASSED", "test_fails": "XFAIL", "test_skips": "FAILED",
                               "test_fails_in_a_helper_of_its_file": "FAILED",
                               "test_fails_in_a_check_of_another_test_file": "FAILED",
@@ -174,42 +185,48 @@ def test_a_named_failing_test_is_an_expected_failure_and_a_skip_is_a_failure(tmp
 
 
 def test_a_named_test_whose_check_in_a_test_file_asserts_is_an_expected_failure(tmp_path):
-    out = _run_suite(tmp_path, [ROW.format(id="a", test="test_small.py::test_fails_in_a_helper_of_its_file")])
+    out = _run_suite(tmp_path, [_row(id="a", test="test_small.py::test_fails_in_a_helper_of_its_file")])
     assert _outcomes(out)["test_fails_in_a_helper_of_its_file"] == "XFAIL", out
-    out = _run_suite(tmp_path / "2", [ROW.format(id="a", test="test_small.py::test_fails_in_a_check_of_another_test_file")])
+    out = _run_suite(tmp_path / "2", [_row(id="a", test="test_small.py::test_fails_in_a_check_of_another_test_file")])
     assert _outcomes(out)["test_fails_in_a_check_of_another_test_file"] == "XFAIL", out
 
 
+def test_a_named_test_failing_for_another_reason_than_its_row_states_fails(tmp_path):
+    out = _run_suite(tmp_path, [_row(id="a", test="test_small.py::test_fails", fails="drawn \\d+ sites")])
+    assert _outcomes(out)["test_fails"] == "FAILED", out
+    assert "does not match the row's 'fails with'" in out, out
+
+
 def test_a_named_test_whose_fixture_asserts_fails(tmp_path):
-    out = _run_suite(tmp_path, [ROW.format(id="a", test="test_small.py::test_with_a_fixture_that_asserts")])
+    out = _run_suite(tmp_path, [_row(id="a", test="test_small.py::test_with_a_fixture_that_asserts")])
     assert _outcomes(out)["test_with_a_fixture_that_asserts"] == "ERROR", out
     assert "1 error" in out and "xfailed" not in out, out
 
 
 def test_a_named_test_failing_on_an_assert_of_product_code_fails(tmp_path):
-    out = _run_suite(tmp_path, [ROW.format(id="a", test="test_small.py::test_product_code_asserts")])
+    out = _run_suite(tmp_path, [_row(id="a", test="test_small.py::test_product_code_asserts")])
     assert _outcomes(out)["test_product_code_asserts"] == "FAILED", out
     assert "outside an assertion of its own body" in out, out
 
 
 def test_a_named_test_with_a_missing_input_fails(tmp_path):
-    out = _run_suite(tmp_path, [ROW.format(id="a", test="test_small.py::test_misses_an_input")])
+    out = _run_suite(tmp_path, [_row(id="a", test="test_small.py::test_misses_an_input")])
     assert _outcomes(out)["test_misses_an_input"] == "FAILED", out
 
 
 def test_a_named_test_that_passes_fails_the_run(tmp_path):
-    out = _run_suite(tmp_path, [ROW.format(id="a", test="test_small.py::test_passes")])
+    out = _run_suite(tmp_path, [_row(id="a", test="test_small.py::test_passes")])
     assert _outcomes(out)["test_passes"] == "FAILED", out
     assert "XPASS(strict)" in out, out
 
 
 def test_a_named_test_that_crashes_instead_of_failing_its_check_fails(tmp_path):
-    out = _run_suite(tmp_path, [ROW.format(id="a", test="test_small.py::test_crashes")])
+    out = _run_suite(tmp_path, [_row(id="a", test="test_small.py::test_crashes")])
     assert _outcomes(out)["test_crashes"] == "FAILED", out
 
 
 def test_a_failing_test_the_list_does_not_name_fails(tmp_path):
-    out = _run_suite(tmp_path, [ROW.format(id="a", test="none yet")])
+    out = _run_suite(tmp_path, [_row(id="a", test="none yet")])
     assert _outcomes(out)["test_fails"] == "FAILED", out
 
 

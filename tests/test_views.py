@@ -347,6 +347,13 @@ def test_committed_liberty_equals_regenerated(fresh, corner):
     assert liberty.strip_date(old) == liberty.strip_date(new), f"{LIBS[corner]}'s header is stale: `make lib`"
 
 
+def _tool_ran(p: subprocess.CompletedProcess, output: str) -> None:
+    """A tool that exits non-zero fails the test as a failure, never as an assertion of its
+    check (tests/unmet.py counts only those as a row's expected failure)."""
+    if p.returncode != 0:
+        pytest.fail(f"{p.args[0]} exited with status {p.returncode}:\n{output[-3000:]}")
+
+
 @pytest.mark.tools
 def test_openroad_reads_the_committed_lef_pair_with_every_cell(tmp_path):
     """The tech LEF and the cell LEF load together: one library of all the cells, and the tech."""
@@ -358,7 +365,7 @@ def test_openroad_reads_the_committed_lef_pair_with_every_cell(tmp_path):
     p = subprocess.run([str(tools.require("openroad")), "-no_splash", "-no_init", "-exit", str(script)],
                        cwd=tmp_path, capture_output=True, text=True, timeout=120)
     out = p.stdout + p.stderr
-    assert p.returncode == 0, out
+    _tool_ran(p, out)
     where = f"OpenROAD log of {script}"
     sta.lef_loaded(out, [str(LIB / TLEF), str(LIB / CLEF)], where)
     libs = dict(sta.read_markers(out, "LIB", r"(\S+) (\d+)", where, last="TECH"))
@@ -387,7 +394,7 @@ def _sta(lib: Path, tmp: Path) -> list[sta.TimingPath]:
         "report_checks -path_delay min -digits 4", ""]))
     p = subprocess.run([str(tools.require("sta")), "-no_splash", "-no_init", "-exit", str(script)],
                        cwd=tmp, capture_output=True, text=True, timeout=120)
-    assert p.returncode == 0, p.stdout + p.stderr
+    _tool_ran(p, p.stdout + p.stderr)
     return sta.read_paths(p.stdout + p.stderr, f"OpenSTA log of {script}")
 
 
@@ -456,7 +463,7 @@ def _sta_every_cell(corner: str, tmp_path: Path) -> tuple[dict[str, dict], list[
     p = subprocess.run([str(tools.require("sta")), "-no_splash", "-no_init", "-exit", str(script)],
                        cwd=tmp_path, capture_output=True, text=True, timeout=300)
     out = p.stdout + p.stderr
-    assert p.returncode == 0, out
+    _tool_ran(p, out)
     return cells, sta.read_paths(out, f"OpenSTA log of {script}")
 
 
@@ -567,7 +574,7 @@ def _resim(cell: Cell, mag: Path, corner: str, work: Path) -> dict:
     (work / "bench.spice").write_text(bench)
     p = subprocess.run([str(tools.require("ngspice")), "-b", "bench.spice"], cwd=work,
                        capture_output=True, text=True, timeout=900)
-    assert p.returncode == 0, p.stdout[-2000:]
+    _tool_ran(p, p.stdout[-2000:])
     rows = _wave_rows(work / "wave.txt", 2 + len(arc.sides), t3 + half)
     ts = [x[0] * 1e9 for x in rows]
     vin = [x[1] for x in rows]
@@ -622,7 +629,7 @@ def test_icarus_compiles_the_verilog_and_checks_every_function(tmp_path):
     sim_out = tmp_path / "tb.vvp"
     p = subprocess.run([str(iverilog), "-gspecify", "-Ttyp", "-o", str(sim_out), str(LIB / "evlas_d7t.v"),
                         str(CASES / "views_tb.v")], capture_output=True, text=True, timeout=120)
-    assert p.returncode == 0, p.stdout + p.stderr
+    _tool_ran(p, p.stdout + p.stderr)
     p = subprocess.run([str(vvp), "-n", str(sim_out)], capture_output=True, text=True, timeout=120)
     assert "PASS" in p.stdout and "FAIL" not in p.stdout, p.stdout
 
@@ -633,7 +640,7 @@ def test_yosys_reads_the_verilog(tmp_path):
     p = subprocess.run([str(yosys), "-q", "-p", f"read_verilog {LIB / 'evlas_d7t.v'}; "
                         f"read_verilog {CASES / 'views_chain.v'}; hierarchy -check -top views_chain"],
                        capture_output=True, text=True, timeout=120)
-    assert p.returncode == 0, p.stdout + p.stderr
+    _tool_ran(p, p.stdout + p.stderr)
 
 
 def test_committed_verilog_matches_the_committed_liberty_functions():
@@ -741,7 +748,7 @@ def _behaviour_bench(names: list[str]) -> str:
 def _icarus(models: Path, bench: Path, tmp_path: Path) -> str:
     p = subprocess.run([str(tools.require("iverilog")), "-gspecify", "-Ttyp", "-o", str(tmp_path / "tb.vvp"),
                         str(models), str(bench)], capture_output=True, text=True, timeout=120)
-    assert p.returncode == 0, p.stdout + p.stderr
+    _tool_ran(p, p.stdout + p.stderr)
     p = subprocess.run([str(tools.require("vvp")), "-n", str(tmp_path / "tb.vvp")], capture_output=True,
                        text=True, timeout=120)
     return p.stdout
@@ -756,7 +763,7 @@ def test_icarus_runs_the_clocked_and_dual_rail_models_against_the_behaviour(tmp_
     assert "PASS" in out and "FAIL" not in out, out
     p = subprocess.run([str(tools.require("yosys")), "-q", "-p", f"read_verilog -specify {tmp_path / 'cells.v'}; "
                         "hierarchy -check"], capture_output=True, text=True, timeout=120)
-    assert p.returncode == 0, p.stdout + p.stderr
+    _tool_ran(p, p.stdout + p.stderr)
 
 
 @pytest.mark.tools

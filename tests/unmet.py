@@ -11,8 +11,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PATH = Path(__file__).resolve().parent.parent / "UNMET.md"
-COLUMNS = ["id", "issue", "what is not met", "measured", "test"]
+COLUMNS = ["id", "issue", "what is not met", "measured", "test", "fails with"]
 NONE = "none yet"
+NO_PATTERN = "-"   # the "fails with" of a row that names no test
 PREFIX = "UNMET.md"   # the start of the reason of every expected failure
 
 
@@ -27,15 +28,19 @@ class Row:
     what: str
     measured: str
     tests: tuple[str, ...]   # pytest node ids relative to tests/
+    fails_with: re.Pattern | None = None   # searched in the message of each test's failed assertion
 
 
 def _cells(line: str) -> list[str]:
-    return [c.strip() for c in line.strip().strip("|").split("|")]
+    """The fields of a table line; `\\|` stands for a | inside a field (markdown's escape)."""
+    inner = line.strip().removeprefix("|").removesuffix("|")
+    return [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", inner)]
 
 
 def parse(text: str, where: str = "UNMET.md") -> list[Row]:
     """The rows of the list's one table; refuses a malformed table, a duplicate id, an empty
-    field, or a test that is not a node id of a file under tests/."""
+    field, a test that is not a node id of a file under tests/, and a row whose "fails with" is
+    not a regular expression (a row with tests) or not "-" (a row without)."""
     lines = text.splitlines()
     heads = [k for k, ln in enumerate(lines) if ln.startswith("|")]
     if not heads:
@@ -53,7 +58,7 @@ def parse(text: str, where: str = "UNMET.md") -> list[Row]:
         cells = _cells(ln)
         if len(cells) != len(COLUMNS) or not all(cells):
             raise UnmetError(f"{where}:{k + 1}: a row needs {len(COLUMNS)} non-empty fields")
-        rid, issue, what, measured, test = cells
+        rid, issue, what, measured, test, fails = cells
         if not re.fullmatch(r"[a-z0-9][a-z0-9_.-]*", rid) or rid in seen:
             raise UnmetError(f"{where}:{k + 1}: id {rid!r} is not a new lower-case id")
         seen.add(rid)
@@ -63,7 +68,15 @@ def parse(text: str, where: str = "UNMET.md") -> list[Row]:
             for t in tests:
                 if not re.fullmatch(r"test_\w+\.py::test_\w+(\[[\w.-]+\])?", t):
                     raise UnmetError(f"{where}:{k + 1}: {t!r} is not a test node id (file.py::test_name[param])")
-        rows.append(Row(rid, issue, what, measured, tests))
+        pattern = None
+        if tests:
+            try:
+                pattern = re.compile(fails)
+            except re.error as exc:
+                raise UnmetError(f"{where}:{k + 1}: 'fails with' {fails!r} is not a regular expression: {exc}") from None
+        elif fails != NO_PATTERN:
+            raise UnmetError(f"{where}:{k + 1}: a row that names no test has '{NO_PATTERN}' for 'fails with'")
+        rows.append(Row(rid, issue, what, measured, tests, pattern))
     return rows
 
 
@@ -101,6 +114,11 @@ def own_assertion(excinfo, tests_dir: Path) -> bool:
     return where.parent == tests_dir and where.name.startswith("test_")
 
 
+def for_its_reason(excinfo, row: Row) -> bool:
+    """Does the failed assertion's message (with pytest's explanation) show the row's reason?"""
+    return row.fails_with is not None and row.fails_with.search(str(excinfo.value)) is not None
+
+
 def plugin():
     """The pytest plugin of the list (pytest is imported here: the reader above needs only the
     standard library, for scripts/test.py before the install)."""
@@ -116,7 +134,7 @@ def plugin():
         @pytest.hookimpl(hookwrapper=True)
         def pytest_runtest_makereport(self, item, call):
             """A test a row names is an expected failure only when an assertion of its own
-            body fails (own_assertion); in setup or teardown, or with any other exception (a
+            body fails (own_assertion) with the row's reason (for_its_reason); in setup or teardown, or with any other exception (a
             crash, a missing input, a time-out, an AssertionError of product code), it fails,
             and when it passes it fails too (the row must go).  A skip, or an expected failure
             that the list does not name, is a failure."""
@@ -128,9 +146,15 @@ def plugin():
                     rep.outcome = "failed"
                     rep.longrepr = f"[XPASS(strict)] {why}: the test passes now; remove its row"
                     return
-                if rep.failed and own_assertion(call.excinfo, Path(str(item.path)).parent):
+                own = rep.failed and own_assertion(call.excinfo, Path(str(item.path)).parent)
+                if own and for_its_reason(call.excinfo, row):
                     rep.outcome = "skipped"
                     rep.wasxfail = why
+                    return
+                if own:
+                    rep.sections.append(("UNMET.md", f"{why}: named by the list, but its assertion's "
+                                         f"message does not match the row's 'fails with' "
+                                         f"{row.fails_with.pattern!r}: a failure"))
                     return
                 if rep.failed:
                     rep.sections.append(("UNMET.md", f"{why}: named by the list, but it failed "

@@ -42,7 +42,8 @@ time between two progress lines was 20.2 s. (The previous session's machine ran 
 UNMET.md, at the root, is the one list of every figure, cell, view, row or fault of the brief and
 of the open issues that is not built or not met yet, each with its id, the issue that answers it,
 the figure measured and the tests that show it, where there are any yet. A test named there counts as an expected
-failure only when an assertion of its own body fails (tests/unmet.py reads the list): when it
+failure only when an assertion of its own body fails with a message that its row's *fails
+with* pattern matches, the reason the row states (tests/unmet.py reads the list): when it
 starts to pass, CI fails until the row goes; when it fails any other way (in a fixture or in
 setup, a crash, a missing input, a time-out, an assertion of product code, which raises its own
 errors and never uses `assert`), CI fails too. No test is skipped, deselected or expected
@@ -226,14 +227,13 @@ tests/test_tool_inputs.py and tests/test_lvs.py give each broken input its case.
 A cell's LVS verdict (evlas/check.py, `Lvs`) has three terms, and each must hold:
 
 - **netgen**, with the kit's setup: a unique match, no property errors, the same pins. netgen
-  compares W and L as 2 |a - b| / (a + b) against the setup's tolerance of 0.01. A device
-  more than 1.00503 % wider or 0.99502 % narrower than its CDL device fails: for inv_1's MN0,
-  1.0055 % wider fails and 1.0045 % wider passes. Before it compares W, netgen adds up the W
+  compares W and L as 2 |a - b| / (a + b) against the setup's tolerance of 0.01: a device
+  more than 1.00503 % wider or 0.99502 % narrower than its CDL device fails. Before it compares W, netgen adds up the W
   of parallel devices (`parallel {w add}`), so one of n equal parallel devices can be off by
   nearly n % and still pass. In htbl_th4, the half-weight
   device MNH (0.36 um) is parallel to the six on fingers of the threshold bank (NT VPWR VS
   VGND). Written 6.9 % wide (0.38484 um) in the reference netlist, it passes netgen: the
-  summed W are 2.52 and 2.54484 um, 0.98 % apart. At 7.1 % wide, netgen fails it.
+  summed W are 2.52 and 2.54484 um, 0.98 % apart.
 - **ports**: the extracted .subckt lists the ports in the CDL's order. netgen matches pins by
   name ("Cell pin lists are equivalent"), so it passes any swap on the .subckt line (A and Y
   of inv_1, VGND and VPWR). A bench that instantiates the cell by position would then cross
@@ -250,13 +250,11 @@ reference netlist and compares them with the one extraction of the layout, rerun
 netgen. The damaged device is the first one in the netlist with no parallel twin. Its W, and
 separately its L, is set 1.001 times the tolerance away in netgen's measure (for example
 0.54 -> 0.54543259 um), which must fail, and 0.999 times (0.545421681 um), which must pass.
-The first and last ports are also swapped, which must fail. Measured with `python3 -m pytest
-tests/test_lvs.py tests/test_checks.py` at 89047e5 with uncommitted changes, on 2 cores:
+The first and last ports are also swapped, which must fail. What each damage meets (tests/test_lvs.py):
 
 - For all 20 cells with devices, W or L past the tolerance is caught by netgen and devices,
   and W or L inside it passes.
 - For all 24 cells, the port swap is caught by ports alone.
-- The 104 damaged cases take 3.7 s in all, on top of the checks (262 s).
 
 ## Simulation
 

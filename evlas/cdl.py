@@ -25,7 +25,7 @@ def _value(text: str, path: str, line: int) -> float:
     return float(m.group(1)) * _SCALE[m.group(2)]
 
 
-def _logical_lines(text: str, path: str):
+def logical_lines(text: str, path: str):
     """Yield (line number, text) with '+' continuations joined and comments dropped.
 
     '*.PININFO' lines are kept: they carry pin directions as the kit's CDL does.
@@ -92,7 +92,7 @@ def read(path: str | Path) -> list[Cell]:
     cur_line = 0
     pininfo: dict[str, str] = {}
     attrs: dict[str, str] = {}
-    for no, line in _logical_lines(text, path):
+    for no, line in logical_lines(text, path):
         tok = line.split()
         head = tok[0].lower()
         if head == "*.pininfo":

@@ -21,6 +21,8 @@ from functools import lru_cache
 from pathlib import Path
 from typing import Callable
 
+from . import cdl
+
 INTERNAL = "*"   # the name every net that is not a port stands under in a device group
 
 
@@ -50,25 +52,6 @@ class Netlist:
     cell: str
     ports: list[str]
     devices: list[Fet]
-
-
-def _lines(path: Path):
-    """(line number, text) with '+' continuations joined, comments and blank lines dropped."""
-    cur, start = None, 0
-    for no, raw in enumerate(path.read_text().splitlines(), 1):
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if cur is None:
-                raise NetlistError(f"{path}:{no}: continuation line with nothing to continue")
-            cur += " " + s[1:]
-            continue
-        if cur is not None:
-            yield start, cur
-        cur, start = s, no
-    if cur is not None:
-        yield start, cur
 
 
 def _um(text: str, where: str) -> float:
@@ -102,9 +85,11 @@ def read(path: Path | str, cell: str) -> Netlist:
     .ends and .end is a NetlistError naming the file and line."""
     path = Path(path)
     try:
-        lines = list(_lines(path))
+        lines = list(cdl.logical_lines(path.read_text(), str(path)))
     except OSError as exc:
         raise NetlistError(f"cannot read netlist {path}: {exc}") from exc
+    except cdl.CdlError as exc:
+        raise NetlistError(str(exc)) from exc
     found: Netlist | None = None
     inside = False
     for no, line in lines:

@@ -8,6 +8,7 @@ checked by Icarus.
 """
 from __future__ import annotations
 
+import math
 import re
 import string
 import subprocess
@@ -521,7 +522,10 @@ def _wave_rows(path: Path, columns: int, tstop_ns: float) -> list[list[float]]:
         parts = ln.split()
         if len(parts) != columns:
             raise ValueError(f"{path}:{k}: {len(parts)} columns, not {columns}: {ln!r}")
-        rows.append([float(x) for x in parts])
+        row = [float(x) for x in parts]
+        if not all(math.isfinite(x) for x in row):
+            raise ValueError(f"{path}:{k}: a value that is not a finite number: {ln!r}")
+        rows.append(row)
     if not rows or rows[-1][0] * 1e9 < tstop_ns * (1 - 1e-4):
         raise ValueError(f"{path}: the rows end before the transient's {tstop_ns} ns")
     return rows
@@ -534,7 +538,8 @@ def test_the_resimulation_refuses_a_cut_or_garbled_waveform(tmp_path):
     assert _wave_rows(f, 3, 1.0) == [[0, 0, 1.8], [1e-9, 1.8, 0]]
     for bad, why in ((good[:-1], "cut"), (good.replace("1.8 0\n", "1.8\n"), "columns"),
                      (good.replace("1.8 0\n", "1.8 x\n"), "could not convert"),
-                     (good.replace("1e-9", "5e-10"), "end before")):
+                     (good.replace("1e-9", "5e-10"), "end before"),
+                     (good.replace("1.8 0\n", "1.8 nan\n"), "not a finite number")):
         f.write_text(bad)
         with pytest.raises(ValueError, match=why):
             _wave_rows(f, 3, 1.0)

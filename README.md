@@ -29,17 +29,18 @@ are not part of `make`: they come from `python3 -m evlas.sim margin` and `evlas 
 `.ci/run` runs `make test` (`scripts/test.py`), which ends with a time per stage (the install,
 each long fixture, each test file), the line `N passed, N failed`, and the list of what is not
 met, UNMET.md. While it runs it prints, on stderr, the running test or the step of a long
-fixture (which cell, which arc) at least every 20 s. On a clean clone pinned to two cores
-(taskset) with an empty HOME, on this session's 2.0 GHz machine with its other six cores busy
-with other runs, it took 42 min 21 s: 479 passed, 0 failed, 48 tests failing as UNMET.md
-expects; the slowest stages are the characterisation of the whole library (1304 s), the
-extracted-netlist benches (386 s; they run ahead on every core, each test checking its own),
-the checks in every placement (243 s) and the synthesis of the library (165 s). The longest
-time between two progress lines was 20.2 s. (The previous session's machine ran the same stages about twice as fast.)
+fixture (which cell, which arc) at least every 20 s. The run of 804c2d7 (`git clone`, then
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, on an 8-core AMD EPYC machine with
+the other six cores idle) took 34 min 25 s: 808 passed, 0 failed, 48 tests failing as UNMET.md
+expects; the slowest stages were the characterisation of the whole library (1124 s), the
+extracted-netlist benches (228 s; they run ahead on every core, each test checking its own),
+the checks in every placement (194 s), the tests of evlas/sim.py (107 s), the synthesis of the
+library (80 s) and the two block flows as far as they get (72 s). The longest time between two
+progress lines was 20.8 s.
 
 ## What is not met: UNMET.md
 
-UNMET.md, at the root, is the one list of every figure, cell, view, row or fault of the brief and
+UNMET.md, at the root, is the one list of every figure, cell, view, row or fault of the specification and
 of the open issues that is not built or not met yet, each with its id, the issue that answers it,
 the figure measured and the tests that show it, where there are any yet. A test named there counts as an expected
 failure only when an assertion of its own body fails with a message that its row's *fails
@@ -255,6 +256,9 @@ The first and last ports are also swapped, which must fail. What each damage mee
 - For all 20 cells with devices, W or L past the tolerance is caught by netgen and devices,
   and W or L inside it passes.
 - For all 24 cells, the port swap is caught by ports alone.
+
+The damaged copies rerun only netgen and the two other terms: tests/test_lvs.py took 5.0 s in
+the CI run of 804c2d7 on two cores, after the checks' fixture (194 s) that they share.
 
 ## Simulation
 

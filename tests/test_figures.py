@@ -1,4 +1,4 @@
-"""The brief's figures for every cell: drawn at the brute-force minimum width of its ordering
+"""The specification's figures for every cell: drawn at the brute-force minimum width of its ordering
 (reports/euler.md, which tests/test_reports.py regenerates), and in less area than its nearest
 sky130_fd_sc_hd cell; the 7/3 counter in less area than four sky130_fd_sc_hd__fa_1.  The cells
 that miss today are rows of UNMET.md."""

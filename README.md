@@ -50,7 +50,7 @@ setup, a crash, a missing input, a time-out, an assertion of product code, which
 errors and never uses `assert`), CI fails too. No test is skipped, deselected or expected
 to fail any other way: a skip, or an expected failure that the list does not name, is a failure
 (tests/test_unmet.py shows each case). No release is cut while the list holds a row. The README's
-figures from earlier sessions' experiments (the threshold gates' offsets and couplings, the
+figures from earlier experiments (the threshold gates' offsets and couplings, the
 buffered-output layout, the times before the one-thread fix) were measured then and are not
 re-run by a test: UNMET.md lists them (readme-earlier-figures).
 
@@ -362,7 +362,7 @@ the runs are parallel by process, as many as the cores the process may use
 (`os.sched_getaffinity`, as `nproc` reports). ngspice's default of two OpenMP threads a run was
 what made the characterisation slow: the cells `make test` regenerated then (the ten simple ones,
 htbl_y1 and htbl_y2) took 363 s (tt) and 366 s (ss) on two cores with it, 72 s and 76 s with one
-thread, and the same Liberty to the last digit (on the faster machine of that session). Per cell
+thread, and the same Liberty to the last digit (on the faster machine of that run). Per cell
 and corner in the `make bench` run above (its progress lines): the simple cells 0.4 to 43 s
 (buf_4 the slowest), htbl_y0 522 to 570 s, htbl_y1 88 to 102 s, htbl_y2 5 to 7 s, dcvs_and2
 140 to 144 s, dcvs_xor2 410 to 438 s; htbl_y1 alone on an idle machine takes 70 s a corner. So

@@ -223,12 +223,13 @@ def sdc(period: float = 10.0, clock: bool = True) -> str:
 # ---- minimal Liberty for the cells that lib/ does not characterise yet -------------------
 
 def _pins(cellname: str) -> list[tuple[str, str]]:
-    """(pin, direction) of a cell from the PININFO of its hand CDL."""
-    path = CELLS_DIR / f"{cellname[len(PFX):]}.spice"
-    m = re.search(r"^\*\.PININFO (.*)$", path.read_text(), re.M)
-    if not m or not all(re.fullmatch(r"\w+:[IOBPG]", p) for p in m.group(1).split()):
-        raise ValueError(f"{path}: no '*.PININFO pin:I|O|B|P|G ...' line to read the pin directions from")
-    return [tuple(p.split(":")) for p in m.group(1).split()]
+    """(pin, direction letter I/O/B/P/G) of a cell, from the *.PININFO of its hand CDL as the
+    CDL reader reads it (cdl.CdlError on a malformed line)."""
+    cell = cdl.read_cell(CELLS_DIR / f"{cellname[len(PFX):]}.spice")
+    if not cell.directions:
+        raise ValueError(f"{cell.source}: no '*.PININFO pin:I|O|B|P|G ...' line to read the pin directions from")
+    letter = {"input": "I", "output": "O", "inout": "B", "power": "P", "ground": "G"}
+    return [(p, letter[d]) for p, d in cell.directions.items()]
 
 
 def _threshold_fn(t: int) -> str:

@@ -957,7 +957,7 @@ def run_corner(corner: Corner, cells: list[dict], work: Path, progress) -> tuple
     """Every cell, arc and constraint of one corner in one ngspice session: one arc deck per
     cell (and one constraint deck per clocked cell), loaded and run in turn, so that memory and
     the transient's time grid stay those of one cell."""
-    from . import constraints  # it builds on this module's bench helpers
+    from . import constraints  # it builds on this module's bench functions
     if not cells:
         raise CharError(f"corner {corner.name}: no cells to characterise")
     cw = scratch_dir(work / corner.name)

@@ -369,3 +369,8 @@ def test_tap_gaps_refuses_a_def_without_its_units_naming_it():
     d = "ROW ROW_0 d7t 0 0 N DO 100 BY 1 STEP 460 0 ;\n- t0 evlas__tap_2 + FIXED ( 0 0 ) N ;\n"
     with pytest.raises(ValueError, match=r"6_final\.def: no UNITS"):
         block.tap_gaps(d, where="6_final.def")
+
+
+def test_stub_liberty_pins_come_from_the_pininfo_of_the_hand_cdl():
+    assert block._pins("evlas__htbl_th4") == [("CLK", "I")] + [(f"A{i}", "I") for i in range(7)] + [
+        ("VGND", "G"), ("VPWR", "P"), ("Y", "O"), ("Y_N", "O")]

@@ -191,38 +191,20 @@ def test_a_named_test_whose_check_in_a_test_file_asserts_is_an_expected_failure(
     assert _outcomes(out)["test_fails_in_a_check_of_another_test_file"] == "XFAIL", out
 
 
-def test_a_named_test_failing_for_another_reason_than_its_row_states_fails(tmp_path):
-    out = _run_suite(tmp_path, [_row(id="a", test="test_small.py::test_fails", fails="drawn \\d+ sites")])
-    assert _outcomes(out)["test_fails"] == "FAILED", out
-    assert "does not match the row's 'fails with'" in out, out
-
-
-def test_a_named_test_whose_fixture_asserts_fails(tmp_path):
-    out = _run_suite(tmp_path, [_row(id="a", test="test_small.py::test_with_a_fixture_that_asserts")])
-    assert _outcomes(out)["test_with_a_fixture_that_asserts"] == "ERROR", out
-    assert "1 error" in out and "xfailed" not in out, out
-
-
-def test_a_named_test_failing_on_an_assert_of_product_code_fails(tmp_path):
-    out = _run_suite(tmp_path, [_row(id="a", test="test_small.py::test_product_code_asserts")])
-    assert _outcomes(out)["test_product_code_asserts"] == "FAILED", out
-    assert "outside an assertion of its own body" in out, out
-
-
-def test_a_named_test_with_a_missing_input_fails(tmp_path):
-    out = _run_suite(tmp_path, [_row(id="a", test="test_small.py::test_misses_an_input")])
-    assert _outcomes(out)["test_misses_an_input"] == "FAILED", out
-
-
-def test_a_named_test_that_passes_fails_the_run(tmp_path):
-    out = _run_suite(tmp_path, [_row(id="a", test="test_small.py::test_passes")])
-    assert _outcomes(out)["test_passes"] == "FAILED", out
-    assert "XPASS(strict)" in out, out
-
-
-def test_a_named_test_that_crashes_instead_of_failing_its_check_fails(tmp_path):
-    out = _run_suite(tmp_path, [_row(id="a", test="test_small.py::test_crashes")])
-    assert _outcomes(out)["test_crashes"] == "FAILED", out
+@pytest.mark.parametrize("test, fails, outcome, says", [
+    ("test_fails", "drawn \\d+ sites", "FAILED", "does not match the row's 'fails with'"),
+    ("test_with_a_fixture_that_asserts", None, "ERROR", "1 error"),
+    ("test_product_code_asserts", None, "FAILED", "outside an assertion of its own body"),
+    ("test_misses_an_input", None, "FAILED", "outside an assertion of its own body"),
+    ("test_crashes", None, "FAILED", "outside an assertion of its own body"),
+    ("test_passes", None, "FAILED", "XPASS(strict)"),
+], ids=["for_another_reason_than_its_row_states", "whose_fixture_asserts", "on_an_assert_of_product_code",
+        "with_a_missing_input", "that_crashes", "that_passes"])
+def test_a_named_test_fails_the_run(tmp_path, test, fails, outcome, says):
+    """A test the list names fails the run unless its own assertion fails for its row's reason."""
+    out = _run_suite(tmp_path, [_row(id="a", test=f"test_small.py::{test}", fails=fails)])
+    assert _outcomes(out)[test] == outcome, out
+    assert says in out and "xfailed" not in out, out
 
 
 def test_a_failing_test_the_list_does_not_name_fails(tmp_path):

@@ -1,4 +1,4 @@
-# evlas: helpers shared by all Magic decks (sourced first by the Python driver).
+# evlas: procedures shared by all Magic decks (sourced first by the Python driver).
 # Result lines start with EVLAS_ so the driver can pick them out of Magic's chatter.
 
 # Put a folder of .mag files right after "." on the search path (before the kit).
